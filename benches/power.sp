@@ -1,0 +1,20 @@
+* Dapwing supply power in high gain, reference included
+.include benches/board.spice
+
+vsupply supply 0 {vdd}
+ven en_in 0 {vdd}
+vhg hg_in 0 {vdd}
+xdut rfin rfout en hg iref vdd vss dapwing_lna
+
+viref_on iref_on 0 1
+
+rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 0.15p
+
+.control
+save v(supply) i(vsupply)
+tran 1n 2u 0 10n
+write power.raw v(supply) i(vsupply)
+.endc
+.end

@@ -1,0 +1,20 @@
+* Dapwing standby current after a wake, reference off, both HG levels
+.include benches/board.spice
+
+vsupply supply 0 {vdd}
+ven en_in 0 pwl(0 0 0.3u 0 0.3001u {vdd} 1.3u {vdd} 1.3001u 0)
+vhg hg_in 0 pwl(0 0 11.3u 0 11.3001u {vdd})
+xdut rfin rfout en hg iref vdd vss dapwing_lna
+
+viref_on iref_on 0 pwl(0 0 0.1u 0 0.11u 1 1.3u 1 1.31u 0)
+
+rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 0.15p
+
+.control
+save v(supply) i(vsupply) v(en) v(hg)
+tran 1n 21.3u 0 20n
+write standby.raw v(supply) i(vsupply) v(en) v(hg)
+.endc
+.end

@@ -1,0 +1,3 @@
+* Dapwing wake-up in high gain
+.param hg_level=1
+.include benches/wakeup.spice

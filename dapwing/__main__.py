@@ -1,0 +1,150 @@
+"""Bench figures as `name = number` lines."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import noise, sparams, supply, wakeup
+from .errors import MeasurementError
+
+BAND = (2.40e9, 2.48e9)
+WIDE = (0.1e9, 10e9)
+CENTRE = 2.44e9
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise SystemExit(_fail(f"usage: {message}"))
+
+
+def _fail(message):
+    print("dapwing: " + " ".join(str(message).split()), file=sys.stderr)
+    return 1
+
+
+def _network(folder, name):
+    return sparams.two_port(folder / f"{name}_p1.raw", folder / f"{name}_p2.raw")
+
+
+def sparam_figures(arguments):
+    folder = arguments.folder
+    figures = {}
+    band = {mode: _network(folder, f"sparam_{mode}_band") for mode in ("hg", "lg")}
+    wide = {mode: _network(folder, f"sparam_{mode}_wide") for mode in ("hg", "lg")}
+
+    for mode in ("hg", "lg"):
+        figures[f"s21_{mode}_db"] = sparams.s21_db_at(band[mode], CENTRE)
+    figures["gain_step_db"] = figures["s21_hg_db"] - figures["s21_lg_db"]
+    for mode in ("hg", "lg"):
+        figures[f"s11_{mode}_db"] = sparams.s_db_max(band[mode], 0, 0, *BAND)
+    for mode in ("hg", "lg"):
+        figures[f"k_{mode}_min"] = sparams.k_min(wide[mode], *WIDE)
+    for mode in ("hg", "lg"):
+        figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
+    for mode in ("hg", "lg"):
+        figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
+    return figures
+
+
+def noise_figures(arguments):
+    result = noise.noise_figure(
+        arguments.folder / "noise.raw",
+        rs=arguments.rs,
+        frequency=arguments.freq,
+        top=arguments.top,
+        depth=arguments.depth,
+    )
+    figures = {"nf_hg_db": result.nf_db}
+    for block in sorted(result.blocks, key=lambda name: (name == "other", name)):
+        figures[f"f_added_{block}"] = result.blocks[block]
+    return figures
+
+
+def _wake_tag(path):
+    stem = path.stem.lower()
+    return stem[len("wakeup"):].strip("_") if stem.startswith("wakeup") else stem
+
+
+def wakeup_figures(arguments):
+    paths = sorted(arguments.folder.glob("wakeup*.raw"))
+    if not paths:
+        raise MeasurementError(f"{arguments.folder}: no wakeup*.raw files")
+    wakes = wakeup.measure(paths, tone=arguments.tone)
+
+    figures = {
+        "wake_ns": max(wake.wake for wake in wakes) * 1e9,
+        "gain_db": min(wake.gain_db for wake in wakes),
+    }
+    counts = {}
+    for wake in wakes:
+        tag = _wake_tag(wake.path)
+        counts[tag] = counts.get(tag, 0) + 1
+        name = f"{tag}_{counts[tag]}" if tag else str(counts[tag])
+        figures[f"wake_{name}_ns"] = wake.wake * 1e9
+        figures[f"gain_{name}_db"] = wake.gain_db
+    return figures
+
+
+def standby_figures(arguments):
+    means = supply.delivered_currents(arguments.folder / "standby.raw", arguments.window)
+    figures = {"i_vdd_ua": max(means) * 1e6}
+    for number, mean in enumerate(means, start=1):
+        figures[f"i_vdd_w{number}_ua"] = mean * 1e6
+    return figures
+
+
+def power_figures(arguments):
+    if len(arguments.window) != 1:
+        raise MeasurementError("power takes exactly one --window")
+    power = supply.delivered_power(arguments.folder / "power.raw", arguments.window[0])
+    return {"p_hg_mw": power * 1e3}
+
+
+def _parser():
+    parser = Parser(prog="python3 -m dapwing", description="Dapwing bench figures")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    command = commands.add_parser("sparam", help="S21, S11, S22, K and |Delta|")
+    command.set_defaults(run=sparam_figures)
+
+    command = commands.add_parser("noise", help="NF and each block's added noise factor")
+    command.add_argument("--rs", type=float, default=50.0, help="source resistance (ohm)")
+    command.add_argument("--freq", type=float, default=CENTRE, help="frequency (Hz)")
+    command.add_argument("--top", default="xdut", help="DUT instance in the bench")
+    command.add_argument(
+        "--depth", type=int, default=1, help="instance levels below the DUT per block"
+    )
+    command.set_defaults(run=noise_figures)
+
+    command = commands.add_parser("wakeup", help="wake time and settled gain")
+    command.add_argument("--tone", type=float, default=CENTRE, help="tone frequency (Hz)")
+    command.set_defaults(run=wakeup_figures)
+
+    for name, run in (("standby", standby_figures), ("power", power_figures)):
+        command = commands.add_parser(name, help=f"{name} figure from delivered current")
+        command.add_argument(
+            "--window", nargs=2, type=float, action="append", required=True,
+            metavar=("T0", "T1"), help="averaging window (s)",
+        )
+        command.set_defaults(run=run)
+
+    for command in commands.choices.values():
+        command.add_argument("folder", type=Path, metavar="DIR", help="run folder")
+    return parser
+
+
+def main(argv=None):
+    try:
+        arguments = _parser().parse_args(argv)
+        figures = arguments.run(arguments)
+    except SystemExit:
+        raise
+    except Exception as error:
+        return _fail(error)
+    for name, value in figures.items():
+        print(f"{name} = {float(value)!r}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A figure cannot be given because the run does not support it."""

@@ -1,0 +1,12 @@
+* Dapwing LNA: the drawn core and its five off-chip coils
+.include spice/lna_coil.spice
+.include spice/lna_core.spice
+
+.subckt dapwing_lna RFIN RFOUT EN HG IREF VDD VSS
+xlg RFIN G1 lna_coil l=6.87n
+xls S1 VSS lna_coil l=0.77n
+xl1 D1 VDD lna_coil l=5.5n
+xl2 D2 VDD lna_coil l=3.0n
+xl3 D3 VDD lna_coil l=8.3n
+xcore G1 S1 D1 D2 D3 RFOUT EN HG IREF VDD VSS lna_core
+.ends dapwing_lna

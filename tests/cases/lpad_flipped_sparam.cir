@@ -1,0 +1,18 @@
+* The same L-pad with its ports swapped: 50 ohm shunt at port 1, 100 ohm series at port 2
+.include lpad.sub
+v1 e1 0 dc 0 ac 1
+v2 e2 0 dc 0 ac 0
+rport1 e1 port1 50 noisy=0
+rport2 e2 port2 50 noisy=0
+xdut port2 port1 lpad
+.options num_threads=1
+.control
+ac lin 9 2.40e9 2.48e9
+set filetype=binary
+write sparam_p1.raw v(port1) v(port2)
+alter v1 acmag=0
+alter v2 acmag=1
+ac lin 9 2.40e9 2.48e9
+write sparam_p2.raw v(port1) v(port2)
+.endc
+.end
