@@ -9,7 +9,7 @@ vsupply supply 0 pwl(0 {vdd*(1-powerup)} 0.5u {vdd} 10u {vdd})
 ven en_in 0 pwl(0 0 {0.3u+shift} 0 {0.3u+shift+100p} {vdd}
 + {2.4u+shift} {vdd} {2.4u+shift+100p} 0 {4.4u+shift} 0 {4.4u+shift+100p} {vdd})
 vhg hg_in 0 {hg_level*vdd}
-xdut rfin rfout en hg iref vdd vss dapwing_lna
+xdut rfin rfout en hg iref vdd vss 0 dapwing_lna
 
 * the radio turns the reference on a lead time before EN and off with it
 viref_on iref_on 0 pwl(0 0 {0.3u+shift-lead} 0 {0.3u+shift-lead+10n} 1
@@ -26,9 +26,19 @@ rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
 .control
-save v(en) v(emf) v(rfout)
+save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.xpdn.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)
 tran 5p 6.5u 0 25p
-write wakeup_warm.raw v(en) v(emf) v(rfout)
+write wakeup_sleep.raw v(en) v(emf) v(rfout)
+
+* held nodes after the long sleep, and the VCAS dip on the warm wake
+meas tran vb1_asleep_v find v(xdut.xcore.vb1) at=0.25u
+meas tran vb2_asleep_v find v(xdut.xcore.vb2) at=0.25u
+meas tran vb3_asleep_v find v(xdut.xcore.vb3) at=0.25u
+meas tran vcash_asleep_v find v(xdut.xcore.xpdn.vcash) at=0.25u
+meas tran vcash_warm_min_v min v(xdut.xcore.xpdn.vcash) from=4.4u to=5.4u
+meas tran vcas_final_v avg v(xdut.xcore.vcas) from=6.3u to=6.5u
+let vcas_dip_pct = 100 * (vcas_final_v - vcash_warm_min_v) / vcas_final_v
+print vcas_dip_pct
 
 alterparam powerup = 1
 alterparam shift = 1u

@@ -1,0 +1,57 @@
+# Design notes
+
+Each entry is a failure we met while designing Dapwing, with its cause and the fix that went in.
+Figures come from the schematic at tt (1.8 V, 27 C) unless an entry says otherwise.
+
+## Stage one
+
+**Input match out of reach with M1 alone.** M1 (240 um of nfet_01v8_lvt) has only about 0.28 pF of
+gate capacitance at 2.44 GHz (0.17 pF Cgs and 0.11 pF Cgd), where the plan assumed about 1.2 pF.
+The real part of the input impedance came out far above 50 ohm. We added Cex, a 0.3 pF MIM from
+M1's gate to S1, and a 5.45 pF Cin, which brings Lg to 6.87 nH.
+
+**First noise figure of 3.8 to 4.1 dB.** Cex was about 0.8 pF at first, which lowers the effective
+fT, and L1 was 4.4 nH, which gave stage one too little gain ahead of the later stages. Cex was cut to
+0.3 pF and L1 raised to 5.5 nH, giving 2.86 dB.
+
+**Mirror leg did not set M1's current.** With a plain diode leg, M1 drew 2.98 mA from a 48 uA leg
+once its drain rose to 0.75 V, because the lvt device has strong DIBL at L = 0.15 um. The leg now has
+a cascode copy (Mcr, gate on VCASM), so its device sees M1's drain voltage.
+
+## Stages two and three
+
+**Gain step of only 8.5 dB.** The first shunt (135 ohm of res_high_po and a 93 ohm PMOS) was too weak
+against the D2 tank. It is now 101 ohm with an 80 um PMOS (about 46 ohm on), which gives 11 dB. The
+lower stage-two current supplies about 4 dB of the step.
+
+**S22 of -7.7 dB after adding Ct3.** The drain tuning cap of stage three went in without retuning L3.
+L3 was retuned to 8.3 nH.
+
+## Bias and power-down
+
+**Mirror legs drawn at exact width ratios gave M3 1.05 mA and M4 1.77 mA.** The legs are 0.5 to 2 um
+wide, where the narrow-width effect is strong, and they sit at Vds = Vgs while the RF drains sit near
+VDD. The leg widths were trimmed at tt. A width change in a stage needs a new trim.
+
+**PMOS mirror legs 20 % low.** At 6/0.35 um for 25 uA the PMOS diode was strongly inverted, so Vsd
+differences between legs showed up in the current. The PMOS devices were widened to 2.5 um fingers.
+
+**Regular NMOS hold gates stalled at ss, 1.62 V, -40 C.** The held nodes sit at 0.74 to 1.0 V, in
+the dead zone of a minimum transmission gate, and VB3 was still creeping after 1.5 us. The NMOS half
+is now nfet_01v8_lvt and the PMOS half wider.
+
+**Cascode bias from a low-current diode stack was too slow.** A diode stack at 37.5 uA recharged the
+29 pF VCASH reservoir in 535 ns after a warm wake and took 1.8 us from cold, because the stack's
+conductance (about 0.2 mS) sets the tail. A flipped voltage follower fixed the speed but is a local
+feedback loop, which the architecture does not have and whose stability nobody had shown. We went
+back to a diode stack (nfet_01v8 on nfet_01v8_lvt) fed with 125 uA from the PMOS mirror. The
+power-up wake is 394 ns in high gain against 288 ns with the follower, and VCAS sits at 1.53 V. The
+extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row easily absorbs.
+
+## Board
+
+**Oscillation with a 1 nH ground wire.** With VSS returned through the same 1 nH wire as VDD, the
+output current returns through the shared inductance into the input loop, and K fell to -0.16 near
+2.24 GHz in high gain. The amplifier needs its VSS pin on the board ground with at most 0.1 nH (an
+exposed pad with downbonds), where K stays above 2 in the stage bench, and every bench now models
+that 0.1 nH. At 0.12 nH S11 and S22 already miss their targets.
