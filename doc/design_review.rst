@@ -27,9 +27,9 @@ tests of the measurement code in tests/.
      - Gain moved into stage one (L1 of 5.5 nH, a high-impedance D1 tank), and the noise bench prints
        each block's share of F - 1.
      - ``noise`` bench at tt and ss_hot, with f_added_BLOCK figures.
-     - Schematic. tt: NF 2.82 dB, stage one 0.42, Lg 0.27, stage two 0.087, stage three 0.046,
-       every other block under 0.03. ss_hot: NF 3.86 dB, stage one 0.68, Lg 0.33, stage two 0.16,
-       stage three 0.13. Both within the 4.5 dB row.
+     - Schematic, sign-off run. tt: NF 2.82 dB, stage one 0.42, Lg 0.27, stage two 0.090, stage
+       three 0.046, every other block under 0.03. ss_hot: NF 3.86 dB, stage one 0.67, Lg 0.33, stage
+       two 0.16, stage three 0.12. Both within the 4.5 dB row.
    * - 2
      - The wake-up measurement took a final from any last 100 ns, so a wake that never came read 0 ns
        and a slow creep entered its own band early.
@@ -63,8 +63,8 @@ tests of the measurement code in tests/.
      - The plan books six time constants and a 600 ns cold wake. Rb1 is 9.9 kohm and Rb1 times the
        gate node is about 60 ns.
      - ``wakeup_hg`` and ``wakeup_lg`` at ss_cold (long-sleep, power-up and warm wakes).
-     - Schematic, sign-off run. ss_cold high gain: power-up wake 495 ns (the worst), long sleep
-       133 ns. Low gain: 504 ns. Note that the DC operating point with EN low does not leave the held
+     - Schematic, sign-off run. ss_cold high gain: power-up wake 527 ns (the worst), long sleep
+       139 ns. Low gain: 518 ns. Note that the DC operating point with EN low does not leave the held
        nodes near 0 V (at tt VB1 0.77 V, VB2 0.90 V, VB3 0.89 V, VCASH 1.20 V), so the wake from
        nodes near 0 V is the power-up wake.
    * - 6
@@ -74,8 +74,8 @@ tests of the measurement code in tests/.
      - A held 29 pF reservoir VCASH, a PMOS series switch to M2's gate and a pull-down on the gate
        side only (2.35 pF of MIM there).
      - The warm wake of ``wakeup_hg`` prints vcas_dip_pct.
-     - Schematic, ``signoff sim`` of wakeup_hg at tt: VCAS dips by 8.0 %, and the warm wake takes
-       23 ns.
+     - Schematic, sign-off run: VCAS dips by 7.3 to 8.4 % over the corners and both ranges, and
+       the warm wake takes 9 to 64 ns.
    * - 7
      - The power-up wake is not the worst cold wake, and VDD coupling through Cc2 and Cc3 can leave
        held nodes at odd values.
@@ -83,16 +83,18 @@ tests of the measurement code in tests/.
      - Each wake-up bench runs a long-sleep wake from the DC operating point, a warm wake and a
        power-up wake, and reports the worst. The reference ramps with VDD.
      - ``wakeup_hg`` and ``wakeup_lg`` at every corner.
-     - Schematic, sign-off run: the power-up wake is the worst at every corner but ss_hot, from
-       355 ns (ff_cold) to 504 ns (ss_cold, low gain).
+     - Schematic, sign-off run: the power-up wake is the worst at every corner but ss_hot, where
+       the long-sleep wake is (354 ns). The worst wakes run from 334 ns (ff_cold, high gain) to
+       527 ns (ss_cold, high gain).
    * - 8
      - The corner allowance on S21 was 3 dB where about 5 dB is lost to gm and tank detuning.
      - minor
      - The tt target is 21 dB or more with a 5 dB allowance, and the loaded Q at D1 and D2 stays at
        or below 4 (3.35 and 3.58 at tt).
      - ``sparam`` at ss_hot and ff_cold.
-     - Schematic, sign-off run: S21 17.5 dB at ss_hot, so the low side holds. At ff_cold S21 is
-       37.2 dB and K is -0.04. This row is still open and listed in signoff/pending.
+     - Schematic, sign-off run: S21 18.1 dB at ss_hot and 29.6 dB at ff_cold, gain step 8.2 to
+       10.6 dB, K at least 3.9. Before the ground fix of row 11, ff_cold gave 37.2 dB with K of
+       -0.04.
    * - 9
      - |Delta| of 0.8 cannot be met at 0.1 or 10 GHz, where both ports reflect almost fully.
      - minor
@@ -112,12 +114,15 @@ tests of the measurement code in tests/.
      - The benches gave VDD a bond wire but left VSS ideal. With the same 1 nH on VSS, the output
        current returns through the input loop.
      - serious
-     - The pin table limits the VSS connection to 0.1 nH (an exposed pad with downbonds), and every
+     - Ls now returns to the board ground on its own path (dapwing_lna has a GND port for it), the
+       pin table limits the VSS connection to 0.1 nH (an exposed pad with downbonds), and every
        bench returns VSS through 0.1 nH and 0.2 ohm.
-     - Every RF bench, through benches/board.spice.
-     - Stage bench with ideal bias at tt, schematic: with 1 nH, K is -0.16 near 2.24 GHz and S11 is
-       -2.1 dB. With 0.1 nH, S11 -12.9 dB and K 2.12; at 0.12 nH S11 and S22 already miss their
-       targets. Whole amplifier, ``make tt``: K 1.20, S11 -10.2 dB.
+     - Every RF bench, through benches/board.spice. The limit is swept with ``signoff sim
+       signoff/dapwing.toml sparam --corner tt,ff_cold --at lvss=...``.
+     - Schematic. With Ls through VSS (the first cut): 1 nH at tt gave K of -0.47 and S11 of
+       +0.5 dB, and even 0.1 nH gave K of 1.20 at tt and -0.04 at ff_cold. With Ls on its own
+       return: K 12.3 at tt with 0.1 nH and 1.9 with 1 nH, and at ff_cold 3.9 with 0.1 nH, 1.5
+       with 0.2 nH and 0.85 with 0.3 nH.
    * - 12
      - Nothing fixed the order of IREF and EN. A radio that gates the reference with EN adds its
        settling time to the wake, and the wake benches never switched the reference off.
@@ -125,5 +130,5 @@ tests of the measurement code in tests/.
      - The pin table requires the reference settled 200 ns before EN rises. The wake benches switch
        it off with EN and back on 200 ns before each wake.
      - ``wakeup_hg`` and ``wakeup_lg``.
-     - Schematic, ``make tt``: wakes of 394 ns (high gain) and 407 ns (low gain) with the reference
+     - Schematic, ``make tt``: wakes of 386 ns (high gain) and 399 ns (low gain) with the reference
        switched.

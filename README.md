@@ -1,9 +1,10 @@
 # Dapwing
 
 Dapwing is a duty-cycled 2.4 GHz low-noise amplifier, delivered as hard IP on SKY130. It sits first
-in the receive path of a low-power radio that sleeps between packets. Three stages give about 23 dB
-of S21 at 2.44 GHz in high gain, the HG pin drops that by about 11 dB for strong signals, and the
-amplifier is ready about 0.4 us after EN rises. Asleep it draws well under 1 uA, awake about 8 mW.
+in the receive path of a low-power radio that sleeps between packets. Three stages give at least
+14 dB of S21 at 2.44 GHz in high gain, the HG pin lowers the gain by 8 to 14 dB for strong signals,
+and the amplifier must be ready within 1 us of EN rising. It may draw at most 2 uA asleep and 12 mW
+awake. The Results section gives what the design achieves.
 
 The trick that lets it wake quickly is the held bias. When EN falls, hold gates isolate the
 bias-settling capacitors from the mirror and the current of each stage is cut by a series switch,
@@ -32,26 +33,35 @@ described under Benches. Nothing has been extracted from a layout yet.
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 23.0 dB | 12.1 dB | at least 14 dB (high gain) |
-| gain step | 11.0 dB | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 22.4 dB | 12.0 dB | at least 14 dB (high gain) |
+| S21 at 2.44 GHz | 22.0 dB | 11.7 dB | at least 14 dB (high gain) |
+| gain step | 10.3 dB | | 8 to 14 dB |
+| tone gain into the mixer input, settled | 21.9 dB | 11.8 dB | at least 14 dB (high gain) |
 | noise figure at 2.44 GHz | 2.82 dB | | at most 4.5 dB |
-| largest S11, 2.40 to 2.48 GHz | -10.2 dB | -17.3 dB | at most -8 dB |
-| largest S22, 2.40 to 2.48 GHz | -9.8 dB | -12.1 dB | |
-| smallest K, 0.1 to 10 GHz | 1.20 | 5.11 | above 1 |
+| largest S11, 2.40 to 2.48 GHz | -21.7 dB | -22.7 dB | at most -8 dB |
+| largest S22, 2.40 to 2.48 GHz | -13.3 dB | -10.9 dB | |
+| smallest K, 0.1 to 10 GHz | 12.3 | 33.5 | above 1 |
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 394 ns | 407 ns | at most 1000 ns |
-| power, reference included | 8.25 mW | | at most 12 mW |
+| wake-up, worst of three wakes | 386 ns | 399 ns | at most 1000 ns |
+| power, reference included | 8.28 mW | | at most 12 mW |
 | supply current asleep | 0.047 uA | | |
 
-The asleep current row is judged at ff, 1.98 V and 85 C, where the sign-off run (below) gives
-0.070 uA against the 2 uA limit. Over 20 fixed-seed mismatch samples at tt the sign-off run gives
-S21 from 21.5 to 23.6 dB, a gain step from 10.3 to 12.3 dB and power from 7.0 to 8.7 mW.
+The sign-off run (`signoff run signoff/dapwing.toml`, schematic, runs in build/signoff/dapwing)
+meets every binding row at all five corners. Its spread is in the next table, and the asleep
+current, which the specification judges at ff_hot, is 0.070 uA there.
 
-The corners are not closed. In the sign-off run (`signoff run signoff/dapwing.toml`, schematic,
-runs in build/signoff/dapwing) high-gain S21 ranges from 17.5 dB at ss_hot to 37.2 dB at ff_cold,
-where K falls to -0.04 and the amplifier is close to oscillating. The rows that fail are listed in
-signoff/pending with their worst figures.
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| S21, high gain (dB) | 22.0 | 18.1 | 21.3 | 22.0 | 29.6 |
+| gain step (dB) | 10.3 | 10.4 | 8.2 | 10.6 | 9.1 |
+| noise figure (dB) | 2.82 | 3.86 | 2.32 | 3.31 | 1.97 |
+| largest S11, high gain (dB) | -21.7 | -19.9 | -19.5 | -14.5 | -12.8 |
+| smallest K, high gain | 12.3 | 17.7 | 12.5 | 10.4 | 3.9 |
+| worst wake, low gain (ns) | 399 | 361 | 518 | 348 | 346 |
+
+Over 20 fixed-seed mismatch samples at tt the same run gives S21 from 20.7 to 22.6 dB, a gain step
+from 9.7 to 11.5 dB and power from 7.0 to 8.7 mW. The gain step at ss_cold has the least margin,
+and S22 in low gain reaches -4.9 dB at ff_hot, which no row judges. The corners are not closed yet
+(see signoff/pending).
 
 ## Pins
 
@@ -64,14 +74,16 @@ signoff/pending with their worst figures.
 | IREF | input | 50 uA reference current, sunk to VSS |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | must reach the board ground through at most 0.1 nH |
+| GND | ground | board ground, where Ls returns on its own path (the drawn core's S1 pin carries Ls) |
 
 The reference may be switched off while EN is low, because the IP then holds the IREF pin low.
 It must be on and settled at 50 uA at least 200 ns before EN rises, which is the lead time the
 wake-up benches use.
 
-The ground limit comes from the output current. It returns through the VSS connection, which is
-shared with the input loop, so a 1 nH bond wire on VSS makes the amplifier oscillate in high gain.
-An exposed pad with downbonds meets the 0.1 nH.
+The ground limits come from the output current, which returns through the VSS connection. When Ls
+also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With Ls
+on its own return, K at ff_cold is 3.9 with 0.1 nH on VSS and falls to 1.5 at 0.2 nH. An exposed pad
+with downbonds meets the 0.1 nH.
 
 | EN | HG | state |
 |---|---|---|
@@ -97,7 +109,8 @@ that everything that failed is in signoff/pending.
 ## Benches
 
 Every bench is an ngspice deck in benches/ that includes benches/board.spice. The board feeds VDD
-through 1 nH and 0.2 ohm, returns VSS through 0.1 nH and 0.2 ohm, drives EN and HG from
+through 1 nH and 0.2 ohm, returns VSS through 0.1 nH and 0.2 ohm, returns Ls straight to the board
+ground, drives EN and HG from
 sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the 50 uA reference from the supply
 so that it ramps with it. The measurement code is the Python package `dapwing`, which reads the
 binary raw files each deck writes.
@@ -120,7 +133,7 @@ final is less than 20 dB above the envelope just before EN rose, two finals of o
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_bias, lna_pdn) |
-| spice/ | lna_core (the cells wired), dapwing_lna (the core and its coils), the coil model |
+| spice/ | lna_core (the cells wired), dapwing_lna (the core and its coils, with the board ground GND for Ls), the coil model |
 | benches/ | the ngspice decks and the board around the IP |
 | dapwing/ | measurement code |
 | tests/ | tests of the measurement code, with their decks in tests/cases/ |

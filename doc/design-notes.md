@@ -1,7 +1,9 @@
 # Design notes
 
 Each entry is a failure we met while designing Dapwing, with its cause and the fix that went in.
-Figures come from the schematic at tt (1.8 V, 27 C) unless an entry says otherwise.
+Figures are from schematics at tt (1.8 V, 27 C) unless an entry says otherwise. The stage and bias
+entries were found with stand-alone stage and bias testbenches during the first cut, which ideal
+sources fed and which are not kept in the repository. The board entry names its runs.
 
 ## Stage one
 
@@ -43,15 +45,18 @@ is now nfet_01v8_lvt and the PMOS half wider.
 **Cascode bias from a low-current diode stack was too slow.** A diode stack at 37.5 uA recharged the
 29 pF VCASH reservoir in 535 ns after a warm wake and took 1.8 us from cold, because the stack's
 conductance (about 0.2 mS) sets the tail. A flipped voltage follower fixed the speed but is a local
-feedback loop, which the architecture does not have and whose stability nobody had shown. We went
+feedback loop, which the architecture does not have and whose stability had not been shown. We went
 back to a diode stack (nfet_01v8 on nfet_01v8_lvt) fed with 125 uA from the PMOS mirror. The
-power-up wake is 394 ns in high gain against 288 ns with the follower, and VCAS sits at 1.53 V. The
-extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row easily absorbs.
+power-up wake at tt was 394 ns in high gain against 288 ns with the follower, and VCAS sits at
+1.53 V. The extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row
+easily absorbs.
 
 ## Board
 
-**Oscillation with a 1 nH ground wire.** With VSS returned through the same 1 nH wire as VDD, the
-output current returns through the shared inductance into the input loop, and K fell to -0.16 near
-2.24 GHz in high gain. The amplifier needs its VSS pin on the board ground with at most 0.1 nH (an
-exposed pad with downbonds), where K stays above 2 in the stage bench, and every bench now models
-that 0.1 nH. At 0.12 nH S11 and S22 already miss their targets.
+**Oscillation through a shared ground.** With Ls returned through the IP's VSS pin and VSS on a 1 nH
+wire, the output current returned through the same inductance as the input loop. In the stage
+bench K fell to -0.16 near 2.24 GHz, and on the whole amplifier (sparam bench, `--at lvss=1n`) to
+-0.47 with S11 above 0 dB. Even 0.1 nH left K at 1.20 at tt and -0.04 at ff_cold, where S21 peaked
+at 37 dB and the gain step and S11 rows failed. Ls is an off-chip coil, so it now returns straight
+to the board ground on its own path (the GND port of dapwing_lna), and the VSS connection is
+limited to 0.1 nH, which every bench models. K is now 12.3 at tt and 3.9 at ff_cold.
