@@ -12,6 +12,10 @@ rsource rfin 0 50
 rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
+* Gear integration, because trapezoidal integration rings point to point in the supply
+* loop after each control edge and the window means pick that up.
+.options method=gear
+
 .control
 save v(supply) i(vsupply)
 tran 1n 2u 0 10n

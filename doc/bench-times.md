@@ -12,8 +12,8 @@ and not as a bound.
 | noise | 1.81 | 0.13 | 1.17 |
 | wakeup_hg | 136.0 | 0.56 | 135.7 |
 | wakeup_lg | 134.5 | 0.52 | 134.1 |
-| standby | 2.30 | 0.15 | 1.71 |
-| power | 2.02 | 0.13 | 1.37 |
+| standby | 2.31 | 0.13 | 1.65 |
+| power | 1.91 | 0.12 | 1.22 |
 
 Each wake-up bench runs two transients: 6.5 us with the long-sleep and warm wakes, and 3.4 us after
 a supply ramp, with the tone on only around each wake and a 25 ps step limit. At about 2.3 minutes

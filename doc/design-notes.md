@@ -60,3 +60,12 @@ bench K fell to -0.16 near 2.24 GHz, and on the whole amplifier (sparam bench, `
 at 37 dB and the gain step and S11 rows failed. Ls is an off-chip coil, so it now returns straight
 to the board ground on its own path (the GND port of dapwing_lna), and the VSS connection is
 limited to 0.1 nH, which every bench models. K is now 12.3 at tt and 3.9 at ff_cold.
+
+## Benches
+
+**Standby current rang point to point.** After the HG edge in the standby bench, with EN low, the
+delivered current alternated between +690 nA and -654 nA on successive 20 ns steps for the rest of
+the run. This is the trapezoidal rule ringing in the stiff supply loop (bond wire and bypass), not a
+circuit oscillation, but the window mean depended on it (16.7 nA). The standby and power benches now
+use Gear integration, and the same window reads 16.9 to 22.4 nA with a mean of 19.4 nA. The wake-up
+benches keep the trapezoidal rule, because Gear damps the 2.44 GHz tone.
