@@ -47,7 +47,8 @@ described under Benches. Nothing has been extracted from a layout yet.
 
 The sign-off run (`signoff run signoff/dapwing.toml`, schematic, runs in build/signoff/dapwing)
 meets every binding row at all five corners. Its spread is in the next table, and the asleep
-current, which the specification judges at ff_hot, is 0.070 uA there.
+current, which the specification judges at ff_hot, is 0.070 uA there with HG high and
+0.064 uA with HG low.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
