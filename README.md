@@ -18,13 +18,14 @@ RFIN ─ Lg ─ G1 ┤Cin├ M1 ┐        │                │               
                Cex │    M2 ── D1 ┴─┤Cc2├ M3 ── D2 ┴─┤Cc3├ M4 ── D3 ┴─┤Cout├─ RFOUT
                    S1   │VCAS        │     S2   │shunt │     S3
                    Ls   │            │    footer│(HG)  │    footer
-                  VSS   │            │          │      │
+                  GND   │            │          │      │
 IREF ─ pdn ─ bias mirror ─ hold gates and settling caps ─ VB1, VB2, VB3, VCAS
 EN ─── pdn (switches, footers, VCAS pull-down)      HG ─── bias (stage-two leg), gain switch
 ```
 
 The coils Lg, Ls, L1, L2 and L3 are off-chip parts, each modelled as an inductor with the series
-resistance that gives Q = 8 at 2.44 GHz.
+resistance that gives Q = 8 at 2.44 GHz. Ls returns to the board ground (GND), not to VSS, for the
+reason given under Pins.
 
 ## Results
 
