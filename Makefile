@@ -11,9 +11,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlists
 
 setup: build/.setup
-build/.setup: requirements.txt
+build/.setup: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 
 netlists: $(NETLISTS)

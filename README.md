@@ -62,7 +62,10 @@ current, which the specification judges at ff_hot, is 0.070 uA there with HG hig
 
 Over 20 fixed-seed mismatch samples at tt the same run gives S21 from 20.7 to 22.6 dB, a gain step
 from 9.7 to 11.5 dB and power from 7.0 to 8.7 mW. The gain step at ss_cold has the least margin,
-and S22 in low gain reaches -4.9 dB at ff_hot, which no row judges. The corners are not closed yet
+and S22 in low gain reaches -4.9 dB at ff_hot, which no row judges. The mirror legs of stages two
+and three do not track at ff_cold, where the two stages draw 1.37 and 2.17 mA and supply power
+reaches 12.2 mW (`signoff sim signoff/dapwing.toml power --corner ff_cold`, schematic). The power
+row is judged at tt only. The corners are not closed yet
 (see signoff/pending).
 
 ## Pins
@@ -84,7 +87,8 @@ wake-up benches use.
 
 The ground limits come from the output current, which returns through the VSS connection. When Ls
 also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With Ls
-on its own return, K at ff_cold is 3.9 with 0.1 nH on VSS and falls to 1.5 at 0.2 nH. An exposed pad
+on its own return, K at ff_cold is 3.9 with 0.1 nH on VSS and falls to 1.5 at 0.2 nH (`signoff sim
+signoff/dapwing.toml sparam --corner ff_cold --at lvss=0.1n,0.2n`, schematic). An exposed pad
 with downbonds meets the 0.1 nH.
 
 | EN | HG | state |
@@ -96,7 +100,7 @@ with downbonds meets the 0.1 nH.
 ## Building and running
 
 The project needs the tools of the chip machine (ngspice, xschem, the SKY130 PDK under PDK_ROOT) and
-`signoff`, the project's sign-off command. Python packages come from requirements.txt and are
+`signoff`, the project's sign-off command. The Python packages listed in pyproject.toml are
 installed by the make targets.
 
 ```
