@@ -60,8 +60,8 @@ tests of the measurement code in tests/.
    * - 5
      - Rb1 charging Cin and Cgs could not settle M1's gate in the planned four time constants.
      - minor
-     - The plan books six time constants and a 600 ns cold wake. Rb1 is 9.9 kohm and Rb1 times the
-       gate node is about 60 ns.
+     - The plan books six time constants and a 600 ns cold wake. Rb1 is 9.9 kohm, and from the device
+       values (a hand estimate) Rb1 times the gate node is about 60 ns.
      - ``wakeup_hg`` and ``wakeup_lg`` at ss_cold (long-sleep, power-up and warm wakes).
      - Schematic, sign-off run. ss_cold high gain: power-up wake 527 ns (the worst), long sleep
        139 ns. Low gain: 518 ns. Note that the DC operating point with EN low does not leave the held
@@ -90,7 +90,7 @@ tests of the measurement code in tests/.
      - The corner allowance on S21 was 3 dB where about 5 dB is lost to gm and tank detuning.
      - minor
      - The tt target is 21 dB or more with a 5 dB allowance, and the loaded Q at D1 and D2 stays at
-       or below 4 (3.35 and 3.58 at tt).
+       or below 4 (3.35 and 3.58 at tt, from the first-cut stage testbench, which is not kept).
      - ``sparam`` at ss_hot and ff_cold.
      - Schematic, sign-off run: S21 18.1 dB at ss_hot and 29.6 dB at ff_cold, gain step 8.2 to
        10.6 dB, K at least 3.9. Before the ground fix of row 11, ff_cold gave 37.2 dB with K of
@@ -106,7 +106,8 @@ tests of the measurement code in tests/.
      - In low gain M3's gate sees several hundred mV at the stretch IIP3, and a weakly inverted M3
        would cap IIP3 near -24 dBm.
      - minor
-     - M3 stays in strong inversion at 0.27 mA (2 Id/gm of 0.21 V) and the shunt gives most of the
+     - M3 stays in strong inversion at 0.27 mA (2 Id/gm of 0.21 V in the first-cut stage testbench,
+       which is not kept) and the shunt gives most of the
        step.
      - ``make iip3`` and the model's iip3_lg_dbm.
      - Not run. Neither the model nor the iip3 target exists yet.

@@ -144,7 +144,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l26 lab=PG}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=VCASM}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
-T {cascode leg, 125 uA} 1740 60 0 0 0.2 0.2 {}
+T {cascode leg, 107 uA at tt} 1740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=Mb1
 L=0.15
 W=5.2
@@ -163,7 +163,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l29 lab=X1R}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=VB1M}
 C {lab_pin.sym} 20 430 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l32 lab=VSS}
-T {1/50 of M1, one finger} -60 460 0 0 0.2 0.2 {}
+T {1/46 of M1, one finger} -60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mcr
 L=0.15
 W=2.6

@@ -46,10 +46,20 @@ is now nfet_01v8_lvt and the PMOS half wider.
 29 pF VCASH reservoir in 535 ns after a warm wake and took 1.8 us from cold, because the stack's
 conductance (about 0.2 mS) sets the tail. A flipped voltage follower fixed the speed but is a local
 feedback loop, which the architecture does not have and whose stability had not been shown. We went
-back to a diode stack (nfet_01v8 on nfet_01v8_lvt) fed with 125 uA from the PMOS mirror. The
-power-up wake at tt was 394 ns in high gain against 288 ns with the follower, and VCAS sits at
-1.53 V. The extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row
-easily absorbs.
+back to a diode stack (nfet_01v8 on nfet_01v8_lvt) fed from a PMOS leg drawn at 2.5 times the
+stage-one leg. It carries 107 uA at tt and only 41 uA at ss_cold, where VCAS (1.58 V) sits close to
+the 1.62 V supply and the PMOS leaves saturation. In `make tt` on each version, the power-up wake at
+tt was 394 ns in high gain against 288 ns with the follower, and VCAS sits at The extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row easily
+absorbs.
+
+**Mirror legs for stages two and three do not track over corners (open).** With `signoff sim
+signoff/dapwing.toml power --corner ...` and an operating point on each run, M3 draws 0.83 mA at tt
+but 1.37 mA at ff_cold, and M4 1.13 mA at tt but 2.17 mA at ff_cold, while M1 stays within 2.17 to
+2.44 mA. The legs are 0.77 to 2.3 um wide against 5 um fingers in the RF devices, so the
+narrow-width effect and the different Vds move apart with process and temperature. Supply power at
+ff_cold reaches 12.2 mW, where no row judges it, and the high-gain S21 there is 29.6 dB. The fix is
+to draw each leg from the RF device's own finger width. That belongs to closing the corners and is
+not done yet.
 
 ## Board
 
@@ -62,6 +72,10 @@ to the board ground on its own path (the GND port of dapwing_lna), and the VSS c
 limited to 0.1 nH, which every bench models. K is now 12.3 at tt and 3.9 at ff_cold.
 
 ## Benches
+
+**Noise bench gave no per-block figures.** `.noise` without its points-per-summary argument keeps
+no per-device vectors, and the measurement code refuses a run whose device contributions do not add
+up to the total. The deck now ends its `noise` line with a 1.
 
 **Standby current rang point to point.** After the HG edge in the standby bench, with EN low, the
 delivered current alternated between +690 nA and -654 nA on successive 20 ns steps for the rest of
