@@ -4,9 +4,10 @@ BENCHES := sparam noise wakeup_hg wakeup_lg standby power
 PYTHON ?= python3
 JOBS ?= 6
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists tt test signoff clean
+.PHONY: all setup netlists layout tt test signoff clean
 
 all: netlists
 
@@ -24,6 +25,19 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --tcl 'set undo_type memory' \
 	  --rcfile $(XSCHEMRC) -o build/xschem $<
 	test -s $@
+
+# the drawn core, and its level-above netlist for LVS without the estimated wire loads
+layout: build/layout/lna_core.mag build/lvs/lna_core.spice
+
+build/layout/lna_core.mag: layout/lna_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
+	test -s $@ && test -s build/layout/lna_core.gds
+
+build/lvs/lna_core.spice: spice/lna_core.spice
+	mkdir -p build/lvs
+	grep -v '^cw_' $< > $@
 
 # typical-corner benches and their table
 tt: setup netlists

@@ -16,9 +16,10 @@ cmixer rfout 0 0.15p
 * loop after each control edge and the window means pick that up.
 .options method=gear
 
+* Each stage's current is read in its drain coil, which stays outside the drawn core.
 .control
-save v(supply) i(vsupply)
+save v(supply) i(vsupply) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1) i(l.xdut.xl3.l1)
 tran 1n 2u 0 10n
-write power.raw v(supply) i(vsupply)
+write power.raw v(supply) i(vsupply) i(l.xdut.xl1.l1) i(l.xdut.xl2.l1) i(l.xdut.xl3.l1)
 .endc
 .end

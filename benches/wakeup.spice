@@ -1,6 +1,6 @@
 * Dapwing wake-up stimulus, shared by both gain ranges
-* Run 1 holds the supply and wakes twice (a long sleep from the DC operating point with EN low,
-* then a warm wake after 2 us of sleep). Run 2 ramps the supply from 0 with EN low and wakes once.
+* Run 1 holds the supply and wakes twice (a long sleep, then a warm wake after 2 us of sleep).
+* Run 2 ramps the supply from 0 with EN low and wakes once.
 .include benches/board.spice
 .param powerup=0 shift=0 lead=200n
 .param tone_amplitude=6.3246m
@@ -21,12 +21,16 @@ vtone_gate tone_gate 0 pwl(0 0 {0.05u+shift} 0 {0.06u+shift} 1
 btone emf 0 v = {tone_amplitude} * sin(2*3.141592653589793*2.44e9*time) * v(tone_gate)
 rsource emf rfin 50
 
+* A long sleep leaks the held nodes to near 0 V, while the DC point with EN low leaves them at
+* a gmin balance near VDD/2, so they start from 0 V. The supply ramp of run 2 starts at 0 V anyway.
+.ic v(xdut.xcore.vb1)=0 v(xdut.xcore.vb2)=0 v(xdut.xcore.vb3)=0 v(xdut.xcore.vcash)=0
+
 * mixer input
 rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
 .control
-save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.xpdn.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)
+save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)
 tran 5p 6.5u 0 25p
 write wakeup_sleep.raw v(en) v(emf) v(rfout)
 
@@ -34,8 +38,8 @@ write wakeup_sleep.raw v(en) v(emf) v(rfout)
 meas tran vb1_asleep_v find v(xdut.xcore.vb1) at=0.25u
 meas tran vb2_asleep_v find v(xdut.xcore.vb2) at=0.25u
 meas tran vb3_asleep_v find v(xdut.xcore.vb3) at=0.25u
-meas tran vcash_asleep_v find v(xdut.xcore.xpdn.vcash) at=0.25u
-meas tran vcash_warm_min_v min v(xdut.xcore.xpdn.vcash) from=4.4u to=5.4u
+meas tran vcash_asleep_v find v(xdut.xcore.vcash) at=0.25u
+meas tran vcash_warm_min_v min v(xdut.xcore.vcash) from=4.4u to=5.4u
 meas tran vcas_final_v avg v(xdut.xcore.vcas) from=6.3u to=6.5u
 let vcas_dip_pct = 100 * (vcas_final_v - vcash_warm_min_v) / vcas_final_v
 print vcas_dip_pct

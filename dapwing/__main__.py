@@ -10,6 +10,7 @@ from .errors import MeasurementError
 BAND = (2.40e9, 2.48e9)
 WIDE = (0.1e9, 10e9)
 CENTRE = 2.44e9
+STAGE_COILS = ("l.xdut.xl1.l1", "l.xdut.xl2.l1", "l.xdut.xl3.l1")
 
 
 class Parser(argparse.ArgumentParser):
@@ -96,8 +97,19 @@ def standby_figures(arguments):
 def power_figures(arguments):
     if len(arguments.window) != 1:
         raise MeasurementError("power takes exactly one --window")
-    power = supply.delivered_power(arguments.folder / "power.raw", arguments.window[0])
-    return {"p_hg_mw": power * 1e3}
+    path = arguments.folder / "power.raw"
+    window = arguments.window[0]
+    figures = {"p_hg_mw": supply.delivered_power(path, window) * 1e3}
+
+    # each drain coil runs from its stage's drain to VDD, so a stage's current reads negative
+    total = supply.delivered_currents(path, [window])[0]
+    stages = [-current for current in supply.branch_means(path, window, STAGE_COILS)]
+    for number, current in enumerate(stages, start=1):
+        if current < 0:
+            raise MeasurementError(f"{path}: stage {number} current reads {current:.4g} A")
+        figures[f"i_stage{number}_ma"] = current * 1e3
+    figures["i_bias_ma"] = (total - sum(stages)) * 1e3
+    return figures
 
 
 def _parser():

@@ -56,6 +56,14 @@ def delivered_currents(path, windows, source="vsupply"):
     return means
 
 
+def branch_means(path, window, branches):
+    """Mean of each branch current over a window, in A, as ngspice gives it."""
+    plot = find_plot(path, ("time", *(f"i({branch})" for branch in branches)))
+    time = plot.real("time")
+    start, stop = window
+    return [window_mean(time, plot.real(f"i({branch})"), start, stop) for branch in branches]
+
+
 def delivered_power(path, window, node="supply", source="vsupply"):
     """Mean of v(node) times the delivered current over a window, in W."""
     plot, time, current = _delivered(path, source, (f"v({node})",))

@@ -5,5 +5,22 @@ xstage2 D1 D2 S2 VB2 VDD VSS lna_stage2
 xstage3 D2 D3 RFOUT S3 VB3 VDD VSS lna_stage3
 xgain D2 HG VDD lna_gain_switch
 xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSS lna_bias
-xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS S2 S3 VDD VSS lna_pdn
+xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD VSS lna_pdn
+
+* estimated wire loads of the inter-cell wires, from the floorplan
+cw_d1 D1 VSS 20f
+cw_d2 D2 VSS 10f
+cw_d3 D3 VSS 20f
+cw_vb1 VB1 VSS 20f
+cw_vb2 VB2 VSS 20f
+cw_vb3 VB3 VSS 20f
+cw_vcas VCAS VSS 20f
+cw_iref IREF VSS 20f
+cw_iref_i IREF_I VSS 10f
+cw_vb1m VB1M VSS 10f
+cw_vb2m VB2M VSS 10f
+cw_vb3m VB3M VSS 10f
+cw_vcasm VCASM VSS 10f
+cw_s2 S2 VSS 5f
+cw_s3 S3 VSS 5f
 .ends lna_core

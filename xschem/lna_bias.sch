@@ -90,8 +90,8 @@ C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
 T {stage one leg, 50 uA} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mp2
 L=0.35
-W=15
-nf=6
+W=35
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,11 +106,11 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VB2M}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {stage two leg, 37.5 uA} 1140 60 0 0 0.2 0.2 {}
+T {stage two leg, 87.5 uA} 1140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mp3
 L=0.35
-W=15
-nf=6
+W=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=PG}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=VB3M}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {stage three leg, 37.5 uA} 1440 60 0 0 0.2 0.2 {}
+T {stage three leg, 50 uA} 1440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mpc
 L=0.35
 W=50
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VDD}
 T {cascode leg, 107 uA at tt} 1740 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=Mb1
 L=0.15
-W=5.2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,10 +163,10 @@ C {lab_pin.sym} 20 370 0 0 {name=l29 lab=X1R}
 C {lab_pin.sym} -20 400 0 0 {name=l30 lab=VB1M}
 C {lab_pin.sym} 20 430 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l32 lab=VSS}
-T {1/46 of M1, one finger} -60 460 0 0 0.2 0.2 {}
+T {one M1 finger, 1/48} -60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mcr
 L=0.15
-W=2.6
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,10 +182,10 @@ C {lab_pin.sym} 320 370 0 0 {name=l33 lab=VB1M}
 C {lab_pin.sym} 280 400 0 0 {name=l34 lab=VCASM}
 C {lab_pin.sym} 320 430 0 0 {name=l35 lab=X1R}
 C {lab_pin.sym} 320 400 0 0 {name=l36 lab=VSS}
-T {1/46 of M2, copies M1 drain} 240 460 0 0 0.2 0.2 {}
+T {M2 density, copies M1 drain} 240 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Mb3
 L=0.15
-W=2.3
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -201,10 +201,10 @@ C {lab_pin.sym} 620 370 0 0 {name=l37 lab=VB3M}
 C {lab_pin.sym} 580 400 0 0 {name=l38 lab=VB3M}
 C {lab_pin.sym} 620 430 0 0 {name=l39 lab=R3}
 C {lab_pin.sym} 620 400 0 0 {name=l40 lab=VSS}
-T {1/32 of M4, narrow-width trimmed} 540 460 0 0 0.2 0.2 {}
+T {one M4 finger, 1/16} 540 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=Mr3
 L=0.15
-W=1.75
+W=3.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +220,7 @@ C {lab_pin.sym} 920 370 0 0 {name=l41 lab=R3}
 C {lab_pin.sym} 880 400 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 920 430 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 400 0 0 {name=l44 lab=VSS}
-T {S3 footer replica, 1/32} 840 460 0 0 0.2 0.2 {}
+T {one Mf3 finger, 1/16} 840 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=Mc2
 L=0.15
 W=12
@@ -259,17 +259,9 @@ C {lab_pin.sym} 1480 400 0 0 {name=l50 lab=VCASM}
 C {lab_pin.sym} 1520 430 0 0 {name=l51 lab=NC}
 C {lab_pin.sym} 1520 400 0 0 {name=l52 lab=VSS}
 T {upper diode, near M2 density} 1440 460 0 0 0.2 0.2 {}
-C {capa.sym} 2400 400 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 2400 370 0 0 {name=l61 lab=PG}
-C {lab_pin.sym} 2400 430 0 0 {name=l62 lab=VSS}
-T {estimated wire load} 2340 460 0 0 0.2 0.2 {}
-C {capa.sym} 2700 400 0 0 {name=Cw2 value=10f}
-C {lab_pin.sym} 2700 370 0 0 {name=l63 lab=IREF_I}
-C {lab_pin.sym} 2700 430 0 0 {name=l64 lab=VSS}
-T {estimated wire load} 2640 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mb2a
 L=0.15
-W=0.77
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,10 +277,10 @@ C {lab_pin.sym} 20 770 0 0 {name=l65 lab=VB2M}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=VB2M}
 C {lab_pin.sym} 20 830 0 0 {name=l67 lab=R2A}
 C {lab_pin.sym} 20 800 0 0 {name=l68 lab=VSS}
-T {high gain, 1/21 of M3 trimmed} -60 860 0 0 0.2 0.2 {}
+T {one M3 finger, 1/8} -60 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=Mr2a
 L=0.15
-W=1.7
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -304,10 +296,10 @@ C {lab_pin.sym} 320 770 0 0 {name=l69 lab=R2A}
 C {lab_pin.sym} 280 800 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 320 830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 320 800 0 0 {name=l72 lab=VSS}
-T {S2 footer replica} 240 860 0 0 0.2 0.2 {}
+T {one Mf2 finger, 1/8} 240 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Msb
 L=0.15
-W=1
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -326,7 +318,7 @@ C {lab_pin.sym} 620 800 0 0 {name=l76 lab=VSS}
 T {adds a unit in low gain} 540 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=Mb2b
 L=0.15
-W=1.31
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,7 +336,7 @@ C {lab_pin.sym} 920 830 0 0 {name=l79 lab=R2B}
 C {lab_pin.sym} 920 800 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=Mr2b
 L=0.15
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,7 +354,7 @@ C {lab_pin.sym} 1220 830 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Msc
 L=0.15
-W=1
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,7 +373,7 @@ C {lab_pin.sym} 1520 800 0 0 {name=l88 lab=VSS}
 T {adds a unit in low gain} 1440 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=Mb2c
 L=0.15
-W=1.31
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -399,7 +391,7 @@ C {lab_pin.sym} 1820 830 0 0 {name=l91 lab=R2C}
 C {lab_pin.sym} 1820 800 0 0 {name=l92 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=Mr2c
 L=0.15
-W=2
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

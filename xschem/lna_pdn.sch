@@ -15,6 +15,7 @@ C {iopin.sym} -400 -260 0 0 {name=p8 lab=VB1}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=VB2}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VB3}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VCAS}
+C {iopin.sym} -400 -100 0 0 {name=p16 lab=VCASH}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=S2}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=S3}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=VDD}
@@ -134,7 +135,7 @@ T {S2 footer, 21 mV at 0.8 mA} 1440 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mf3
 L=0.15
 W=60
-nf=12
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,18 +349,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=C3 model=cap_mim_m3_1 W=16 
 C {lab_pin.sym} 1200 770 0 0 {name=l73 lab=VB3}
 C {lab_pin.sym} 1200 830 0 0 {name=l74 lab=VSS}
 T {about 0.5 pF} 1140 860 0 0 0.2 0.2 {}
-C {capa.sym} 1500 800 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1500 770 0 0 {name=l75 lab=VCAS}
-C {lab_pin.sym} 1500 830 0 0 {name=l76 lab=VSS}
-T {estimated wire load} 1440 860 0 0 0.2 0.2 {}
-C {capa.sym} 1800 800 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 1800 770 0 0 {name=l77 lab=VCASH}
-C {lab_pin.sym} 1800 830 0 0 {name=l78 lab=VSS}
-T {estimated wire load} 1740 860 0 0 0.2 0.2 {}
-C {capa.sym} 2100 800 0 0 {name=Cw3 value=20f}
-C {lab_pin.sym} 2100 770 0 0 {name=l79 lab=IREF}
-C {lab_pin.sym} 2100 830 0 0 {name=l80 lab=VSS}
-T {estimated wire load} 2040 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=Ch1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l81 lab=VCASH}
 C {lab_pin.sym} 0 1230 0 0 {name=l82 lab=VSS}

@@ -87,11 +87,3 @@ C {lab_pin.sym} 1000 270 0 0 {name=l26 lab=D1}
 C {lab_pin.sym} 1000 330 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 980 300 0 0 {name=l28 lab=VSS}
 T {de-Q, loaded Q near 4} 1040 340 0 0 0.2 0.2 {}
-C {capa.sym} 1250 300 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1250 270 0 0 {name=l29 lab=GATE}
-C {lab_pin.sym} 1250 330 0 0 {name=l30 lab=VSS}
-T {estimated wire load} 1290 340 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cw2 value=20f}
-C {lab_pin.sym} 0 570 0 0 {name=l31 lab=D1}
-C {lab_pin.sym} 0 630 0 0 {name=l32 lab=VSS}
-T {estimated wire load} 40 640 0 0 0.2 0.2 {}

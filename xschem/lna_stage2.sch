@@ -22,7 +22,7 @@ T {gate bias feed} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3
 L=0.15
 W=10
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,3 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l12 lab=D2}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l14 lab=VSS}
 T {de-Q, sets high-gain load} 1040 40 0 0 0.2 0.2 {}
-C {capa.sym} 1250 0 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 1250 -30 0 0 {name=l15 lab=D2}
-C {lab_pin.sym} 1250 30 0 0 {name=l16 lab=VSS}
-T {estimated wire load} 1290 40 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ T {gate bias feed} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4
 L=0.15
 W=40
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=Cout1 model=cap_mim_m3_1 W=13
 C {lab_pin.sym} 1000 -30 0 0 {name=l12 lab=D3}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=RFOUT}
 T {series arm of the output L-match} 1040 40 0 0 0.2 0.2 {}
-C {capa.sym} 1250 0 0 0 {name=Cw1 value=20f}
-C {lab_pin.sym} 1250 -30 0 0 {name=l14 lab=D3}
-C {lab_pin.sym} 1250 30 0 0 {name=l15 lab=VSS}
-T {estimated wire load} 1290 40 0 0 0.2 0.2 {}
