@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff clean
+.PHONY: all setup netlists layout tt test signoff crossings mismatch currents clean
 
 all: netlists
 
@@ -43,6 +43,31 @@ build/lvs/lna_core.spice: spice/lna_core.spice
 tt: setup netlists
 	signoff sim signoff/dapwing.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 	cat build/tt/spec/table.md
+
+# runs outside CI, recorded in runs/ with their command and date, failed rows too
+CROSSINGS := ss_cold_rclow,ff_hot_lowvdd_rchigh,ff_cold_rchigh,tt_rclow,tt_rchigh
+CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+RECORD_HEAD = echo "\# $(1)"; echo; echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command: \`$(2)\`, which"; \
+  echo "exited with status $$status."; echo
+RECORD = { $(call RECORD_HEAD,$(1),$(2)); cat $(3)/spec/table.md; } > runs/$@.md
+
+crossings: setup netlists
+	status=0; signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+	$(call RECORD,Corner crossings,signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0,build/crossings)
+
+mismatch: setup netlists
+	status=0; signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20 -j $(JOBS) \
+	  --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
+	$(call RECORD,Mismatch at ss_cold,signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20,build/mismatch)
+
+# each stage's current at every corner, the power bench's extra figures
+currents: setup netlists
+	status=0; signoff sim signoff/dapwing.toml power --corner $(CORNERS) --samples 0 -j $(JOBS) \
+	  --out build/currents > build/currents.log 2>&1 || status=$$?; \
+	{ $(call RECORD_HEAD,Stage currents,signoff sim signoff/dapwing.toml power --corner $(CORNERS) --samples 0); \
+	  $(PYTHON) -m dapwing table build/currents/spec/power p_hg_mw i_stage1_ma i_stage2_ma i_stage3_ma i_bias_ma; \
+	} > runs/$@.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import noise, sparams, supply, wakeup
+from . import noise, report, sparams, supply, wakeup
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -112,6 +112,10 @@ def power_figures(arguments):
     return figures
 
 
+def table_text(arguments):
+    return report.corner_table(arguments.folder, arguments.names)
+
+
 def _parser():
     parser = Parser(prog="python3 -m dapwing", description="Dapwing bench figures")
     commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -142,6 +146,11 @@ def _parser():
 
     for command in commands.choices.values():
         command.add_argument("folder", type=Path, metavar="DIR", help="run folder")
+
+    command = commands.add_parser("table", help="figures of a bench's runs, one column per corner")
+    command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
+    command.add_argument("names", nargs="+", metavar="FIGURE")
+    command.set_defaults(run=table_text)
     return parser
 
 
@@ -153,6 +162,9 @@ def main(argv=None):
         raise
     except Exception as error:
         return _fail(error)
+    if isinstance(figures, str):
+        print(figures)
+        return 0
     for name, value in figures.items():
         print(f"{name} = {float(value)!r}")
     return 0

@@ -57,8 +57,30 @@ def test_standby_and_power(run_deck, tmp_path, capsys):
         result = figures(capsys, ["standby", str(tmp_path), "--window", "1e-6", "4.5e-6", "--window", "6e-6", "9.5e-6"])
         assert result["i_vdd_ua"] == pytest.approx(3.0, rel=1e-5)
         assert sorted([result["i_vdd_w1_ua"], result["i_vdd_w2_ua"]]) == pytest.approx([1.0, 3.0], rel=1e-5)
-    result = figures(capsys, ["power", str(tmp_path), "--window", "1e-6", "4.5e-6"])
-    assert result == pytest.approx({"p_hg_mw": 1.98 * 3e-3}, rel=1e-5)
+
+
+def test_power_and_stage_currents(run_deck, tmp_path, capsys):
+    source = run_deck("stage_currents.cir", tmp_path / "source")
+    shutil.copy(source / "stage_currents.raw", tmp_path / "power.raw")
+    result = figures(capsys, ["power", str(tmp_path), "--window", "1e-6", "2e-6"])
+    assert result == pytest.approx({
+        "p_hg_mw": 1.8 * 3.6, "i_stage1_ma": 1.0, "i_stage2_ma": 0.5, "i_stage3_ma": 2.0,
+        "i_bias_ma": 0.1,
+    }, rel=1e-4)
+
+
+def test_power_refuses_a_stage_feeding_the_supply(run_deck, tmp_path, capsys):
+    source = run_deck("stage_currents.cir", tmp_path / "source")
+    shutil.copy(source / "stage_currents_reversed.raw", tmp_path / "power.raw")
+    assert main(["power", str(tmp_path), "--window", "1e-6", "2e-6"]) == 1
+    assert "stage 2 current" in capsys.readouterr().err
+
+
+def test_power_needs_the_coil_currents(run_deck, tmp_path, capsys):
+    source = run_deck("supply_load.cir", tmp_path / "source")
+    shutil.copy(source / "supply_low_first.raw", tmp_path / "power.raw")
+    assert main(["power", str(tmp_path), "--window", "1e-6", "4.5e-6"]) == 1
+    assert "l.xdut.xl1.l1" in capsys.readouterr().err
 
 
 def test_wakeup_names(tmp_path, raw_writer, capsys):

@@ -1,0 +1,48 @@
+"""Figures of several bench runs side by side, one column per corner."""
+
+import re
+from pathlib import Path
+
+from .errors import MeasurementError
+
+ORDER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(path):
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def runs(folder):
+    """Figures of each run folder below FOLDER, by run name, typical corner first."""
+    logs = sorted(Path(folder).glob("*/post.log"))
+    if not logs:
+        raise MeasurementError(f"{folder}: no run holds a post.log")
+    found = {log.parent.name: read_figures(log) for log in logs}
+    rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
+    return {name: found[name] for name in sorted(found, key=rank)}
+
+
+def corner_table(folder, names):
+    """A Markdown table of NAMES over the runs; each value beside its change from tt."""
+    table = runs(folder)
+    lines = ["| figure | " + " | ".join(table) + " |", "|---" * (len(table) + 1) + "|"]
+    for name in names:
+        cells = []
+        for run, figures in table.items():
+            if name not in figures:
+                raise MeasurementError(f"{folder}/{run}: no figure {name}")
+            value = figures[name]
+            cell = f"{value:.3g}"
+            typical = table.get("tt", {}).get(name)
+            if run != "tt" and typical:
+                cell += f" ({100 * (value / typical - 1):+.0f} %)"
+            cells.append(cell)
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)

@@ -1,0 +1,39 @@
+import pytest
+
+from dapwing.__main__ import main
+from dapwing.errors import MeasurementError
+from dapwing.report import corner_table
+
+
+def write_runs(folder, runs):
+    for name, text in runs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "post.log").write_text(text)
+
+
+def test_table_orders_corners_and_gives_change_from_tt(tmp_path):
+    write_runs(tmp_path, {
+        "ff_cold": "i_stage2_ma = 1.25\n",
+        "tt": "i_stage2_ma = 1.0\n",
+        "ss_hot": "i_stage2_ma = 0.8\n",
+    })
+    lines = corner_table(tmp_path, ["i_stage2_ma"]).splitlines()
+    assert lines[0] == "| figure | tt | ss_hot | ff_cold |"
+    assert lines[2] == "| i_stage2_ma | 1 | 0.8 (-20 %) | 1.25 (+25 %) |"
+
+
+def test_table_refuses_a_missing_figure(tmp_path):
+    write_runs(tmp_path, {"tt": "p_hg_mw = 8.6\n", "ss_hot": "other = 1\n"})
+    with pytest.raises(MeasurementError, match="ss_hot: no figure p_hg_mw"):
+        corner_table(tmp_path, ["p_hg_mw"])
+
+
+def test_table_refuses_a_garbled_log(tmp_path, capsys):
+    write_runs(tmp_path, {"tt": "p_hg_mw = 8.6\nTraceback (most recent call last):\n"})
+    assert main(["table", str(tmp_path), "p_hg_mw"]) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_table_refuses_an_empty_folder(tmp_path):
+    with pytest.raises(MeasurementError, match="no run holds a post.log"):
+        corner_table(tmp_path, ["p_hg_mw"])

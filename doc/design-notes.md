@@ -49,17 +49,30 @@ feedback loop, which the architecture does not have and whose stability had not 
 back to a diode stack (nfet_01v8 on nfet_01v8_lvt) fed from a PMOS leg drawn at 2.5 times the
 stage-one leg. It carries 107 uA at tt and only 41 uA at ss_cold, where VCAS (1.58 V) sits close to
 the 1.62 V supply and the PMOS leaves saturation. In `make tt` on each version, the power-up wake at
-tt was 394 ns in high gain against 288 ns with the follower, and VCAS sits at The extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row easily
+tt was 394 ns in high gain against 288 ns with the follower. The extra 0.1 mA takes the bias above its 0.25 mA budget line, which the 12 mW row easily
 absorbs.
 
-**Mirror legs for stages two and three do not track over corners (open).** With `signoff sim
-signoff/dapwing.toml power --corner ...` and an operating point on each run, M3 draws 0.83 mA at tt
-but 1.37 mA at ff_cold, and M4 1.13 mA at tt but 2.17 mA at ff_cold, while M1 stays within 2.17 to
-2.44 mA. The legs are 0.77 to 2.3 um wide against 5 um fingers in the RF devices, so the
-narrow-width effect and the different Vds move apart with process and temperature. Supply power at
-ff_cold reaches 12.2 mW, where no row judges it, and the high-gain S21 there is 29.6 dB. The fix is
-to draw each leg from the RF device's own finger width. That belongs to closing the corners and is
-not done yet.
+**Mirror legs for stages two and three did not track over corners.** With the first cut's legs
+(0.77 um and 2.3 um single fingers against 5 um fingers in M3 and M4), M3 drew 0.83 mA at tt but
+1.37 mA at ff_cold and M4 1.13 mA against 2.17 mA, while M1 stayed within 2.17 to 2.44 mA. A
+single-finger test deck (one 2.5 um finger at L = 0.15 um copying a diode leg, drain at VDD, not
+kept) showed that a leg drawn from the RF device's own finger copies within -13 to +19 % of its tt
+ratio over the five corners even with its drain at Vgs, so the narrow-width error was most of the
+spread. The legs are now single fingers of their RF devices: M3 became eight 1.25 um fingers with
+a 1.25 um leg (1/8), M4 sixteen 2.5 um fingers with a 2.5 um leg (1/16), Mb1 one 5 um finger of
+M1 (1/48), and each replica footer is one finger of its footer (Mf3 became sixteen 3.75 um
+fingers). The PMOS feed was then trimmed at tt to 14 fingers for stage two and 8 for stage three.
+In `signoff sim signoff/dapwing.toml power --corner ...` (schematic) every stage now stays within
+-11 to +14 % of its tt current, and no local loop was needed.
+
+**Gain step fell to 7.1 dB with the new legs.** The unit-finger legs left the step at 8.8 dB at tt
+and 7.1 dB at ss_cold. Two causes were measured. The res_high_po shunt has about 73 ohm of end
+resistance, so shortening one resistor barely lowers the shunt, and the resistor moves by -15 to
++15 % over the corners, which alone spreads the step by about 2.4 dB. The gain switch now has two
+shunt resistors of 5.73 x 1.1 um in parallel and a 160 um PMOS, and the low-gain unit switches in
+the bias are 5 um wide. In `signoff sim signoff/dapwing.toml sparam --corner ...` (schematic) the
+step is 9.10 dB at ss_cold, 11.01 dB at tt and 12.54 dB at ff_hot. A lower stage-two de-Q
+resistor narrowed the spread to 2.7 dB but cost 1.4 dB of high-gain S21, so it was not kept.
 
 ## Board
 
@@ -72,6 +85,13 @@ to the board ground on its own path (the GND port of dapwing_lna), and the VSS c
 limited to 0.1 nH, which every bench models. K is now 12.3 at tt and 3.9 at ff_cold.
 
 ## Benches
+
+**Long-sleep wake started from a state that no sleep reaches.** The DC operating point with EN
+low leaves the held nodes near VDD/2 (a gmin balance), while a real long sleep leaks them toward
+0 V. The wake deck now sets VB1, VB2, VB3 and VCASH to 0 V by `.ic`, and probes VCASH as a net of
+lna_core, because nets inside an extracted leaf cannot be probed. At tt (`signoff sim
+signoff/dapwing.toml wakeup_hg --corner tt`, schematic) the held nodes read under 40 uV at 0.25 us
+and the long-sleep wake takes 376 ns.
 
 **Noise bench gave no per-block figures.** `.noise` without its points-per-summary argument keeps
 no per-device vectors, and the measurement code refuses a run whose device contributions do not add
