@@ -29,18 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core, and its level-above netlist for LVS without the estimated wire loads
 layout: build/layout/lna_core.mag build/lvs/lna_core.spice
 
-build/layout/lna_core.mag: layout/lna_core.tcl
+build/layout/lna_core.mag: layout/lna_core.tcl $(NETLISTS)
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
 	test -s $@ && test -s build/layout/lna_core.gds
 
+# The strap inductance goes too, and VSS_IN with it, because both straps are one VSS metal.
 build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
-	grep -v '^cw_' $< > $@
+	grep -v '^cw_\|^lw_\|^\.param' $< | sed 's/\bVSS_IN\b/VSS/g' > $@
 
 # typical-corner benches and their table
-tt: setup netlists
+tt: setup netlists layout
 	signoff sim signoff/dapwing.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 	cat build/tt/spec/table.md
 
@@ -51,18 +52,18 @@ RECORD_HEAD = echo "\# $(1)"; echo; echo "Written by \`make $@\` on $$(date -u +
   echo "exited with status $$status."; echo
 RECORD = { $(call RECORD_HEAD,$(1),$(2)); cat $(3)/spec/table.md; } > runs/$@.md
 
-crossings: setup netlists
+crossings: setup netlists layout
 	status=0; signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
 	$(call RECORD,Corner crossings,signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0,build/crossings)
 
-mismatch: setup netlists
+mismatch: setup netlists layout
 	status=0; signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20 -j $(JOBS) \
 	  --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
 	$(call RECORD,Mismatch at ss_cold,signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20,build/mismatch)
 
 # each stage's current at every corner, the power bench's extra figures
-currents: setup netlists
+currents: setup netlists layout
 	status=0; signoff sim signoff/dapwing.toml power --corner $(CORNERS) --samples 0 -j $(JOBS) \
 	  --out build/currents > build/currents.log 2>&1 || status=$$?; \
 	{ $(call RECORD_HEAD,Stage currents,signoff sim signoff/dapwing.toml power --corner $(CORNERS) --samples 0); \
@@ -72,8 +73,9 @@ currents: setup netlists
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run signoff/dapwing.toml -j $(JOBS)
+	signoff run signoff/lna_core.toml -j $(JOBS)
 
 clean:
 	rm -rf build

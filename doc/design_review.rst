@@ -1,14 +1,20 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later by reading the plan and the
-specification. Each row below is a case that broke the plan, what was changed, and the test or run
-that covers it. Runs name their command and say whether the figure is from the schematic. No figure
-here is from an extracted layout, because none exists yet.
+The plan was reviewed before design work began, again later by reading the plan and the
+specification, and once more before the corners were closed and the core drawn. Each row is a case
+that broke the plan, what was changed, and the test or run that covers it. Rows 1 to 13 carry the
+numbers of the findings in the design review of the architecture. Rows P1 to P4 are the project's
+own cases. Runs name their command and say whether a figure is from the schematic or the
+extracted layout.
 
 ``make tt`` runs every bench at tt (runs in build/tt). The sign-off run is ``signoff run
 signoff/dapwing.toml`` over the five corners (runs in build/signoff/dapwing). ``make test`` runs the
-tests of the measurement code in tests/.
+tests of the measurement code in tests/. ``make currents``, ``make crossings`` and ``make mismatch``
+run outside CI and record their tables in runs/.
+
+Architecture review
+-------------------
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +33,9 @@ tests of the measurement code in tests/.
      - Gain moved into stage one (L1 of 5.5 nH, a high-impedance D1 tank), and the noise bench prints
        each block's share of F - 1.
      - ``noise`` bench at tt and ss_hot, with f_added_BLOCK figures.
-     - Schematic, sign-off run. tt: NF 2.82 dB, stage one 0.42, Lg 0.27, stage two 0.090, stage
-       three 0.046, every other block under 0.03. ss_hot: NF 3.86 dB, stage one 0.67, Lg 0.33, stage
-       two 0.16, stage three 0.12. Both within the 4.5 dB row.
+     - Schematic, sign-off run. tt: NF 2.80 dB, stage one 0.39, Lg 0.27, stage two 0.097, stage
+       three 0.054, every other block under 0.03. ss_hot: NF 3.93 dB, stage one 0.63, Lg 0.33, stage
+       two 0.18, stage three 0.17. Both within the 4.5 dB row.
    * - 2
      - The wake-up measurement took a final from any last 100 ns, so a wake that never came read 0 ns
        and a slow creep entered its own band early.
@@ -63,10 +69,8 @@ tests of the measurement code in tests/.
      - The plan books six time constants and a 600 ns cold wake. Rb1 is 9.9 kohm, and from the device
        values (a hand estimate) Rb1 times the gate node is about 60 ns.
      - ``wakeup_hg`` and ``wakeup_lg`` at ss_cold (long-sleep, power-up and warm wakes).
-     - Schematic, sign-off run. ss_cold high gain: power-up wake 527 ns (the worst), long sleep
-       139 ns. Low gain: 518 ns. Note that the DC operating point with EN low does not leave the held
-       nodes near 0 V (at tt VB1 0.77 V, VB2 0.90 V, VB3 0.89 V, VCASH 1.20 V), so the wake from
-       nodes near 0 V is the power-up wake.
+     - Schematic, sign-off run. ss_cold high gain: power-up wake 506 ns (the worst) and long-sleep
+       wake 381 ns, with the held nodes started at 0 V (row P3). Low gain: 395 ns.
    * - 6
      - VCAS was drawn as held and described as grounded in sleep, and grounding 7 pF on every sleep
        would cost about 150 ns per warm wake.
@@ -74,26 +78,27 @@ tests of the measurement code in tests/.
      - A held 29 pF reservoir VCASH, a PMOS series switch to M2's gate and a pull-down on the gate
        side only (2.35 pF of MIM there).
      - The warm wake of ``wakeup_hg`` prints vcas_dip_pct.
-     - Schematic, sign-off run: VCAS dips by 7.3 to 8.4 % over the corners and both ranges, and
-       the warm wake takes 9 to 64 ns.
+     - Schematic, sign-off run: VCAS dips by 7.3 to 8.5 % over the corners and both ranges, and
+       the warm wake takes 14 to 119 ns (the longest at ss_cold in low gain).
    * - 7
      - The power-up wake is not the worst cold wake, and VDD coupling through Cc2 and Cc3 can leave
        held nodes at odd values.
      - minor
-     - Each wake-up bench runs a long-sleep wake from the DC operating point, a warm wake and a
+     - Each wake-up bench runs a long-sleep wake with the held nodes at 0 V, a warm wake and a
        power-up wake, and reports the worst. The reference ramps with VDD.
      - ``wakeup_hg`` and ``wakeup_lg`` at every corner.
-     - Schematic, sign-off run: the power-up wake is the worst at every corner but ss_hot, where
-       the long-sleep wake is (354 ns). The worst wakes run from 334 ns (ff_cold, high gain) to
-       527 ns (ss_cold, high gain).
+     - Schematic, sign-off run: the long-sleep and power-up wakes lie within 2 ns of each other
+       at every corner but ss_cold, where the power-up wake is the worst in high gain (506 ns) and
+       the long-sleep wake in low gain (395 ns). The worst wakes run from 324 ns (ss_hot, high
+       gain) to 506 ns.
    * - 8
      - The corner allowance on S21 was 3 dB where about 5 dB is lost to gm and tank detuning.
      - minor
      - The tt target is 21 dB or more with a 5 dB allowance, and the loaded Q at D1 and D2 stays at
        or below 4 (3.35 and 3.58 at tt, from the first-cut stage testbench, which is not kept).
      - ``sparam`` at ss_hot and ff_cold.
-     - Schematic, sign-off run: S21 18.1 dB at ss_hot and 29.6 dB at ff_cold, gain step 8.2 to
-       10.6 dB, K at least 3.9. Before the ground fix of row 11, ff_cold gave 37.2 dB with K of
+     - Schematic, sign-off run: S21 16.5 dB at ss_hot and 24.4 dB at ff_cold, gain step 9.1 to
+       12.5 dB, K at least 8.9. Before the ground fix of row P1, ff_cold gave 37.2 dB with K of
        -0.04.
    * - 9
      - |Delta| of 0.8 cannot be met at 0.1 or 10 GHz, where both ports reflect almost fully.
@@ -101,17 +106,128 @@ tests of the measurement code in tests/.
      - The 0.8 target was dropped, K carries the margin, and raw files are read in double
        precision.
      - ``sparam``, from binary raw files.
-     - Schematic, ``make tt``: largest |Delta| 0.992 in both ranges.
+     - Schematic, sign-off run: largest |Delta| 0.992 at every corner in both ranges.
    * - 10
      - In low gain M3's gate sees several hundred mV at the stretch IIP3, and a weakly inverted M3
        would cap IIP3 near -24 dBm.
      - minor
      - M3 stays in strong inversion at 0.27 mA (2 Id/gm of 0.21 V in the first-cut stage testbench,
-       which is not kept) and the shunt gives most of the
-       step.
+       which is not kept) and the shunt gives most of the step.
      - ``make iip3`` and the model's iip3_lg_dbm.
      - Not run. Neither the model nor the iip3 target exists yet.
+
+Second-milestone review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
    * - 11
+     - On-chip VSS inductance is invisible to a C-only extraction, so a stage-three return shared
+       with the input-side references would lower K at ff_cold near 1 while every extracted bench
+       still showed 3.9.
+     - serious
+     - The floorplan puts Mf2, Mf3 and the S2 and S3 bypass beside M3 and M4, the VSS pin at stage
+       three, and the input-side references on their own strap. The benches add the drawn strap's
+       hand estimate to lvss.
+     - ``sparam`` at ff_cold with that lvss, and with 0.1 nH more.
+     - Not run yet. The core is not drawn (see signoff/pending).
+   * - 12
+     - The stage-two and stage-three mirror legs did not track: at ff_cold the stages drew 1.37 and
+       2.17 mA against 0.83 and 1.13 mA at tt, power reached 12.2 mW and S21 spanned 18.1 to
+       29.6 dB.
+     - serious
+     - Each leg is one finger of its RF device (M3 as eight 1.25 um fingers, M4 as sixteen 2.5 um
+       fingers, Mb1 one of M1's 5 um fingers), with a replica footer cut from one footer finger.
+       The length stays at 0.15 um, and no local loop was added.
+     - ``make currents`` (the power bench's i_stage1_ma to i_bias_ma at every corner), and K at
+       ff_cold in the sign-off run.
+     - Schematic. Every stage within -11 to +14 % of its tt current (stage two 0.735 to 0.902 mA,
+       stage three 1.00 to 1.29 mA), power 7.0 to 10.3 mW over the corners, S21 16.5 to 24.4 dB and
+       K at ff_cold 8.9 in the sign-off run.
+   * - 13
+     - The wake deck probed VCASH inside lna_pdn, which cannot be probed on an extraction, and a
+       failed measure voids the run.
+     - serious
+     - VCASH is a port of lna_pdn and a net of lna_core. The wake deck probes and sets only
+       lna_core's own nets.
+     - ``wakeup_hg`` and ``wakeup_lg`` at every corner, on the extraction once the core is drawn.
+     - Schematic, sign-off run: every wake measure found its event. The extraction is not run yet.
+   * - m1
+     - The long-sleep wake started from the DC operating point with EN low, a gmin balance near
+       VDD/2, where a long sleep leaks the held nodes to near 0 V.
+     - minor
+     - The wake deck sets VB1, VB2, VB3 and VCASH to 0 V by ``.ic`` before the edge.
+     - ``wakeup_hg`` and ``wakeup_lg`` at every corner.
+     - Schematic, sign-off run: the held nodes read under 0.3 mV at 0.25 us, and the long-sleep
+       wake takes 324 to 395 ns.
+   * - m2
+     - Unit-finger legs cost bias current, so the bias line of the budget grows.
+     - minor
+     - Accepted. The stage-two leg is a 1.25 um finger, which keeps its cost low.
+     - ``make currents``.
+     - Schematic: bias current 0.41 mA and power 8.62 mW at tt.
+   * - m3
+     - Magic extracts each finger as a device, so an extracted wake run will slow.
+     - minor
+     - One extracted wake run is timed before the rest.
+     - doc/bench-times.md.
+     - Not run yet. The core is not drawn.
+   * - m4
+     - Only met5 is free over a MIM.
+     - minor
+     - The leaf layouts keep other metal off their MIMs.
+     - DRC of each leaf in ``signoff run signoff/lna_core.toml``.
+     - Not run yet as a whole. The core is not drawn.
+   * - m5
+     - lna_core has no GND pin. Ls leaves through S1, and M1's body taps stay on VSS.
+     - minor
+     - S1 and VSS are separate metal to their pins.
+     - LVS of lna_stage1 and lna_core.
+     - Not run yet as a whole. The core is not drawn.
+   * - m6
+     - D3's tuning MIM is only 64 um2, so wiring weighs most there, and S22 in low gain is already
+       -4.9 dB at ff_hot.
+     - minor
+     - D1, D2 and D3 are re-centred on the extracted cells.
+     - ``sparam`` on the extraction.
+     - Not run yet. Schematic, sign-off run: S22 in low gain -4.6 dB at ff_cold and -4.7 dB at
+       ff_hot, which no row judges.
+   * - m7
+     - The crossing runs lacked ff at 1.98 V and -40 C with res and cap high, the highest gain and
+       lowest K.
+     - minor
+     - It is one of the five crossings (row P4).
+     - ``make crossings``.
+     - See row P4.
+   * - m8
+     - The noise bench's per-block split must keep working on the extraction.
+     - minor
+     - The split groups by leaf instance (``--depth 2``), which the extraction keeps.
+     - ``noise`` on the extraction.
+     - Not run yet. The core is not drawn.
+
+Project cases
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - P1
      - The benches gave VDD a bond wire but left VSS ideal. With the same 1 nH on VSS, the output
        current returns through the input loop.
      - serious
@@ -124,12 +240,32 @@ tests of the measurement code in tests/.
        +0.5 dB, and even 0.1 nH gave K of 1.20 at tt and -0.04 at ff_cold. With Ls on its own
        return: K 12.3 at tt with 0.1 nH and 1.9 with 1 nH, and at ff_cold 3.9 with 0.1 nH, 1.5
        with 0.2 nH and 0.85 with 0.3 nH.
-   * - 12
+   * - P2
      - Nothing fixed the order of IREF and EN. A radio that gates the reference with EN adds its
        settling time to the wake, and the wake benches never switched the reference off.
      - minor
      - The pin table requires the reference settled 200 ns before EN rises. The wake benches switch
        it off with EN and back on 200 ns before each wake.
      - ``wakeup_hg`` and ``wakeup_lg``.
-     - Schematic, ``make tt``: wakes of 386 ns (high gain) and 399 ns (low gain) with the reference
-       switched.
+     - Schematic, sign-off run: every wake at every corner has the reference switched, and the
+       worst is 506 ns (ss_cold, high gain).
+   * - P3
+     - The gain step sat at its edge: 8.17 dB at ss_cold against the 8 dB minimum, and the
+       unit-finger legs first lowered it to 7.1 dB.
+     - serious
+     - Two res_high_po shunt units of 5.73 x 1.1 um in parallel (each has about 73 ohm of end
+       resistance, so one shorter resistor barely helps), a 160 um switch PMOS and 5 um low-gain
+       unit switches in the bias.
+     - ``sparam`` at every corner, and ``make mismatch`` (20 samples at ss_cold).
+     - Schematic, sign-off run: 9.14 dB (ss_cold) to 12.52 dB (ff_hot), 11.0 dB at tt, and 10.46
+       to 11.77 dB over the 20 samples at tt. ``make mismatch``: 8.57 to 9.90 dB at ss_cold
+       (sigma 0.38 dB). A lower stage-two de-Q resistor narrowed the spread over the corners from
+       3.4 to 2.7 dB but cost 1.4 dB of high-gain S21 (15.3 dB at ss_hot), so it was not kept.
+   * - P4
+     - The corners had not been crossed (slow and cold with passives low, fast and hot at low supply
+       with passives high, fast and cold with passives high, tt with passives at each extreme).
+     - minor
+     - Every bench runs once at each crossing, judged by every locked row (runs/crossings.toml
+       includes the amplifier's configuration and adds the five corners).
+     - ``make crossings``, recorded in runs/crossings.md.
+     - CROSSINGS_RESULT

@@ -1,11 +1,19 @@
 * Dapwing core: the six leaf cells wired together, coils excluded
+
+* hand estimate of the input-side VSS strap (met5, 2.5 um x 264 um with two short legs)
+.param vss_strap=0.35n
+
 .subckt lna_core G1 S1 D1 D2 D3 RFOUT EN HG IREF VDD VSS
-xstage1 G1 S1 D1 VB1 VCAS VDD VSS lna_stage1
+xstage1 G1 S1 D1 VB1 VCAS VDD VSS_IN lna_stage1
 xstage2 D1 D2 S2 VB2 VDD VSS lna_stage2
 xstage3 D2 D3 RFOUT S3 VB3 VDD VSS lna_stage3
 xgain D2 HG VDD lna_gain_switch
-xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSS lna_bias
+xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSS_IN lna_bias
 xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD VSS lna_pdn
+
+* Stage one and the bias reach the VSS pin at stage three on a strap of their own, so its
+* inductance is in their return alone. The C-only extraction cannot show it.
+lw_vss_in VSS_IN VSS {vss_strap}
 
 * estimated wire loads of the inter-cell wires, from the floorplan
 cw_d1 D1 VSS 20f

@@ -432,36 +432,36 @@ C {lab_pin.sym} 600 2030 0 0 {name=l130 lab=DAMP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2000 0 0 {name=Ce4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 1970 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 900 2030 0 0 {name=l132 lab=DAMP}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=Rd1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=Rd1 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l133 lab=DAMP}
 C {lab_pin.sym} 1200 2030 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 1180 2000 0 0 {name=l135 lab=VSS}
 T {8 in parallel, 13 ohm} 1140 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=Rd2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=Rd2 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1970 0 0 {name=l136 lab=DAMP}
 C {lab_pin.sym} 1500 2030 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 1480 2000 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 2000 0 0 {name=Rd3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 2000 0 0 {name=Rd3 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1970 0 0 {name=l139 lab=DAMP}
 C {lab_pin.sym} 1800 2030 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 1780 2000 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 2000 0 0 {name=Rd4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 2000 0 0 {name=Rd4 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1970 0 0 {name=l142 lab=DAMP}
 C {lab_pin.sym} 2100 2030 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 2080 2000 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 2000 0 0 {name=Rd5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 2000 0 0 {name=Rd5 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 1970 0 0 {name=l145 lab=DAMP}
 C {lab_pin.sym} 2400 2030 0 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 2380 2000 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2700 2000 0 0 {name=Rd6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 2000 0 0 {name=Rd6 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1970 0 0 {name=l148 lab=DAMP}
 C {lab_pin.sym} 2700 2030 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 2680 2000 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=Rd7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=Rd7 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 1970 0 0 {name=l151 lab=DAMP}
 C {lab_pin.sym} 3000 2030 0 0 {name=l152 lab=VSS}
 C {lab_pin.sym} 2980 2000 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3300 2000 0 0 {name=Rd8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3300 2000 0 0 {name=Rd8 W=5.73 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3300 1970 0 0 {name=l154 lab=DAMP}
 C {lab_pin.sym} 3300 2030 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 3280 2000 0 0 {name=l156 lab=VSS}
