@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents clean
+.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss picture clean
 
 all: netlists
 
@@ -40,6 +40,11 @@ build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
 	grep -v '^cw_\|^lw_\|^\.param' $< | sed 's/\bVSS_IN\b/VSS/g' > $@
 
+# the core's picture for the README, from the built GDS; needs a Python with KLayout's module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core.png --width 900
+
 # typical-corner benches and their table
 tt: setup netlists layout
 	signoff sim signoff/dapwing.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
@@ -48,6 +53,7 @@ tt: setup netlists layout
 # runs outside CI, recorded in runs/ with their command and date, failed rows too
 CROSSINGS := ss_cold_rclow,ff_hot_lowvdd_rchigh,ff_cold_rchigh,tt_rclow,tt_rchigh
 CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+COMMA := ,
 RECORD_HEAD = echo "\# $(1)"; echo; echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command: \`$(2)\`, which"; \
   echo "exited with status $$status."; echo
 RECORD = { $(call RECORD_HEAD,$(1),$(2)); cat $(3)/spec/table.md; } > runs/$@.md
@@ -69,6 +75,19 @@ currents: setup netlists layout
 	{ $(call RECORD_HEAD,Stage currents,signoff sim signoff/dapwing.toml power --corner $(CORNERS) --samples 0); \
 	  $(PYTHON) -m dapwing table build/currents/spec/power p_hg_mw i_stage1_ma i_stage2_ma i_stage3_ma i_bias_ma; \
 	} > runs/$@.md
+
+# K at ff_cold against the VSS bond wire, with the input-side strap as drawn and lumped into it
+VSS_FIGURES := s21_hg_db gain_step_db s11_hg_db s11_lg_db k_hg_min k_lg_min
+vss: setup netlists layout
+	status=0; signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.1n,0.2n \
+	  -j $(JOBS) --out build/vss > build/vss.log 2>&1 || status=$$?; \
+	signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.45n,0.55n \
+	  --at vss_strap=1f -j $(JOBS) --out build/vss_lumped >> build/vss.log 2>&1 || status=$$?; \
+	{ $(call RECORD_HEAD,VSS inductance at ff_cold,signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.1n$(COMMA)0.2n and the same with --at lvss=0.45n$(COMMA)0.55n --at vss_strap=1f); \
+	  echo "With the input-side strap as drawn (vss_strap of 0.35 nH in lna_core.spice):"; echo; \
+	  $(PYTHON) -m dapwing table build/vss/spec/sparam $(VSS_FIGURES); echo; \
+	  echo "With the strap lumped into the bond wire:"; echo; \
+	  $(PYTHON) -m dapwing table build/vss_lumped/spec/sparam $(VSS_FIGURES); } > runs/$@.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

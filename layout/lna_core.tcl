@@ -6,7 +6,7 @@
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 16.86
+    variable ct11_side 14.5
 
     # rectangles in um
     proc rect {layer x1 y1 x2 y2} {
@@ -637,7 +637,7 @@ proc draw_lna_bias {} {stage1_bias::bias}
 # Stage two, the gain switch and stage three
 
 # tuning values
-set ct21_side 23.8
+set ct21_side 19.93
 set ct31_side 6.85
 set cout1_side 13.0
 set cc21_side 16.0

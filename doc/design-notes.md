@@ -74,6 +74,38 @@ the bias are 5 um wide. In `signoff sim signoff/dapwing.toml sparam --corner ...
 step is 9.10 dB at ss_cold, 11.01 dB at tt and 12.54 dB at ff_hot. A lower stage-two de-Q
 resistor narrowed the spread to 2.7 dB but cost 1.4 dB of high-gain S21, so it was not kept.
 
+## Layout
+
+**Damping resistors under the minimum body width.** The kit's 5.73 um res_high_po generator
+shortens the drawn body by 0.08 um at each end, so Rd1 to Rd8 at L = 0.5 um came out 0.34 um
+long, under Magic's 0.35 um minimum (P+ poly.1a), while KLayout's deck and LVS passed. They are
+now 0.6 um long, which moves the eight in parallel from 12.6 to about 13.4 ohm.
+
+**VB1 shorted to VCAS in the first core wiring.** VB1 crossed VCAS's met4 riser on met4, and
+`signoff extract signoff/lna_core.toml lna_core` reported one net with both loads. VB1 now
+crosses the channel on met1, the one layer free there.
+
+**Tanks and input match detuned by the extraction.** With every leaf extracted, D1, D2 and D3
+resonated 3.4 to 4.1 % low, S21 at tt fell from 20.9 to 19.2 dB and S11 rose to -14.2 dB
+(Zin of 38 + j14 ohm at 2.44 GHz). A scratch deck that drove each tank node with the real
+neighbours in place (not kept) gave the extra tank capacitance, about 65, 118 and 35 fF. Ct11,
+Ct21 and Ct31 are now 16.86, 23.8 and 6.85 um square. The gate picks up about 70 fF to the
+substrate, mostly from the Cin bottom plates, and Magic also counts met3 to met4 capacitance over
+each MIM, about 0.1 fF/um2, which adds about 250 fF across Cin. The input was re-centred with
+the off-chip coils instead of a redraw, Lg from 6.87 to 5.9 nH and Ls from 0.77 to 0.95 nH.
+
+**A lumped VSS strap made the core oscillate at ff_cold.** The input-side strap from stage one
+and the bias to the VSS pin at stage three is about 330 um of 2.5 um met5, 0.35 nH by a hand
+estimate. Adding it to the bond wire (lvss of 0.45 nH in `signoff sim signoff/dapwing.toml sparam
+--corner ff_cold --at lvss=0.45n`, extracted leaves) gave K of 0.81 and S11 of -7.3 dB. Putting
+stage one back on its schematic brought K to 1.96, and 70 fF from G1 to VSS on the schematic
+took it back to 0.85, so the input's capacitance to the substrate, fed by a bounce that the
+output current makes on a shared inductance, is the path. In the drawing that inductance is not
+shared: stage one's substrate is tied by its own taps to the input-side strap, and stage three
+returns straight to the pin. lna_core.spice therefore puts stage one and the bias on a net of
+their own, VSS_IN, joined to VSS by the estimated strap inductance, and the benches keep the
+0.1 nH bond wire. K at ff_cold is then 3.8.
+
 ## Board
 
 **Oscillation through a shared ground.** With Ls returned through the IP's VSS pin and VSS on a 1 nH

@@ -1,0 +1,26 @@
+# VSS inductance at ff_cold
+
+Written by `make vss` on 2026-12-23. Command: `signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.1n,0.2n and the same with --at lvss=0.45n,0.55n --at vss_strap=1f`, which
+exited with status 1.
+
+With the input-side strap as drawn (vss_strap of 0.35 nH in lna_core.spice):
+
+| figure | ff_cold_lvss_0.1n | ff_cold_lvss_0.2n |
+|---|---|---|
+| s21_hg_db | 24.5 | 24.7 |
+| gain_step_db | 11.5 | 11.1 |
+| s11_hg_db | -11.1 | -8.98 |
+| s11_lg_db | -12.4 | -11.6 |
+| k_hg_min | 3.77 | 1.75 |
+| k_lg_min | 11.5 | 5.91 |
+
+With the strap lumped into the bond wire:
+
+| figure | ff_cold_lvss_0.45n_vss_strap_1f | ff_cold_lvss_0.55n_vss_strap_1f |
+|---|---|---|
+| s21_hg_db | 24 | 23.8 |
+| gain_step_db | 10 | 9.67 |
+| s11_hg_db | -7.26 | -6.85 |
+| s11_lg_db | -11 | -10.8 |
+| k_hg_min | 0.811 | 0.686 |
+| k_lg_min | 2.47 | 2.17 |
