@@ -29,9 +29,10 @@ rsource emf rfin 50
 rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
+* A 40 ps step limit keeps ten points in each tone period and an extracted run near 8 minutes.
 .control
 save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)
-tran 5p 6.5u 0 25p
+tran 5p 6.5u 0 40p
 write wakeup_sleep.raw v(en) v(emf) v(rfout)
 
 * held nodes after the long sleep, and the VCAS dip on the warm wake
@@ -48,7 +49,7 @@ alterparam powerup = 1
 alterparam shift = 1u
 reset
 save v(en) v(emf) v(rfout)
-tran 5p 3.4u 0 25p
+tran 5p 3.4u 0 40p
 write wakeup_powerup.raw v(en) v(emf) v(rfout)
 .endc
 .end

@@ -7,20 +7,20 @@ With the input-side strap as drawn (vss_strap of 0.35 nH in lna_core.spice):
 
 | figure | ff_cold_lvss_0.1n | ff_cold_lvss_0.2n |
 |---|---|---|
-| s21_hg_db | 24.5 | 24.7 |
-| gain_step_db | 11.5 | 11.1 |
-| s11_hg_db | -11.1 | -8.98 |
-| s11_lg_db | -12.4 | -11.6 |
-| k_hg_min | 3.77 | 1.75 |
-| k_lg_min | 11.5 | 5.91 |
+| s21_hg_db | 26 | 26 |
+| gain_step_db | 11.7 | 11.1 |
+| s11_hg_db | -11.5 | -9.23 |
+| s11_lg_db | -12.8 | -11.9 |
+| k_hg_min | 3.04 | 1.29 |
+| k_lg_min | 10.4 | 5.88 |
 
 With the strap lumped into the bond wire:
 
 | figure | ff_cold_lvss_0.45n_vss_strap_1f | ff_cold_lvss_0.55n_vss_strap_1f |
 |---|---|---|
-| s21_hg_db | 24 | 23.8 |
-| gain_step_db | 10 | 9.67 |
-| s11_hg_db | -7.26 | -6.85 |
-| s11_lg_db | -11 | -10.8 |
-| k_hg_min | 0.811 | 0.686 |
-| k_lg_min | 2.47 | 2.17 |
+| s21_hg_db | 25 | 24.6 |
+| gain_step_db | 9.82 | 9.45 |
+| s11_hg_db | -7.46 | -7.06 |
+| s11_lg_db | -11.3 | -11.1 |
+| k_hg_min | 0.518 | 0.404 |
+| k_lg_min | 2.47 | 2.18 |
