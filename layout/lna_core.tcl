@@ -1277,11 +1277,11 @@ proc draw_lna_pdn {} {
 
 # lna_core: the six leaves placed and wired
 namespace eval core {
-    # lower-left corners of the leaves in the core
+    # Stages two and three sit under the footer pins of lna_pdn, so their x follows S2 and S3.
     variable places {
-        lna_stage1 {0 8} lna_stage2 {182.8 8} lna_gain_switch {300 8} lna_stage3 {373.95 8}
-        lna_bias {130.5 135.1} lna_pdn {192 53}
+        lna_stage1 {0 8} lna_gain_switch {300 8} lna_bias {130.5 135.1} lna_pdn {192 53}
     }
+    variable ports {}
 
     proc rect {layer x1 y1 x2 y2} {
         box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -1308,8 +1308,44 @@ namespace eval core {
         port make
     }
 
+    # A leaf's port rectangles in its own um, from the .mag file just written (magscale 1 2).
+    # The tuning MIMs move D1, D2, D3 and stage three's right edge, so nothing here is fixed.
+    proc read_ports {cell} {
+        variable ports
+        set file [open $cell.mag]
+        foreach line [split [read $file] \n] {
+            if {[lindex $line 0] eq "rlabel"} {
+                lassign $line - - x1 y1 x2 y2 - name
+                dict set ports $cell $name [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * 0.005}}]
+            }
+        }
+        close $file
+    }
+
+    # a port's rectangle in the core, or one of its edges: x1, y1, x2 or y2
+    proc at {cell name {edge ""}} {
+        variable ports
+        variable places
+        lassign [dict get $places $cell] x0 y0
+        lassign [dict get $ports $cell $name] x1 y1 x2 y2
+        set r [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
+        if {$edge eq ""} {return $r}
+        return [lindex $r [lsearch {x1 y1 x2 y2} $edge]]
+    }
+
     proc draw {} {
         variable places
+        variable ports
+        foreach cell {lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_bias lna_pdn} {
+            read_ports $cell
+        }
+        lassign [dict get $places lna_pdn] px py
+        foreach {cell footer} {lna_stage2 S2 lna_stage3 S3} {
+            set x [expr {$px + [lindex [dict get $ports lna_pdn $footer] 0] \
+                - [lindex [dict get $ports $cell $footer] 0]}]
+            dict set places $cell [list $x 8]
+        }
+
         load lna_core -silent
         foreach {cell corner} $places {
             lassign $corner x y
@@ -1322,127 +1358,160 @@ namespace eval core {
     }
 
     proc wires {} {
+        set right [at lna_stage3 RFOUT x2]
+
         # D1 from stage one down and over to stage two's input
-        rect metal4 159.97 0 165.97 10.5
-        rect metal4 159.97 0 180 4
-        rect metal4 176 0 180 21.2
-        rect metal4 176 17.2 185.8 21.2
+        lassign [at lna_stage1 D1] x1 y1 x2 y2
+        rect metal4 $x1 0 $x2 $y2
+        rect metal4 $x1 0 180 4
+        lassign [at lna_stage2 IN] ix1 iy1 ix2 iy2
+        rect metal4 176 0 180 $iy2
+        rect metal4 176 $iy1 $ix2 $iy2
 
         # D2 along the bottom edge to the gain switch and stage three
-        rect metal4 238.375 0 243.375 11
-        rect metal4 238.375 0 372 4
-        rect metal4 368 0 372 24.2
-        rect metal4 368 20.2 376.95 24.2
-        rect metal3 305.05 0.5 316.95 11.475
-        stack 3 4 305.05 0.5 316.95 3.5
+        lassign [at lna_stage2 D2] x1 y1 x2 y2
+        rect metal4 $x1 0 $x2 $y2
+        lassign [at lna_stage3 IN] ix1 iy1 ix2 iy2
+        set jog [expr {$ix1 - 6}]
+        rect metal4 $x1 0 [expr {$jog + 4}] 4
+        rect metal4 $jog 0 [expr {$jog + 4}] $iy2
+        rect metal4 $jog $iy1 $ix2 $iy2
+        lassign [at lna_gain_switch D2] x1 y1 x2 y2
+        rect metal3 $x1 0.5 $x2 $y2
+        stack 3 4 $x1 0.5 $x2 3.5
 
-        rect metal4 412.025 0 439.99 10.2
+        lassign [at lna_stage3 D3] x1 y1 x2 y2
+        rect metal4 $x1 0 $x2 $y2
 
-        # footer sources and stage bias from lna_pdn
-        rect metal3 206.73 37 209.53 52.7
-        stack 3 4 206.73 51.3 209.53 52.7
-        rect metal4 206.73 51.3 209.53 53.5
-        rect metal3 405.8 37 408.6 52.7
-        stack 3 4 405.8 51.3 408.6 52.7
-        rect metal4 405.8 51.3 408.6 53.5
-        rect metal3 202.215 37 204.215 52.5
-        rect metal3 193 50.5 204.215 52.5
-        rect metal3 193 50.5 196 53.5
-        rect metal3 399.365 37 401.365 52.5
-        stack 2 3 399.365 50.5 401.365 52.5
-        rect metal2 399.365 50.5 428.5 52
-        rect metal2 426 50.5 428.5 53.5
+        # footer sources and stage bias from lna_pdn, across the channel under it
+        foreach {cell name} {lna_stage2 S2 lna_stage3 S3} {
+            lassign [at $cell $name] x1 y1 x2 y2
+            set top [at lna_pdn $name y1]
+            rect metal3 $x1 $y1 $x2 [expr {$top - 0.3}]
+            stack 3 4 $x1 [expr {$top - 1.7}] $x2 [expr {$top - 0.3}]
+            rect metal4 $x1 [expr {$top - 1.7}] $x2 [expr {$top + 0.5}]
+        }
+        lassign [at lna_stage2 VB2] x1 y1 x2 y2
+        lassign [at lna_pdn VB2] px1 py1 px2 py2
+        rect metal3 $x1 $y1 $x2 [expr {$py1 - 0.5}]
+        rect metal3 $px1 [expr {$py1 - 2.5}] $x2 [expr {$py1 - 0.5}]
+        rect metal3 $px1 [expr {$py1 - 2.5}] $px2 [expr {$py1 + 0.5}]
+        lassign [at lna_stage3 VB3] x1 y1 x2 y2
+        lassign [at lna_pdn VB3] px1 py1 px2 py2
+        rect metal3 $x1 $y1 $x2 [expr {$py1 - 0.5}]
+        stack 2 3 $x1 [expr {$py1 - 2.5}] $x2 [expr {$py1 - 0.5}]
+        rect metal2 $x1 [expr {$py1 - 2.5}] $px2 [expr {$py1 - 1.0}]
+        rect metal2 $px1 [expr {$py1 - 2.5}] $px2 [expr {$py1 + 0.5}]
 
         # HG from the bias to the gain switch and the top edge
-        rect metal3 300 24 302.6 51.8
-        stack 2 3 300 50.6 302.6 51.8
-        rect metal2 183 50.6 302.6 51.8
-        rect metal2 183 50.6 184.2 243
-        rect metal3 180 164 184.2 166
-        stack 2 3 183 164 184.2 166
+        lassign [at lna_gain_switch HG] x1 y1 x2 y2
+        rect metal3 $x1 $y1 $x2 51.8
+        stack 2 3 $x1 50.6 $x2 51.8
+        rect metal2 183 50.6 $x2 51.8
+        rect metal2 183 50.6 184.2 [at lna_pdn EN y2]
+        lassign [at lna_bias HG] x1 y1 x2 y2
+        rect metal3 $x1 $y1 184.2 $y2
+        stack 2 3 183 $y1 184.2 $y2
 
         # stage-three return: stage two, the footers and stage three on one met5 bus
-        rect metal5 205 43.5 443.745 46.5
-        foreach {x1 x2} {210.935 213.635 411.925 414.625} {
-            rect metal3 $x1 37 $x2 46.5
+        rect metal5 205 43.5 $right 46.5
+        foreach cell {lna_stage2 lna_stage3} {
+            lassign [at $cell VSS] x1 y1 x2 y2
+            rect metal3 $x1 $y1 $x2 46.5
             stack 3 5 $x1 43.5 $x2 46.5
         }
-        rect metal3 362 43.5 387 55
-        stack 3 5 362 43.5 387 46.5
+        lassign [at lna_pdn VSS] x1 y1 x2 y2
+        rect metal3 $x1 43.5 $x2 $y2
+        stack 3 5 $x1 43.5 $x2 46.5
 
         # The input-side references (stage one and the bias) reach the VSS pin on a strap of
         # their own, so that stage three's return current does not flow in the input loop.
-        rect metal5 180 39.4 443.745 41.9
+        rect metal5 180 39.4 $right 41.9
         rect metal5 180 39.4 183 80
         rect metal5 130.5 76 183 80
-        rect metal3 148 66 151.72 80
-        stack 3 5 148 76 151.72 80
-        rect metal3 130.5 76 132.5 137.1
-        stack 3 5 130.5 76 132.5 80
-        rect metal5 440.745 39.4 443.745 46.5
+        foreach cell {lna_stage1 lna_bias} {
+            lassign [at $cell VSS] x1 y1 x2 y2
+            rect metal3 $x1 76 $x2 [expr {max($y2, 80)}]
+            rect metal3 $x1 [expr {min($y1, 76)}] $x2 $y2
+            stack 3 5 $x1 76 $x2 80
+        }
+        rect metal5 [expr {$right - 3}] 39.4 $right 46.5
 
         # VDD bus
-        rect metal4 176 47 443.745 50
-        rect metal4 342 47 346 53.5
-        foreach {x1 y1 x2} {222.37 37 237.37 312 24 321 416.525 37 423.53} {
+        rect metal4 176 47 $right 50
+        lassign [at lna_pdn VDD] x1 y1 x2 y2
+        rect metal4 $x1 47 $x2 [expr {$y1 + 0.5}]
+        foreach cell {lna_stage2 lna_gain_switch lna_stage3} {
+            lassign [at $cell VDD] x1 y1 x2 y2
             rect metal3 $x1 $y1 $x2 50
             stack 3 4 $x1 47 $x2 50
         }
-        rect metal3 169.825 66 172.525 74
-        stack 3 4 169.825 72 172.525 74
-        rect metal3 133.1 72 135.1 137.1
-        stack 3 4 133.1 72 135.1 74
-        rect metal4 133.1 72 178 74
+        foreach cell {lna_stage1 lna_bias} {
+            lassign [at $cell VDD] x1 y1 x2 y2
+            rect metal3 $x1 [expr {min($y1, 72)}] $x2 [expr {max($y2, 74)}]
+            stack 3 4 $x1 72 $x2 74
+        }
+        rect metal4 [at lna_bias VDD x1] 72 178 74
         rect metal4 176 47 178 74
 
         # VB1 and VCAS from lna_pdn down to stage one, VB1 on met1 under the other crossings
-        rect metal2 96.9 66 98.9 102
-        stack 1 2 96.9 100 98.9 102
-        rect metal1 96.9 100 186.2 102
+        lassign [at lna_stage1 VB1] x1 y1 x2 y2
+        rect metal2 $x1 $y1 $x2 102
+        stack 1 2 $x1 100 $x2 102
+        rect metal1 $x1 100 186.2 102
         stack 1 2 185 100 186.2 102
-        rect metal2 185 100 186.2 187.6
-        rect metal2 185 185.6 193 187.6
-        rect metal4 112 66 115 108
-        rect metal4 112 106 189.5 108
-        rect metal4 188.5 106 189.5 194.8
-        stack 2 4 188.5 192.8 190.5 194.8
-        rect metal2 188.5 192.8 193 194.8
+        lassign [at lna_pdn VB1] px1 py1 px2 py2
+        rect metal2 185 100 186.2 $py2
+        rect metal2 185 $py1 $px2 $py2
+        lassign [at lna_stage1 VCAS] x1 y1 x2 y2
+        lassign [at lna_pdn VCAS] px1 py1 px2 py2
+        rect metal4 $x1 $y1 $x2 108
+        rect metal4 $x1 106 189.5 108
+        rect metal4 188.5 106 189.5 $py2
+        stack 2 4 188.5 $py1 190.5 $py2
+        rect metal2 188.5 $py1 $px2 $py2
 
         # mirror outputs straight across to lna_pdn, and IREF_I with a jog
-        foreach y {168.8 171.2 173.6 176.0} {
-            set top [expr {$y + 2}]
-            rect metal3 180 $y 191.2 $top
-            stack 2 3 190 $y 191.2 $top
-            rect metal2 190 $y 193 $top
+        foreach name {VCASM VB3M VB2M VB1M} {
+            lassign [at lna_bias $name] x1 y1 x2 y2
+            set px2 [at lna_pdn $name x2]
+            rect metal3 $x1 $y1 191.2 $y2
+            stack 2 3 190 $y1 191.2 $y2
+            rect metal2 190 $y1 $px2 $y2
         }
-        rect metal3 180 161.6 187.8 163.6
-        stack 2 3 186.8 161.6 187.8 163.6
-        rect metal2 186.8 161.6 187.8 180.4
-        rect metal2 186.8 178.4 193 180.4
+        lassign [at lna_bias IREF_I] x1 y1 x2 y2
+        lassign [at lna_pdn IREF_I] px1 py1 px2 py2
+        rect metal3 $x1 $y1 187.8 $y2
+        stack 2 3 186.8 $y1 187.8 $y2
+        rect metal2 186.8 $y1 187.8 $py2
+        rect metal2 186.8 $py1 $px2 $py2
     }
 
-    # core ports in the schematic's order
+    # core ports in the schematic's order, on the edges
     proc pins {} {
-        pin G1 metal4 0 63.4 2 67.4
-        pin S1 metal3 0 9.5 2 15.5
-        pin D1 metal4 159.97 0 165.97 2.5
+        set right [at lna_stage3 RFOUT x2]
+        pin G1 metal4 {*}[at lna_stage1 G1]
+        pin S1 metal3 {*}[at lna_stage1 S1]
+        pin D1 metal4 [at lna_stage1 D1 x1] 0 [at lna_stage1 D1 x2] 2.5
         pin D2 metal4 320 0 330 4
-        pin D3 metal4 412.025 0 439.99 2
-        pin RFOUT metal3 441.745 15.3 443.745 19.3
-        pin EN metal3 200 241 202 243
-        pin HG metal2 183 241 184.2 243
-        pin IREF metal3 215.3 241 217.3 243
-        pin VDD metal4 440.745 47 443.745 50
-        pin VSS metal5 440.745 39.4 443.745 46.5
+        pin D3 metal4 [at lna_stage3 D3 x1] 0 [at lna_stage3 D3 x2] 2
+        pin RFOUT metal3 {*}[at lna_stage3 RFOUT]
+        pin EN metal3 {*}[at lna_pdn EN]
+        pin HG metal2 183 [expr {[at lna_pdn EN y2] - 2}] 184.2 [at lna_pdn EN y2]
+        pin IREF metal3 {*}[at lna_pdn IREF]
+        pin VDD metal4 [expr {$right - 3}] 47 $right 50
+        pin VSS metal5 [expr {$right - 3}] 39.4 $right 46.5
     }
 }
 
 proc draw_lna_core {} {core::draw}
 
-# build
-foreach cell {lna_stage1 lna_bias lna_stage2 lna_gain_switch lna_stage3 lna_pdn lna_core} {
+# build: the leaves are written first, because the core reads their port rectangles back
+foreach cell {lna_stage1 lna_bias lna_stage2 lna_gain_switch lna_stage3 lna_pdn} {
     draw_$cell
 }
+writeall force
+draw_lna_core
 writeall force
 load lna_core
 gds write lna_core.gds

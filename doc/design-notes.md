@@ -85,6 +85,12 @@ now 0.6 um long, which moves the eight in parallel from 12.6 to about 13.4 ohm.
 `signoff extract signoff/lna_core.toml lna_core` reported one net with both loads. VB1 now
 crosses the channel on met1, the one layer free there.
 
+**Re-centring a tank shorted D2 to VDD.** The core's wires first used the leaves' port positions
+as numbers. A smaller Ct21 moved stage two's D2 port 5.07 um to the left, the D2 drop then landed
+on stage two's VDD, and LVS of lna_core reported the two ports shorted. The script now writes
+the leaves first, reads each port's rectangle back from its .mag file, places stages two and
+three by their S2 and S3 ports, and draws every inter-cell wire from those rectangles.
+
 **Tanks and input match detuned by the extraction.** With every leaf extracted, D1, D2 and D3
 resonated 3.4 to 4.1 % low, S21 at tt fell from 20.9 to 19.2 dB and S11 rose to -14.2 dB
 (Zin of 38 + j14 ohm at 2.44 GHz). A scratch deck that drove each tank node with the real
@@ -105,6 +111,15 @@ shared: stage one's substrate is tied by its own taps to the input-side strap, a
 returns straight to the pin. lna_core.spice therefore puts stage one and the bias on a net of
 their own, VSS_IN, joined to VSS by the estimated strap inductance, and the benches keep the
 0.1 nH bond wire. K at ff_cold is then 3.8.
+
+**Extracted wake run took 12.3 minutes.** Magic extracts every finger as a device, so the
+extracted core has about 250 MOSFETs against about 45 on the schematic (55 PMOS fingers in the
+bias, 32 in the gain switch, 72 in stage one), and the wake deck held a 25 ps step limit through
+the sleeps too. `signoff sim signoff/dapwing.toml wakeup_hg --corner tt -j 1` took 740 s of CPU
+time, over the 10 minutes a run may take on one core. The step limit is now 40 ps, which keeps
+ten points in each tone period. The same run takes 482 s. The wake times moved by 0.2 ns, and
+the settled tone gain by -0.17 dB in high gain and +0.22 dB in low gain, the trapezoidal rule's
+frequency warp growing from about 1.2 to 3.4 %.
 
 ## Board
 
