@@ -6,7 +6,7 @@
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 14.5
+    variable ct11_side 14.84
 
     # rectangles in um
     proc rect {layer x1 y1 x2 y2} {
@@ -637,7 +637,7 @@ proc draw_lna_bias {} {stage1_bias::bias}
 # Stage two, the gain switch and stage three
 
 # tuning values
-set ct21_side 19.93
+set ct21_side 19.81
 set ct31_side 6.85
 set cout1_side 13.0
 set cc21_side 16.0
@@ -712,7 +712,7 @@ proc draw_lna_gain_switch {} {
     load lna_gain_switch -silent
 
     # shunt resistors
-    lassign [s23_place res_high_po_5p73 xrsh 4.42 0.76 l 1.1 nx 2 m 1 n_guard 1 viagr 100] rx ry
+    lassign [s23_place res_high_po_5p73 xrsh 4.42 0.76 l 1.3 nx 2 m 1 n_guard 1 viagr 100] rx ry
     s23_paint metal1 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}]
     s23_paint metal1 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$ry + 2.57}]
 

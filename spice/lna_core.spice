@@ -15,20 +15,21 @@ xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD VSS ln
 * inductance is in their return alone. The C-only extraction cannot show it.
 lw_vss_in VSS_IN VSS {vss_strap}
 
-* estimated wire loads of the inter-cell wires, from the floorplan
-cw_d1 D1 VSS 20f
-cw_d2 D2 VSS 10f
-cw_d3 D3 VSS 20f
-cw_vb1 VB1 VSS 20f
-cw_vb2 VB2 VSS 20f
-cw_vb3 VB3 VSS 20f
-cw_vcas VCAS VSS 20f
-cw_iref IREF VSS 20f
-cw_iref_i IREF_I VSS 10f
-cw_vb1m VB1M VSS 10f
-cw_vb2m VB2M VSS 10f
-cw_vb3m VB3M VSS 10f
-cw_vcasm VCASM VSS 10f
+* estimated wire loads of the inter-cell wires as drawn: the flat extraction of lna_core less
+* its leaves' own extractions, rounded
+cw_d1 D1 VSS 5f
+cw_d2 D2 VSS 18f
+cw_d3 D3 VSS 3f
+cw_vb1 VB1 VSS 32f
+cw_vb2 VB2 VSS 6f
+cw_vb3 VB3 VSS 8f
+cw_vcas VCAS VSS 23f
+cw_hg HG VSS 46f
+cw_iref_i IREF_I VSS 6f
+cw_vb1m VB1M VSS 4f
+cw_vb2m VB2M VSS 4f
+cw_vb3m VB3M VSS 4f
+cw_vcasm VCASM VSS 4f
 cw_s2 S2 VSS 5f
 cw_s3 S3 VSS 5f
 .ends lna_core
