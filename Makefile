@@ -66,7 +66,9 @@ crossings: setup netlists layout
 mismatch: setup netlists layout
 	status=0; signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20 -j $(JOBS) \
 	  --out build/mismatch > build/mismatch.log 2>&1 || status=$$?; \
-	$(call RECORD,Mismatch at ss_cold,signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20,build/mismatch)
+	$(call RECORD,Mismatch at ss_cold,signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20,build/mismatch); \
+	{ echo; echo "Spread over the samples, as signoff printed it:"; echo; echo '```'; \
+	  grep 'mismatch:' build/mismatch.log | tr ',' '\n' | sed 's/^ *//'; echo '```'; } >> runs/$@.md
 
 # each stage's current at every corner, the power bench's extra figures
 currents: setup netlists layout

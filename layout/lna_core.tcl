@@ -1,6 +1,26 @@
 # Dapwing core: the six leaf cells from the kit's device generators, then lna_core
 # Run from build/layout (make layout), which it fills with the .mag files and lna_core.gds.
 
+# rectangles in um
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# metal levels from..to (0 = li .. 5 = met5) over one rectangle, with the vias between inset
+proc stack {from to x1 y1 x2 y2} {
+    set metals {li met1 met2 met3 met4 met5}
+    set vias {mcon via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals $level] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 4 ? 0.35 : 0.1}]
+        rect [lindex $vias $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
 # lna_stage1 and lna_bias, drawn from the kit's device generators
 
 namespace eval stage1_bias {
@@ -8,24 +28,9 @@ namespace eval stage1_bias {
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
     variable ct11_side 14.84
 
-    # rectangles in um
-    proc rect {layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
-
-    # vias over one rectangle between metal levels 0 (li) and 5 (met5), in metal
-    # 0.1 um larger on every side
+    # vias over one rectangle, in metal 0.1 um larger on every side
     proc stack {from to x1 y1 x2 y2} {
-        set metals {li met1 met2 met3 met4 met5}
-        set vias {mcon via1 via2 via3 via4}
-        for {set level $from} {$level <= $to} {incr level} {
-            rect [lindex $metals $level] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] \
-                [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-        }
-        for {set level $from} {$level < $to} {incr level} {
-            rect [lindex $vias $level] $x1 $y1 $x2 $y2
-        }
+        ::stack $from $to [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
     }
 
     # port rectangles, labelled at the end in the schematic's port order
@@ -1282,25 +1287,6 @@ namespace eval core {
         lna_stage1 {0 8} lna_gain_switch {300 8} lna_bias {130.5 135.1} lna_pdn {192 53}
     }
     variable ports {}
-
-    proc rect {layer x1 y1 x2 y2} {
-        box ${x1}um ${y1}um ${x2}um ${y2}um
-        paint $layer
-    }
-
-    # metal levels from..to (1 = met1 .. 5 = met5) over one rectangle, with the vias between
-    proc stack {from to x1 y1 x2 y2} {
-        set metals {li met1 met2 met3 met4 met5}
-        set vias {mcon via1 via2 via3 via4}
-        for {set level $from} {$level <= $to} {incr level} {
-            rect [lindex $metals $level] $x1 $y1 $x2 $y2
-        }
-        for {set level $from} {$level < $to} {incr level} {
-            set inset [expr {$level == 4 ? 0.35 : 0.1}]
-            rect [lindex $vias $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-                [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-        }
-    }
 
     proc pin {name layer x1 y1 x2 y2} {
         rect $layer $x1 $y1 $x2 $y2

@@ -1,21 +1,24 @@
 # Bench run times
 
-CPU time of each bench at tt (1.8 V, 27 C) on the schematic, one bench at a time with
+CPU time of each bench at tt (1.8 V, 27 C) on the extracted core, one bench at a time with
 `signoff sim signoff/dapwing.toml BENCH --corner tt --samples 0 -j 1` under `/usr/bin/time`. The
-user and system times include signoff's own work and the Python measurement after the deck. They
-were taken on an 8-core AMD EPYC machine with little else running, so treat them as a benchmark
+user and system times include signoff's own work, which extracts the six leaves and the kit buffer
+before every run (about 6 s), and the Python measurement after the deck. They were taken on an
+8-core AMD EPYC machine: the two wake-up benches side by side with nothing else running, and the
+four short benches while a sign-off run kept the other seven cores busy. Treat them as a benchmark
 and not as a bound.
 
 | bench | user (s) | system (s) | wall (s) |
 |---|---|---|---|
-| sparam | 1.84 | 0.16 | 1.27 |
-| noise | 1.81 | 0.13 | 1.17 |
-| wakeup_hg | 136.0 | 0.56 | 135.7 |
-| wakeup_lg | 134.5 | 0.52 | 134.1 |
-| standby | 2.31 | 0.13 | 1.65 |
-| power | 1.91 | 0.12 | 1.22 |
+| sparam | 7.53 | 1.30 | 9.10 |
+| noise | 8.26 | 1.38 | 9.85 |
+| wakeup_hg | 482.3 | 2.86 | 484.2 |
+| wakeup_lg | 468.9 | 2.85 | 471.0 |
+| standby | 9.63 | 1.31 | 11.23 |
+| power | 7.93 | 1.31 | 9.59 |
 
 Each wake-up bench runs two transients: 6.5 us with the long-sleep and warm wakes, and 3.4 us after
-a supply ramp, with the tone on only around each wake and a 25 ps step limit. At about 2.3 minutes
-they stay well inside the 8 minutes allowed for one core. The whole sign-off run over five corners
-and the mismatch samples took 5 minutes 22 seconds of wall time with `-j 8`.
+a supply ramp, with a 40 ps step limit. Magic extracts every finger as a device, so the extracted
+core has about 250 MOSFETs against about 45 on the schematic. With the 25 ps limit of the first cut
+one extracted wake run took 740 s, over the 10 minutes a run may take on one core, and the limit
+was raised (see the design notes). On the schematic the same benches took about 135 s each.

@@ -7,20 +7,20 @@ With the input-side strap as drawn (vss_strap of 0.35 nH in lna_core.spice):
 
 | figure | ff_cold_lvss_0.1n | ff_cold_lvss_0.2n |
 |---|---|---|
-| s21_hg_db | 26 | 26 |
-| gain_step_db | 11.7 | 11.1 |
-| s11_hg_db | -11.5 | -9.23 |
+| s21_hg_db | 26.3 | 26.3 |
+| gain_step_db | 11.8 | 11.3 |
+| s11_hg_db | -11.2 | -8.87 |
 | s11_lg_db | -12.8 | -11.9 |
-| k_hg_min | 3.04 | 1.29 |
-| k_lg_min | 10.4 | 5.88 |
+| k_hg_min | 2.85 | 1.21 |
+| k_lg_min | 9.73 | 5.51 |
 
 With the strap lumped into the bond wire:
 
 | figure | ff_cold_lvss_0.45n_vss_strap_1f | ff_cold_lvss_0.55n_vss_strap_1f |
 |---|---|---|
-| s21_hg_db | 25 | 24.6 |
-| gain_step_db | 9.82 | 9.45 |
-| s11_hg_db | -7.46 | -7.06 |
+| s21_hg_db | 25.3 | 24.9 |
+| gain_step_db | 10 | 9.65 |
+| s11_hg_db | -7.08 | -6.68 |
 | s11_lg_db | -11.3 | -11.1 |
-| k_hg_min | 0.518 | 0.404 |
-| k_lg_min | 2.47 | 2.18 |
+| k_hg_min | 0.495 | 0.389 |
+| k_lg_min | 2.9 | 2.51 |
