@@ -6,7 +6,8 @@ specification, and once more before the corners were closed and the core drawn. 
 that broke the plan, what was changed, and the test or run that covers it. Rows 1 to 13 carry the
 numbers of the findings in the design review of the architecture. Rows P1 to P4 are the project's
 own cases. Runs name their command and say whether a figure is from the schematic or the
-extracted layout.
+extracted layout. "Extracted leaves" means every bench on the C-only extraction of every drawn
+leaf, with spice/lna_core.spice above them.
 
 ``make tt`` runs every bench at tt (runs in build/tt). The sign-off run is ``signoff run
 signoff/dapwing.toml`` over the five corners (runs in build/signoff/dapwing). ``make test`` runs the
@@ -33,9 +34,11 @@ Architecture review
      - Gain moved into stage one (L1 of 5.5 nH, a high-impedance D1 tank), and the noise bench prints
        each block's share of F - 1.
      - ``noise`` bench at tt and ss_hot, with f_added_BLOCK figures.
-     - Schematic, sign-off run. tt: NF 2.80 dB, stage one 0.39, Lg 0.27, stage two 0.097, stage
-       three 0.054, every other block under 0.03. ss_hot: NF 3.93 dB, stage one 0.63, Lg 0.33, stage
-       two 0.18, stage three 0.17. Both within the 4.5 dB row.
+     - Sign-off run, extracted leaves. tt: NF 2.81 dB, stage one 0.47, Lg 0.23, stage two 0.087,
+       stage three 0.039, every other block under 0.04. ss_hot: NF 3.94 dB, stage one 0.78, Lg
+       0.28, stage two 0.16, stage three 0.11. Both within the 4.5 dB row. On the extraction, L1
+       and L2 were raised to 7.0 and 4.0 nH to win back stage gain at ss_hot, where NF had reached
+       4.29 dB.
    * - 2
      - The wake-up measurement took a final from any last 100 ns, so a wake that never came read 0 ns
        and a slow creep entered its own band early.
@@ -69,8 +72,8 @@ Architecture review
      - The plan books six time constants and a 600 ns cold wake. Rb1 is 9.9 kohm, and from the device
        values (a hand estimate) Rb1 times the gate node is about 60 ns.
      - ``wakeup_hg`` and ``wakeup_lg`` at ss_cold (long-sleep, power-up and warm wakes).
-     - Schematic, sign-off run. ss_cold high gain: power-up wake 506 ns (the worst) and long-sleep
-       wake 381 ns, with the held nodes started at 0 V (row P3). Low gain: 395 ns.
+     - Sign-off run, extracted leaves. ss_cold high gain: power-up wake 506 ns (the worst) and
+       long-sleep wake 398 ns, with the held nodes started at 0 V (row m1). Low gain: 419 ns.
    * - 6
      - VCAS was drawn as held and described as grounded in sleep, and grounding 7 pF on every sleep
        would cost about 150 ns per warm wake.
@@ -78,8 +81,8 @@ Architecture review
      - A held 29 pF reservoir VCASH, a PMOS series switch to M2's gate and a pull-down on the gate
        side only (2.35 pF of MIM there).
      - The warm wake of ``wakeup_hg`` prints vcas_dip_pct.
-     - Schematic, sign-off run: VCAS dips by 7.3 to 8.5 % over the corners and both ranges, and
-       the warm wake takes 14 to 119 ns (the longest at ss_cold in low gain).
+     - Sign-off run, extracted leaves: VCAS dips by 7.5 to 8.8 % over the corners and both ranges,
+       and the warm wake takes 22 to 150 ns (the longest at ss_cold in low gain).
    * - 7
      - The power-up wake is not the worst cold wake, and VDD coupling through Cc2 and Cc3 can leave
        held nodes at odd values.
@@ -87,26 +90,26 @@ Architecture review
      - Each wake-up bench runs a long-sleep wake with the held nodes at 0 V, a warm wake and a
        power-up wake, and reports the worst. The reference ramps with VDD.
      - ``wakeup_hg`` and ``wakeup_lg`` at every corner.
-     - Schematic, sign-off run: the long-sleep and power-up wakes lie within 2 ns of each other
-       at every corner but ss_cold, where the power-up wake is the worst in high gain (506 ns) and
-       the long-sleep wake in low gain (395 ns). The worst wakes run from 324 ns (ss_hot, high
-       gain) to 506 ns.
+     - Sign-off run, extracted leaves: the long-sleep and power-up wakes lie within 3 ns of each
+       other at every corner but ss_cold, where the power-up wake is the worst in high gain
+       (506 ns) and the long-sleep wake in low gain (419 ns). The worst wakes run from 334 ns
+       (ff_cold, high gain) to 506 ns.
    * - 8
      - The corner allowance on S21 was 3 dB where about 5 dB is lost to gm and tank detuning.
      - minor
      - The tt target is 21 dB or more with a 5 dB allowance, and the loaded Q at D1 and D2 stays at
        or below 4 (3.35 and 3.58 at tt, from the first-cut stage testbench, which is not kept).
      - ``sparam`` at ss_hot and ff_cold.
-     - Schematic, sign-off run: S21 16.5 dB at ss_hot and 24.4 dB at ff_cold, gain step 9.1 to
-       12.5 dB, K at least 8.9. Before the ground fix of row P1, ff_cold gave 37.2 dB with K of
-       -0.04.
+     - Sign-off run, extracted leaves: S21 18.0 dB at ss_hot and 26.3 dB at ff_cold, gain step 9.4
+       to 12.5 dB, K at least 2.85. Before the ground fix of row P1, ff_cold gave 37.2 dB with K of
+       -0.04 on the schematic.
    * - 9
      - |Delta| of 0.8 cannot be met at 0.1 or 10 GHz, where both ports reflect almost fully.
      - minor
      - The 0.8 target was dropped, K carries the margin, and raw files are read in double
        precision.
      - ``sparam``, from binary raw files.
-     - Schematic, sign-off run: largest |Delta| 0.992 at every corner in both ranges.
+     - Sign-off run, extracted leaves: largest |Delta| 0.992 at every corner in both ranges.
    * - 10
      - In low gain M3's gate sees several hundred mV at the stretch IIP3, and a weakly inverted M3
        would cap IIP3 near -24 dBm.
@@ -134,11 +137,18 @@ Second-milestone review
        with the input-side references would lower K at ff_cold near 1 while every extracted bench
        still showed 3.9.
      - serious
-     - The floorplan puts Mf2, Mf3 and the S2 and S3 bypass beside M3 and M4, the VSS pin at stage
-       three, and the input-side references on their own strap. The benches add the drawn strap's
-       hand estimate to lvss.
-     - ``sparam`` at ff_cold with that lvss, and with 0.1 nH more.
-     - Not run yet. The core is not drawn (see signoff/pending).
+     - The floorplan puts Mf2, Mf3 and the S2 and S3 bypass right above M3 and M4, the VSS pin at
+       stage three, and stage one and the bias on a met5 strap of their own (about 330 um of
+       2.5 um, 0.35 nH by a hand estimate). Lumped into lvss as the plan had it, that strap would
+       sit in stage three's return too, which the drawing does not do, and K at ff_cold fell below
+       1 because the input's capacitance to the substrate picks up the bounce. spice/lna_core.spice
+       therefore joins stage one's and the bias's VSS to the pin through the estimated strap
+       inductance, and the benches keep the 0.1 nH bond wire.
+     - ``make vss`` (``sparam`` at ff_cold with the strap as drawn, lvss of 0.1 and 0.2 nH, and with
+       it lumped into lvss of 0.45 and 0.55 nH), recorded in runs/vss.md.
+     - Extracted leaves. Strap as drawn: K 2.85 with 0.1 nH and 1.21 with 0.2 nH, S11 -11.2 and
+       -8.9 dB. Lumped: K 0.50 and 0.39, S11 -7.1 and -6.7 dB, which fails the K and S11 rows, so
+       the pin table's 0.1 nH limit for the VSS bond stays.
    * - 12
      - The stage-two and stage-three mirror legs did not track: at ff_cold the stages drew 1.37 and
        2.17 mA against 0.83 and 1.13 mA at tt, power reached 12.2 mW and S21 spanned 18.1 to
@@ -147,59 +157,67 @@ Second-milestone review
      - Each leg is one finger of its RF device (M3 as eight 1.25 um fingers, M4 as sixteen 2.5 um
        fingers, Mb1 one of M1's 5 um fingers), with a replica footer cut from one footer finger.
        The length stays at 0.15 um, and no local loop was added.
-     - ``make currents`` (the power bench's i_stage1_ma to i_bias_ma at every corner), and K at
-       ff_cold in the sign-off run.
-     - Schematic. Every stage within -11 to +14 % of its tt current (stage two 0.735 to 0.902 mA,
-       stage three 1.00 to 1.29 mA), power 7.0 to 10.3 mW over the corners, S21 16.5 to 24.4 dB and
-       K at ff_cold 8.9 in the sign-off run.
+     - ``make currents`` (the power bench's i_stage1_ma to i_bias_ma at every corner, recorded in
+       runs/currents.md), and K at ff_cold in the sign-off run.
+     - Extracted leaves, ``make currents``: every stage within -15 to +21 % of its tt current
+       (stage two 0.702 to 0.965 mA, stage three 0.972 to 1.39 mA), power 6.7 to 10.6 mW over the
+       corners. On the schematic before drawing the spread was -11 to +14 %. K at ff_cold is 2.85
+       in the sign-off run.
    * - 13
      - The wake deck probed VCASH inside lna_pdn, which cannot be probed on an extraction, and a
        failed measure voids the run.
      - serious
      - VCASH is a port of lna_pdn and a net of lna_core. The wake deck probes and sets only
        lna_core's own nets.
-     - ``wakeup_hg`` and ``wakeup_lg`` at every corner, on the extraction once the core is drawn.
-     - Schematic, sign-off run: every wake measure found its event. The extraction is not run yet.
+     - ``wakeup_hg`` and ``wakeup_lg`` at every corner on the extracted leaves.
+     - Sign-off run, extracted leaves: every wake measure found its event at every corner in both
+       ranges.
    * - m1
      - The long-sleep wake started from the DC operating point with EN low, a gmin balance near
        VDD/2, where a long sleep leaks the held nodes to near 0 V.
      - minor
      - The wake deck sets VB1, VB2, VB3 and VCASH to 0 V by ``.ic`` before the edge.
      - ``wakeup_hg`` and ``wakeup_lg`` at every corner.
-     - Schematic, sign-off run: the held nodes read under 0.3 mV at 0.25 us, and the long-sleep
-       wake takes 324 to 395 ns.
+     - Sign-off run, extracted leaves: the long-sleep wake takes 333 to 430 ns over the corners and
+       both ranges.
    * - m2
      - Unit-finger legs cost bias current, so the bias line of the budget grows.
      - minor
      - Accepted. The stage-two leg is a 1.25 um finger, which keeps its cost low.
      - ``make currents``.
-     - Schematic: bias current 0.41 mA and power 8.62 mW at tt.
+     - Extracted leaves: bias current 0.42 mA and power 8.61 mW at tt.
    * - m3
      - Magic extracts each finger as a device, so an extracted wake run will slow.
      - minor
-     - One extracted wake run is timed before the rest.
+     - One extracted wake run was timed before the rest. It took 740 s with the first cut's 25 ps
+       step limit, over the 10 minutes allowed, so the limit is now 40 ps.
      - doc/bench-times.md.
-     - Not run yet. The core is not drawn.
+     - Extracted leaves, tt: 482 s (high gain) and 469 s (low gain) of CPU time. The wake times
+       moved by 0.2 ns and the settled tone gains by -0.17 and +0.22 dB against 25 ps.
    * - m4
      - Only met5 is free over a MIM.
      - minor
-     - The leaf layouts keep other metal off their MIMs.
-     - DRC of each leaf in ``signoff run signoff/lna_core.toml``.
-     - Not run yet as a whole. The core is not drawn.
+     - The leaf layouts keep other metal off their MIMs, and the core's wires cross MIMs on met5
+       only.
+     - DRC of each leaf and of lna_core in ``signoff run signoff/lna_core.toml``.
+     - ``signoff run signoff/lna_core.toml``: zero errors in Magic and KLayout for all seven cells.
    * - m5
      - lna_core has no GND pin. Ls leaves through S1, and M1's body taps stay on VSS.
      - minor
      - S1 and VSS are separate metal to their pins.
-     - LVS of lna_stage1 and lna_core.
-     - Not run yet as a whole. The core is not drawn.
+     - LVS of lna_stage1 and lna_core in ``signoff run signoff/lna_core.toml``.
+     - ``signoff run signoff/lna_core.toml``: all seven cells match. The ``reservoir_row`` fault,
+       a MIM row left out of lna_pdn, fails LVS of lna_pdn as it must.
    * - m6
      - D3's tuning MIM is only 64 um2, so wiring weighs most there, and S22 in low gain is already
        -4.9 dB at ff_hot.
      - minor
-     - D1, D2 and D3 are re-centred on the extracted cells.
+     - D1, D2 and D3 are re-centred on the extracted cells, each tank's resonance found with a
+       scratch deck that drives its node with the real neighbours in place (not kept).
      - ``sparam`` on the extraction.
-     - Not run yet. Schematic, sign-off run: S22 in low gain -4.6 dB at ff_cold and -4.7 dB at
-       ff_hot, which no row judges.
+     - Sign-off run, extracted leaves: S21 within 0.3 dB of the flat extraction of the whole core
+       at tt, ss_hot and ff_cold. S22 in low gain reaches -4.7 dB at ff_hot and ff_cold, which no
+       row judges.
    * - m7
      - The crossing runs lacked ff at 1.98 V and -40 C with res and cap high, the highest gain and
        lowest K.
@@ -211,8 +229,8 @@ Second-milestone review
      - The noise bench's per-block split must keep working on the extraction.
      - minor
      - The split groups by leaf instance (``--depth 2``), which the extraction keeps.
-     - ``noise`` on the extraction.
-     - Not run yet. The core is not drawn.
+     - ``noise`` on the extracted leaves in the sign-off run.
+     - Sign-off run, extracted leaves: one f_added figure per leaf and coil at every corner (row 1).
 
 Project cases
 -------------
@@ -247,19 +265,20 @@ Project cases
      - The pin table requires the reference settled 200 ns before EN rises. The wake benches switch
        it off with EN and back on 200 ns before each wake.
      - ``wakeup_hg`` and ``wakeup_lg``.
-     - Schematic, sign-off run: every wake at every corner has the reference switched, and the
-       worst is 506 ns (ss_cold, high gain).
+     - Sign-off run, extracted leaves: every wake at every corner has the reference switched, and
+       the worst is 506 ns (ss_cold, high gain).
    * - P3
      - The gain step sat at its edge: 8.17 dB at ss_cold against the 8 dB minimum, and the
        unit-finger legs first lowered it to 7.1 dB.
      - serious
-     - Two res_high_po shunt units of 5.73 x 1.1 um in parallel (each has about 73 ohm of end
+     - Two res_high_po shunt units of 5.73 x 1.3 um in parallel (each has about 73 ohm of end
        resistance, so one shorter resistor barely helps), a 160 um switch PMOS and 5 um low-gain
        unit switches in the bias.
      - ``sparam`` at every corner, and ``make mismatch`` (20 samples at ss_cold).
-     - Schematic, sign-off run: 9.14 dB (ss_cold) to 12.52 dB (ff_hot), 11.0 dB at tt, and 10.46
-       to 11.77 dB over the 20 samples at tt. ``make mismatch``: 8.57 to 9.90 dB at ss_cold
-       (sigma 0.38 dB). A lower stage-two de-Q resistor narrowed the spread over the corners from
+     - Sign-off run, extracted leaves: 9.43 dB (ss_cold) to 12.50 dB (ff_hot), 10.8 dB at tt, and
+       10.38 to 11.70 dB over the 20 samples at tt. ``make mismatch``: 8.95 to 10.43 dB at ss_cold
+       (sigma 0.40 dB). The shunt pair was lengthened to 1.3 um on the extraction to keep the step
+       under 13 dB at ff_hot. A lower stage-two de-Q resistor narrowed the spread over the corners from
        3.4 to 2.7 dB but cost 1.4 dB of high-gain S21 (15.3 dB at ss_hot), so it was not kept.
    * - P4
      - The corners had not been crossed (slow and cold with passives low, fast and hot at low supply

@@ -23,50 +23,103 @@ IREF ─ pdn ─ bias mirror ─ hold gates and settling caps ─ VB1, VB2, VB3,
 EN ─── pdn (switches, footers, VCAS pull-down)      HG ─── bias (stage-two leg), gain switch
 ```
 
-The coils Lg, Ls, L1, L2 and L3 are off-chip parts, each modelled as an inductor with the series
-resistance that gives Q = 8 at 2.44 GHz. Ls returns to the board ground (GND), not to VSS, for the
-reason given under Pins.
+Each stage's current is copied from the 50 uA reference by a mirror leg drawn as one finger of
+that stage's RF device, with a replica of the stage's footer, so the stage currents track over
+process, supply and temperature. In low gain the bias adds two leg units for stage two, which
+cuts its current to about a third, and the gain switch puts a pair of res_high_po resistors across
+L2.
+
+The coils are off-chip parts, each modelled as an inductor with the series resistance that gives
+Q = 8 at 2.44 GHz. Ls returns to the board ground (GND), not to VSS, for the reason given under
+Pins.
+
+| coil | value | where |
+|---|---|---|
+| Lg | 5.9 nH | RFIN to G1 |
+| Ls | 0.95 nH | S1 to the board ground |
+| L1 | 7.0 nH | D1 to VDD |
+| L2 | 4.0 nH | D2 to VDD |
+| L3 | 8.3 nH | D3 to VDD |
 
 ## Results
 
-Figures from `make tt` (runs in build/tt), on the schematic at tt, 1.8 V and 27 C, with the board
-described under Benches. Nothing has been extracted from a layout yet.
+Every figure below is from the extracted layout: the benches simulate the C-only extraction of
+every drawn leaf, with the inter-cell wires and the input-side VSS strap as estimated in
+spice/lna_core.spice, and the EN and HG buffers from the kit's extracted layout. The run is the
+sign-off run, `signoff run signoff/dapwing.toml` (runs in build/signoff/dapwing), whose tt column
+`make tt` repeats. The stage currents and the power at tt are from `make currents`
+(runs/currents.md).
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 22.0 dB | 11.7 dB | at least 14 dB (high gain) |
-| gain step | 10.3 dB | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 21.9 dB | 11.8 dB | at least 14 dB (high gain) |
-| noise figure at 2.44 GHz | 2.82 dB | | at most 4.5 dB |
-| largest S11, 2.40 to 2.48 GHz | -21.7 dB | -22.7 dB | at most -8 dB |
-| largest S22, 2.40 to 2.48 GHz | -13.3 dB | -10.9 dB | |
-| smallest K, 0.1 to 10 GHz | 12.3 | 33.5 | above 1 |
+| S21 at 2.44 GHz | 22.1 dB | 11.2 dB | at least 14 dB (high gain) |
+| gain step | 10.8 dB | | 8 to 14 dB |
+| tone gain into the mixer input, settled | 21.7 dB | 11.5 dB | at least 14 dB (high gain) |
+| noise figure at 2.44 GHz | 2.81 dB | | at most 4.5 dB |
+| largest S11, 2.40 to 2.48 GHz | -16.9 dB | -17.3 dB | at most -8 dB |
+| largest S22, 2.40 to 2.48 GHz | -13.0 dB | -9.4 dB | |
+| smallest K, 0.1 to 10 GHz | 6.1 | 12.0 | above 1 |
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 386 ns | 399 ns | at most 1000 ns |
-| power, reference included | 8.28 mW | | at most 12 mW |
-| supply current asleep | 0.047 uA | | |
+| wake-up, worst of three wakes | 396 ns | 412 ns | at most 1000 ns |
+| power, reference included | 8.61 mW | | at most 12 mW |
 
-The sign-off run (`signoff run signoff/dapwing.toml`, schematic, runs in build/signoff/dapwing)
-meets every binding row at all five corners. Its spread is in the next table, and the asleep
-current, which the specification judges at ff_hot, is 0.070 uA there with HG high and
-0.064 uA with HG low.
+The corners, from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21, high gain (dB) | 22.0 | 18.1 | 21.3 | 22.0 | 29.6 |
-| gain step (dB) | 10.3 | 10.4 | 8.2 | 10.6 | 9.1 |
-| noise figure (dB) | 2.82 | 3.86 | 2.32 | 3.31 | 1.97 |
-| largest S11, high gain (dB) | -21.7 | -19.9 | -19.5 | -14.5 | -12.8 |
-| smallest K, high gain | 12.3 | 17.7 | 12.5 | 10.4 | 3.9 |
-| worst wake, low gain (ns) | 399 | 361 | 518 | 348 | 346 |
+| S21, high gain (dB) | 22.1 | 18.0 | 21.8 | 21.9 | 26.3 |
+| gain step (dB) | 10.83 | 10.09 | 9.43 | 12.50 | 11.84 |
+| noise figure (dB) | 2.81 | 3.94 | 2.31 | 3.23 | 1.91 |
+| largest S11, high gain (dB) | -16.9 | -19.9 | -25.1 | -12.2 | -11.2 |
+| largest S11, low gain (dB) | -17.3 | -19.1 | -23.4 | -13.6 | -12.8 |
+| smallest K, high gain | 6.13 | 7.27 | 6.10 | 5.48 | 2.85 |
+| worst wake, high gain (ns) | 396 | 335 | 506 | 346 | 334 |
+| worst wake, low gain (ns) | 412 | 430 | 419 | 356 | 351 |
+| tone gain, high gain (dB) | 21.7 | 17.0 | 20.8 | 22.1 | 25.9 |
 
-Over 20 fixed-seed mismatch samples at tt the same run gives S21 from 20.7 to 22.6 dB, a gain step
-from 9.7 to 11.5 dB and power from 7.0 to 8.7 mW. The gain step at ss_cold has the least margin,
-and S22 in low gain reaches -4.9 dB at ff_hot, which no row judges. The mirror legs of stages two
-and three do not track at ff_cold, where the two stages draw 1.37 and 2.17 mA and supply power
-reaches 12.2 mW (`signoff sim signoff/dapwing.toml power --corner ff_cold`, schematic). The power
-row is judged at tt only. The corners are not closed yet
-(see signoff/pending).
+The asleep current, judged at ff_hot, is 0.080 uA with HG low and 0.077 uA with HG high. Over 20
+fixed-seed mismatch samples at tt the run gives S21 from 21.2 to 22.7 dB, a gain step from 10.4 to
+11.7 dB and power from 7.7 to 9.4 mW. `make mismatch` (runs/mismatch.md) gives the gain step at
+ss_cold, the corner where it is smallest, from 8.95 to 10.43 dB over 20 samples.
+
+The stage currents track within -15 to +21 % of typical, from `make currents`:
+
+| current (mA) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| stage one | 2.39 | 2.28 | 2.13 | 2.65 | 2.57 |
+| stage two, high gain | 0.818 | 0.723 | 0.702 | 0.932 | 0.965 |
+| stage three | 1.15 | 0.979 | 0.972 | 1.33 | 1.39 |
+| bias, reference included | 0.422 | 0.372 | 0.327 | 0.463 | 0.449 |
+| power (mW) | 8.61 | 7.05 | 6.69 | 10.6 | 10.6 |
+
+The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml`, its own wiring in
+place of the estimates) gives S21 of 21.9, 17.8 and 26.0 dB at tt, ss_hot and ff_cold, within
+0.3 dB of the leaf-by-leaf figures above. The model, its agreement row and the two-tone IIP3 are
+not built yet (see signoff/pending). S22 in low gain reaches -4.7 dB at ff_hot and ff_cold, which
+no row judges.
+## Layout
+
+The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators
+(`make layout` writes the cells and build/layout/lna_core.gds). It is 442.6 x 243.0 um, or
+0.108 mm2, without the coils. The picture is drawn from that GDS by `make picture`
+(layout/picture.py with KLayout's Python module).
+
+![lna_core](doc/lna_core.png)
+
+The signal runs left to right along the bottom edge, which faces the coils: G1 and S1 on the left
+edge, D1, D2 and D3 on the bottom edge and RFOUT on the right. The bias sits above stage one,
+whose mirror ratio matters most, and lna_pdn with its MIM arrays sits above stages two and three,
+with the footers Mf2 and Mf3 and their bypass right above M3 and M4. The VSS pin is at stage
+three. Stage three, the footers and stage two return on one met5 bus, and stage one and the bias
+reach the pin on a met5 strap of their own. That strap is about 330 um long and 2.5 um wide, and
+its inductance, 0.35 nH by a hand estimate (Grover's formula for a flat bar), is in the
+return of stage one and the bias alone. spice/lna_core.spice carries it, because the C-only
+extraction cannot.
+
+Every bench simulates the C-only extraction of every leaf (signoff/dapwing.toml), with
+spice/lna_core.spice above them carrying the inter-cell wire loads as drawn (the flat extraction
+of lna_core less the leaves' own). signoff/lna_core.toml checks DRC (Magic and KLayout) and LVS
+of the six leaves and of lna_core, and S21 in high gain on the flat extraction of the whole core.
 
 ## Pins
 
@@ -85,49 +138,60 @@ The reference may be switched off while EN is low, because the IP then holds the
 It must be on and settled at 50 uA at least 200 ns before EN rises, which is the lead time the
 wake-up benches use.
 
-The ground limits come from the output current, which returns through the VSS connection. When Ls
+The ground limit comes from the output current, which returns through the VSS connection. When Ls
 also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With Ls
-on its own return, K at ff_cold is 3.9 with 0.1 nH on VSS and falls to 1.5 at 0.2 nH (`signoff sim
-signoff/dapwing.toml sparam --corner ff_cold --at lvss=0.1n,0.2n`, schematic). An exposed pad
-with downbonds meets the 0.1 nH.
+on its own return and the drawn core, K at ff_cold is 2.85 with 0.1 nH on VSS and 1.21 with
+0.2 nH, where S11 is -8.9 dB (`make vss`, runs/vss.md, extracted leaves). An exposed pad with
+downbonds meets the 0.1 nH, and more than that is not allowed.
 
 | EN | HG | state |
 |---|---|---|
 | 1 | 1 | high gain, stage two at 0.8 mA and the shunt off |
-| 1 | 0 | low gain, stage two at 0.27 mA and the shunt on |
+| 1 | 0 | low gain, stage two at 0.3 mA and the shunt on |
 | 0 | either | asleep, IREF held low, M2's gate at ground, footers open, bias caps held |
 
 ## Building and running
 
-The project needs the tools of the chip machine (ngspice, xschem, the SKY130 PDK under PDK_ROOT) and
-`signoff`, the project's sign-off command. The Python packages listed in pyproject.toml are
-installed by the make targets.
+The project needs the tools of the chip machine (ngspice, xschem, Magic, the SKY130 PDK under
+PDK_ROOT) and `signoff`, the project's sign-off command. The Python packages listed in
+pyproject.toml are installed by the make targets.
 
 ```
-make tt      # netlists, then every bench at the typical corner and their table
+make tt      # netlists and layout, then every bench at the typical corner and their table
 make test    # the measurement code's tests
 ```
 
-`make signoff` runs `signoff run signoff/dapwing.toml`, which CI runs on every landing with
-`.ci/run`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is in signoff/pending.
+`make signoff` runs `signoff run` on signoff/dapwing.toml (every locked row, on the extracted
+leaves) and on signoff/lna_core.toml (DRC, LVS and S21 of the drawn core), which CI runs on every
+landing with `.ci/run`. The last line of each is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is in signoff/pending.
+
+These targets run outside CI and write their tables into runs/, with the command, the date and its
+exit status, failed rows too:
+
+| target | what it runs | record |
+|---|---|---|
+| `make currents` | the power bench at the five corners, with each stage's current | runs/currents.md |
+| `make mismatch` | the sparam bench at ss_cold over 20 mismatch samples | runs/mismatch.md |
+| `make crossings` | every bench at the five corner crossings (runs/crossings.toml) | runs/crossings.md |
+| `make vss` | the sparam bench at ff_cold against the VSS inductance | runs/vss.md |
+| `make picture` | the core's picture, doc/lna_core.png, from the built GDS | |
 
 ## Benches
 
 Every bench is an ngspice deck in benches/ that includes benches/board.spice. The board feeds VDD
 through 1 nH and 0.2 ohm, returns VSS through 0.1 nH and 0.2 ohm, returns Ls straight to the board
-ground, drives EN and HG from
-sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the 50 uA reference from the supply
-so that it ramps with it. The measurement code is the Python package `dapwing`, which reads the
-binary raw files each deck writes.
+ground, drives EN and HG from sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the
+50 uA reference from the supply so that it ramps with it. The measurement code is the Python
+package `dapwing`, which reads the binary raw files each deck writes.
 
 | bench | what it runs | figures |
 |---|---|---|
 | sparam | AC with each 50 ohm port driven in turn, 2.40 to 2.48 GHz and 0.1 to 10 GHz, both ranges | s21_hg_db, s21_lg_db, gain_step_db, s11_hg_db, s11_lg_db, s22_hg_db, s22_lg_db, k_hg_min, k_lg_min, delta_hg_max, delta_lg_max |
 | noise | .noise at 2.44 GHz in high gain with noiseless port resistors, F referred to 290 K | nf_hg_db, and f_added_BLOCK for each block's share of F - 1 |
-| wakeup_hg, wakeup_lg | -40 dBm tone into the mixer input (50 ohm and 0.15 pF) around a long-sleep wake from the DC operating point, a warm wake after 2 us asleep, and a wake after a supply ramp | wake_ns, gain_db, and each wake's own figures |
+| wakeup_hg, wakeup_lg | -40 dBm tone into the mixer input (50 ohm and 0.15 pF) around a long-sleep wake with the held nodes started at 0 V, a warm wake after 2 us asleep, and a wake after a supply ramp | wake_ns, gain_db, and each wake's own figures |
 | standby | a wake, then EN low and the reference off, mean current 5 to 10 us later with HG low, then with HG high | i_vdd_ua |
-| power | EN and HG high, no tone, supply power once settled | p_hg_mw |
+| power | EN and HG high, no tone, supply power once settled, and each stage's current in its drain coil | p_hg_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose
@@ -139,9 +203,11 @@ final is less than 20 dB above the envelope just before EN rose, two finals of o
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_bias, lna_pdn) |
-| spice/ | lna_core (the cells wired), dapwing_lna (the core and its coils, with the board ground GND for Ls), the coil model |
+| spice/ | lna_core (the cells wired, with the inter-cell wire loads and the input-side VSS strap), dapwing_lna (the core and its coils, with the board ground GND for Ls), the coil model |
+| layout/ | the Magic script that draws the core, and the script that draws its picture |
 | benches/ | the ngspice decks and the board around the IP |
 | dapwing/ | measurement code |
-| tests/ | tests of the measurement code, with their decks in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and bench run times |
+| tests/ | tests of the measurement code, with their decks in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| runs/ | the records of the runs outside CI, and the crossing corners' configuration |
+| doc/ | design notes, the design review table, bench run times and the layout picture |
