@@ -287,4 +287,9 @@ Project cases
      - Every bench runs once at each crossing, judged by every locked row (runs/crossings.toml
        includes the amplifier's configuration and adds the five corners).
      - ``make crossings``, recorded in runs/crossings.md.
-     - CROSSINGS_RESULT
+     - Extracted leaves, ``make crossings`` on the final design: every locked row is met at all
+       five crossings, so no row of the project's own was needed. The least margins: the gain step
+       is 8.08 dB at ff, 1.98 V and -40 C with res and cap high (the strongest transistors with the
+       weakest shunt) against the 8 dB minimum, NF is 3.47 dB at ff, 1.62 V and 85 C with res and
+       cap high, and the worst wake is 489 ns. K is at least 2.82. A first run of the same target
+       on the schematic, before drawing, also met every row.

@@ -92,6 +92,11 @@ The stage currents track within -15 to +21 % of typical, from `make currents`:
 | bias, reference included | 0.422 | 0.372 | 0.327 | 0.463 | 0.449 |
 | power (mW) | 8.61 | 7.05 | 6.69 | 10.6 | 10.6 |
 
+At the five corner crossings (`make crossings`, runs/crossings.md) every locked row is met too.
+The thinnest margin is the gain step at ff, 1.98 V and -40 C with res and cap high, 8.08 dB
+against the 8 dB minimum, because that corner pairs the strongest transistors with the weakest
+shunt.
+
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml`, its own wiring in
 place of the estimates) gives S21 of 21.9, 17.8 and 26.0 dB at tt, ss_hot and ff_cold, within
 0.3 dB of the leaf-by-leaf figures above. The model, its agreement row and the two-tone IIP3 are
