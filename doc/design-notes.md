@@ -95,10 +95,21 @@ three by their S2 and S3 ports, and draws every inter-cell wire from those recta
 resonated 3.4 to 4.1 % low, S21 at tt fell from 20.9 to 19.2 dB and S11 rose to -14.2 dB
 (Zin of 38 + j14 ohm at 2.44 GHz). A scratch deck that drove each tank node with the real
 neighbours in place (not kept) gave the extra tank capacitance, about 65, 118 and 35 fF. Ct11,
-Ct21 and Ct31 are now 16.86, 23.8 and 6.85 um square. The gate picks up about 70 fF to the
+Ct21 and Ct31 went to 16.86, 23.8 and 6.85 um square (Ct11 and Ct21 moved again with L1 and L2,
+in the next entry). The gate picks up about 70 fF to the
 substrate, mostly from the Cin bottom plates, and Magic also counts met3 to met4 capacitance over
 each MIM, about 0.1 fF/um2, which adds about 250 fF across Cin. The input was re-centred with
 the off-chip coils instead of a redraw, Lg from 6.87 to 5.9 nH and Ls from 0.77 to 0.95 nH.
+
+**Noise figure at ss_hot came within 0.2 dB of its limit on the extraction.** With the tanks and
+the input re-centred, the sign-off run on the extracted leaves gave NF of 4.29 dB at ss_hot,
+against 3.93 dB on the schematic, and S21 of 15.5 dB there, because the later stages' noise
+weighs more when stage one's gain drops. Raising the off-chip L1 from 5.5 to 7.0 nH and L2 from
+3.0 to 4.0 nH, with Ct11 and Ct21 re-centred, raised both tank impedances. In `signoff sim
+signoff/dapwing.toml noise --corner ss_hot` NF fell to 3.94 dB, and S21 at ss_hot rose to 18.0 dB.
+The higher stage-two gain pushed the gain step to 12.88 dB at ff_hot, so the shunt pair was
+lengthened from 1.1 to 1.3 um, which gives 9.43 to 12.50 dB over the corners. A smaller Lg
+helped NF too (less coil loss), while a larger one did not, so Lg stays at 5.9 nH.
 
 **A lumped VSS strap made the core oscillate at ff_cold.** The input-side strap from stage one
 and the bias to the VSS pin at stage three is about 330 um of 2.5 um met5, 0.35 nH by a hand
