@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core, and its level-above netlist for LVS without the estimated wire loads
 layout: build/layout/lna_core.mag build/lvs/lna_core.spice
 
-build/layout/lna_core.mag: layout/lna_core.tcl $(NETLISTS)
+build/layout/lna_core.mag: layout/lna_core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null

@@ -106,7 +106,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=PG}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VB2M}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {stage two leg, 87.5 uA} 1140 60 0 0 0.2 0.2 {}
+T {stage two leg, 84 uA at tt} 1140 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mp3
 L=0.35
 W=20

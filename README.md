@@ -151,9 +151,12 @@ downbonds meets the 0.1 nH, and more than that is not allowed.
 
 | EN | HG | state |
 |---|---|---|
-| 1 | 1 | high gain, stage two at 0.8 mA and the shunt off |
-| 1 | 0 | low gain, stage two at 0.3 mA and the shunt on |
+| 1 | 1 | high gain, stage two at 0.82 mA and the shunt off |
+| 1 | 0 | low gain, stage two at 0.31 mA and the shunt on |
 | 0 | either | asleep, IREF held low, M2's gate at ground, footers open, bias caps held |
+
+The stage-two currents are at tt on the extracted leaves: high gain from `make currents`, low gain
+from the power bench run once with HG held low (a copy of the deck, not kept).
 
 ## Building and running
 

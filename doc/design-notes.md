@@ -85,6 +85,10 @@ now 0.6 um long, which moves the eight in parallel from 12.6 to about 13.4 ohm.
 `signoff extract signoff/lna_core.toml lna_core` reported one net with both loads. VB1 now
 crosses the channel on met1, the one layer free there.
 
+**Core wiring short of via4 enclosure.** The first core wiring inset every via by 0.1 um from its
+metal, and Magic flagged 13 via4 cuts under met5's enclosure rule (met5.3). via4 is now inset by
+0.35 um.
+
 **Re-centring a tank shorted D2 to VDD.** The core's wires first used the leaves' port positions
 as numbers. A smaller Ct21 moved stage two's D2 port 5.07 um to the left, the D2 drop then landed
 on stage two's VDD, and LVS of lna_core reported the two ports shorted. The script now writes
@@ -131,6 +135,12 @@ time, over the 10 minutes a run may take on one core. The step limit is now 40 p
 ten points in each tone period. The same run takes 482 s. The wake times moved by 0.2 ns, and
 the settled tone gain by -0.17 dB in high gain and +0.22 dB in low gain, the trapezoidal rule's
 frequency warp growing from about 1.2 to 3.4 %.
+
+**The circuit fault went uncaught once the benches ran on the extraction.** The first planted slip
+patched only the bias schematic, and the extracted benches never saw it, so the sign-off run
+reported "no item of spec:gain_step went from pass to fail". The patch now makes the same slip in
+the schematic and in layout/lna_core.tcl, so LVS still matches, and the fault rebuilds the layout.
+It drops the gain step to 4.4 to 7.9 dB over the corners.
 
 ## Board
 
