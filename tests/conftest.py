@@ -6,6 +6,13 @@ import numpy as np
 import pytest
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
+@pytest.fixture
+def project_root():
+    return ROOT
 
 
 @pytest.fixture
@@ -17,7 +24,7 @@ def run_deck(tmp_path):
         folder.mkdir(parents=True, exist_ok=True)
         if deck is None:
             deck = CASES / name
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
         result = subprocess.run(
             [shutil.which("ngspice") or "ngspice", "-b", str(deck)],
             cwd=folder, capture_output=True, text=True, timeout=60,

@@ -1,0 +1,33 @@
+* Dapwing model bench: each stage with its real neighbours as source and load
+.include benches/board.spice
+.param hg_level=1 drive_port=0 drive_d1=0 drive_d2=0
+.param c_short0=1e-21 c_short1=1e-21 c_short2=1e-21 c_short3=1e-21
+
+vsupply supply 0 {vdd}
+ven en_in 0 {vdd}
+vhg hg_in 0 {hg_level*vdd}
+viref_on iref_on 0 1
+
+* dapwing_lna with G1 and the three drains brought out
+xdut rfin rfout en hg iref vdd vss 0 g1 d1 d2 d3 dapwing_lna_probed
+
+* ports, noiseless so that F counts the amplifier alone
+vport1 emf1 0 dc 0 ac 1 sin(0 {drive_port} 2.44g)
+rport1 emf1 rfin 50 noisy=0
+rport2 rfout 0 50 noisy=0
+
+* AC shorts to ground, open at 1e-21 F until altered
+vsense0 g1 short0 0
+cshort0 short0 0 {c_short0}
+vsense1 d1 short1 0
+cshort1 short1 0 {c_short1}
+vsense2 d2 short2 0
+cshort2 short2 0 {c_short2}
+vsense3 d3 short3 0
+cshort3 short3 0 {c_short3}
+
+* test currents into the drains and the reference
+iinject1 0 d1 dc 0 ac 0 sin(0 {drive_d1} 2.44g)
+iinject2 0 d2 dc 0 ac 0 sin(0 {drive_d2} 2.44g)
+iinject3 0 d3 dc 0 ac 0
+iinject_ref 0 iref dc 0 ac 0
