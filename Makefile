@@ -91,6 +91,21 @@ vss: setup netlists layout
 	  echo "With the strap lumped into the bond wire:"; echo; \
 	  $(PYTHON) -m dapwing table build/vss_lumped/spec/sparam $(VSS_FIGURES); } > runs/$@.md
 
+# the datasheet's plots from a sign-off run's raw files
+.PHONY: plots touchstone
+RUN ?= build/signoff/dapwing/spec
+RUN_NAME ?= run $(RUN)
+plots: setup
+	$(PYTHON) -m dapwing plots $(RUN) doc --source '$(RUN_NAME)'
+
+# 50 ohm S-parameters of both gain ranges at every corner, for system simulation
+TOUCHSTONE_COMMAND = signoff sim signoff/dapwing.toml sparam --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/touchstone_runs
+touchstone: setup netlists layout
+	rm -rf build/touchstone_runs build/touchstone
+	$(TOUCHSTONE_COMMAND)
+	$(PYTHON) -m dapwing touchstone build/touchstone_runs/spec/sparam build/touchstone \
+	  --corners $(CORNERS) --command '$(TOUCHSTONE_COMMAND)'
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import noise, report, sparams, supply, wakeup
+from . import plots, touchstone
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -151,6 +152,8 @@ def _parser():
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
     command.add_argument("names", nargs="+", metavar="FIGURE")
     command.set_defaults(run=table_text)
+    for module in (plots, touchstone):
+        module.add_command(commands)
     return parser
 
 

@@ -1,0 +1,75 @@
+import shutil
+from pathlib import Path
+
+import pytest
+from PIL import Image
+
+from dapwing import plots
+from dapwing.__main__ import main
+from dapwing.errors import MeasurementError
+from test_touchstone import bench_run
+from test_wakeup import overshoot, run as wake_run
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "dapwing.limits.toml"
+CONDITIONS = {
+    "tt": "tt, 1.8 V, 27 C",
+    "ss_hot": "ss, 1.62 V, 85 C",
+    "ss_cold": "ss, 1.62 V, -40 C",
+    "ff_hot": "ff, 1.98 V, 85 C",
+    "ff_cold": "ff, 1.98 V, -40 C",
+}
+
+
+def signoff_run(run_deck, tmp_path, raw_writer):
+    """A run folder of L-pad S-parameter and noise runs and synthetic wakes."""
+    run = tmp_path / "spec"
+    noise = run_deck("lpad_noise.cir", tmp_path / "noise_source")
+    for corner in plots.CORNERS:
+        folders = [run / "noise" / corner]
+        if corner in plots.SPARAM_CORNERS:
+            folders.append(bench_run(run_deck, tmp_path / corner, run / "sparam" / corner))
+        if corner == plots.WAKE_CORNER:
+            folders.append(run / plots.WAKE_BENCH / corner)
+        folders[0].mkdir(parents=True)
+        shutil.copy(noise / "noise.raw", folders[0] / "noise.raw")
+        for folder in folders:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.sp").write_text(f"* run at {CONDITIONS[corner]}\n")
+            (folder / "cells.spice").write_text("* lna_stage1, extracted by Magic\n")
+
+    wake = run / plots.WAKE_BENCH / plots.WAKE_CORNER
+    wake_run(wake / "wakeup_sleep.raw", raw_writer, [overshoot, overshoot])
+    wake_run(wake / "wakeup_powerup.raw", raw_writer, [overshoot])
+    return run
+
+
+def test_every_plot_is_small_and_700_px_wide(run_deck, tmp_path, raw_writer, capsys):
+    run = signoff_run(run_deck, tmp_path, raw_writer)
+    output = tmp_path / "doc"
+    argv = ["plots", str(run), str(output), "--source", "L-pad run", "--limits", str(LIMITS)]
+    assert main(argv) == 0
+
+    names = [Path(line).name for line in capsys.readouterr().out.split()]
+    assert names == ["sparam_band.png", "sparam_wide.png", "noise_figure.png", "wakeup_ss_cold.png"]
+    for name in names:
+        path = output / name
+        assert path.stat().st_size < 100_000
+        with Image.open(path) as image:
+            assert image.width == 700
+
+
+def test_missing_wake_run_fails(run_deck, tmp_path, raw_writer, capsys):
+    run = signoff_run(run_deck, tmp_path, raw_writer)
+    (run / plots.WAKE_BENCH / plots.WAKE_CORNER / "wakeup_powerup.raw").unlink()
+    argv = ["plots", str(run), str(tmp_path / "doc"), "--limits", str(LIMITS)]
+    assert main(argv) == 1
+    assert "wakeup_powerup.raw: no such run file" in capsys.readouterr().err
+
+
+def test_limits_come_from_the_locked_rows():
+    table = plots.limits(LIMITS)
+    assert table["nf_hg"] == (None, 4.5)
+    assert table["s21_hg"][0] == 14
+    with pytest.raises(MeasurementError, match="no row 'nothing'"):
+        plots._bound(table, "nothing", "max")
