@@ -25,6 +25,7 @@ PALETTE_COLOURS = 128
 SUPPLY_AND_TEMPERATURE = re.compile(r"(-?[\d.]+ V), (-?[\d.]+ C)")
 
 
+# Imported on use, so that the benches' post commands, which share this package, never load it.
 def _pyplot():
     import matplotlib
 
