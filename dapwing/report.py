@@ -21,9 +21,10 @@ def read_figures(path):
 
 def runs(folder):
     """Figures of each run folder below FOLDER, by run name, typical corner first."""
-    logs = sorted(Path(folder).glob("*/post.log"))
+    # a deck's figures come from its post script, a command bench's from the command
+    logs = sorted(Path(folder).glob("*/post.log")) or sorted(Path(folder).glob("*/command.log"))
     if not logs:
-        raise MeasurementError(f"{folder}: no run holds a post.log")
+        raise MeasurementError(f"{folder}: no run holds a post.log or command.log")
     found = {log.parent.name: read_figures(log) for log in logs}
     rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
     return {name: found[name] for name in sorted(found, key=rank)}
