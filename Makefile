@@ -47,7 +47,7 @@ picture: layout
 
 # typical-corner benches and their table
 tt: setup netlists layout
-	signoff sim signoff/dapwing.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
+	signoff sim signoff/dapwing.toml $(BENCHES) model --corner tt --samples 0 -j $(JOBS) --out build/tt
 	cat build/tt/spec/table.md
 
 # runs outside CI, recorded in runs/ with their command and date, failed rows too

@@ -139,7 +139,7 @@ Every figure in this section is simulated on the extracted layout. The testbench
 extraction of every drawn leaf, with the inter-cell wires and the input-side VSS strap estimated
 above them, and the board parts listed under Board. The typical value is at tt, and the minimum and
 maximum are over the five corners, with the corner named. The mismatch column gives the range over
-20 fixed-seed mismatch samples of the bias mirrors at tt. The run column names where each figure
+20 fixed-seed samples of the kit's device mismatch at tt. The run column names where each figure
 comes from:
 
 - A is the sign-off run of commit 2a55687 (`signoff run signoff/dapwing.toml`), every testbench at
@@ -239,7 +239,8 @@ These were not simulated:
   is a noiseless source that follows the supply.
 - The reference's own tolerance and compliance, and EN and HG drivers other than the kit buffer.
 - HG switching while awake, and supply ramps other than 0 V to VDD in 0.5 us.
-- Mismatch of anything but the bias mirrors, and the asleep current at corners other than ff_hot.
+- Mismatch at corners other than tt (and ss_cold for the gain step), and the asleep current at
+  corners other than ff_hot.
 - Stability outside 0.1 to 10 GHz, or on a board other than the one modelled. Inside that span, K
   above 1 with \|Delta\| below 1 covers any passive source and load.
 - Electromigration, self-heating and ageing.

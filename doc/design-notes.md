@@ -171,3 +171,30 @@ the run. This is the trapezoidal rule ringing in the stiff supply loop (bond wir
 circuit oscillation, but the window mean depended on it (16.7 nA). The standby and power benches now
 use Gear integration, and the same window reads 16.9 to 22.4 nA with a mean of 19.4 nA. The wake-up
 benches keep the trapezoidal rule, because Gear damps the 2.44 GHz tone.
+
+## Model
+
+These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
+signoff/dapwing.toml model --corner tt`, and the same at ss_hot), and from the scratch scripts we
+used to compare each fitted stage with the whole chain's node voltages (not kept).
+
+**Model S21 3.1 dB under the chain.** The first model took each drain's impedance with the stage's
+input left on its real source. Stages two and three have no cascode, so Cgd carries the drain back
+into the previous tank, and gm times that impedance came out 2.0 dB low for stage two and 1.0 dB
+low for stage three. The bench now injects the test current with the stage's input node shorted to
+AC ground, which gives the drain admittance as a two-port's y22 plus its load, so gm times the
+impedance is the node-to-node gain. The model then sat within 0.07 dB of the chain at tt.
+
+**Tank fit with no unique answer.** A free fit of coil, coil loss, C and R_p over 2.38 to 2.50 GHz
+trades L against C and the coil loss against R_p when the loaded Q is only 1 to 4. At ss_hot and
+ss_cold it returned a negative R_p and the bench stopped. The coil loss is now tied to the coils'
+Q of 8 at 2.44 GHz, G_p and C follow by linear least squares, and only L is searched. The largest
+misfit is 8 % at the band edges (D1 in high gain at ff_cold), and S21 at 2.44 GHz stays within
+0.08 dB of the chain at every corner.
+
+**Stage one's third-order term read as expansion.** The first compression runs drove each stage
+with the later stages connected. At 50 mV on G1 the later stages clipped, and stage one's gain
+seemed to rise by 0.5 dB in high gain against 0.03 dB in low gain. Each run now shorts its own
+stage's drain to AC ground, so it measures that stage's transconductance alone and the later
+stages see no signal. This leaves the drain-side nonlinearity out of the model, which the two-tone
+runs of `make iip3` include.
