@@ -33,12 +33,16 @@ Architecture review
      - serious
      - Gain moved into stage one (L1 of 5.5 nH, a high-impedance D1 tank), and the noise bench prints
        each block's share of F - 1.
-     - ``noise`` bench at tt and ss_hot, with f_added_BLOCK figures.
+     - ``noise`` bench at tt and ss_hot, with f_added_BLOCK figures, and the ``model`` bench, which
+       cascades each stage's noise factor by Friis with available gains.
      - Sign-off run, extracted leaves. tt: NF 2.81 dB, stage one 0.47, Lg 0.23, stage two 0.087,
        stage three 0.039, every other block under 0.04. ss_hot: NF 3.94 dB, stage one 0.78, Lg
        0.28, stage two 0.16, stage three 0.11. Both within the 4.5 dB row. On the extraction, L1
        and L2 were raised to 7.0 and 4.0 nH to win back stage gain at ss_hot, where NF had reached
-       4.29 dB.
+       4.29 dB. Model bench at the five corners (``signoff sim signoff/dapwing.toml model``,
+       extracted leaves): the Friis cascade gives 1.90 to 3.93 dB against 1.91 to 3.94 dB on the
+       transistors. At tt Lg's loss alone is 0.91 dB, and the stages' noise factors against their
+       own sources are 1.53, 4.15 and 2.10 dB.
    * - 2
      - The wake-up measurement took a final from any last 100 ns, so a wake that never came read 0 ns
        and a slow creep entered its own band early.

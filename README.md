@@ -99,9 +99,54 @@ shunt.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml`, its own wiring in
 place of the estimates) gives S21 of 21.9, 17.8 and 26.0 dB at tt, ss_hot and ff_cold, within
-0.3 dB of the leaf-by-leaf figures above. The model, its agreement row and the two-tone IIP3 are
-not built yet (see signoff/pending). S22 in low gain reaches -4.7 dB at ff_hot and ff_cold, which
-no row judges.
+0.3 dB of the leaf-by-leaf figures above. S22 in low gain reaches -4.7 dB at ff_hot and ff_cold,
+which no row judges.
+
+The datasheet, doc/datasheet.md, gives the same figures to a radio designer, with the pins, their
+timing, the board parts, plots and the limits of what was simulated.
+
+## Model
+
+dapwing/model.py is a small-signal and third-order model of the amplifier, and the `model` bench
+(dapwing/modelbench.py) fits it at each corner from block runs on the same extracted leaves as every
+other bench. Each stage is measured with its real neighbours in place (benches/model_blocks.spice
+brings G1 and the three drains out of dapwing_lna and adds AC shorts and test currents there):
+
+| part | block run | model |
+|---|---|---|
+| input network | port drive, 2.38 to 2.50 GHz | V(G1)/V(emf) = Z_in / (R_s + Z_Lg + Z_in), with Lg's impedance and the core's input impedance |
+| stage gain | drain shorted (short-circuit current), then a test current into the drain with the stage's input shorted | A = g_m Z_tank, where the drain impedance is fitted as the coil at Q = 8 in parallel with C and R_p |
+| output section | the stage-three test current | Cout and its series loss into 50 ohm |
+| noise | one .noise run, grouped by block | Friis with each stage's noise factor and available gain, Lg's loss first |
+| wake-up | a 10 kHz test current on IREF, and a 5 % step of the reference | the Elmore delay of each held node, and the slowest one charging from 0 V to within the voltage that costs 1 dB, tau ln(V / dV_1dB) |
+| compression | 20 ns single tones at two amplitudes, with the stage's drain shorted | each transconductance's a3/a1, cascaded as 1/A^2 = sum of A_before^2 / A_IIP3^2 at each stage's input, referred to the 50 ohm source |
+
+S21 is then 2 V(G1)/V(emf) times the three stage gains times the output section. The bench also runs
+the whole chain as the sparam bench drives it, and s21_err_db is the larger difference of the two
+ranges. The chain's S21 in high gain equals the sparam bench's at every corner. These figures are
+from `signoff sim signoff/dapwing.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the
+extracted leaves, and the transistor columns from the sign-off run:
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| S21 high gain, sparam bench (dB) | 22.06 | 17.99 | 21.75 | 21.85 | 26.30 |
+| S21 high gain, whole chain in the model bench (dB) | 22.06 | 17.99 | 21.75 | 21.85 | 26.30 |
+| S21 high gain, model (dB) | 22.13 | 18.02 | 21.79 | 21.85 | 26.34 |
+| S21 low gain, whole chain (dB) | 11.23 | 7.90 | 12.32 | 9.35 | 14.46 |
+| S21 low gain, model (dB) | 11.20 | 7.88 | 12.30 | 9.29 | 14.41 |
+| s21_err_db, at most 0.5 dB (dB) | 0.071 | 0.029 | 0.036 | 0.061 | 0.049 |
+| NF high gain, transistors (dB) | 2.81 | 3.94 | 2.31 | 3.23 | 1.91 |
+| NF high gain, model (dB) | 2.79 | 3.93 | 2.30 | 3.23 | 1.90 |
+| slowest held node | stage one's gate | stage one's gate | stage three's gate | stage one's gate | stage one's gate |
+| its time constant (ns) | 76 | 111 | 222 | 61 | 56 |
+| wake-up, model (ns) | 328 | 487 | 950 | 259 | 237 |
+| worst wake, high gain, transistors (ns) | 396 | 335 | 506 | 346 | 334 |
+
+The noise model agrees because Friis is exact with available gains, so what it adds is the split:
+at tt, stage one's noise factor against its source is 1.53 dB, stage two's 4.15 dB and stage
+three's 2.10 dB, and Lg's loss alone is 0.91 dB. The wake-up model is rough, 25 % short at the fast
+corners and up to 88 % long at ss_cold. It charges the whole gain change of the reference step to
+the slowest node, and it treats a large-signal charge from 0 V as one exponential.
 ## Layout
 
 The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators

@@ -16,9 +16,15 @@ and not as a bound.
 | wakeup_lg | 468.9 | 2.85 | 471.0 |
 | standby | 9.63 | 1.31 | 11.23 |
 | power | 7.93 | 1.31 | 9.59 |
+| model | 93.89 | 2.56 | 96.47 |
 
 Each wake-up bench runs two transients: 6.5 us with the long-sleep and warm wakes, and 3.4 us after
 a supply ramp, with a 40 ps step limit. Magic extracts every finger as a device, so the extracted
 core has about 250 MOSFETs against about 45 on the schematic. With the 25 ps limit of the first cut
 one extracted wake run took 740 s, over the 10 minutes a run may take on one core, and the limit
 was raised (see the design notes). On the schematic the same benches took about 135 s each.
+
+The model bench was timed the same way while helpers kept four other cores busy with two-tone
+runs. Most of its time goes to the compression runs, twelve 20 ns transients with a 5 ps step
+limit, and a second deck of them for any stage whose first amplitude showed too little or too
+much compression. At tt that second deck holds stage two in high gain and stage one in low gain.
