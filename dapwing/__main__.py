@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import noise, report, sparams, supply, wakeup
+from . import noise, report, sparams, supply, twotone, wakeup
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -146,6 +146,8 @@ def _parser():
 
     for command in commands.choices.values():
         command.add_argument("folder", type=Path, metavar="DIR", help="run folder")
+
+    twotone.add_commands(commands)
 
     command = commands.add_parser("table", help="figures of a bench's runs, one column per corner")
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
