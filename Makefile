@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss picture clean
+.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 picture clean
 
 all: netlists
 
@@ -90,6 +90,17 @@ vss: setup netlists layout
 	  $(PYTHON) -m dapwing table build/vss/spec/sparam $(VSS_FIGURES); echo; \
 	  echo "With the strap lumped into the bond wire:"; echo; \
 	  $(PYTHON) -m dapwing table build/vss_lumped/spec/sparam $(VSS_FIGURES); } > runs/$@.md
+
+# two-tone IIP3 at every corner in both ranges, each level backoff dB below the range's top level
+IIP3_LEVELS := 0,5,10
+IIP3_COMMAND := signoff sim runs/iip3.toml iip3_hg iip3_lg --corner $(CORNERS) --samples 0 --at backoff=$(IIP3_LEVELS)
+iip3: setup netlists layout
+	status=0; $(IIP3_COMMAND) -j $(JOBS) --out build/iip3 > build/iip3.log 2>&1 || status=$$?; \
+	table=0; { echo "# Two-tone IIP3 on the extracted core, written by make iip3 on $$(date -u +%Y-%m-%d)"; \
+	  echo "# command: $(IIP3_COMMAND)"; echo "# exit status: $$status"; \
+	  $(PYTHON) -m dapwing iip3 build/iip3/spec --corners $(CORNERS) --at backoff=$(IIP3_LEVELS) || table=$$?; \
+	} > runs/$@.csv; \
+	test $$status -eq 0 && test $$table -eq 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -175,10 +175,10 @@ def fit(pins, fundamentals, thirds):
     )
 
 
-def _read_raw_figures(arguments):
+def twotone_figures(arguments):
+    _check_operating_point(arguments.folder / "run.log")
     windows = [tuple(window) for window in arguments.window]
     reading = measure(arguments.folder / "iip3.raw", windows)
-    _check_operating_point(arguments.folder / "run.log")
     return {
         "pin_dbm": reading.pin_dbm,
         "fund_dbm": reading.fund_dbm,
@@ -201,7 +201,7 @@ def _check_operating_point(path):
         raise MeasurementError(f"{path}: cannot read the simulator log ({error.strerror})") from None
     fallback = FALLBACK.search(text)
     if fallback:
-        raise MeasurementError(f"{path}: the operating point did not converge ('{fallback.group(0)}')")
+        raise MeasurementError(f"{path}: the operating point did not converge directly ('{fallback.group(0)}')")
     if "Initial Transient Solution" not in text:
         raise MeasurementError(f"{path}: the log shows no initial transient solution")
 
@@ -254,7 +254,11 @@ def table_rows(spec_folder, corners, parameter, values):
             if len(levels) != len(values):
                 row["status"] = f"{len(values) - len(levels)} of {len(values)} levels failed"
             else:
-                result = fit(*([figures[name] for figures in levels] for name in FIGURES[:3]))
+                result = fit(
+                    [figures["pin_dbm"] for figures in levels],
+                    [figures["fund_dbm"] for figures in levels],
+                    [figures["im3_dbm"] for figures in levels],
+                )
                 row.update(iip3_dbm=result.iip3_dbm, im3_slope=result.im3_slope, fund_slope=result.fund_slope)
                 if abs(result.im3_slope - 3.0) > SLOPE_LIMIT:
                     row["status"] = (
@@ -300,7 +304,7 @@ def add_commands(commands):
         metavar=("T0", "T1"), help="successive FFT windows of whole beat periods (s)",
     )
     command.add_argument("folder", type=Path, metavar="DIR", help="run folder")
-    command.set_defaults(run=_read_raw_figures)
+    command.set_defaults(run=twotone_figures)
 
     command = commands.add_parser("iip3", help="CSV of the two-tone runs with a fit per corner and range")
     command.add_argument("folder", type=Path, metavar="DIR", help="signoff's spec folder")
