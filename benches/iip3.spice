@@ -27,9 +27,10 @@ rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
 * Two 1 us beat periods after 0.2 us of settling, so the post script can compare the two.
-* A 20 ps step limit keeps every step at the limit, and the IM3 read moved by 0.7 dB when it
-* was halved at tt. Steps chosen by the error control instead follow the beat envelope and
-* put spurs on the IM3 bins, which is why reltol is left at its default.
+* A 20 ps step limit keeps every step at the limit. Halving it (signoff sim --at tmax=10p, tt,
+* high gain, -50 dBm, extracted leaves) moved the IM3 read by 0.65 dB. Steps set by the error
+* control instead follow the beat envelope and put spurs on the IM3 bins (reltol=1e-5 alone
+* read 18 dB more IM3 at -55 dBm), so reltol is left at its default.
 .param tmax=20p
 .tran 5p 2.2u 0.19u {tmax}
 .control

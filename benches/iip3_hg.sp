@@ -1,3 +1,3 @@
 * Dapwing two-tone intermodulation in high gain
-.param hg_level=1 pin_top=-45
+.param hg_level=1 pin_top=-40
 .include benches/iip3.spice
