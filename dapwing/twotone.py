@@ -224,7 +224,8 @@ def _run_figures(folder):
     try:
         figures = read_figures(log)
     except MeasurementError:
-        return None, "post script failed"
+        lines = log.read_text(errors="replace").strip().splitlines()
+        return None, lines[-1] if lines else "post script failed"
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         return None, f"no {' or '.join(missing)}"

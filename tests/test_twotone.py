@@ -207,3 +207,13 @@ def test_table_flags_a_slope_far_from_3(tmp_path, capsys):
     status, rows, _ = table(capsys, root)
     assert status == 1
     assert rows[4][3].startswith("IM3 slope 1.")
+
+
+def test_table_gives_the_post_script_error(tmp_path, capsys):
+    root = spec_folder(tmp_path)
+    log = root / "iip3_hg" / "tt_backoff_5.0" / "post.log"
+    log.write_text("dapwing: the output fundamental moved +0.100 dB, so the amplifier has not settled\n")
+    status, rows, _ = table(capsys, root)
+    assert status == 1
+    assert rows[2][3] == "dapwing: the output fundamental moved +0.100 dB, so the amplifier has not settled"
+    assert rows[2][4:] == [""] * 6
