@@ -85,7 +85,7 @@ def amplitudes(time, values, start, stop, frequencies, tones=TONES):
         )
 
     # Resample with a cubic spline (scipy) onto a uniform grid, because linear interpolation
-    # of the simulator's uneven steps leaves spurs at the beat rate of the order of the IM3.
+    # (numpy) of 20 to 40 ps steps misread a -52 dBc IM3 by 0.5 dB.
     count = int(math.ceil((stop - start) * SAMPLES_PER_CYCLE * max(frequencies)))
     grid = start + (stop - start) * np.arange(count) / count
     inside = np.nonzero((time >= start) & (time <= stop))[0]
@@ -124,6 +124,8 @@ def measure(path, windows, tones=TONES):
     """Read the last of two or more successive windows, checked against the one before it."""
     if len(windows) < 2:
         raise MeasurementError("give at least two windows, so that settling can be checked")
+    if any(later[0] < earlier[1] for earlier, later in zip(windows, windows[1:])):
+        raise MeasurementError("the windows must follow one another without overlapping")
     try:
         plot = find_plot(path, ("time", "v(emf)", "v(rfout)"))
     except RawFileError as error:

@@ -88,6 +88,8 @@ def test_window_of_no_whole_beat_periods_fails(cubic):
         twotone.measure(cubic / "twotone_2.raw", [(0.1e-6, 1.1e-6), (1.1e-6, 2.1e-6)])
     with pytest.raises(MeasurementError, match="two windows"):
         twotone.measure(cubic / "twotone_2.raw", WINDOWS[1:])
+    with pytest.raises(MeasurementError, match="overlapping"):
+        twotone.measure(cubic / "twotone_2.raw", WINDOWS[::-1])
 
 
 def synthetic(path, raw_writer, gain, seed=1):
