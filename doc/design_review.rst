@@ -120,8 +120,12 @@ Architecture review
      - minor
      - M3 stays in strong inversion at 0.27 mA (2 Id/gm of 0.21 V in the first-cut stage testbench,
        which is not kept) and the shunt gives most of the step.
-     - ``make iip3`` and the model's iip3_lg_dbm.
-     - Not run. Neither the model nor the iip3 target exists yet.
+     - ``make iip3`` (runs/iip3.csv) and the model's iip3_lg_dbm in the ``model`` bench.
+     - Model bench at the five corners and ``make iip3``, extracted leaves. Low-gain IIP3 from the
+       model -19.7 to -23.4 dBm, and from the two-tone fit -19.9 to -23.6 dBm, within 0.55 dB of
+       the model at every corner. The stretch row is missed by 9.7 to 13.4 dB, more than the
+       -13 dBm expected here. Stage two's transconductance sets it (an intercept of 0.64 V at D1,
+       behind 23 times the incident wave at tt), and the README gives the reason in full.
 
 Second-milestone review
 -----------------------

@@ -48,7 +48,8 @@ every drawn leaf, with the inter-cell wires and the input-side VSS strap as esti
 spice/lna_core.spice, and the EN and HG buffers from the kit's extracted layout. The run is the
 sign-off run, `signoff run signoff/dapwing.toml` (runs in build/signoff/dapwing), whose tt column
 `make tt` repeats. The stage currents and the power at tt are from `make currents`
-(runs/currents.md).
+(runs/currents.md). The model rows are from the model bench and the IIP3 from `make iip3`, both
+on the extracted leaves and described under Model.
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
@@ -62,6 +63,8 @@ sign-off run, `signoff run signoff/dapwing.toml` (runs in build/signoff/dapwing)
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
 | wake-up, worst of three wakes | 396 ns | 412 ns | at most 1000 ns |
 | power, reference included | 8.61 mW | | at most 12 mW |
+| model S21 less the transistors' | 0.071 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
+| IIP3 per tone, two-tone fit | -19.1 dBm | -21.5 dBm | low gain at least -10 dBm (stretch, from the model) |
 
 The corners, from the same run:
 
@@ -147,6 +150,38 @@ at tt, stage one's noise factor against its source is 1.53 dB, stage two's 4.15 
 three's 2.10 dB, and Lg's loss alone is 0.91 dB. The wake-up model is rough, 25 % short at the fast
 corners and up to 88 % long at ss_cold. It charges the whole gain change of the reference step to
 the slowest node, and it treats a large-signal charge from 0 V as one exponential.
+
+### IIP3
+
+The model's IIP3 sits beside the two-tone IIP3 that `make iip3` records in runs/iip3.csv. That
+target runs two equal tones at 2.440 and 2.441 GHz from 50 ohm into the mixer-input load at three
+levels per range (-40 to -50 dBm per tone in high gain, -45 to -55 dBm in low gain) on the
+extracted leaves, and reads the tones by FFT over two whole 1 us beat periods. The recorded figure
+is the fit of slope-1 and slope-3 lines over the three levels. Figures in dBm per tone, from the
+model bench run above and the `make iip3` run of 2026-12-23:
+
+| range | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| high gain | model | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
+| high gain | two-tone | -19.07 | -17.38 * | -19.67 | -21.67 * | -23.89 |
+| high gain | model less two-tone | -1.05 | -0.33 | -1.02 | +1.50 | -0.05 |
+| low gain | model | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
+| low gain | two-tone | -21.45 | -19.90 | -22.21 | -20.32 | -23.64 |
+| low gain | model less two-tone | +0.16 | +0.20 | -0.19 | +0.55 | +0.26 |
+
+In high gain at ss_hot and ff_hot (marked *) the IM3 slope over the three levels is 2.32 and 2.25,
+outside the 2.7 to 3.3 that the record accepts, so those two fits are marked failed in runs/iip3.csv
+and `make iip3` exits non-zero. At ff_hot a fifth-order product stays near -84 dBm at all three
+levels, and a probe at ss_hot (a copy of the deck, not kept) found such products at D1 already. We
+have not found their cause. Every other fit has a slope of 2.88 to 3.09, and every run passed its
+own checks.
+
+The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -19.7 to
+-23.4 dBm, so it is missed by 9.7 to 13.4 dB. Stage two's transconductance sets it. Stage one keeps
+its full gain in both ranges, so D1 sees 23 times the incident wave at tt, and stage two's
+intercept of 0.64 V at D1 refers to 28 mV (-21 dBm) at the input. Reaching -10 dBm would need
+2.3 V at D1, beyond the supply. A step ahead of stage one would cost the noise figure that the
+high-gain rows need.
 ## Layout
 
 The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators
@@ -210,7 +245,7 @@ PDK_ROOT) and `signoff`, the project's sign-off command. The Python packages lis
 pyproject.toml are installed by the make targets.
 
 ```
-make tt      # netlists and layout, then every bench at the typical corner and their table
+make tt      # netlists and layout, then every bench and the model at the typical corner, and their table
 make test    # the measurement code's tests
 ```
 
@@ -228,6 +263,9 @@ exit status, failed rows too:
 | `make mismatch` | the sparam bench at ss_cold over 20 mismatch samples | runs/mismatch.md |
 | `make crossings` | every bench at the five corner crossings (runs/crossings.toml) | runs/crossings.md |
 | `make vss` | the sparam bench at ff_cold against the VSS inductance | runs/vss.md |
+| `make iip3` | two-tone transients at every corner in both ranges (runs/iip3.toml) | runs/iip3.csv |
+| `make touchstone` | the sparam bench at every corner, written as .s2p files into build/touchstone | |
+| `make plots` | the datasheet's plots in doc/ from a sign-off run's raw files (RUN=folder) | |
 | `make picture` | the core's picture, doc/lna_core.png, from the built GDS | |
 
 ## Benches
@@ -245,6 +283,7 @@ package `dapwing`, which reads the binary raw files each deck writes.
 | wakeup_hg, wakeup_lg | -40 dBm tone into the mixer input (50 ohm and 0.15 pF) around a long-sleep wake with the held nodes started at 0 V, a warm wake after 2 us asleep, and a wake after a supply ramp | wake_ns, gain_db, and each wake's own figures |
 | standby | a wake, then EN low and the reference off, mean current 5 to 10 us later with HG low, then with HG high | i_vdd_ua |
 | power | EN and HG high, no tone, supply power once settled, and each stage's current in its drain coil | p_hg_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
+| model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain | s21_err_db, iip3_lg_dbm, iip3_hg_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose
@@ -259,8 +298,8 @@ final is less than 20 dB above the envelope just before EN rose, two finals of o
 | spice/ | lna_core (the cells wired, with the inter-cell wire loads and the input-side VSS strap), dapwing_lna (the core and its coils, with the board ground GND for Ls), the coil model |
 | layout/ | the Magic script that draws the core, and the script that draws its picture |
 | benches/ | the ngspice decks and the board around the IP |
-| dapwing/ | measurement code |
+| dapwing/ | measurement code, the model (model.py) and its bench (modelbench.py) |
 | tests/ | tests of the measurement code, with their decks in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | the records of the runs outside CI, and the crossing corners' configuration |
-| doc/ | design notes, the design review table, bench run times and the layout picture |
+| doc/ | the datasheet and its plots, design notes, the design review table, bench run times and the layout picture |

@@ -4,7 +4,8 @@ Dapwing is a 2.4 GHz low-noise amplifier for the front of a low-power radio that
 packets. It is hard IP on SKY130, a drawn core of 0.108 mm2 with five off-chip coils. Three tuned
 stages give 22 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11 dB for
 strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA even
-at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short sleep.
+at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
+sleep. The input IIP3 at the typical corner is about -19 dBm in high gain and -21 dBm in low gain.
 
 The fast wake comes from a held bias. When EN falls, hold gates isolate the bias-settling
 capacitors from the mirror and a series switch cuts each stage's current, so the capacitors keep
@@ -146,6 +147,9 @@ comes from:
   every corner with the mismatch samples.
 - B is the stage-current record (`make currents`), the power testbench at the five corners.
 - C is the mismatch record (`make mismatch`), the sparam testbench at ss_cold over 20 samples.
+- D is the two-tone record of 2026-12-23 (`make iip3`, runs/iip3.csv), extracted leaves.
+- E is the model testbench at the five corners (`signoff sim signoff/dapwing.toml model`), the
+  model fitted from block runs on the extracted leaves.
 
 | figure | min | typ | max | unit | mismatch at tt | run |
 |---|---|---|---|---|---|---|
@@ -167,6 +171,10 @@ comes from:
 | power awake, high gain, reference included | 6.69 (ss_cold) | 8.61 | 10.6 (ff_hot, ff_cold) | mW | 7.69 to 9.44 | B, mismatch A |
 | current asleep, reference off, HG low | | | 0.080 (ff_hot) | uA | | A |
 | current asleep, reference off, HG high | | | 0.077 (ff_hot) | uA | | A |
+| IIP3 per tone, high gain, two-tone | -23.9 (ff_cold) | -19.1 | -17.4 (ss_hot, see below) | dBm | | D |
+| IIP3 per tone, low gain, two-tone | -23.6 (ff_cold) | -21.5 | -19.9 (ss_hot) | dBm | | D |
+| IIP3 per tone, low gain, model | -23.4 (ff_cold) | -21.3 | -19.7 (ss_hot) | dBm | | E |
+| S21 of the model less the transistors, larger of both ranges | 0.029 (ss_hot) | 0.071 | 0.071 (tt) | dB | | E |
 
 The asleep current was simulated only at ff_hot, the leakiest corner, so only its maximum is given.
 Noise figure was simulated in high gain only. At ss_cold, where the gain step is smallest, mismatch
@@ -189,6 +197,36 @@ beyond the five-corner ranges above:
 
 The gain step is the thinnest margin, because that crossing pairs the strongest transistors with the
 weakest shunt.
+
+### Linearity and the model
+
+The IIP3 is set by stage two's transconductance in both ranges, because stage one keeps its full
+gain ahead of the gain switch and D1 sees about 23 times the incident wave. In low gain it is
+-19.9 to -23.6 dBm on the two-tone runs, which is about 10 dB short of the -10 dBm that the
+specification sets as a stretch goal. The two-tone levels were -40 to -50 dBm per tone in high
+gain and -45 to -55 dBm in low gain, and the figure is the fit of slope-1 and slope-3 lines over
+them. In high gain at ss_hot and ff_hot the IM3 slope over those levels is only 2.32 and 2.25,
+because a fifth-order product barely changes with level, so run D marks those two fits failed.
+They are given here for what they are.
+
+| range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| high gain | two-tone (D) | -19.07 | -17.38 (slope 2.32) | -19.67 | -21.67 (slope 2.25) | -23.89 |
+| high gain | model (E) | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
+| high gain | model less two-tone | -1.05 | -0.33 | -1.02 | +1.50 | -0.05 |
+| low gain | two-tone (D) | -21.45 | -19.90 | -22.21 | -20.32 | -23.64 |
+| low gain | model (E) | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
+| low gain | model less two-tone | +0.16 | +0.20 | -0.19 | +0.55 | +0.26 |
+
+The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
+gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
+available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
+third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every
+corner in both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide
+only, 237 to 950 ns against 334 to 506 ns on the transistors. The model leaves out the drains'
+own nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB.
+A system model can use its stage gains and intercepts, which the model testbench prints at each
+corner.
 
 The plots below are from run A. They show tt and the two extreme corners for gain, ss_hot (the
 lowest) and ff_cold (the highest).
