@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, noise
+from . import model, noise, spicelog
 from .errors import MeasurementError
 from .rawfile import RawFileError, find_plot
 
@@ -167,12 +167,6 @@ def compression_control(runs):
 
 # running ngspice
 
-LOG_FAILURES = re.compile(
-    r"^\s*(error|fatal)|timestep too small|singular matrix|transient op started"
-    r"|gmin stepping failed.*\n.*source stepping failed|simulation\(s\) aborted",
-    re.I | re.M,
-)
-
 
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
@@ -184,9 +178,9 @@ def run_deck(folder, name, text):
     content = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasurementError(f"{deck}: ngspice exited with {result.returncode} (see {log})")
-    failure = LOG_FAILURES.search(content)
-    if failure:
-        raise MeasurementError(f"{deck}: ngspice reported '{failure.group(0).strip()}'")
+    reported = spicelog.failure(content)
+    if reported:
+        raise MeasurementError(f"{deck}: ngspice reported '{reported}'")
 
 
 def _ac(path, names):
@@ -374,8 +368,13 @@ def _source_amplitude(fit, stage, amplitude):
 
 
 def compression(folder, fits, root):
-    """A_IIP3 of each stage in each range: two amplitudes, widened until compression shows."""
+    """A_IIP3 of each stage in each range: two amplitudes, widened until compression shows.
+
+    The small amplitude runs once, in the first deck. Each later deck holds only the large
+    amplitudes that showed too little or too much compression.
+    """
     large = {(mode, stage): LARGE_GUESS[stage] for mode in MODES for stage in STAGE_NODES}
+    small = {}
     result = {}
     for attempt in range(1, TRIES + 1):
         pending = [key for key in large if key not in result]
@@ -383,15 +382,22 @@ def compression(folder, fits, root):
             break
         runs = []
         for mode, stage in pending:
-            for size, amplitude in (("small", SMALL), ("large", large[(mode, stage)])):
+            sizes = [("large", large[(mode, stage)])]
+            if attempt == 1:
+                sizes.insert(0, ("small", SMALL))
+            for size, amplitude in sizes:
                 source, value = _source_amplitude(fits[mode], stage, amplitude)
                 runs.append((f"tran{attempt}_{mode}_s{stage}_{size}", mode, stage, source, value))
         run_deck(folder, f"compression{attempt}",
                  deck(root, "blocks", compression_control(runs)))
 
         for mode, stage in pending:
-            small_in, small_out = _stage_phasors(folder / f"tran{attempt}_{mode}_s{stage}_small.raw", stage)
-            large_in, large_out = _stage_phasors(folder / f"tran{attempt}_{mode}_s{stage}_large.raw", stage)
+            if attempt == 1:
+                small[(mode, stage)] = _stage_phasors(
+                    folder / f"tran1_{mode}_s{stage}_small.raw", stage)
+            small_in, small_out = small[(mode, stage)]
+            large_in, large_out = _stage_phasors(
+                folder / f"tran{attempt}_{mode}_s{stage}_large.raw", stage)
             ratio = abs(large_out / large_in) / abs(small_out / small_in)
             if abs(ratio - 1.0) < COMPRESSION_RANGE[0]:
                 large[(mode, stage)] *= 2.5

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from . import spicelog
 from .errors import MeasurementError
 from .rawfile import RawFileError, find_plot
 from .report import read_figures
@@ -191,19 +192,14 @@ def twotone_figures(arguments):
     }
 
 
-# ngspice's words when the DC point fails and it falls back on a transient one
-FALLBACK = re.compile(r"gmin stepping failed|source stepping failed|transient op|"
-                      r"no convergence|timestep too small", re.IGNORECASE)
-
-
 def _check_operating_point(path):
     try:
         text = Path(path).read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read the simulator log ({error.strerror})") from None
-    fallback = FALLBACK.search(text)
-    if fallback:
-        raise MeasurementError(f"{path}: the operating point did not converge directly ('{fallback.group(0)}')")
+    reported = spicelog.failure(text)
+    if reported:
+        raise MeasurementError(f"{path}: the operating point or the run failed ('{reported}')")
     if "Initial Transient Solution" not in text:
         raise MeasurementError(f"{path}: the log shows no initial transient solution")
 

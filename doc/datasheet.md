@@ -6,6 +6,8 @@ stages give 22 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain
 strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA even
 at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
 sleep. The input IIP3 at the typical corner is about -19 dBm in high gain and -21 dBm in low gain.
+These figures are simulated on the extracted layout (runs A, B and D under Electrical
+characteristics).
 
 The fast wake comes from a held bias. When EN falls, hold gates isolate the bias-settling
 capacitors from the mirror and a series switch cuts each stage's current, so the capacitors keep
@@ -220,12 +222,12 @@ They are given here for what they are.
 
 The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
 gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
-available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
-third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every
-corner in both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide
-only, 237 to 950 ns against 334 to 506 ns on the transistors. The model leaves out the drains'
-own nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB.
-A system model can use its stage gains and intercepts, which the model testbench prints at each
+available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's third-
+order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every corner in
+both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide only, 237 to
+950 ns (E) against 334 to 506 ns on the transistors (A). The model leaves out the drains' own
+nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB. A
+system model can use its stage gains and intercepts, which the model testbench prints at each
 corner.
 
 The plots below are from run A. They show tt and the two extreme corners for gain, ss_hot (the

@@ -198,3 +198,37 @@ seemed to rise by 0.5 dB in high gain against 0.03 dB in low gain. Each run now 
 stage's drain to AC ground, so it measures that stage's transconductance alone and the later
 stages see no signal. This leaves the drain-side nonlinearity out of the model, which the two-tone
 runs of `make iip3` include.
+
+**Noise run written from the wrong plot.** The block deck first named the noise plot `noise1`, as
+the noise bench does. In the block deck AC plots come first and the noise spectrum got another
+name, so the deck stopped with "no such plot named noise1". The deck now writes the current plot
+right after `noise`, which is the noise spectrum.
+
+## Two-tone runs
+
+These entries come from `signoff sim runs/iip3.toml iip3_hg iip3_lg --corner tt` on the extracted
+leaves, with the step limit or the options changed by hand for the comparison (copies of the deck,
+not kept).
+
+**IM3 misread by 0.5 dB.** The first reader resampled the nonuniform transient linearly before the
+FFT, which read a -52 dBc IM3 0.5 dB off in the tests' known cubic. The reader now resamples with a
+cubic spline.
+
+**Tighter tolerance made IM3 worse.** With reltol of 1e-5 the steps stopped being uniform and IM3
+at -55 dBm read 18 dB high (-83.7 against -102 dBm). With reltol of 1e-5 and trtol of 1000 the
+steps stay uniform and the result matches the default within 0.02 dB, so the default stays. The
+step limit is 20 ps. Halving it moves the high-gain fit from -19.07 to -19.33 dBm and leaves the
+low-gain fit at -21.45 dBm.
+
+## Faults
+
+**Second circuit fault not caught by the row it was aimed at.** The first slip we tried set the
+side of Ct21, stage two's tank capacitor, to 9.81 um in place of 19.81 um. On the sparam bench
+(extracted leaves, tt, ss_hot and ff_cold) S21 in high gain fell only to 14.4 dB at ss_hot, above
+the 14 dB minimum, and only the gain step failed (7.82 dB at tt), a row the first fault already
+covers. Ct11 at 4.84 um in place of 14.84 um dropped S21 to 9.19 dB at ss_hot, but it took stage
+one's gain and so failed the noise-figure row too (7.11 dB at ss_hot). The fault now slips Ct31,
+16.85 um in place of 6.85 um. On the sparam and noise benches at the five corners, only the S21 row
+fails (10.09 dB at ss_hot), NF at ss_hot stays at 3.91 dB, and LVS of lna_stage3 and lna_core still
+matches.
+
