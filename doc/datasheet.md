@@ -222,10 +222,10 @@ They are given here for what they are.
 
 The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
 gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
-available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's third-
-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every corner in
-both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide only, 237 to
-950 ns (E) against 334 to 506 ns on the transistors (A). The model leaves out the drains' own
+available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
+third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every corner
+in both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide only, 237
+to 950 ns (E) against 334 to 506 ns on the transistors (A). The model leaves out the drains' own
 nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB. A
 system model can use its stage gains and intercepts, which the model testbench prints at each
 corner.
