@@ -1,12 +1,9 @@
-* Board around Dapwing: bond wires, the radio's control buffers and reference source
+* Board around Dapwing: the supply connection, the radio's control buffers and reference source
 .include spice/dapwing_lna.spice
 
-* supply and ground bond wires
-.param lvss=0.1n
+* supply connection from the regulator to the board's VDD at the die
 lvdd_wire supply vdd_wire 1n
 rvdd_wire vdd_wire vdd 0.2
-lvss_wire vss vss_wire {lvss}
-rvss_wire vss_wire 0 0.2
 
 * EN and HG from the radio's logic
 xen_buffer en_in 0 0 supply supply en sky130_fd_sc_hd__buf_2

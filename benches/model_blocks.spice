@@ -9,7 +9,7 @@ vhg hg_in 0 {hg_level*vdd}
 viref_on iref_on 0 1
 
 * dapwing_lna with G1 and the three drains brought out
-xdut rfin rfout en hg iref vdd vss 0 g1 d1 d2 d3 dapwing_lna_probed
+xdut rfin rfout en hg iref vdd 0 g1 d1 d2 d3 dapwing_lna_probed
 
 * ports, noiseless so that F counts the amplifier alone
 vport1 emf1 0 dc 0 ac 1 sin(0 {drive_port} 2.44g)

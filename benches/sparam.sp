@@ -6,7 +6,7 @@ ven en_in 0 {vdd}
 vhg hg_in 0 {vdd}
 viref_on iref_on 0 1
 
-xdut port1 port2 en hg iref vdd vss 0 dapwing_lna
+xdut port1 port2 en hg iref vdd 0 dapwing_lna
 
 * ports
 vport1 emf1 0 dc 0 ac 1

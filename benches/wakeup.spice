@@ -9,7 +9,7 @@ vsupply supply 0 pwl(0 {vdd*(1-powerup)} 0.5u {vdd} 10u {vdd})
 ven en_in 0 pwl(0 0 {0.3u+shift} 0 {0.3u+shift+100p} {vdd}
 + {2.4u+shift} {vdd} {2.4u+shift+100p} 0 {4.4u+shift} 0 {4.4u+shift+100p} {vdd})
 vhg hg_in 0 {hg_level*vdd}
-xdut rfin rfout en hg iref vdd vss 0 dapwing_lna
+xdut rfin rfout en hg iref vdd 0 dapwing_lna
 
 * the radio turns the reference on a lead time before EN and off with it
 viref_on iref_on 0 pwl(0 0 {0.3u+shift-lead} 0 {0.3u+shift-lead+10n} 1

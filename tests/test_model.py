@@ -122,7 +122,7 @@ def test_probed_copy_keeps_the_body(project_root):
     for line in original.splitlines():
         if line.startswith(("x", "X")):
             assert line in text
-    assert ".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD VSS GND G1 D1 D2 D3" in text
+    assert ".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND G1 D1 D2 D3" in text
 
 
 def test_bench_fails_when_ngspice_fails(tmp_path, monkeypatch, project_root):
