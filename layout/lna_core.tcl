@@ -1,81 +1,85 @@
 # Dapwing core: the six leaf cells from the kit's device generators, then lna_core
 # Run from build/layout (make layout), which it fills with the .mag files and lna_core.gds.
 
-# rectangles in um
+# drawing helpers shared by every cell, coordinates in um
+
 proc rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
 
-# metal levels from..to (0 = li .. 5 = met5) over one rectangle, with the vias between inset
-proc stack {from to x1 y1 x2 y2} {
-    set metals {li met1 met2 met3 met4 met5}
-    set vias {mcon via1 via2 via3 via4}
+# Metal levels from..to (0 = locali .. 5 = metal5) on one rectangle, with the vias between
+# inset by 0.1 um and via4 by 0.35 um, or all of them by one inset given.
+proc stack {from to x1 y1 x2 y2 {inset {0.1 0.1 0.1 0.1 0.35}}} {
+    set metals {locali metal1 metal2 metal3 metal4 metal5}
+    set vias {viali via1 via2 via3 via4}
     for {set level $from} {$level <= $to} {incr level} {
         rect [lindex $metals $level] $x1 $y1 $x2 $y2
     }
     for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level == 4 ? 0.35 : 0.1}]
-        rect [lindex $vias $level] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        set d [lindex $inset [expr {min($level, [llength $inset] - 1)}]]
+        rect [lindex $vias $level] [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
     }
 }
 
-# lna_stage1 and lna_bias, drawn from the kit's device generators
+# a port on labelled metal, numbered in the order the pins are drawn
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# One device from the kit's generators with the lower-left corner of its bounding box on
+# (x, y), or its centre with -centre. -rotate turns it first. The options come before the
+# generator's parameters. Returns the centre of the bounding box.
+proc place {device name x y args} {
+    set centre 0
+    set rotation 0
+    while {[string index [lindex $args 0] 0] eq "-"} {
+        set args [lassign $args option]
+        switch -- $option {
+            -centre {set centre 1}
+            -rotate {set args [lassign $args rotation]}
+            default {error "place: unknown option $option"}
+        }
+    }
+
+    # The box is read in internal units (5 nm), whatever units the caller has set.
+    set saved [units]
+    units internal
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    if {$rotation != 0} {rotate $rotation}
+    lassign [select bbox] x1 y1 x2 y2
+    if {$centre} {
+        set ax [expr {($x1 + $x2) / 2.0}]
+        set ay [expr {($y1 + $y2) / 2.0}]
+    } else {
+        set ax $x1
+        set ay $y1
+    }
+    set dx [expr {round($x * 200 - $ax) / 200.0}]
+    set dy [expr {round($y * 200 - $ay) / 200.0}]
+    if {$dx != 0} {move e ${dx}um}
+    if {$dy != 0} {move n ${dy}um}
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    units {*}$saved
+    return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+}
+
+# lna_stage1 and lna_bias
 
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
     variable ct11_side 14.84
 
-    # vias over one rectangle, in metal 0.1 um larger on every side
-    proc stack {from to x1 y1 x2 y2} {
-        ::stack $from $to [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-
-    # port rectangles, labelled at the end in the schematic's port order
-    variable pins {}
-    proc pin {name layer x1 y1 x2 y2} {
-        variable pins
-        rect $layer $x1 $y1 $x2 $y2
-        dict set pins $name [list $layer $x1 $y1 $x2 $y2]
-    }
-
-    proc label_pins {order} {
-        variable pins
-        set index 1
-        foreach name $order {
-            lassign [dict get $pins $name] layer x1 y1 x2 y2
-            box ${x1}um ${y1}um ${x2}um ${y2}um
-            label $name c $layer
-            port make $index
-            incr index
-        }
-        set pins {}
-    }
-
-    # One generated device with its bounding box centred on (x, y). The box is read
-    # in internal units (5 nm), whatever units the calling script has set.
-    proc place {device name x y {rotation 0} args} {
-        set saved [units]
-        units internal
-        box 0 0 0 0
-        magic::gencell sky130::$device $name {*}$args
-        select cell $name
-        if {$rotation != 0} {rotate $rotation}
-        lassign [select bbox] x1 y1 x2 y2
-        set dx [expr {round($x * 200 - ($x1 + $x2) / 2.0) / 200.0}]
-        set dy [expr {round($y * 200 - ($y1 + $y2) / 2.0) / 200.0}]
-        if {$dx != 0} {move e ${dx}um}
-        if {$dy != 0} {move n ${dy}um}
-        select clear
-        units {*}$saved
-    }
-
     # A square MIM with its bottom plate centred on (x, y). The generator draws the
     # capacitor itself 0.73 um left of the plate's centre, which stage1 allows for.
     proc mim {name side x y} {
-        place sky130_fd_pr__cap_mim_m3_1 $name $x $y 0 w $side l $side
+        place cap_mim_m3_1 $name $x $y -centre w $side l $side
     }
 
     # Finger pitch of the generator's multi-finger NMOS at L = 0.15; source/drain
@@ -90,7 +94,7 @@ namespace eval stage1_bias {
     proc stripe_vias {x nf l parity y1 y2} {
         for {set k $parity} {$k <= $nf} {incr k 2} {
             set xs [stripe_x $x $nf $l $k]
-            rect met1 [expr {$xs - 0.13}] [expr {$y1 - 0.06}] [expr {$xs + 0.13}] [expr {$y2 + 0.06}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y1 - 0.06}] [expr {$xs + 0.13}] [expr {$y2 + 0.06}]
             rect via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
         }
     }
@@ -116,15 +120,15 @@ namespace eval stage1_bias {
             set right [expr {$x + $half + 0.05}]
             if {"left" in $sides} {set left [expr {$x - $ring - 0.6}]}
             if {"right" in $sides} {set right [expr {$x + $ring + 0.6}]}
-            rect met1 $left [expr {min($m1, $m2)}] $right [expr {max($m1, $m2)}]
+            rect metal1 $left [expr {min($m1, $m2)}] $right [expr {max($m1, $m2)}]
         }
         set top [expr {$y + $w / 2.0 + $outer}]
         set bottom [expr {$y - $w / 2.0 - $outer}]
         if {"left" in $sides} {
-            rect met1 [expr {$x - $ring - 1.21}] $bottom [expr {$x - $ring - 0.41}] $top
+            rect metal1 [expr {$x - $ring - 1.21}] $bottom [expr {$x - $ring - 0.41}] $top
         }
         if {"right" in $sides} {
-            rect met1 [expr {$x + $ring + 0.41}] $bottom [expr {$x + $ring + 1.21}] $top
+            rect metal1 [expr {$x + $ring + 0.41}] $bottom [expr {$x + $ring + 1.21}] $top
         }
     }
 
@@ -136,7 +140,7 @@ namespace eval stage1_bias {
             set sign [expr {$i % 2 == 0 ? 1 : -1}]
             set edge [expr {$y + $sign * $w / 2.0}]
             foreach {layer half a b} {poly 0.075 0 0.75 poly 0.165 0.70 1.03 \
-                    polycont 0.085 0.78 0.95 li 0.165 0.78 0.95 mcon 0.085 0.78 0.95} {
+                    polycont 0.085 0.78 0.95 locali 0.165 0.78 0.95 viali 0.085 0.78 0.95} {
                 set y1 [expr {$edge + $sign * $a}]
                 set y2 [expr {$edge + $sign * $b}]
                 rect $layer [expr {$xf - $half}] [expr {min($y1, $y2)}] \
@@ -162,11 +166,11 @@ namespace eval stage1_bias {
             set top [list [expr {$cx - 0.25}] $y1 [expr {$cx + 0.25}] $y2]
             set cut $strip
         }
-        rect li {*}$cover
+        rect locali {*}$cover
         rect psc {*}$strip
         if {$metal} {
-            rect met1 {*}$top
-            rect mcon {*}$cut
+            rect metal1 {*}$top
+            rect viali {*}$cut
         }
     }
 
@@ -174,7 +178,7 @@ namespace eval stage1_bias {
     proc ring_tap {x y w l nf} {
         set reach [expr {($nf - 1) / 2.0 * [pitch $l]}]
         set bottom [expr {$y - $w / 2.0 - 0.90}]
-        rect met1 [expr {$x - $reach}] [expr {$bottom - 1.1}] [expr {$x + $reach}] $bottom
+        rect metal1 [expr {$x - $reach}] [expr {$bottom - 1.1}] [expr {$x + $reach}] $bottom
         rect via1 [expr {$x - $reach + 0.1}] [expr {$bottom - 1.0}] \
             [expr {$x + $reach - 0.1}] [expr {$bottom - 0.4}]
     }
@@ -198,8 +202,8 @@ namespace eval stage1_bias {
         set top 60.0
 
         # devices
-        place sky130_fd_pr__nfet_01v8_lvt xM1 $m1x $my 0 w 5 l 0.15 nf 48 guard 0
-        place sky130_fd_pr__nfet_01v8 xM2 $m2x $my 0 \
+        place nfet_01v8_lvt xM1 $m1x $my -centre w 5 l 0.15 nf 48 guard 0
+        place nfet_01v8 xM2 $m2x $my -centre \
             w 5 l 0.15 nf 24 guard 1 viagt 100 viagb 100
         foreach name {xCin1 xCin2 xCin3} x {15.93 47.79 79.65} {
             mim $name 30 $x $cin_y
@@ -208,8 +212,8 @@ namespace eval stage1_bias {
         mim xCcas1 24 $ccas1_x $ccas_y
         mim xCcas2 24 $ccas2_x $ccas_y
         mim xCt11 $ct11_side $ct11_x $ct11_y
-        place sky130_fd_pr__res_high_po_0p35 xRb1 73.0 18.5 90 l 9 guard 0
-        place sky130_fd_pr__res_high_po_2p85 xRq1 146.5 16.5 0 l 5.8 guard 0
+        place res_high_po_0p35 xRb1 73.0 18.5 -centre -rotate 90 l 9 guard 0
+        place res_high_po_2p85 xRq1 146.5 16.5 -centre l 5.8 guard 0
 
         # M1: sources on even stripes (S1), drains on odd stripes (X)
         second_contacts $m1x $my 5 0.15 48
@@ -220,104 +224,104 @@ namespace eval stage1_bias {
         tap [expr {$m1x + 12.0}] [expr {$my - 4.5}] [expr {$m1x + 12.8}] [expr {$my + 4.5}] 0
         stripe_vias $m1x 48 0.15 0 [expr {$my - 2.2}] [expr {$my - 0.3}]
         stripe_vias $m1x 48 0.15 1 [expr {$my + 0.3}] [expr {$my + 2.2}]
-        stack 2 3 [expr {$m1x - 11.6}] [expr {$my - 2.2}] [expr {$m1x + 11.6}] [expr {$my - 0.3}]
+        stack 2 3 [expr {$m1x - 11.7}] [expr {$my - 2.3}] [expr {$m1x + 11.7}] [expr {$my - 0.2}]
 
         # M2: sources on even stripes (X), drains on odd stripes (D1)
         gate_bars $m2x $my 5 0.15 24 {right}
         stripe_vias $m2x 24 0.15 0 [expr {$my + 0.3}] [expr {$my + 2.2}]
         stripe_vias $m2x 24 0.15 1 [expr {$my - 2.2}] [expr {$my - 0.3}]
-        stack 2 3 [expr {$m2x - 5.8}] [expr {$my - 2.2}] [expr {$m2x + 5.8}] [expr {$my - 0.3}]
+        stack 2 3 [expr {$m2x - 5.9}] [expr {$my - 2.3}] [expr {$m2x + 5.9}] [expr {$my - 0.2}]
 
         # X, M1 drain to M2 source
-        stack 2 3 [expr {$m1x - 11.6}] [expr {$my + 0.3}] [expr {$m2x + 5.8}] [expr {$my + 2.2}]
-
-        # S1: M1 sources, Cex1 bottom plate, the left edge
-        rect met3 59.5 3.0 [expr {$m1x - 11.5}] [expr {$my - 0.2}]
-        rect met3 0 1.5 46.5 7.5
+        stack 2 3 [expr {$m1x - 11.7}] [expr {$my + 0.2}] [expr {$m2x + 5.9}] [expr {$my + 2.3}]
 
         # GATE: M1 gate bars, Cex1 top plate, Cin bottom plates, Rb1
         set gate_x [expr {$m1x - 12.4 - 1.21}]
-        rect met1 $gate_x [expr {$my + 2.5}] [expr {$gate_x + 0.8}] 14.4
-        stack 1 3 $gate_x 13.2 [expr {$gate_x + 0.8}] 14.4
-        rect met3 60.5 12.9 64.0 15.2
-        rect met3 47.5 15.1 64.0 24.6
-        rect met4 47.0 13.0 57.0 16.8
+        rect metal1 $gate_x [expr {$my + 2.5}] [expr {$gate_x + 0.8}] 14.4
+        stack 1 3 [expr {$gate_x - 0.1}] 13.1 [expr {$gate_x + 0.9}] 14.5
+        rect metal3 60.5 12.9 64.0 15.2
+        rect metal3 47.5 15.1 64.0 24.6
+        rect metal4 47.0 13.0 57.0 16.8
         rect via3 48.0 15.5 56.0 16.5
-        rect met3 63.0 17.6 68.4 19.4
-        stack 1 3 66.6 18.1 68.4 18.9
+        rect metal3 63.0 17.6 68.4 19.4
+        stack 1 3 66.5 18 68.5 19
 
-        # VB1: Rb1 to the top edge between Cin3 and Ccas1
-        stack 1 2 77.6 18.1 79.4 18.9
-        rect met2 77.6 18.1 98.3 18.9
-        rect met2 97.5 18.1 98.3 $top
-        pin VB1 met2 96.9 [expr {$top - 2}] 98.9 $top
+        # Each net from here on ends at its pin, in the schematic's port order.
 
         # G1: Cin top plates joined above the row, out at the left edge
         foreach x {15.93 47.79 79.65} {
-            rect met4 [expr {$x - 15.0}] 54.0 [expr {$x + 13.5}] 55.9
+            rect metal4 [expr {$x - 15.0}] 54.0 [expr {$x + 13.5}] 55.9
         }
-        rect met4 0 55.4 94.0 59.4
-        pin G1 met4 0 55.4 2.0 59.4
-        pin S1 met3 0 1.5 2.0 7.5
+        rect metal4 0 55.4 94.0 59.4
+        pin G1 metal4 0 55.4 2.0 59.4
+
+        # S1: M1 sources, Cex1 bottom plate, the left edge
+        rect metal3 59.5 3.0 [expr {$m1x - 11.5}] [expr {$my - 0.2}]
+        rect metal3 0 1.5 46.5 7.5
+        pin S1 metal3 0 1.5 2.0 7.5
+
+        # D1: M2 drains to Rq1, Ct11 top plate and the bottom edge
+        rect metal3 [expr {$m2x + 5.5}] 3.0 148.0 [expr {$my - 0.2}]
+        stack 3 4 140.9 3.1 144.6 8.7
+        rect metal4 141.0 3.0 151.0 8.8
+        rect metal3 145.1 3.0 147.9 13.5
+        stack 1 3 145.1 11.6 147.9 13.6
+        set plate_right [expr {$ct11_x + $ct11_side / 2.0 - 0.925}]
+        pin D1 metal4 [expr {$plate_right - 8.0}] 0 [expr {$plate_right - 2.0}] 2.5
+
+        # VB1: Rb1 to the top edge between Cin3 and Ccas1
+        stack 1 2 77.5 18 79.5 19
+        rect metal2 77.6 18.1 98.3 18.9
+        rect metal2 97.5 18.1 98.3 $top
+        pin VB1 metal2 96.9 [expr {$top - 2}] 98.9 $top
 
         # VCAS: M2 gate to the Ccas top plates and the top edge
         set vcas_x [expr {$m2x + 6.33 + 0.41}]
-        rect met1 $vcas_x [expr {$my + 2.5}] [expr {$vcas_x + 0.8}] 14.2
-        stack 1 4 $vcas_x 13.0 [expr {$vcas_x + 0.8}] 14.2
-        rect met4 [expr {$vcas_x - 0.3}] 13.0 [expr {$vcas_x + 1.1}] 25.5
+        rect metal1 $vcas_x [expr {$my + 2.5}] [expr {$vcas_x + 0.8}] 14.2
+        stack 1 4 [expr {$vcas_x - 0.1}] 12.9 [expr {$vcas_x + 0.9}] 14.3
+        rect metal4 [expr {$vcas_x - 0.3}] 13.0 [expr {$vcas_x + 1.1}] 25.5
         foreach x [list $ccas1_x $ccas2_x] {
-            rect met4 [expr {$x - 12.0}] 48.3 [expr {$x + 10.5}] 50.3
+            rect metal4 [expr {$x - 12.0}] 48.3 [expr {$x + 10.5}] 50.3
         }
-        rect met4 101.0 49.3 147.0 51.3
-        rect met4 112.0 51.3 115.0 $top
-        pin VCAS met4 112.0 [expr {$top - 2}] 115.0 $top
+        rect metal4 101.0 49.3 147.0 51.3
+        rect metal4 112.0 51.3 115.0 $top
+        pin VCAS metal4 112.0 [expr {$top - 2}] 115.0 $top
+
+        # VDD: Ct11 bottom plate and Rq1 to the top edge
+        set ct11_right [expr {$ct11_x + $ct11_side / 2.0 + 0.93}]
+        rect metal3 [expr {$ct11_right - 0.5}] [expr {$ct11_y - $ct11_side / 2.0 - 0.2}] \
+            [expr {$ct11_right + 2.7}] $top
+        stack 1 2 145.1 19.4 147.9 21.4
+        rect metal2 145.2 20.3 [expr {$ct11_right + 2.5}] 21.3
+        stack 2 3 [expr {$ct11_right + 0.1}] 20.2 [expr {$ct11_right + 2.6}] 21.4
+        pin VDD metal3 $ct11_right [expr {$top - 2}] [expr {$ct11_right + 2.7}] $top
 
         # VSS: rings, Ccas bottom plates, the top edge
         rect via1 [expr {$m1x - 11.0}] [expr {$my - 4.23}] [expr {$m1x + 11.0}] [expr {$my - 3.97}]
         ring_tap $m2x $my 5 0.15 24
-        rect met2 [expr {$m1x - 11.3}] 4.4 106.0 5.3
-        rect met2 105.0 4.4 106.0 22.6
-        stack 2 3 105.0 21.6 106.0 22.6
-        rect met3 104.6 21.4 106.4 24.7
-        rect met3 147.5 48.9 151.72 $top
-        pin VSS met3 148.0 [expr {$top - 2}] 151.72 $top
-
-        # D1: M2 drains to Rq1, Ct11 top plate and the bottom edge
-        rect met3 [expr {$m2x + 5.5}] 3.0 148.0 [expr {$my - 0.2}]
-        stack 3 4 141.0 3.2 144.5 8.6
-        rect met4 141.0 3.0 151.0 8.8
-        rect met3 145.1 3.0 147.9 13.5
-        stack 1 3 145.2 11.7 147.8 13.5
-        set plate_right [expr {$ct11_x + $ct11_side / 2.0 - 0.925}]
-        pin D1 met4 [expr {$plate_right - 8.0}] 0 [expr {$plate_right - 2.0}] 2.5
-
-        # VDD: Ct11 bottom plate and Rq1 to the top edge
-        set ct11_right [expr {$ct11_x + $ct11_side / 2.0 + 0.93}]
-        rect met3 [expr {$ct11_right - 0.5}] [expr {$ct11_y - $ct11_side / 2.0 - 0.2}] \
-            [expr {$ct11_right + 2.7}] $top
-        stack 1 2 145.2 19.5 147.8 21.3
-        rect met2 145.2 20.3 [expr {$ct11_right + 2.5}] 21.3
-        stack 2 3 [expr {$ct11_right + 0.2}] 20.3 [expr {$ct11_right + 2.5}] 21.3
-        pin VDD met3 [expr {$ct11_right}] [expr {$top - 2}] [expr {$ct11_right + 2.7}] $top
-
-        label_pins {G1 S1 D1 VB1 VCAS VDD VSS}
+        rect metal2 [expr {$m1x - 11.3}] 4.4 106.0 5.3
+        rect metal2 105.0 4.4 106.0 22.6
+        stack 2 3 104.9 21.5 106.1 22.7
+        rect metal3 104.6 21.4 106.4 24.7
+        rect metal3 147.5 48.9 151.72 $top
+        pin VSS metal3 148.0 [expr {$top - 2}] 151.72 $top
     }
 
     # small vias centred on (x, y): via1 from met1 to met2, via2 from met2 to met3
     proc via1_at {x y} {
-        rect met1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-        rect met2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 
     proc via2_at {x y} {
-        rect met2 [expr {$x - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.15}] [expr {$y + 0.21}]
-        rect met3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.15}] [expr {$y + 0.21}]
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
 
     proc riser {x y1 y2} {
-        rect met2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+        rect metal2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
     }
 
     # met2 riser at x from y1 to a met3 track at y2
@@ -327,7 +331,7 @@ namespace eval stage1_bias {
     }
 
     proc track {y x1 x2} {
-        rect met3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+        rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     }
 
     proc rail {y x1 x2} {
@@ -338,10 +342,10 @@ namespace eval stage1_bias {
     # left. The generator's gate pads alone are under the met1 minimum area, so both
     # get a little more met1 away from the diffusion.
     proc nmos {name device x yb w l} {
-        place $device $name $x [expr {$yb + $w / 2.0}] 0 w $w l $l nf 1 guard 0
+        place $device $name $x [expr {$yb + $w / 2.0}] -centre w $w l $l nf 1 guard 0
         set pad [expr {max(0.145, $l / 2.0 - 0.02)}]
-        rect met1 [expr {$x - $pad}] [expr {$yb + $w + 0.16}] [expr {$x + $pad}] [expr {$yb + $w + 0.47}]
-        rect met1 [expr {$x - $pad}] [expr {$yb - 0.47}] [expr {$x + $pad}] [expr {$yb - 0.16}]
+        rect metal1 [expr {$x - $pad}] [expr {$yb + $w + 0.16}] [expr {$x + $pad}] [expr {$yb + $w + 0.47}]
+        rect metal1 [expr {$x - $pad}] [expr {$yb - 0.47}] [expr {$x + $pad}] [expr {$yb - 0.16}]
     }
 
     proc side {l} {expr {($l + 0.29) / 2.0}}
@@ -358,7 +362,7 @@ namespace eval stage1_bias {
     proc gate_drop {x yb w which offset track_y} {
         lassign [pad_y $yb $w $which] y1 y2
         set xv [expr {$x + $offset}]
-        rect met1 [expr {min($x, $xv)}] $y1 [expr {max($x, $xv)}] $y2
+        rect metal1 [expr {min($x, $xv)}] $y1 [expr {max($x, $xv)}] $y2
         set yv [expr {($y1 + $y2) / 2.0}]
         via1_at $xv $yv
         drop $xv $yv $track_y
@@ -367,13 +371,13 @@ namespace eval stage1_bias {
     # drain stripe joined on met1 to the top gate pad
     proc diode {x yb w l} {
         set d [expr {$x + [side $l]}]
-        rect met1 [expr {$x + 0.05}] [expr {$yb + $w - 0.3}] [expr {$d + 0.115}] [expr {$yb + $w + 0.39}]
+        rect metal1 [expr {$x + 0.05}] [expr {$yb + $w - 0.3}] [expr {$d + 0.115}] [expr {$yb + $w + 0.39}]
     }
 
     # dummy: gate, source and drain joined at the bottom and taken down to a rail
     proc dummy {x yb l rail_y} {
         set s [expr {[side $l] + 0.115}]
-        rect met1 [expr {$x - $s}] $rail_y [expr {$x + $s}] [expr {$yb + 0.3}]
+        rect metal1 [expr {$x - $s}] $rail_y [expr {$x + $s}] [expr {$yb + 0.3}]
     }
 
     # PMOS in one row: sources (even stripes) to a VDD met2 line above, drains
@@ -390,11 +394,11 @@ namespace eval stage1_bias {
                 set y1 [expr {$y - 1.0}]
                 set y2 [expr {$y - 0.25}]
             }
-            rect met1 [expr {$xs - 0.13}] [expr {$y1 - 0.06}] [expr {$xs + 0.13}] [expr {$y2 + 0.06}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$y1 - 0.06}] [expr {$xs + 0.13}] [expr {$y2 + 0.06}]
             rect via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
         }
-        rect met2 [expr {$x - $reach}] [expr {$y + 0.19}] [expr {$x + $reach}] [expr {$y + 3.4}]
-        rect met2 [expr {$x - $reach}] [expr {$y - 1.06}] [expr {$x + $reach}] [expr {$y - 0.19}]
+        rect metal2 [expr {$x - $reach}] [expr {$y + 0.19}] [expr {$x + $reach}] [expr {$y + 3.4}]
+        rect metal2 [expr {$x - $reach}] [expr {$y - 1.06}] [expr {$x + $reach}] [expr {$y - 0.19}]
         set ring [expr {$y + 1.25 + 0.715}]
         rect via1 [expr {$x - 0.9}] [expr {$ring + 0.35}] [expr {$x + 0.9}] [expr {$ring + 0.75}]
     }
@@ -420,8 +424,8 @@ namespace eval stage1_bias {
         }
 
         # mirror legs, each row with a dummy at both ends
-        set lvt sky130_fd_pr__nfet_01v8_lvt
-        set svt sky130_fd_pr__nfet_01v8
+        set lvt nfet_01v8_lvt
+        set svt nfet_01v8
         nmos xDL1 $lvt 6.0 $yl 5 0.15
         nmos xMb1 $lvt 8.0 $yl 5 0.15
         nmos xDL2 $lvt 10.0 $yl 5 0.15
@@ -449,8 +453,8 @@ namespace eval stage1_bias {
         nmos xMc1 $svt 30.5 $yu 6 0.15
 
         # cascode bias diode, reference, sink and HG inverter
-        place $lvt xMc2 30.5 [expr {$yl + 3.0}] 0 w 6 l 0.15 nf 2 guard 0
-        place $svt xMref 34.5 [expr {$yl + 2.0}] 0 w 4 l 1 nf 2 guard 0
+        place $lvt xMc2 30.5 [expr {$yl + 3.0}] -centre w 6 l 0.15 nf 2 guard 0
+        place $svt xMref 34.5 [expr {$yl + 2.0}] -centre w 4 l 1 nf 2 guard 0
         nmos xMsink $svt 38.0 $yl 4 1
         nmos xMhgn $svt 40.5 $yl 0.42 0.15
 
@@ -460,25 +464,25 @@ namespace eval stage1_bias {
             set half [expr {($nf - 1) / 2.0 * 0.64 + 0.89}]
             set x [expr {$x + $half}]
             set pmos_x($name) $x
-            place sky130_fd_pr__pfet_01v8 $name $x $yp 0 \
+            place pfet_01v8 $name $x $yp -centre \
                 w 2.5 l 0.35 nf $nf guard 1
             pmos_strap $x $yp $nf
             set x [expr {$x + $half}]
         }
         set hgp_x [expr {$x + 0.265 + 1.4 + 1.055}]
-        place sky130_fd_pr__pfet_01v8 xMhgp $hgp_x $yp 0 w 0.84 l 0.15 nf 1 guard 1 viagt 100
+        place pfet_01v8 xMhgp $hgp_x $yp -centre w 0.84 l 0.15 nf 1 guard 1 viagt 100
         set bar_left [expr {$pmos_x(xMpd) - 1.5 * 0.64 - 0.2}]
         set bar_right [expr {$pmos_x(xMpc) + 9.5 * 0.64 + 0.2}]
-        rect met1 $bar_left [expr {$yp + 1.41}] $bar_right [expr {$yp + 1.82}]
-        rect met1 $bar_left [expr {$yp - 1.82}] $bar_right [expr {$yp - 1.41}]
+        rect metal1 $bar_left [expr {$yp + 1.41}] $bar_right [expr {$yp + 1.82}]
+        rect metal1 $bar_left [expr {$yp - 1.82}] $bar_right [expr {$yp - 1.41}]
 
         # The shared rings are contacted here along the whole row: the generator's
         # own contacts on coincident ring sides would sit too close to each other.
         set ring_left [expr {$pmos_x(xMpd) - 1.85 - 0.085}]
         set ring_right [expr {$pmos_x(xMpc) + 6.97 + 0.085}]
-        rect li $ring_left [expr {$yp + 1.995}] $ring_right [expr {$yp + 2.165}]
-        rect met1 $ring_left [expr {$yp + 1.965}] $ring_right [expr {$yp + 2.815}]
-        rect mcon [expr {$ring_left + 0.3}] [expr {$yp + 1.995}] [expr {$ring_right - 0.3}] [expr {$yp + 2.165}]
+        rect locali $ring_left [expr {$yp + 1.995}] $ring_right [expr {$yp + 2.165}]
+        rect metal1 $ring_left [expr {$yp + 1.965}] $ring_right [expr {$yp + 2.815}]
+        rect viali [expr {$ring_left + 0.3}] [expr {$yp + 1.995}] [expr {$ring_right - 0.3}] [expr {$yp + 2.165}]
 
         # PMOS drains to their tracks, Mpd as the PG diode
         foreach {name net x} [list xMpd PG $pmos_x(xMpd) xMp1 VB1M $pmos_x(xMp1) \
@@ -496,7 +500,7 @@ namespace eval stage1_bias {
         track $t(HGB) 25.6 [expr {$hgp_x + 0.6}]
         track $t(HG) 41.1 $right
         track $t(IREF_I) 34.1 $right
-        rect met2 2.6 [expr {$yp + 2.6}] [expr {$hgp_x + 0.4}] [expr {$yp + 3.4}]
+        rect metal2 2.6 [expr {$yp + 2.6}] [expr {$hgp_x + 0.4}] [expr {$yp + 3.4}]
 
         # stage-one leg: Mb1 under the cascode Mcr, X1R between them
         via1_at 7.78 [expr {$yl + 1.0}]
@@ -504,9 +508,9 @@ namespace eval stage1_bias {
         via1_at 7.78 $rail_b
         via1_at 8.22 [expr {$yl + 4.0}]
         via1_at 7.78 [expr {$yu + 0.6}]
-        rect met2 7.63 $jog_high 8.37 [expr {$jog_high + 0.3}]
-        rect met2 8.07 [expr {$yl + 4.0}] 8.37 [expr {$jog_high + 0.3}]
-        rect met2 7.63 $jog_high 7.93 [expr {$yu + 0.6}]
+        rect metal2 7.63 $jog_high 8.37 [expr {$jog_high + 0.3}]
+        rect metal2 8.07 [expr {$yl + 4.0}] 8.37 [expr {$jog_high + 0.3}]
+        rect metal2 7.63 $jog_high 7.93 [expr {$yu + 0.6}]
         gate_drop 8.0 $yl 5 top -0.95 $t(VB1M)
         via1_at 8.22 [expr {$yu + 1.9}]
         drop 8.22 [expr {$yu + 1.9}] $t(VB1M)
@@ -518,13 +522,13 @@ namespace eval stage1_bias {
         drop 14.72 [expr {$yl + 1.2}] $t(VB3M)
         via1_at 14.28 [expr {$yl + 0.6}]
         via1_at 14.72 [expr {$yb + 3.0}]
-        rect met2 14.13 $jog_low 14.87 [expr {$jog_low + 0.3}]
-        rect met2 14.13 $jog_low 14.43 [expr {$yl + 0.6}]
-        rect met2 14.57 [expr {$yb + 3.0}] 14.87 [expr {$jog_low + 0.3}]
+        rect metal2 14.13 $jog_low 14.87 [expr {$jog_low + 0.3}]
+        rect metal2 14.13 $jog_low 14.43 [expr {$yl + 0.6}]
+        rect metal2 14.57 [expr {$yb + 3.0}] 14.87 [expr {$jog_low + 0.3}]
 
         # stage-two legs: Mb2a diode, Mb2b and Mb2c switched in by Msb and Msc
         diode 21.0 $yl 1.25 0.15
-        rect met1 20.855 [expr {$yl + 1.25 + 0.16}] 25.145 [expr {$yl + 1.25 + 0.39}]
+        rect metal1 20.855 [expr {$yl + 1.25 + 0.16}] 25.145 [expr {$yl + 1.25 + 0.39}]
         via1_at 21.22 [expr {$yl + 0.85}]
         drop 21.22 [expr {$yl + 0.85}] $t(VB2M)
         foreach x {21.0 23.0 25.0} {
@@ -532,22 +536,22 @@ namespace eval stage1_bias {
             set d [expr {$x + 0.22}]
             via1_at $s [expr {$yl + 0.4}]
             via1_at $d [expr {$yb + 3.5}]
-            rect met2 [expr {$s - 0.15}] $jog_low [expr {$d + 0.15}] [expr {$jog_low + 0.3}]
-            rect met2 [expr {$s - 0.15}] $jog_low [expr {$s + 0.15}] [expr {$yl + 0.4}]
-            rect met2 [expr {$d - 0.15}] [expr {$yb + 3.5}] [expr {$d + 0.15}] [expr {$jog_low + 0.3}]
+            rect metal2 [expr {$s - 0.15}] $jog_low [expr {$d + 0.15}] [expr {$jog_low + 0.3}]
+            rect metal2 [expr {$s - 0.15}] $jog_low [expr {$s + 0.15}] [expr {$yl + 0.4}]
+            rect metal2 [expr {$d - 0.15}] [expr {$yb + 3.5}] [expr {$d + 0.15}] [expr {$jog_low + 0.3}]
         }
         foreach x {23.0 25.0} {
             set s [expr {$x - 0.22}]
             set d [expr {$x + 0.22}]
             via1_at $d [expr {$yl + 0.85}]
             via1_at $s [expr {$yu + 1.0}]
-            rect met2 [expr {$s - 0.15}] $jog_high [expr {$d + 0.15}] [expr {$jog_high + 0.3}]
-            rect met2 [expr {$d - 0.15}] [expr {$yl + 0.85}] [expr {$d + 0.15}] [expr {$jog_high + 0.3}]
-            rect met2 [expr {$s - 0.15}] $jog_high [expr {$s + 0.15}] [expr {$yu + 1.0}]
+            rect metal2 [expr {$s - 0.15}] $jog_high [expr {$d + 0.15}] [expr {$jog_high + 0.3}]
+            rect metal2 [expr {$d - 0.15}] [expr {$yl + 0.85}] [expr {$d + 0.15}] [expr {$jog_high + 0.3}]
+            rect metal2 [expr {$s - 0.15}] $jog_high [expr {$s + 0.15}] [expr {$yu + 1.0}]
             via1_at $d [expr {$yu + 4.0}]
             drop $d [expr {$yu + 4.0}] $t(VB2M)
         }
-        rect met1 22.855 [expr {$yu + 5.16}] 25.145 [expr {$yu + 5.39}]
+        rect metal1 22.855 [expr {$yu + 5.16}] 25.145 [expr {$yu + 5.39}]
         gate_drop 25.0 $yu 5 top 0.95 $t(HGB)
 
         # degeneration legs: sources to rail A, gates on a VDD bar to the trunk
@@ -557,8 +561,8 @@ namespace eval stage1_bias {
             riser $s [expr {$yb + 1.0}] $rail_a
             via1_at $s $rail_a
         }
-        rect met1 3.0 [expr {$yb - 0.39}] 25.145 [expr {$yb - 0.16}]
-        stack 1 3 3.0 [expr {$yb - 0.55}] 4.2 [expr {$yb}]
+        rect metal1 3.0 [expr {$yb - 0.39}] 25.145 [expr {$yb - 0.16}]
+        stack 1 3 2.9 [expr {$yb - 0.65}] 4.3 [expr {$yb + 0.1}]
 
         # cascode bias: Mc1 diode over the Mc2 diode, NC between them
         diode 30.5 $yu 6 0.15
@@ -566,27 +570,27 @@ namespace eval stage1_bias {
         drop 30.72 [expr {$yu + 5.0}] $t(VCASM)
         gate_bars 30.5 [expr {$yl + 3.0}] 6 0.15 2 {}
         foreach xs {30.02 30.98} {
-            rect met1 [expr {$xs - 0.13}] [expr {$yl + 1.1}] [expr {$xs + 0.13}] [expr {$yl + 2.1}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$yl + 1.1}] [expr {$xs + 0.13}] [expr {$yl + 2.1}]
             rect via1 [expr {$xs - 0.13}] [expr {$yl + 1.2}] [expr {$xs + 0.13}] [expr {$yl + 2.0}]
         }
-        rect met2 29.87 [expr {$rail_b - 0.2}] 31.13 [expr {$yl + 2.1}]
-        rect met1 29.89 [expr {$rail_b - 0.2}] 31.11 [expr {$rail_b + 0.2}]
+        rect metal2 29.87 [expr {$rail_b - 0.2}] 31.13 [expr {$yl + 2.1}]
+        rect metal1 29.89 [expr {$rail_b - 0.2}] 31.11 [expr {$rail_b + 0.2}]
         rect via1 29.95 [expr {$rail_b - 0.13}] 31.05 [expr {$rail_b + 0.13}]
-        rect met1 30.37 [expr {$yl + 4.3}] 30.63 [expr {$yl + 5.3}]
+        rect metal1 30.37 [expr {$yl + 4.3}] 30.63 [expr {$yl + 5.3}]
         rect via1 30.37 [expr {$yl + 4.4}] 30.63 [expr {$yl + 5.2}]
-        rect met2 30.13 [expr {$yl + 4.3}] 30.65 [expr {$yu + 1.2}]
+        rect metal2 30.13 [expr {$yl + 4.3}] 30.65 [expr {$yu + 1.2}]
         via1_at 30.28 [expr {$yu + 1.0}]
         rect via1 30.26 [expr {$yl + 6.18}] 30.52 [expr {$yl + 6.48}]
 
         # reference diode and the sink into the PMOS diode, gates on one bar
-        rect met1 33.375 [expr {$yl + 4.16}] 38.48 [expr {$yl + 4.39}]
-        rect met1 34.385 [expr {$yl + 3.8}] 34.615 [expr {$yl + 4.39}]
+        rect metal1 33.375 [expr {$yl + 4.16}] 38.48 [expr {$yl + 4.39}]
+        rect metal1 34.385 [expr {$yl + 3.8}] 34.615 [expr {$yl + 4.39}]
         foreach xs {33.21 35.79} {
-            rect met1 [expr {$xs - 0.13}] [expr {$yl + 0.5}] [expr {$xs + 0.13}] [expr {$yl + 1.5}]
+            rect metal1 [expr {$xs - 0.13}] [expr {$yl + 0.5}] [expr {$xs + 0.13}] [expr {$yl + 1.5}]
             rect via1 [expr {$xs - 0.13}] [expr {$yl + 0.6}] [expr {$xs + 0.13}] [expr {$yl + 1.4}]
         }
-        rect met2 33.06 [expr {$rail_b - 0.2}] 35.94 [expr {$yl + 1.5}]
-        rect met1 33.06 [expr {$rail_b - 0.2}] 35.94 [expr {$rail_b + 0.2}]
+        rect metal2 33.06 [expr {$rail_b - 0.2}] 35.94 [expr {$yl + 1.5}]
+        rect metal1 33.06 [expr {$rail_b - 0.2}] 35.94 [expr {$rail_b + 0.2}]
         rect via1 33.1 [expr {$rail_b - 0.13}] 35.9 [expr {$rail_b + 0.13}]
         via1_at 34.5 [expr {$yl + 3.0}]
         drop 34.5 [expr {$yl + 3.0}] $t(IREF_I)
@@ -604,42 +608,41 @@ namespace eval stage1_bias {
         drop 40.72 [expr {$yl + 0.21}] $t(HGB)
         gate_drop 40.5 $yl 0.42 top 0.95 $t(HG)
         via1_at [expr {$hgp_x - 0.22}] $yp
-        rect met2 [expr {$hgp_x - 0.37}] $yp [expr {$hgp_x - 0.07}] [expr {$yp + 3.0}]
+        rect metal2 [expr {$hgp_x - 0.37}] $yp [expr {$hgp_x - 0.07}] [expr {$yp + 3.0}]
         via1_at [expr {$hgp_x + 0.22}] $yp
         drop [expr {$hgp_x + 0.22}] $yp $t(HGB)
-        rect met1 [expr {$hgp_x - 0.145}] [expr {$yp + 0.625}] [expr {$hgp_x + 0.145}] [expr {$yp + 0.935}]
+        rect metal1 [expr {$hgp_x - 0.145}] [expr {$yp + 0.625}] [expr {$hgp_x + 0.145}] [expr {$yp + 0.935}]
         set hgp_pad [expr {$yp - 0.42 - 0.205}]
-        rect met1 $hgp_x [expr {$hgp_pad - 0.23}] [expr {$hgp_x + 1.25}] $hgp_pad
+        rect metal1 $hgp_x [expr {$hgp_pad - 0.23}] [expr {$hgp_x + 1.25}] $hgp_pad
         via1_at [expr {$hgp_x + 1.25}] [expr {$hgp_pad - 0.115}]
         drop [expr {$hgp_x + 1.25}] [expr {$hgp_pad - 0.115}] $t(HG)
-        rect met1 [expr {$hgp_x - 0.45}] [expr {$yp + 1.135}] [expr {$hgp_x + 0.01}] [expr {$yp + 1.75}]
+        rect metal1 [expr {$hgp_x - 0.45}] [expr {$yp + 1.135}] [expr {$hgp_x + 0.01}] [expr {$yp + 1.75}]
         rect via1 [expr {$hgp_x - 0.35}] [expr {$yp + 1.35}] [expr {$hgp_x - 0.09}] [expr {$yp + 1.61}]
 
         # VSS rails and trunk, VDD trunk
         rail $rail_a 0.3 42.0
         rail $rail_b 0.3 42.0
         rail $rail_c 0.3 42.0
-        rect met3 0 0 2.0 [expr {$rail_c + 1.0}]
-        stack 1 3 0.4 [expr {$rail_c - 0.15}] 1.6 [expr {$rail_c + 0.15}]
-        stack 1 3 0.4 [expr {$rail_a - 0.15}] 1.6 [expr {$rail_a + 0.15}]
-        stack 1 3 0.4 [expr {$rail_b - 0.15}] 1.6 [expr {$rail_b + 0.15}]
-        rect met3 2.6 0 4.6 [expr {$yp + 3.4}]
-        stack 2 3 2.8 [expr {$yp + 2.8}] 4.4 [expr {$yp + 3.2}]
+        rect metal3 0 0 2.0 [expr {$rail_c + 1.0}]
+        stack 1 3 0.3 [expr {$rail_c - 0.25}] 1.7 [expr {$rail_c + 0.25}]
+        stack 1 3 0.3 [expr {$rail_a - 0.25}] 1.7 [expr {$rail_a + 0.25}]
+        stack 1 3 0.3 [expr {$rail_b - 0.25}] 1.7 [expr {$rail_b + 0.25}]
+        rect metal3 2.6 0 4.6 [expr {$yp + 3.4}]
+        stack 2 3 2.7 [expr {$yp + 2.7}] 4.5 [expr {$yp + 3.3}]
 
-        # ports
-        pin VSS met3 0 0 2.0 2.0
-        pin VDD met3 2.6 0 4.6 2.0
+        # ports, in the schematic's order
         foreach net {IREF_I HG VB1M VB2M VB3M VCASM} {
-            pin $net met3 [expr {$right - 2.0}] [expr {$t($net) - 1.0}] $right [expr {$t($net) + 1.0}]
+            pin $net metal3 [expr {$right - 2.0}] [expr {$t($net) - 1.0}] $right [expr {$t($net) + 1.0}]
         }
-        label_pins {IREF_I HG VB1M VB2M VB3M VCASM VDD VSS}
+        pin VDD metal3 2.6 0 4.6 2.0
+        pin VSS metal3 0 0 2.0 2.0
     }
 }
 
 proc draw_lna_stage1 {} {stage1_bias::stage1}
 proc draw_lna_bias {} {stage1_bias::bias}
 
-# Stage two, the gain switch and stage three
+# lna_stage2, lna_gain_switch and lna_stage3
 
 # tuning values
 set ct21_side 19.81
@@ -648,59 +651,12 @@ set cout1_side 13.0
 set cc21_side 16.0
 set cc31_side 22.0
 
-set stage23_metals {locali metal1 metal2 metal3 metal4 metal5}
-set stage23_vias {viali via1 via2 via3 via4}
-
-proc s23_um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc s23_box {x1 y1 x2 y2} {
-    box values [s23_um $x1] [s23_um $y1] [s23_um $x2] [s23_um $y2]
-}
-
-proc s23_paint {layer x1 y1 x2 y2} {
-    s23_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Metals from layer index low to high on the rectangle, vias inset so every metal encloses them
-proc s23_stack {low high x1 y1 x2 y2} {
-    global stage23_metals stage23_vias
-    for {set i $low} {$i <= $high} {incr i} {
-        s23_paint [lindex $stage23_metals $i] $x1 $y1 $x2 $y2
-    }
-    for {set i $low} {$i < $high} {incr i} {
-        s23_paint [lindex $stage23_vias $i] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
-            [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    }
-}
-
-proc s23_port {name layer x1 y1 x2 y2} {
-    s23_paint $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Place a kit device and return its origin, which is the centre of its drawn extent
-proc s23_place {device name x y args} {
-    s23_box $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-    set saved [lindex [units] 0]
-    units microns
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    units $saved
-    select clear
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 # Via1 over every second source or drain stripe of a multi-finger MOSFET
 proc s23_stripe_vias {cx nf parity y1 y2} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set x [expr {$cx + 0.48 * ($k - $nf / 2.0)}]
-        s23_paint metal1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
-        s23_paint via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.05}] [expr {$x + 0.13}] [expr {$y2 + 0.05}]
+        rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     }
 }
 
@@ -708,8 +664,8 @@ proc s23_stripe_vias {cx nf parity y1 y2} {
 proc s23_gate_bars {cx cy w nf pad x1 x2} {
     set top [expr {$cy + $w / 2.0 + $pad}]
     set bottom [expr {$cy - $w / 2.0 - $pad}]
-    s23_paint metal1 $x1 $top $x2 [expr {$top + 0.23}]
-    s23_paint metal1 $x1 [expr {$bottom - 0.23}] $x2 $bottom
+    rect metal1 $x1 $top $x2 [expr {$top + 0.23}]
+    rect metal1 $x1 [expr {$bottom - 0.23}] $x2 $bottom
     return [list [expr {$bottom - 0.23}] [expr {$top + 0.23}]]
 }
 
@@ -717,99 +673,98 @@ proc draw_lna_gain_switch {} {
     load lna_gain_switch -silent
 
     # shunt resistors
-    lassign [s23_place res_high_po_5p73 xrsh 4.42 0.76 l 1.3 nx 2 m 1 n_guard 1 viagr 100] rx ry
-    s23_paint metal1 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}]
-    s23_paint metal1 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$ry + 2.57}]
+    lassign [place res_high_po_5p73 xrsh 4.155 0.495 l 1.3 nx 2 m 1 n_guard 1 viagr 100] rx ry
+    rect metal1 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}]
+    rect metal1 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$ry + 2.57}]
 
     # switch
-    lassign [s23_place pfet_01v8 xm5 2.75 8.42 w 5 l 0.15 nf 32 m 1 guard 1 viagr 100] mx my
-    s23_paint nwell [expr {$rx - 6.845}] [expr {$ry + 3.0}] [expr {$rx + 6.845}] [expr {$my - 3.0}]
+    lassign [place pfet_01v8 xm5 2.485 8.155 w 5 l 0.15 nf 32 m 1 guard 1 viagr 100] mx my
+    rect nwell [expr {$rx - 6.845}] [expr {$ry + 3.0}] [expr {$rx + 6.845}] [expr {$my - 3.0}]
 
     # drain strap down to the resistor tops
     set xl [expr {$mx - 7.9}]
     set xr [expr {$mx + 7.9}]
     s23_stripe_vias $mx 32 1 [expr {$my - 2.35}] [expr {$my - 0.3}]
-    s23_paint metal2 $xl [expr {$my - 2.45}] $xr [expr {$my - 0.2}]
-    s23_paint metal2 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$my - 2.0}]
-    s23_paint via1 [expr {$rx - 5.8}] [expr {$ry + 0.65}] [expr {$rx + 5.8}] [expr {$ry + 2.45}]
+    rect metal2 $xl [expr {$my - 2.45}] $xr [expr {$my - 0.2}]
+    rect metal2 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$my - 2.0}]
+    rect via1 [expr {$rx - 5.8}] [expr {$ry + 0.65}] [expr {$rx + 5.8}] [expr {$ry + 2.45}]
 
     # D2 at the bottom edge
-    s23_stack 1 3 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}]
-    s23_port D2 metal3 [expr {$rx - 5.95}] 0 [expr {$rx + 5.95}] [expr {$ry - 0.525}]
+    stack 1 3 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}] 0.07
+    pin D2 metal3 [expr {$rx - 5.95}] 0 [expr {$rx + 5.95}] [expr {$ry - 0.525}]
 
     # source strap and VDD
     set top 18.0
     s23_stripe_vias $mx 32 0 [expr {$my + 0.3}] [expr {$my + 2.35}]
-    s23_paint metal2 $xl [expr {$my + 0.2}] $xr [expr {$my + 2.45}]
-    s23_paint metal2 [expr {$mx + 1.0}] [expr {$my + 0.2}] $xr $top
-    s23_paint via2 [expr {$mx + 1.1}] [expr {$top - 1.9}] [expr {$xr - 0.1}] [expr {$top - 0.1}]
-    s23_port VDD metal3 [expr {$mx + 1.0}] [expr {$top - 2.0}] [expr {$mx + 10.0}] $top
+    rect metal2 $xl [expr {$my + 0.2}] $xr [expr {$my + 2.45}]
+    rect metal2 [expr {$mx + 1.0}] [expr {$my + 0.2}] $xr $top
+    rect via2 [expr {$mx + 1.1}] [expr {$top - 1.9}] [expr {$xr - 0.1}] [expr {$top - 0.1}]
+    pin VDD metal3 [expr {$mx + 1.0}] [expr {$top - 2.0}] [expr {$mx + 10.0}] $top
 
     # well ties to VDD on the right
     set tx [expr {$mx + 8.165}]
-    s23_paint metal1 [expr {$rx + 6.465}] [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$ry + 2.0}]
-    s23_paint metal1 $tx [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$my + 3.445}]
-    s23_stack 1 3 [expr {$tx + 0.3}] [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$my + 3.445}]
-    s23_paint metal3 $tx [expr {$ry + 1.0}] [expr {$mx + 10.0}] $top
+    rect metal1 [expr {$rx + 6.465}] [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$ry + 2.0}]
+    rect metal1 $tx [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$my + 3.445}]
+    stack 1 3 [expr {$tx + 0.3}] [expr {$ry + 1.0}] [expr {$tx + 1.4}] [expr {$my + 3.445}] 0.07
+    rect metal3 $tx [expr {$ry + 1.0}] [expr {$mx + 10.0}] $top
 
     # gate to HG at the top edge
     set gx [expr {$mx - 9.15}]
     lassign [s23_gate_bars $mx $my 5 32 0.205 $gx [expr {$mx + 7.585}]] gy1 gy2
-    s23_paint metal1 $gx $gy1 [expr {$gx + 0.4}] $top
-    s23_stack 1 3 0.2 [expr {$top - 2.0}] [expr {$gx + 0.4}] $top
-    s23_port HG metal3 0 [expr {$top - 2.0}] 2.6 $top
+    rect metal1 $gx $gy1 [expr {$gx + 0.4}] $top
+    stack 1 3 0.2 [expr {$top - 2.0}] [expr {$gx + 0.4}] $top 0.07
+    pin HG metal3 0 [expr {$top - 2.0}] 2.6 $top
 }
 
 # Input MIM, bias resistor and the gain FET with its gate, source and substrate wiring, shared
-# by stages two and three. Returns the FET origin and the x of its substrate tie.
+# by stages two and three. Returns the centre of the FET and the x of its substrate tie.
 proc s23_amplifier {suffix mim_side w nf top} {
-    lassign [s23_place cap_mim_m3_1 xcc${suffix}1 1.0 3.0 w $mim_side l $mim_side m 1] ccx ccy
-    s23_port IN metal4 0 [expr {$ccy - 2.0}] 3.0 [expr {$ccy + 2.0}]
+    lassign [place cap_mim_m3_1 xcc${suffix}1 1.0 3.0 w $mim_side l $mim_side m 1] ccx ccy
+    pin IN metal4 0 [expr {$ccy - 2.0}] 3.0 [expr {$ccy + 2.0}]
     set plate [expr {$ccx + $mim_side / 2.0 + 0.93}]
 
     # bias resistor, gate end at the bottom
-    lassign [s23_place res_high_po_0p35 xrb$suffix [expr {$plate + 0.815}] 2.99 l 18 m 1 viagt 100] rbx rby
+    lassign [place res_high_po_0p35 xrb$suffix [expr {$plate + 0.55}] 2.725 l 18 m 1 viagt 100] rbx rby
 
     # FET, gate contacts joined on the left
     set gx [expr {0.24 * $nf + 0.655}]
     set gy [expr {$w / 2.0 + 0.87}]
-    set mx [expr {$rbx + 0.825 + 1.6 + $gx}]
-    lassign [s23_place nfet_01v8 xm$suffix [expr {$mx - $gx}] 3.505 \
+    lassign [place nfet_01v8 xm$suffix [expr {$rbx + 2.16}] 3.24 \
         w $w l 0.15 nf $nf m 1 guard 1 viagr 100] mx my
     set bar [expr {$mx + 0.24 * $nf - 0.095}]
     lassign [s23_gate_bars $mx $my $w $nf 0.16 [expr {$mx - $gx - 0.625}] $bar] gy1 gy2
-    s23_paint metal1 [expr {$mx - $gx - 0.625}] $gy1 [expr {$mx - $gx - 0.225}] $gy2
-    s23_paint metal1 [expr {$rbx - 0.125}] [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}]
-    s23_stack 1 3 [expr {$mx - $gx - 1.425}] [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}]
-    s23_paint metal3 $plate [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}]
+    rect metal1 [expr {$mx - $gx - 0.625}] $gy1 [expr {$mx - $gx - 0.225}] $gy2
+    rect metal1 [expr {$rbx - 0.125}] [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}]
+    stack 1 3 [expr {$mx - $gx - 1.425}] [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}] 0.07
+    rect metal3 $plate [expr {$my - 0.9}] [expr {$mx - $gx - 0.225}] [expr {$my + 0.1}]
 
     # source strap up to the top edge
     set sx [expr {0.24 * $nf + 0.18}]
     s23_stripe_vias $mx $nf 0 [expr {$my + 0.13}] [expr {$my + $w / 2.0 - 0.075}]
-    s23_paint metal2 [expr {$mx - $sx}] [expr {$my + 0.08}] [expr {$mx + $sx}] [expr {$my + $w / 2.0 - 0.025}]
-    s23_paint metal2 [expr {$mx - 1.4}] [expr {$my + 0.08}] [expr {$mx + 1.4}] $top
-    s23_paint via2 [expr {$mx - 1.33}] [expr {$top - 1.93}] [expr {$mx + 1.33}] [expr {$top - 0.07}]
-    s23_port S$suffix metal3 [expr {$mx - 1.4}] [expr {$top - 2.0}] [expr {$mx + 1.4}] $top
+    rect metal2 [expr {$mx - $sx}] [expr {$my + 0.08}] [expr {$mx + $sx}] [expr {$my + $w / 2.0 - 0.025}]
+    rect metal2 [expr {$mx - 1.4}] [expr {$my + 0.08}] [expr {$mx + 1.4}] $top
+    rect via2 [expr {$mx - 1.33}] [expr {$top - 1.93}] [expr {$mx + 1.33}] [expr {$top - 0.07}]
+    pin S$suffix metal3 [expr {$mx - 1.4}] [expr {$top - 2.0}] [expr {$mx + 1.4}] $top
 
     # drain stripes, strapped here and taken out by the caller
     s23_stripe_vias $mx $nf 1 [expr {$my - $w / 2.0 + 0.075}] [expr {$my - 0.13}]
-    s23_paint metal2 [expr {$mx - $sx}] [expr {$my - $w / 2.0 + 0.025}] [expr {$mx + $sx}] [expr {$my - 0.08}]
+    rect metal2 [expr {$mx - $sx}] [expr {$my - $w / 2.0 + 0.025}] [expr {$mx + $sx}] [expr {$my - 0.08}]
 
     # VSS from the FET and resistor rings
     set vx [expr {$mx + 0.24 * $nf + 0.485}]
-    s23_paint metal1 $vx [expr {$my - $gy + 0.1}] [expr {$vx + 0.5}] [expr {$top - 0.4}]
-    s23_paint metal1 [expr {$rbx - 0.825}] [expr {$rby + 11.5}] [expr {$rbx + 0.825}] [expr {$top - 0.4}]
-    s23_paint metal1 [expr {$rbx - 0.825}] [expr {$top - 2.4}] [expr {$vx + 3.1}] [expr {$top - 0.4}]
-    s23_stack 1 3 [expr {$vx + 0.4}] [expr {$top - 2.0}] [expr {$vx + 3.1}] $top
-    s23_port VSS metal3 [expr {$vx + 0.4}] [expr {$top - 2.0}] [expr {$vx + 3.1}] $top
+    rect metal1 $vx [expr {$my - $gy + 0.1}] [expr {$vx + 0.5}] [expr {$top - 0.4}]
+    rect metal1 [expr {$rbx - 0.825}] [expr {$rby + 11.5}] [expr {$rbx + 0.825}] [expr {$top - 0.4}]
+    rect metal1 [expr {$rbx - 0.825}] [expr {$top - 2.4}] [expr {$vx + 3.1}] [expr {$top - 0.4}]
+    stack 1 3 [expr {$vx + 0.4}] [expr {$top - 2.0}] [expr {$vx + 3.1}] $top 0.07
+    pin VSS metal3 [expr {$vx + 0.4}] [expr {$top - 2.0}] [expr {$vx + 3.1}] $top
 
     # VB from the far end of the bias resistor
     set by [expr {$rby + 9.0}]
-    s23_paint metal1 [expr {$rbx - 0.3}] $by [expr {$rbx + 0.3}] [expr {$by + 1.9}]
-    s23_paint via1 [expr {$rbx - 0.23}] [expr {$by + 0.07}] [expr {$rbx + 0.23}] [expr {$by + 1.83}]
-    s23_paint metal2 [expr {$rbx - 0.3}] $by [expr {$rbx + 0.3}] $top
-    s23_stack 2 3 [expr {$rbx - 1.0}] [expr {$top - 2.0}] [expr {$rbx + 1.0}] $top
-    s23_port VB$suffix metal3 [expr {$rbx - 1.0}] [expr {$top - 2.0}] [expr {$rbx + 1.0}] $top
+    rect metal1 [expr {$rbx - 0.3}] $by [expr {$rbx + 0.3}] [expr {$by + 1.9}]
+    rect via1 [expr {$rbx - 0.23}] [expr {$by + 0.07}] [expr {$rbx + 0.23}] [expr {$by + 1.83}]
+    rect metal2 [expr {$rbx - 0.3}] $by [expr {$rbx + 0.3}] $top
+    stack 2 3 [expr {$rbx - 1.0}] [expr {$top - 2.0}] [expr {$rbx + 1.0}] $top 0.07
+    pin VB$suffix metal3 [expr {$rbx - 1.0}] [expr {$top - 2.0}] [expr {$rbx + 1.0}] $top
 
     return [list $mx $my $vx]
 }
@@ -822,24 +777,24 @@ proc draw_lna_stage2 {} {
 
     # drain out to the de-Q resistor and the tank MIM
     set qx [expr {$vx + 4.6}]
-    lassign [s23_place res_high_po_2p85 xrq2 [expr {$qx - 2.255}] 2.09 l 2.0 m 1 viagl 100] qx qy
-    s23_paint metal2 [expr {$mx + 2.0}] [expr {$my - 2.6}] [expr {$qx + 1.405}] [expr {$my - 0.08}]
-    s23_stack 1 4 [expr {$qx - 1.405}] [expr {$qy - 3.02}] [expr {$qx + 1.405}] [expr {$qy - 0.975}]
+    lassign [place res_high_po_2p85 xrq2 [expr {$qx - 2.52}] 1.825 l 2.0 m 1 viagl 100] qx qy
+    rect metal2 [expr {$mx + 2.0}] [expr {$my - 2.6}] [expr {$qx + 1.405}] [expr {$my - 0.08}]
+    stack 1 4 [expr {$qx - 1.405}] [expr {$qy - 3.02}] [expr {$qx + 1.405}] [expr {$qy - 0.975}] 0.07
     set cx [expr {$qx + 3.5}]
-    lassign [s23_place cap_mim_m3_1 xct21 $cx 2.0 w $ct21_side l $ct21_side m 1] tx ty
-    s23_paint metal4 [expr {$qx - 1.405}] [expr {$qy - 3.02}] [expr {$cx + 1.0}] [expr {$qy - 0.975}]
+    lassign [place cap_mim_m3_1 xct21 $cx 2.0 w $ct21_side l $ct21_side m 1] tx ty
+    rect metal4 [expr {$qx - 1.405}] [expr {$qy - 3.02}] [expr {$cx + 1.0}] [expr {$qy - 0.975}]
     set px [expr {$tx + $ct21_side / 2.0 - 0.925}]
-    s23_port D2 metal4 [expr {$px - 5.0}] 0 $px 3.0
+    pin D2 metal4 [expr {$px - 5.0}] 0 $px 3.0
 
     # VDD on the tank MIM's bottom plate
-    s23_stack 1 3 [expr {$qx - 1.405}] [expr {$qy + 0.975}] [expr {$qx + 1.405}] [expr {$qy + 3.02}]
-    s23_paint metal3 [expr {$qx - 1.405}] [expr {$qy + 0.975}] [expr {$cx + 0.5}] [expr {$qy + 3.02}]
+    stack 1 3 [expr {$qx - 1.405}] [expr {$qy + 0.975}] [expr {$qx + 1.405}] [expr {$qy + 3.02}] 0.07
+    rect metal3 [expr {$qx - 1.405}] [expr {$qy + 0.975}] [expr {$cx + 0.5}] [expr {$qy + 3.02}]
     set vdd_right [expr {$cx + min($ct21_side, 19.0)}]
-    s23_paint metal3 [expr {$cx + 4.0}] [expr {$ty + $ct21_side / 2.0}] $vdd_right $top
-    s23_port VDD metal3 [expr {$cx + 4.0}] [expr {$top - 2.0}] $vdd_right $top
+    rect metal3 [expr {$cx + 4.0}] [expr {$ty + $ct21_side / 2.0}] $vdd_right $top
+    pin VDD metal3 [expr {$cx + 4.0}] [expr {$top - 2.0}] $vdd_right $top
 
     # de-Q resistor ring to VSS
-    s23_paint metal1 $vx [expr {$qy + 2.0}] [expr {$qx - 1.845}] [expr {$qy + 3.0}]
+    rect metal1 $vx [expr {$qy + 2.0}] [expr {$qx - 1.845}] [expr {$qy + 3.0}]
 }
 
 proc draw_lna_stage3 {} {
@@ -849,28 +804,28 @@ proc draw_lna_stage3 {} {
     lassign [s23_amplifier 3 $cc31_side 2.5 16 $top] mx my vx
 
     # drain out and down to the D3 bus at the bottom edge
-    s23_paint metal2 [expr {$mx + 3.9}] [expr {$my - 2.6}] [expr {$vx + 3.0}] [expr {$my - 0.08}]
-    s23_stack 2 4 [expr {$vx + 0.5}] [expr {$my - 2.6}] [expr {$vx + 3.0}] [expr {$my - 0.08}]
-    s23_paint metal4 [expr {$vx + 0.5}] 0 [expr {$vx + 3.0}] [expr {$my - 0.08}]
+    rect metal2 [expr {$mx + 3.9}] [expr {$my - 2.6}] [expr {$vx + 3.0}] [expr {$my - 0.08}]
+    stack 2 4 [expr {$vx + 0.5}] [expr {$my - 2.6}] [expr {$vx + 3.0}] [expr {$my - 0.08}] 0.07
+    rect metal4 [expr {$vx + 0.5}] 0 [expr {$vx + 3.0}] [expr {$my - 0.08}]
 
     # tank MIM and output MIM, top plates on the bus
     set tx0 [expr {$vx + 4.4}]
-    lassign [s23_place cap_mim_m3_1 xct31 $tx0 2.6 w $ct31_side l $ct31_side m 1] tx ty
+    lassign [place cap_mim_m3_1 xct31 $tx0 2.6 w $ct31_side l $ct31_side m 1] tx ty
     set ox0 [expr {$tx0 + $ct31_side + 1.86 + 1.6}]
-    lassign [s23_place cap_mim_m3_1 xcout1 $ox0 2.6 w $cout1_side l $cout1_side m 1] ox oy
+    lassign [place cap_mim_m3_1 xcout1 $ox0 2.6 w $cout1_side l $cout1_side m 1] ox oy
     set tplate [expr {$tx + $ct31_side / 2.0 - 0.925}]
     set oplate [expr {$ox + $cout1_side / 2.0 - 0.925}]
-    s23_paint metal4 [expr {$tx0 + 0.6}] 0 [expr {$tplate - 0.4}] 3.4
-    s23_paint metal4 [expr {$ox0 + 0.6}] 0 [expr {$oplate - 0.4}] 3.4
-    s23_port D3 metal4 [expr {$vx + 0.5}] 0 [expr {$oplate - 0.4}] 2.2
+    rect metal4 [expr {$tx0 + 0.6}] 0 [expr {$tplate - 0.4}] 3.4
+    rect metal4 [expr {$ox0 + 0.6}] 0 [expr {$oplate - 0.4}] 3.4
+    pin D3 metal4 [expr {$vx + 0.5}] 0 [expr {$oplate - 0.4}] 2.2
 
     # VDD on the tank MIM's bottom plate
-    s23_paint metal3 [expr {$tx0 + 0.6}] [expr {$ty + $ct31_side / 2.0}] [expr {$tplate - 0.4}] $top
-    s23_port VDD metal3 [expr {$tx0 + 0.6}] [expr {$top - 2.0}] [expr {$tplate - 0.4}] $top
+    rect metal3 [expr {$tx0 + 0.6}] [expr {$ty + $ct31_side / 2.0}] [expr {$tplate - 0.4}] $top
+    pin VDD metal3 [expr {$tx0 + 0.6}] [expr {$top - 2.0}] [expr {$tplate - 0.4}] $top
 
     # RFOUT from the output MIM's bottom plate at the right edge
     set right [expr {$ox + $cout1_side / 2.0 + 0.93}]
-    s23_port RFOUT metal3 [expr {$right - 0.5}] [expr {$oy - 2.0}] [expr {$right + 1.5}] [expr {$oy + 2.0}]
+    pin RFOUT metal3 [expr {$right - 0.5}] [expr {$oy - 2.0}] [expr {$right + 1.5}] [expr {$oy + 2.0}]
 }
 
 # lna_pdn: power-down switches, held-bias caps, VCASH reservoir and footers
@@ -887,65 +842,29 @@ set pdn_row_y {14.0 45.6 77.2 108.8 140.4}
 set pdn_unit_span 31.86
 set pdn_row_pitch 31.6
 
-proc pdn_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# Metals lo..hi over the rectangle, grown a little, with every via between
-proc pdn_stack {x0 y0 x1 y1 lo hi} {
-    set g 0.15
-    for {set m $lo} {$m <= $hi} {incr m} {
-        pdn_rect metal$m [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        pdn_rect via$m $x0 $y0 $x1 $y1
-    }
-}
-
 # Smallest via1 on a 0.23 um finger strip, extended along the strip
 proc pdn_via1 {cx cy} {
-    pdn_rect metal1 [expr {$cx - 0.13}] [expr {$cy - 0.16}] [expr {$cx + 0.13}] [expr {$cy + 0.16}]
-    pdn_rect metal2 [expr {$cx - 0.16}] [expr {$cy - 0.13}] [expr {$cx + 0.16}] [expr {$cy + 0.13}]
-    pdn_rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
-}
-
-proc pdn_port {name layer x0 y0 x1 y1} {
-    pdn_rect $layer $x0 $y0 $x1 $y1
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-# Place a kit device with the lower-left corner of its bounding box at (x, y)
-proc pdn_place {device name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    move to ${x}um ${y}um
-    set scale [cif scale out]
-    set bbox {}
-    foreach v [box values] {lappend bbox [expr {$v * $scale}]}
-    select clear
-    return $bbox
+    rect metal1 [expr {$cx - 0.13}] [expr {$cy - 0.16}] [expr {$cx + 0.13}] [expr {$cy + 0.16}]
+    rect metal2 [expr {$cx - 0.16}] [expr {$cy - 0.13}] [expr {$cx + 0.16}] [expr {$cy + 0.13}]
+    rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
 }
 
 # MIM array with the bottom-plate metal of its first unit at (x, y)
 proc pdn_mim {name w nx ny x y} {
     set yb [expr {$ny > 1 ? $y - 0.6 : $y}]
-    pdn_place sky130_fd_pr__cap_mim_m3_1 $name $x $yb w $w l $w nx $nx ny $ny m 1
+    place cap_mim_m3_1 $name $x $yb w $w l $w nx $nx ny $ny m 1
 }
 
 # Finger line on met1, as wide as the kit's strip
 proc pdn_line {x y0 y1} {
-    pdn_rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
+    rect metal1 [expr {$x - 0.115}] $y0 [expr {$x + 0.115}] $y1
 }
 
 # Footer with alternating gate contacts: gate loop on one side, S/D straps on met2
 proc pdn_footer {name w nf cx cy side} {
     set hw [expr {$nf * 0.24 + 0.835}]
     set hh [expr {$w / 2.0 + 1.05}]
-    pdn_place sky130_fd_pr__nfet_01v8 $name [expr {$cx - $hw}] [expr {$cy - $hh}] \
+    place nfet_01v8 $name $cx $cy -centre \
         w $w l 0.15 nf $nf m 1 guard 1 viagb 100
     set hw2 [expr {$w / 2.0}]
     if {$side eq "left"} {
@@ -965,13 +884,13 @@ proc pdn_footer {name w nf cx cy side} {
     set by0 [expr {$cy - $hw2 - 0.39}]
     set by1 [expr {$cy - $hw2 - 0.16}]
     if {$side eq "left"} {
-        pdn_rect metal1 $lx0 $ty0 $top_x1 $ty1
-        pdn_rect metal1 $lx0 $by0 $bot_x1 $by1
+        rect metal1 $lx0 $ty0 $top_x1 $ty1
+        rect metal1 $lx0 $by0 $bot_x1 $by1
     } else {
-        pdn_rect metal1 $top_x0 $ty0 $lx1 $ty1
-        pdn_rect metal1 [expr {$cx - ($nf / 2 - 0.5) * 0.48 - 0.145}] $by0 $lx1 $by1
+        rect metal1 $top_x0 $ty0 $lx1 $ty1
+        rect metal1 [expr {$cx - ($nf / 2 - 0.5) * 0.48 - 0.145}] $by0 $lx1 $by1
     }
-    pdn_rect metal1 $lx0 $by0 $lx1 $ty1
+    rect metal1 $lx0 $by0 $lx1 $ty1
 
     # drains on odd strips (upper strap), sources on even strips (lower strap)
     set dy0 [expr {$cy + 0.3}]
@@ -987,20 +906,20 @@ proc pdn_footer {name w nf cx cy side} {
             set v0 [expr {$sy0 + 0.15}]
             set v1 [expr {$sy1 - 0.15}]
         }
-        pdn_rect metal1 [expr {$x - 0.16}] [expr {$v0 - 0.06}] [expr {$x + 0.16}] [expr {$v1 + 0.06}]
-        pdn_rect via1 [expr {$x - 0.13}] $v0 [expr {$x + 0.13}] $v1
+        rect metal1 [expr {$x - 0.16}] [expr {$v0 - 0.06}] [expr {$x + 0.16}] [expr {$v1 + 0.06}]
+        rect via1 [expr {$x - 0.13}] $v0 [expr {$x + 0.13}] $v1
     }
     set sx0 [expr {$cx - $nf * 0.24 - 0.2}]
     set sx1 [expr {$cx + $nf * 0.24 + 0.2}]
-    pdn_rect metal2 $sx0 $dy0 $sx1 $dy1
-    pdn_rect metal2 $sx0 $sy0 $sx1 $sy1
+    rect metal2 $sx0 $dy0 $sx1 $dy1
+    rect metal2 $sx0 $sy0 $sx1 $sy1
 
     # guard ring tie into the source strap
     set rx [expr {$side eq "left" ? $cx + $nf * 0.24 + 0.23 : $cx - $nf * 0.24 - 0.23}]
     set ry [expr {$cy - $hh + 0.265}]
-    pdn_rect metal1 [expr {$rx - 0.2}] [expr {$ry - 0.24}] [expr {$rx + 0.2}] [expr {$ry + 0.115}]
-    pdn_rect via1 [expr {$rx - 0.13}] [expr {$ry - 0.18}] [expr {$rx + 0.13}] [expr {$ry + 0.08}]
-    pdn_rect metal2 [expr {$rx - 0.2}] [expr {$ry - 0.24}] [expr {$rx + 0.2}] [expr {$sy0 + 0.1}]
+    rect metal1 [expr {$rx - 0.2}] [expr {$ry - 0.24}] [expr {$rx + 0.2}] [expr {$ry + 0.115}]
+    rect via1 [expr {$rx - 0.13}] [expr {$ry - 0.18}] [expr {$rx + 0.13}] [expr {$ry + 0.08}]
+    rect metal2 [expr {$rx - 0.2}] [expr {$ry - 0.24}] [expr {$rx + 0.2}] [expr {$sy0 + 0.1}]
     return [list $dy0 $dy1 $sy0 $sy1]
 }
 
@@ -1032,9 +951,9 @@ proc draw_lna_pdn {} {
         set xc($k) $x
         set pbot($k) [expr {$ptop - 1.1 - $pw}]
         set ntop($k) [expr {$ybot + 1.05 + $nw}]
-        pdn_place sky130_fd_pr__pfet_01v8 [string tolower $pname] [expr {$x - 1.055}] \
+        place pfet_01v8 [string tolower $pname] [expr {$x - 1.055}] \
             [expr {$ptop - $pw - 1.84}] w $pw l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
-        pdn_place sky130_fd_pr__$ntype [string tolower $nname] [expr {$x - 1.055}] $ybot \
+        place $ntype [string tolower $nname] [expr {$x - 1.055}] $ybot \
             w $nw l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
         incr k
     }
@@ -1047,7 +966,7 @@ proc draw_lna_pdn {} {
         13 0.0 32.0  14 12.0 45.1
     }
     foreach {i x0 x1} $track_span {
-        pdn_rect metal2 $x0 [expr {$t($i) - 0.2}] $x1 [expr {$t($i) + 0.2}]
+        rect metal2 $x0 [expr {$t($i) - 0.2}] $x1 [expr {$t($i) + 0.2}]
     }
 
     # finger lines: A is the left strip, B the right
@@ -1089,13 +1008,13 @@ proc draw_lna_pdn {} {
     set pg1 [expr {$ptop - 0.665}]
     set ng0 [expr {$ybot + 0.66}]
     set ng1 [expr {$ybot + 0.89}]
-    pdn_rect metal1 [expr {$xc(1) - 0.145}] $pg0 43.45 $pg1
-    pdn_rect metal1 8.05 $ng0 [expr {$xc(5) + 0.145}] $ng1
-    pdn_rect metal1 [expr {$xc(6) - 0.145}] $ng0 43.45 $ng1
+    rect metal1 [expr {$xc(1) - 0.145}] $pg0 43.45 $pg1
+    rect metal1 8.05 $ng0 [expr {$xc(5) + 0.145}] $ng1
+    rect metal1 [expr {$xc(6) - 0.145}] $ng0 43.45 $ng1
 
     # ring ties: VDD bar over the PMOS row, VSS bar under the NMOS row
-    pdn_rect metal1 9.3 [expr {$ptop - 0.38}] 41.5 [expr {$ptop + 2.0}]
-    pdn_rect metal1 10.5 [expr {$ybot + 0.15}] 41.5 [expr {$ybot + 0.38}]
+    rect metal1 9.3 [expr {$ptop - 0.38}] 41.5 [expr {$ptop + 2.0}]
+    rect metal1 10.5 [expr {$ybot + 0.15}] 41.5 [expr {$ybot + 0.38}]
 
     # settling caps and their VSS sheet, separate from the footer returns
     set c1w [dict get $pdn_settle_w C1]
@@ -1104,15 +1023,15 @@ proc draw_lna_pdn {} {
     pdn_mim xc1 $c1w 1 1 1.0 80.0
     pdn_mim xc2 $c2w 1 1 27.0 80.0
     pdn_mim xc3 $c3w 1 1 47.0 80.0
-    pdn_rect metal3 1.0 80.0 64.86 102.6
-    pdn_rect metal3 12.0 102.0 45.3 105.0
-    pdn_rect metal3 48.0 70.0 56.0 80.0
+    rect metal3 1.0 80.0 64.86 102.6
+    rect metal3 12.0 102.0 45.3 105.0
+    rect metal3 48.0 70.0 56.0 80.0
     foreach x {14.0 22.0 34.0} {
-        pdn_rect metal1 [expr {$x - 0.4}] 104.2 [expr {$x + 0.4}] [expr {$ybot + 0.38}]
-        pdn_stack [expr {$x - 0.3}] 104.3 [expr {$x + 0.3}] 104.7 1 3
+        rect metal1 [expr {$x - 0.4}] 104.2 [expr {$x + 0.4}] [expr {$ybot + 0.38}]
+        stack 1 3 [expr {$x - 0.45}] 104.15 [expr {$x + 0.45}] 104.85 0.15
     }
-    pdn_rect metal2 44.5 103.9 45.1 $t(14)
-    pdn_stack 44.5 103.9 45.1 104.5 2 3
+    rect metal2 44.5 103.9 45.1 $t(14)
+    stack 2 3 44.35 103.75 45.25 104.65 0.15
 
     # settling-cap top plates up to their tracks
     # parent paint may not overlap the plate contact, so stubs start at the plate edge
@@ -1120,80 +1039,78 @@ proc draw_lna_pdn {} {
     set c2top [expr {80.0 + $c2w + 0.005}]
     set c3top [expr {80.0 + $c3w + 0.005}]
     foreach {x0 x1 y0 i} [list 20.0 21.5 $c1top 6  30.0 31.5 $c2top 7  56.0 57.5 $c3top 8] {
-        pdn_rect metal4 $x0 $y0 $x1 [expr {$t($i) + 0.6}]
-        pdn_stack [expr {$x0 + 0.15}] [expr {$t($i) - 0.45}] [expr {$x1 - 0.15}] [expr {$t($i) + 0.45}] 2 4
+        rect metal4 $x0 $y0 $x1 [expr {$t($i) + 0.6}]
+        stack 2 4 $x0 [expr {$t($i) - 0.6}] $x1 [expr {$t($i) + 0.6}] 0.15
     }
 
     # EN: top port, spur to the inverter, bus under the NMOS row, down to the footers
-    pdn_rect metal3 8.0 103.7 9.0 190.0
-    pdn_rect metal3 5.9 103.7 9.0 106.5
-    pdn_stack 8.2 105.55 8.8 106.0 1 3
-    pdn_stack 6.4 103.9 8.8 106.3 3 5
-    pdn_rect metal3 8.0 163.2 12.5 163.9
+    rect metal3 8.0 103.7 9.0 190.0
+    rect metal3 5.9 103.7 9.0 106.5
+    stack 1 3 8.05 105.4 8.95 106.15 0.15
+    stack 3 5 6.25 103.75 8.95 106.45 0.15
+    rect metal3 8.0 163.2 12.5 163.9
     pdn_via1 $xc(0) [expr {$ptop - 0.78}]
-    pdn_rect metal2 [expr {$xc(0) - 0.16}] [expr {$ptop - 0.91}] [expr {$xc(0) + 0.16}] 163.8
-    pdn_rect via2 [expr {$xc(0) - 0.16}] 163.39 [expr {$xc(0) + 0.16}] 163.71
-    pdn_port EN metal3 8.0 188.0 10.0 190.0
+    rect metal2 [expr {$xc(0) - 0.16}] [expr {$ptop - 0.91}] [expr {$xc(0) + 0.16}] 163.8
+    rect via2 [expr {$xc(0) - 0.16}] 163.39 [expr {$xc(0) + 0.16}] 163.71
+    pin EN metal3 8.0 188.0 10.0 190.0
 
     # VDD: inverter source track up to the bar, bar up to met5
-    pdn_rect metal2 9.5 [expr {$t(1) - 0.2}] 9.9 161.0
-    pdn_rect via1 9.57 160.4 9.83 160.66
-    pdn_stack 37.0 160.4 41.0 161.8 1 5
-    pdn_rect metal5 36.85 160.25 49.0 162.2
-    pdn_rect metal5 45.0 11.35 49.0 162.2
-    pdn_stack 45.2 11.65 48.8 12.85 4 5
+    rect metal2 9.5 [expr {$t(1) - 0.2}] 9.9 161.0
+    rect via1 9.57 160.4 9.83 160.66
+    stack 1 5 36.85 160.25 41.15 161.95 0.15
+    rect metal5 36.85 160.25 49.0 162.2
+    rect metal5 45.0 11.35 49.0 162.2
+    stack 4 5 45.05 11.5 48.95 13 0.15
 
     # ENB: inverter output track to both gate buses
-    pdn_rect metal3 42.6 105.5 43.4 159.5
-    pdn_stack 42.7 [expr {$pg0 - 0.05}] 43.3 [expr {$pg1 + 0.05}] 1 3
-    pdn_stack 42.7 [expr {$ng0 - 0.05}] 43.3 [expr {$ng1 + 0.05}] 1 3
-    pdn_stack 42.7 [expr {$t(4) - 0.2}] 43.3 [expr {$t(4) + 0.2}] 2 3
+    rect metal3 42.6 105.5 43.4 159.5
+    stack 1 3 42.55 [expr {$pg0 - 0.2}] 43.45 [expr {$pg1 + 0.2}] 0.15
+    stack 1 3 42.55 [expr {$ng0 - 0.2}] 43.45 [expr {$ng1 + 0.2}] 0.15
+    stack 2 3 42.55 [expr {$t(4) - 0.35}] 43.45 [expr {$t(4) + 0.35}] 0.15
 
     # IREF up to the top edge
-    pdn_rect metal3 24.0 [expr {$t(5) - 0.4}] 24.6 190.0
-    pdn_stack 24.0 [expr {$t(5) - 0.2}] 24.6 [expr {$t(5) + 0.2}] 2 3
-    pdn_port IREF metal3 23.3 188.0 25.3 190.0
+    rect metal3 24.0 [expr {$t(5) - 0.4}] 24.6 190.0
+    stack 2 3 23.85 [expr {$t(5) - 0.35}] 24.75 [expr {$t(5) + 0.35}] 0.15
+    pin IREF metal3 23.3 188.0 25.3 190.0
 
     # left-edge ports on the track ends
     foreach {name i} {VCAS 3 VB1 6 IREF_I 9 VB1M 10 VB2M 11 VB3M 12 VCASM 13} {
-        pdn_port $name metal2 0.0 [expr {$t($i) - 1.0}] 2.0 [expr {$t($i) + 1.0}]
+        pin $name metal2 0.0 [expr {$t($i) - 1.0}] 2.0 [expr {$t($i) + 1.0}]
     }
-    box 50um [expr {$t(2) - 0.2}]um 52um [expr {$t(2) + 0.2}]um
-    label VCASH c metal2
-    port make
+    pin VCASH metal2 50.0 [expr {$t(2) - 0.2}] 52.0 [expr {$t(2) + 0.2}]
 
     # VCASH reservoir, 4 x 4, bottom plates on one VSS sheet
     pdn_mim xch $u 4 4 [lindex $cx 2] [lindex $ry 1]
     set chx1 [expr {[lindex $cx 5] + $pdn_unit_span}]
     set chy1 [expr {[lindex $ry 4] + $u + 0.4}]
-    pdn_rect metal3 [lindex $cx 2] [lindex $ry 1] $chx1 $chy1
-    pdn_stack 57.2 [expr {$t(2) - 0.6}] 58.8 [expr {$t(2) + 0.6}] 2 5
-    pdn_rect metal5 56.6 [expr {$t(2) - 0.75}] 59.4 176.5
-    pdn_rect metal5 56.6 172.8 [expr {$chx1 - 1.0}] 176.5
+    rect metal3 [lindex $cx 2] [lindex $ry 1] $chx1 $chy1
+    stack 2 5 57.05 [expr {$t(2) - 0.75}] 58.95 [expr {$t(2) + 0.75}] 0.15
+    rect metal5 56.6 [expr {$t(2) - 0.75}] 59.4 176.5
+    rect metal5 56.6 172.8 [expr {$chx1 - 1.0}] 176.5
     foreach c {2 3 4 5} {
         set x [expr {[lindex $cx $c] + 15.2}]
-        pdn_rect metal4 [expr {$x - 0.75}] [expr {$chy1 + 0.2}] [expr {$x + 0.75}] 174.6
-        pdn_stack [expr {$x - 0.65}] 173.2 [expr {$x + 0.65}] 174.5 4 5
+        rect metal4 [expr {$x - 0.75}] [expr {$chy1 + 0.2}] [expr {$x + 0.75}] 174.6
+        stack 4 5 [expr {$x - 0.8}] 173.05 [expr {$x + 0.8}] 174.65 0.15
     }
 
     # damped bypass: Ce over the Rd row, DAMP on the Ce bottom sheet
     pdn_mim xce $u 4 1 [lindex $cx 1] [lindex $ry 0]
     set cex1 [expr {[lindex $cx 4] + $pdn_unit_span}]
-    pdn_rect metal3 [lindex $cx 1] [lindex $ry 0] $cex1 [expr {[lindex $ry 0] + $u + 0.4}]
+    rect metal3 [lindex $cx 1] [lindex $ry 0] $cex1 [expr {[lindex $ry 0] + $u + 0.4}]
     set rcx 85.0
     set rcy 7.0
-    pdn_place sky130_fd_pr__res_high_po_5p73 xrd [expr {$rcx - 25.43}] [expr {$rcy - 3.16}] \
+    place res_high_po_5p73 xrd [expr {$rcx - 25.43}] [expr {$rcy - 3.16}] \
         l $pdn_damp_l nx $pdn_damp_count m 1
     set rx0 [expr {$rcx - 3.5 * 6.21 - 2.845}]
     set rx1 [expr {$rcx + 3.5 * 6.21 + 2.845}]
-    pdn_rect metal1 $rx0 [expr {$rcy + 0.225}] $rx1 [expr {$rcy + 2.27}]
-    pdn_rect metal1 $rx0 [expr {$rcy - 2.27}] $rx1 [expr {$rcy - 0.225}]
-    pdn_rect metal3 59.0 [expr {$rcy + 0.3}] 111.0 [lindex $ry 0]
-    pdn_rect metal2 60.0 [expr {$rcy - 2.0}] 172.0 [expr {$rcy - 0.5}]
+    rect metal1 $rx0 [expr {$rcy + 0.225}] $rx1 [expr {$rcy + 2.27}]
+    rect metal1 $rx0 [expr {$rcy - 2.27}] $rx1 [expr {$rcy - 0.225}]
+    rect metal3 59.0 [expr {$rcy + 0.3}] 111.0 [lindex $ry 0]
+    rect metal2 60.0 [expr {$rcy - 2.0}] 172.0 [expr {$rcy - 0.5}]
     for {set r 0} {$r < $pdn_damp_count} {incr r} {
         set x [expr {$rcx + ($r - 3.5) * 6.21}]
-        pdn_stack [expr {$x - 2.0}] [expr {$rcy + 0.6}] [expr {$x + 2.0}] [expr {$rcy + 1.9}] 1 3
-        pdn_rect via1 [expr {$x - 2.0}] [expr {$rcy - 1.85}] [expr {$x + 2.0}] [expr {$rcy - 0.65}]
+        stack 1 3 [expr {$x - 2.15}] [expr {$rcy + 0.45}] [expr {$x + 2.15}] [expr {$rcy + 2.05}] 0.15
+        rect via1 [expr {$x - 2.0}] [expr {$rcy - 1.85}] [expr {$x + 2.0}] [expr {$rcy - 0.65}]
     }
 
     # supply bypass beside Cs3
@@ -1202,79 +1119,79 @@ proc draw_lna_pdn {} {
 
     # VSS sheets: Ch, the strap down to the pin, Cs3 and Cd
     set c6x1 [expr {[lindex $cx 6] + $pdn_unit_span}]
-    pdn_rect metal3 [lindex $cx 5] 0.0 $chx1 [lindex $ry 1]
-    pdn_rect metal3 [lindex $cx 5] 2.5 208.0 [lindex $ry 0]
-    pdn_rect metal3 $chx1 [lindex $ry 0] $c6x1 [expr {$cdy + $pdn_row_pitch + $u + 0.4}]
-    pdn_stack 167.0 [expr {$rcy - 1.85}] 171.0 [expr {$rcy - 0.65}] 2 3
+    rect metal3 [lindex $cx 5] 0.0 $chx1 [lindex $ry 1]
+    rect metal3 [lindex $cx 5] 2.5 208.0 [lindex $ry 0]
+    rect metal3 $chx1 [lindex $ry 0] $c6x1 [expr {$cdy + $pdn_row_pitch + $u + 0.4}]
+    stack 2 3 166.85 [expr {$rcy - 2}] 171.15 [expr {$rcy - 0.5}] 0.15
 
     # S2 footer and bypass, bottom-left
     pdn_mim xcs2 $u 1 2 [lindex $cx 0] [lindex $ry 0]
     set c0x1 [expr {[lindex $cx 0] + $pdn_unit_span}]
-    pdn_rect metal3 [lindex $cx 0] [lindex $ry 0] $c0x1 [expr {[lindex $ry 1] + $u + 0.4}]
-    pdn_rect metal3 $c0x1 46.0 [lindex $cx 2] 62.0
-    pdn_rect metal3 22.0 3.0 $c0x1 [lindex $ry 0]
+    rect metal3 [lindex $cx 0] [lindex $ry 0] $c0x1 [expr {[lindex $ry 1] + $u + 0.4}]
+    rect metal3 $c0x1 46.0 [lindex $cx 2] 62.0
+    rect metal3 22.0 3.0 $c0x1 [lindex $ry 0]
     set f2 [pdn_footer xmf2 5 8 10.5 7.0 left]
     lassign $f2 dy0 dy1 sy0 sy1
-    pdn_rect metal2 10.5 $dy0 17.7 $dy1
-    pdn_rect metal2 10.5 $sy0 30.0 $sy1
-    pdn_stack 14.9 [expr {$dy0 + 0.2}] 17.5 [expr {$dy1 - 0.2}] 2 4
-    pdn_stack 24.0 [expr {$sy0 + 0.15}] 30.0 [expr {$sy1 - 0.15}] 2 3
-    pdn_rect metal1 7.25 1.8 7.6 4.4
-    pdn_stack 6.4 1.9 7.6 3.2 1 5
-    pdn_port S2 metal4 14.7 0.0 17.7 [expr {[lindex $ry 0] - 0.2}]
+    rect metal2 10.5 $dy0 17.7 $dy1
+    rect metal2 10.5 $sy0 30.0 $sy1
+    stack 2 4 14.75 [expr {$dy0 + 0.05}] 17.65 [expr {$dy1 - 0.05}] 0.15
+    stack 2 3 23.85 $sy0 30.15 $sy1 0.15
+    rect metal1 7.25 1.8 7.6 4.4
+    stack 1 5 6.25 1.75 7.75 3.35 0.15
+    pin S2 metal4 14.7 0.0 17.7 [expr {[lindex $ry 0] - 0.2}]
 
     # S3 footer and bypass, bottom-right
     pdn_mim xcs3 $u 1 2 [lindex $cx 6] [lindex $ry 0]
     set f3 [pdn_footer xmf3 3.75 16 215.0 7.0 right]
     lassign $f3 dy0 dy1 sy0 sy1
-    pdn_rect metal2 205.0 $sy0 215.0 $sy1
-    pdn_stack 214.0 [expr {$dy0 + 0.15}] 217.0 [expr {$dy1 - 0.15}] 2 4
-    pdn_stack 205.2 [expr {$sy0 + 0.15}] 207.6 [expr {$sy1 - 0.15}] 2 3
-    pdn_rect metal1 220.0 2.0 220.35 5.0
-    pdn_stack 220.1 2.0 221.5 3.4 1 5
-    pdn_port S3 metal4 213.8 0.0 217.3 [expr {[lindex $ry 0] - 0.2}]
+    rect metal2 205.0 $sy0 215.0 $sy1
+    stack 2 4 213.85 $dy0 217.15 $dy1 0.15
+    stack 2 3 205.05 $sy0 207.75 $sy1 0.15
+    rect metal1 220.0 2.0 220.35 5.0
+    stack 1 5 219.95 1.85 221.65 3.55 0.15
+    pin S3 metal4 213.8 0.0 217.3 [expr {[lindex $ry 0] - 0.2}]
 
     # EN to both footers on met5 along the bottom
-    pdn_rect metal5 6.25 1.6 9.0 106.45
-    pdn_rect metal5 6.25 1.6 222.0 3.4
+    rect metal5 6.25 1.6 9.0 106.45
+    rect metal5 6.25 1.6 222.0 3.4
 
     # VB2 down over Cs2 to its bottom pin
-    pdn_stack 1.2 [expr {$t(7) - 0.6}] 3.8 [expr {$t(7) + 0.6}] 2 5
-    pdn_rect metal5 1.0 8.5 4.0 [expr {$t(7) + 0.75}]
-    pdn_stack 1.2 8.7 3.8 11.3 3 5
-    pdn_port VB2 metal3 1.0 0.0 4.0 11.0
+    stack 2 5 1.05 [expr {$t(7) - 0.75}] 3.95 [expr {$t(7) + 0.75}] 0.15
+    rect metal5 1.0 8.5 4.0 [expr {$t(7) + 0.75}]
+    stack 3 5 1.05 8.55 3.95 11.45 0.15
+    pin VB2 metal3 1.0 0.0 4.0 11.0
 
     # VB3 down over C2 and Ce, then along the bottom edge on met2
-    pdn_stack 36.2 [expr {$t(8) - 0.6}] 38.8 [expr {$t(8) + 0.6}] 2 5
-    pdn_rect metal5 36.0 8.5 39.0 [expr {$t(8) + 0.75}]
-    pdn_stack 36.2 8.7 38.8 11.3 2 5
-    pdn_rect metal2 36.5 0.6 38.5 9.0
-    pdn_rect metal2 36.5 0.6 236.5 1.2
-    pdn_port VB3 metal2 234.0 0.0 236.5 2.0
+    stack 2 5 36.05 [expr {$t(8) - 0.75}] 38.95 [expr {$t(8) + 0.75}] 0.15
+    rect metal5 36.0 8.5 39.0 [expr {$t(8) + 0.75}]
+    stack 2 5 36.05 8.55 38.95 11.45 0.15
+    rect metal2 36.5 0.6 38.5 9.0
+    rect metal2 36.5 0.6 236.5 1.2
+    pin VB3 metal2 234.0 0.0 236.5 2.0
 
     # VDD: met5 over the Ce row and up over Cd, m4 stub to the bottom pin
     set cey [lindex $ry 0]
-    pdn_rect metal4 42.0 11.5 212.0 13.0
+    rect metal4 42.0 11.5 212.0 13.0
     foreach c {1 2 3 4} {
         set x [lindex $cx $c]
         set xl [expr {$x + 5.0 < 42.0 ? 42.0 : $x + 5.0}]
-        pdn_rect metal4 $xl 12.0 [expr {$x + 25.0}] [expr {$cey + 0.395}]
+        rect metal4 $xl 12.0 [expr {$x + 25.0}] [expr {$cey + 0.395}]
     }
-    pdn_stack 204.5 11.65 211.5 12.85 4 5
+    stack 4 5 204.35 11.5 211.65 13 0.15
     set cdtop [expr {$cdy + $pdn_row_pitch + $u + 0.4}]
     set sx [expr {[lindex $cx 6] + 15.2}]
-    pdn_rect metal5 204.0 11.35 212.0 [expr {$cdtop + 3.5}]
-    pdn_rect metal5 204.0 [expr {$cdtop + 1.3}] [expr {$sx + 1.0}] [expr {$cdtop + 3.5}]
-    pdn_rect metal4 [expr {$sx - 0.75}] [expr {$cdtop + 0.3}] [expr {$sx + 0.75}] [expr {$cdtop + 3.2}]
-    pdn_stack [expr {$sx - 0.65}] [expr {$cdtop + 1.6}] [expr {$sx + 0.65}] [expr {$cdtop + 3.0}] 4 5
-    pdn_port VDD metal4 150.0 0.0 154.0 [expr {$cey + 0.395}]
+    rect metal5 204.0 11.35 212.0 [expr {$cdtop + 3.5}]
+    rect metal5 204.0 [expr {$cdtop + 1.3}] [expr {$sx + 1.0}] [expr {$cdtop + 3.5}]
+    rect metal4 [expr {$sx - 0.75}] [expr {$cdtop + 0.3}] [expr {$sx + 0.75}] [expr {$cdtop + 3.2}]
+    stack 4 5 [expr {$sx - 0.8}] [expr {$cdtop + 1.45}] [expr {$sx + 0.8}] [expr {$cdtop + 3.15}] 0.15
+    pin VDD metal4 150.0 0.0 154.0 [expr {$cey + 0.395}]
 
     # input-side VSS strap on met5 to the pin strap
-    pdn_stack 51.2 71.0 54.8 76.0 3 5
-    pdn_rect metal5 51.0 37.0 55.0 76.0
-    pdn_rect metal5 51.0 37.0 184.8 40.6
-    pdn_stack 181.0 37.2 184.6 40.4 3 5
-    pdn_port VSS metal3 170.0 0.0 195.0 2.0
+    stack 3 5 51.05 70.85 54.95 76.15 0.15
+    rect metal5 51.0 37.0 55.0 76.0
+    rect metal5 51.0 37.0 184.8 40.6
+    stack 3 5 180.85 37.05 184.75 40.55 0.15
+    pin VSS metal3 170.0 0.0 195.0 2.0
 
     select top cell
 }
@@ -1287,12 +1204,6 @@ namespace eval core {
         lna_stage1 {0 8} lna_gain_switch {300 8} lna_bias {130.5 135.1} lna_pdn {192 53}
     }
     variable ports {}
-
-    proc pin {name layer x1 y1 x2 y2} {
-        rect $layer $x1 $y1 $x2 $y2
-        label $name c $layer
-        port make
-    }
 
     # A leaf's port rectangles in its own um, from the .mag file just written (magscale 1 2).
     # The tuning MIMs move D1, D2, D3 and stage three's right edge, so nothing here is fixed.
