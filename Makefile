@@ -35,10 +35,14 @@ build/layout/lna_core.mag: layout/lna_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl </dev/null
 	test -s $@ && test -s build/layout/lna_core.gds
 
-# The strap inductance goes too, and VSS_IN with it, because both straps are one VSS metal.
+# The strap inductances go too. The die joins VDD1, VDD2 and VDD3 to VDD on metal, and VSSI to VSS
+# on metal and through the substrate, so each of those pins is tied to its net by an ntap1 or
+# ptap1 element, which signoff's LVS reads as a plain connection (a net with several pins).
+LVS_TIES := 'xtie_vdd1 VDD1 VDD ntap1' 'xtie_vdd2 VDD2 VDD ntap1' 'xtie_vdd3 VDD3 VDD ntap1' \
+  'xtie_vssi VSSI VSS ptap1'
 build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
-	grep -v '^cw_\|^lw_\|^\.param' $< | sed 's/\bVSS_IN\b/VSS/g' > $@
+	{ grep -v '^cw_\|^lw_\|^\.param\|^\.ends' $<; printf '%s\n' $(LVS_TIES) '.ends lna_core'; } > $@
 
 # the core's picture for the README, from the built GDS; needs a Python with KLayout's module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -1257,28 +1257,48 @@ namespace eval core {
     proc wires {} {
         set right [at lna_stage3 RFOUT x2]
 
+        # The drain lines run along the channel under the stages, above the pins on the
+        # bottom edge, and cross the tank VDD straps there (metal4 over metal3).
+
         # D1 from stage one down and over to stage two's input
         lassign [at lna_stage1 D1] x1 y1 x2 y2
         rect metal4 $x1 0 $x2 $y2
-        rect metal4 $x1 0 180 4
+        rect metal4 $x1 4 180 8
         lassign [at lna_stage2 IN] ix1 iy1 ix2 iy2
-        rect metal4 176 0 180 $iy2
+        rect metal4 176 4 180 $iy2
         rect metal4 176 $iy1 $ix2 $iy2
 
-        # D2 along the bottom edge to the gain switch and stage three
+        # D2 from stage two to the gain switch and stage three
         lassign [at lna_stage2 D2] x1 y1 x2 y2
         rect metal4 $x1 0 $x2 $y2
         lassign [at lna_stage3 IN] ix1 iy1 ix2 iy2
         set jog [expr {$ix1 - 6}]
-        rect metal4 $x1 0 [expr {$jog + 4}] 4
-        rect metal4 $jog 0 [expr {$jog + 4}] $iy2
+        rect metal4 $x1 4 [expr {$jog + 4}] 8
+        rect metal4 $jog 4 [expr {$jog + 4}] $iy2
         rect metal4 $jog $iy1 $ix2 $iy2
         lassign [at lna_gain_switch D2] x1 y1 x2 y2
-        rect metal3 $x1 0.5 $x2 $y2
-        stack 3 4 $x1 0.5 $x2 3.5
+        rect metal3 $x1 4 $x2 $y2
+        stack 3 4 $x1 4 $x2 8
 
         lassign [at lna_stage3 D3] x1 y1 x2 y2
         rect metal4 $x1 0 $x2 $y2
+
+        # Tank VDD straps, each from its stage's tank to a pin beside the drain pin. Stage
+        # one's VDD metal ends at the bottom plate of Ct11, 1.4 um above the cell's edge.
+        set x1 [expr {[at lna_stage1 VDD x1] - 0.5}]
+        rect metal3 $x1 0 [expr {$x1 + 6}] 10.5
+        lassign [at lna_stage2 VDD] x1 y1 x2 y2
+        set strap [expr {[at lna_stage2 D2 x2] + 3}]
+        rect metal3 [expr {$x2 - 2}] $y1 [expr {$strap + 6}] [expr {$y2 + 6}]
+        rect metal3 $strap 0 [expr {$strap + 6}] [expr {$y2 + 6}]
+
+        # Stage three's strap is metal5 over M3, clear of the D3 metal, and meets the VDD metal
+        # above Ct31, whose top plate rises with its side.
+        lassign [at lna_stage3 VDD] x1 y1 x2 y2
+        set strap [expr {[at lna_stage3 D3 x1] - 10}]
+        stack 3 5 $x1 [expr {$y1 - 8}] $x2 [expr {$y1 - 1}]
+        rect metal5 $strap [expr {$y1 - 8}] $x2 [expr {$y1 - 1}]
+        rect metal5 $strap 0 [expr {$strap + 8}] [expr {$y1 - 1}]
 
         # footer sources and stage bias from lna_pdn, across the channel under it
         foreach {cell name} {lna_stage2 S2 lna_stage3 S3} {
@@ -1333,6 +1353,10 @@ namespace eval core {
             stack 3 5 $x1 76 $x2 80
         }
         rect metal5 [expr {$right - 3}] 39.4 $right 46.5
+
+        # VSSI: the input-side strap down over stage one and along the bottom to the left edge
+        rect metal5 126 1 132 80
+        rect metal5 0 1 132 7
 
         # VDD bus
         rect metal4 176 47 $right 50
@@ -1390,14 +1414,21 @@ namespace eval core {
         pin G1 metal4 {*}[at lna_stage1 G1]
         pin S1 metal3 {*}[at lna_stage1 S1]
         pin D1 metal4 [at lna_stage1 D1 x1] 0 [at lna_stage1 D1 x2] 2.5
-        pin D2 metal4 320 0 330 4
+        set x1 [expr {[at lna_stage1 VDD x1] - 0.5}]
+        pin VDD1 metal3 $x1 0 [expr {$x1 + 6}] 2.5
+        pin D2 metal4 [at lna_stage2 D2 x1] 0 [at lna_stage2 D2 x2] 2.5
+        set x1 [expr {[at lna_stage2 D2 x2] + 3}]
+        pin VDD2 metal3 $x1 0 [expr {$x1 + 6}] 2.5
         pin D3 metal4 [at lna_stage3 D3 x1] 0 [at lna_stage3 D3 x2] 2
+        set x1 [expr {[at lna_stage3 D3 x1] - 10}]
+        pin VDD3 metal5 $x1 0 [expr {$x1 + 8}] 2.5
         pin RFOUT metal3 {*}[at lna_stage3 RFOUT]
         pin EN metal3 {*}[at lna_pdn EN]
         pin HG metal2 183 [expr {[at lna_pdn EN y2] - 2}] 184.2 [at lna_pdn EN y2]
         pin IREF metal3 {*}[at lna_pdn IREF]
         pin VDD metal4 [expr {$right - 3}] 47 $right 50
         pin VSS metal5 [expr {$right - 3}] 39.4 $right 46.5
+        pin VSSI metal5 0 1 2 7
     }
 }
 
