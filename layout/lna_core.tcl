@@ -1354,9 +1354,8 @@ namespace eval core {
         }
         rect metal5 [expr {$right - 3}] 39.4 $right 46.5
 
-        # VSSI: the input-side strap down over stage one and along the bottom to the left edge
-        rect metal5 126 1 132 80
-        rect metal5 0 1 132 7
+        # VSSI: straight out to the left edge from where stage one and the bias join the strap
+        rect metal5 0 76 132 82
 
         # VDD bus
         rect metal4 176 47 $right 50
@@ -1428,7 +1427,7 @@ namespace eval core {
         pin IREF metal3 {*}[at lna_pdn IREF]
         pin VDD metal4 [expr {$right - 3}] 47 $right 50
         pin VSS metal5 [expr {$right - 3}] 39.4 $right 46.5
-        pin VSSI metal5 0 1 2 7
+        pin VSSI metal5 0 76 2 82
     }
 }
 
