@@ -7,10 +7,11 @@
 * along one edge couple with k = 0.4.
 .param lbond=0.3n lvss=0.3n kbond=0.4
 
-* On-die straps between pads that the die joins, which the C-only extraction cannot show.
-* Grover's flat bar, L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm, for the drawn length
-* and width; t is 0.845 um on met4.
-.param vdd1_strap=0.33n vdd2_strap=0.15n vdd3_strap=0.08n
+* On-die straps from each tank VDD pad to the VDD pad, which the C-only extraction cannot show.
+* Each is Grover's flat bar of the whole drawn length (372, 262 and 85 um) at the 3 um width of
+* the met4 bus, L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm and t = 0.845 um. That errs
+* high against a sum over the drawn segments (0.36, 0.24 and 0.04 nH).
+.param vdd1_strap=0.43n vdd2_strap=0.28n vdd3_strap=0.07n
 
 * VDD and GND are the board's supply and ground at the die. Each tank coil runs from its drain
 * pad to its own VDD pad, and its value includes the bond wires at both ends. Ls returns to GND
@@ -30,12 +31,12 @@ xl2 D2_BOND VDD2_BOND lna_coil l=4.0n bond={2*lbond}
 xl3 D3_BOND VDD3_BOND lna_coil l=8.3n bond={2*lbond}
 
 * left edge, top to bottom
+lb_vssi VSSI VSSI_WIRE {lvss}
+rb_vssi VSSI_WIRE GND {0.2e9*lvss}
 lb_g1 G1_BOND G1_WIRE {lbond}
 rb_g1 G1_WIRE G1 {0.2e9*lbond}
 lb_s1 S1 S1_WIRE {lbond}
 rb_s1 S1_WIRE S1_BOND {0.2e9*lbond}
-lb_vssi VSSI VSSI_WIRE {lvss}
-rb_vssi VSSI_WIRE GND {0.2e9*lvss}
 
 * bottom edge, left to right
 lb_d1 D1 D1_WIRE {lbond}
@@ -60,8 +61,8 @@ lb_vdd VDD_PAD VDD_WIRE {lbond}
 rb_vdd VDD_WIRE VDD {0.2e9*lbond}
 
 * neighbours, in the order of the pads on each edge
+k_vssi_g1 lb_vssi lb_g1 {kbond}
 k_g1_s1 lb_g1 lb_s1 {kbond}
-k_s1_vssi lb_s1 lb_vssi {kbond}
 k_d1_vdd1 lb_d1 lb_vdd1 {kbond}
 k_vdd1_d2 lb_vdd1 lb_d2 {kbond}
 k_d2_vdd2 lb_d2 lb_vdd2 {kbond}

@@ -1,23 +1,23 @@
 * Dapwing core: the six leaf cells wired together, coils excluded
 
-* input-side ground strap, VSSI pad to VSS pad: met5, 2.5 um x 264 um with two short legs
-* (about 330 um in all), 0.35 nH by Grover's flat-bar formula
-* L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH, l in mm, with t = 1.26 um
-.param vss_strap=0.35n
+* On-die ground straps, which the C-only extraction cannot show: VSSI pad to the junction of stage
+* one's and the bias's ground (met5, 140 um x 6 um), and that junction to the VSS pad at stage
+* three (met5, 340 um x 2.5 um). Each is Grover's flat bar of the whole drawn length,
+* L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm and t = 1.26 um.
+.param vssi_strap=0.12n vss_strap=0.39n
 
-* Each tank (tuning MIM, de-Q resistor, the gain switch for stage two) returns to its own VDD pad
-* beside its drain pad, where its coil also lands. Stage one and the bias return to the VSSI pad.
 .subckt lna_core G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI
-xstage1 G1 S1 D1 VB1 VCAS VDD1 VSSI lna_stage1
+xstage1 G1 S1 D1 VB1 VCAS VDD1 VSS_IN lna_stage1
 xstage2 D1 D2 S2 VB2 VDD2 VSS lna_stage2
 xstage3 D2 D3 RFOUT S3 VB3 VDD3 VSS lna_stage3
 xgain D2 HG VDD2 lna_gain_switch
-xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSSI lna_bias
+xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSS_IN lna_bias
 xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD VSS lna_pdn
 
-* The two ground pads are one net in the C-only extraction, which cannot show the strap's
-* inductance. The substrate path between them is left out: it is resistive and in parallel.
-lw_vss_in VSSI VSS {vss_strap}
+* The two ground pads are one net in the extraction. The substrate path between them is left out,
+* because it is resistive and in parallel with the straps.
+lw_vssi VSSI VSS_IN {vssi_strap}
+lw_vss_in VSS_IN VSS {vss_strap}
 
 * estimated wire loads of the inter-cell wires as drawn: the flat extraction of lna_core less
 * its leaves' own extractions, rounded
