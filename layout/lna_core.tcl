@@ -74,7 +74,7 @@ proc place {device name x y args} {
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 14.84
+    variable ct11_side 14.2
 
     # A square MIM with its bottom plate centred on (x, y). The generator draws the
     # capacitor itself 0.73 um left of the plate's centre, which stage1 allows for.
@@ -645,7 +645,7 @@ proc draw_lna_bias {} {stage1_bias::bias}
 # lna_stage2, lna_gain_switch and lna_stage3
 
 # tuning values
-set ct21_side 19.81
+set ct21_side 17.5
 set ct31_side 6.85
 set cout1_side 13.0
 set cc21_side 16.0
@@ -673,9 +673,9 @@ proc draw_lna_gain_switch {} {
     load lna_gain_switch -silent
 
     # shunt resistors
-    lassign [place res_high_po_5p73 xrsh 4.155 0.495 l 1.3 nx 2 m 1 n_guard 1 viagr 100] rx ry
-    rect metal1 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}]
-    rect metal1 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$ry + 2.57}]
+    lassign [place res_high_po_5p73 xrsh 4.155 0.495 l 0.9 nx 2 m 1 n_guard 1 viagr 100] rx ry
+    rect metal1 [expr {$rx - 5.95}] [expr {$ry - 2.37}] [expr {$rx + 5.95}] [expr {$ry - 0.325}]
+    rect metal1 [expr {$rx - 5.95}] [expr {$ry + 0.325}] [expr {$rx + 5.95}] [expr {$ry + 2.37}]
 
     # switch
     lassign [place pfet_01v8 xm5 2.485 8.155 w 5 l 0.15 nf 32 m 1 guard 1 viagr 100] mx my
@@ -686,12 +686,12 @@ proc draw_lna_gain_switch {} {
     set xr [expr {$mx + 7.9}]
     s23_stripe_vias $mx 32 1 [expr {$my - 2.35}] [expr {$my - 0.3}]
     rect metal2 $xl [expr {$my - 2.45}] $xr [expr {$my - 0.2}]
-    rect metal2 [expr {$rx - 5.95}] [expr {$ry + 0.525}] [expr {$rx + 5.95}] [expr {$my - 2.0}]
-    rect via1 [expr {$rx - 5.8}] [expr {$ry + 0.65}] [expr {$rx + 5.8}] [expr {$ry + 2.45}]
+    rect metal2 [expr {$rx - 5.95}] [expr {$ry + 0.325}] [expr {$rx + 5.95}] [expr {$my - 2.0}]
+    rect via1 [expr {$rx - 5.8}] [expr {$ry + 0.45}] [expr {$rx + 5.8}] [expr {$ry + 2.25}]
 
     # D2 at the bottom edge
-    stack 1 3 [expr {$rx - 5.95}] [expr {$ry - 2.57}] [expr {$rx + 5.95}] [expr {$ry - 0.525}] 0.07
-    pin D2 metal3 [expr {$rx - 5.95}] 0 [expr {$rx + 5.95}] [expr {$ry - 0.525}]
+    stack 1 3 [expr {$rx - 5.95}] [expr {$ry - 2.37}] [expr {$rx + 5.95}] [expr {$ry - 0.325}] 0.07
+    pin D2 metal3 [expr {$rx - 5.95}] 0 [expr {$rx + 5.95}] [expr {$ry - 0.325}]
 
     # source strap and VDD
     set top 18.0

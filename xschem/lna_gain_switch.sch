@@ -26,11 +26,11 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=HG}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {on-resistance is part of the shunt} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=Rsh W=5.73 L=1.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=Rsh W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 250 -30 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 250 30 0 0 {name=l6 lab=D2}
 C {lab_pin.sym} 230 0 0 0 {name=l7 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rsh2 W=5.73 L=1.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rsh2 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l8 lab=X}
 C {lab_pin.sym} 500 30 0 0 {name=l9 lab=D2}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=VDD}
