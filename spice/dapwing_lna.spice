@@ -7,21 +7,12 @@
 * along one edge couple with k = 0.4.
 .param lbond=0.3n lvss=0.3n kbond=0.4
 
-* On-die straps from each tank VDD pad to the VDD pad, which the C-only extraction cannot show.
-* Each is Grover's flat bar of the whole drawn length (372, 262 and 85 um) at the 3 um width of
-* the met4 bus, L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm and t = 0.845 um. That errs
-* high against a sum over the drawn segments (0.36, 0.24 and 0.04 nH).
-.param vdd1_strap=0.43n vdd2_strap=0.28n vdd3_strap=0.07n
-
 * VDD and GND are the board's supply and ground at the die. Each tank coil runs from its drain
 * pad to its own VDD pad, and its value includes the bond wires at both ends. Ls returns to GND
 * on its own path, because sharing a ground bond with the output current closes a loop through
 * the input.
 .subckt dapwing_lna RFIN RFOUT EN HG IREF VDD GND
 xcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI lna_core
-lw_vdd1 VDD1 VDD_PAD {vdd1_strap}
-lw_vdd2 VDD2 VDD_PAD {vdd2_strap}
-lw_vdd3 VDD3 VDD_PAD {vdd3_strap}
 
 * coils, less the bond wires written out below
 xlg RFIN G1_BOND lna_coil l=5.9n bond={lbond}

@@ -8,16 +8,28 @@
 
 .subckt lna_core G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI
 xstage1 G1 S1 D1 VB1 VCAS VDD1 VSS_IN lna_stage1
-xstage2 D1 D2 S2 VB2 VDD2 VSS lna_stage2
-xstage3 D2 D3 RFOUT S3 VB3 VDD3 VSS lna_stage3
-xgain D2 HG VDD2 lna_gain_switch
-xbias IREF_I HG VB1M VB2M VB3M VCASM VDD VSS_IN lna_bias
-xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD VSS lna_pdn
+xstage2 D1 D2 S2 VB2 VDD2_TANK VSS lna_stage2
+xstage3 D2 D3 RFOUT S3 VB3 VDD3_TANK VSS lna_stage3
+xgain D2 HG VDD_BUS_G lna_gain_switch
+xbias IREF_I HG VB1M VB2M VB3M VCASM VDD_BUS_A VSS_IN lna_bias
+xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD_BUS_P VSS lna_pdn
 
 * The two ground pads are one net in the extraction. The substrate path between them is left out,
 * because it is resistive and in parallel with the straps.
 lw_vssi VSSI VSS_IN {vssi_strap}
 lw_vss_in VSS_IN VSS {vss_strap}
+
+* The tank VDD pads join the met4 VDD bus (3 um wide, along y = 47 to 50 um), which runs to the
+* VDD pad at the right edge past each cell's VDD riser. Each segment is Grover's flat bar of its
+* own drawn length and width, mutual inductance left out, and risers under 30 um are left out.
+lw_vdd1 VDD1 VDD_BUS_A 0.096n
+lw_vdd2 VDD2 VDD2_TANK 0.033n
+lw_vdd3 VDD3 VDD3_TANK 0.026n
+lw_bus_ab VDD_BUS_A VDD2_TANK 0.041n
+lw_bus_bg VDD2_TANK VDD_BUS_G 0.073n
+lw_bus_gp VDD_BUS_G VDD_BUS_P 0.018n
+lw_bus_pc VDD_BUS_P VDD3_TANK 0.062n
+lw_bus_cv VDD3_TANK VDD 0.014n
 
 * estimated wire loads of the inter-cell wires as drawn: the flat extraction of lna_core less
 * its leaves' own extractions, rounded
