@@ -179,7 +179,7 @@ def fit(pins, fundamentals, thirds):
 
 
 def twotone_figures(arguments):
-    _check_operating_point(arguments.folder / "run.log")
+    spicelog.check_transient_log(arguments.folder / "run.log")
     windows = [tuple(window) for window in arguments.window]
     reading = measure(arguments.folder / "iip3.raw", windows)
     return {
@@ -190,18 +190,6 @@ def twotone_figures(arguments):
         "fund_drift_db": reading.fund_drift_db,
         "im3_drift_db": reading.im3_drift_db,
     }
-
-
-def _check_operating_point(path):
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read the simulator log ({error.strerror})") from None
-    reported = spicelog.failure(text)
-    if reported:
-        raise MeasurementError(f"{path}: the operating point or the run failed ('{reported}')")
-    if "Initial Transient Solution" not in text:
-        raise MeasurementError(f"{path}: the log shows no initial transient solution")
 
 
 # run folders are named CORNER_PARAMETER_VALUE by signoff sim --at
