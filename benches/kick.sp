@@ -1,0 +1,35 @@
+* Dapwing ring-down after a current step into RFIN, no tone, both gain ranges
+.include benches/board.spice
+
+* EN is high from the start, so the DC point is the awake bias and no wake is simulated.
+vsupply supply 0 {vdd}
+ven en_in 0 {vdd}
+vhg hg_in 0 {hg_level*vdd}
+viref_on iref_on 0 1
+xdut rfin rfout en hg iref vdd 0 dapwing_lna
+
+rsource rfin 0 50
+rmixer rfout 0 50
+cmixer rfout 0 0.15p
+
+* kick, 50 ps edge
+.param hg_level=1 kick_current=200u
+vkick kick 0 pwl(0 0 20n 0 20.05n 1)
+gkick 0 rfin kick 0 {kick_current}
+
+* Trapezoidal integration (the default) is kept on purpose. Gear damps a 2.44 GHz mode by
+* about 230 dB over 300 ns at a 20 ps step, which would hide a loop that grows slowly.
+.control
+save v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+tran 5p 345n 0 20p
+write kick_hg.raw v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+
+* A DC point taken after a transient in the same deck comes out wrong when the deck has coupled
+* inductors (the drains read 0.08 V at tt), so the low range starts from a reset.
+alterparam hg_level = 0
+reset
+save v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+tran 5p 345n 0 20p
+write kick_lg.raw v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+.endc
+.end
