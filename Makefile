@@ -78,18 +78,53 @@ currents: setup netlists layout
 	  $(PYTHON) -m dapwing table build/currents/spec/power p_hg_mw i_stage1_ma i_stage2_ma i_stage3_ma i_bias_ma; \
 	} > runs/$@.md
 
-# K at ff_cold against the VSS bond wire, with the input-side strap as drawn and lumped into it
-VSS_FIGURES := s21_hg_db gain_step_db s11_hg_db s11_lg_db k_hg_min k_lg_min
-vss: setup netlists layout
-	status=0; signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.1n,0.2n \
-	  -j $(JOBS) --out build/vss > build/vss.log 2>&1 || status=$$?; \
-	signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.45n,0.55n \
-	  --at vss_strap=1f -j $(JOBS) --out build/vss_lumped >> build/vss.log 2>&1 || status=$$?; \
-	{ $(call RECORD_HEAD,VSS inductance at ff_cold,signoff sim signoff/dapwing.toml sparam --corner ff_cold --samples 0 --at lvss=0.1n$(COMMA)0.2n and the same with --at lvss=0.45n$(COMMA)0.55n --at vss_strap=1f); \
-	  echo "With the input-side strap as drawn (vss_strap of 0.35 nH in lna_core.spice):"; echo; \
-	  $(PYTHON) -m dapwing table build/vss/spec/sparam $(VSS_FIGURES); echo; \
-	  echo "With the strap lumped into the bond wire:"; echo; \
-	  $(PYTHON) -m dapwing table build/vss_lumped/spec/sparam $(VSS_FIGURES); } > runs/$@.md
+# The returns at ff_cold and the ff crossing: K, S11 and the kick against the ground bonds, then
+# with L1 returned to the board's supply in copies of the netlist, the board and the two decks.
+# L1 keeps its 7.0 nH from D1 to the supply, so only the D1 bond is taken out of its value, and
+# the bond of its own VDD pad is left open at the board.
+VSS_COIL := build/vss_coil
+VSS_BONDS := 0.1n,0.2n,0.3n,0.4n,0.5n
+VSS_SPARAM := k_hg_min k_lg_min s11_hg_db s11_lg_db
+VSS_KICK := ringdown_db $(foreach range,hg lg,$(foreach node,d1 d2 d3,ringdown_$(range)_$(node)_db))
+VSS_COMMAND = signoff sim runs/vss.toml sparam kick --corner $(1) --samples 0 --at lvss=$(VSS_BONDS)
+VSS_COIL_COMMAND := signoff sim runs/vss.toml sparam_l1_supply kick_l1_supply --corner ff_cold,ff_cold_rchigh --samples 0
+
+$(VSS_COIL)/dapwing_lna.spice: spice/dapwing_lna.spice
+	mkdir -p $(@D)
+	sed -e '/^\.subckt dapwing_lna /s/$$/ SUPPLY/' \
+	  -e 's/^xl1 D1_BOND VDD1_BOND lna_coil l=7.0n bond={2\*lbond}$$/xl1 D1_BOND SUPPLY lna_coil l=7.0n bond={lbond}/' $< > $@
+	grep -q '^\.subckt dapwing_lna .* GND SUPPLY$$' $@ && grep -q '^xl1 D1_BOND SUPPLY ' $@
+
+$(VSS_COIL)/board.spice: benches/board.spice
+	mkdir -p $(@D)
+	sed 's|^\.include spice/dapwing_lna\.spice$$|.include $(VSS_COIL)/dapwing_lna.spice|' $< > $@
+	grep -q '^\.include $(VSS_COIL)/dapwing_lna\.spice$$' $@
+
+$(VSS_COIL)/%.sp: benches/%.sp
+	mkdir -p $(@D)
+	sed -e 's|^\.include benches/board\.spice$$|.include $(VSS_COIL)/board.spice|' \
+	  -e 's/^\(xdut .* vdd 0\) dapwing_lna$$/\1 supply dapwing_lna/' $< > $@
+	grep -q '^\.include $(VSS_COIL)/board\.spice$$' $@ && grep -q ' supply dapwing_lna$$' $@
+
+VSS_DECKS := $(addprefix $(VSS_COIL)/,dapwing_lna.spice board.spice sparam.sp kick.sp)
+vss: setup netlists layout $(VSS_DECKS)
+	rm -rf build/vss; mkdir -p build/vss; : > build/vss.log; status=0; \
+	for corner in ff_cold ff_cold_rchigh; do \
+	  $(call VSS_COMMAND,$$corner) -j $(JOBS) --out build/vss/$$corner >> build/vss.log 2>&1 || status=$$?; \
+	done; \
+	$(VSS_COIL_COMMAND) -j $(JOBS) --out build/vss/l1_supply >> build/vss.log 2>&1 || status=$$?; \
+	{ echo "# Returns at ff_cold and the ff crossing"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). The commands below exited with status $$status."; echo; \
+	  echo '```'; for corner in ff_cold ff_cold_rchigh; do echo "$(call VSS_COMMAND,$$corner)"; done; \
+	  echo "$(VSS_COIL_COMMAND)"; echo '```'; echo; \
+	  for corner in ff_cold ff_cold_rchigh; do \
+	    echo "## $$corner against the ground bonds"; echo; \
+	    $(PYTHON) -m dapwing table build/vss/$$corner/spec/sparam $(VSS_SPARAM); echo; \
+	    $(PYTHON) -m dapwing table build/vss/$$corner/spec/kick $(VSS_KICK); echo; \
+	  done; \
+	  echo "## L1 returned to the board's supply, 0.3 nH ground bonds"; echo; \
+	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/sparam_l1_supply $(VSS_SPARAM); echo; \
+	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/kick_l1_supply $(VSS_KICK); } > runs/$@.md
 
 # the datasheet's plots from a sign-off run's raw files
 .PHONY: plots touchstone

@@ -262,7 +262,7 @@ exit status, failed rows too:
 | `make currents` | the power bench at the five corners, with each stage's current | runs/currents.md |
 | `make mismatch` | the sparam bench at ss_cold over 20 mismatch samples | runs/mismatch.md |
 | `make crossings` | every bench at the five corner crossings (runs/crossings.toml) | runs/crossings.md |
-| `make vss` | the sparam bench at ff_cold against the VSS inductance | runs/vss.md |
+| `make vss` | the sparam and kick benches at ff_cold and ff_cold_rchigh against the ground bonds (0.1 to 0.5 nH), and with L1 returned to the board's supply | runs/vss.md |
 | `make iip3` | two-tone transients at every corner in both ranges (runs/iip3.toml) | runs/iip3.csv |
 | `make touchstone` | the sparam bench at every corner, written as .s2p files into build/touchstone | |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run's raw files (RUN=folder) | |
@@ -284,11 +284,22 @@ package `dapwing`, which reads the binary raw files each deck writes.
 | standby | a wake, then EN low and the reference off, mean current 5 to 10 us later with HG low, then with HG high | i_vdd_ua |
 | power | EN and HG high, no tone, supply power once settled, and each stage's current in its drain coil | p_hg_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
 | model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain | s21_err_db, iip3_lg_dbm, iip3_hg_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
+| kick | EN and HG high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, then the same in low gain | ringdown_db, and each drain's own fall as ringdown_hg_d1_db to ringdown_lg_d3_db |
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose
 final is less than 20 dB above the envelope just before EN rose, two finals of one bench more than
 0.5 dB apart, and a final that still moved by more than 0.1 dB over its last 500 ns.
+
+The kick row asks the RF ringing at D1, D2 and D3 to fall by at least 20 dB within 300 ns of the
+kick, because Rollet K from 50 ohm ports cannot see a loop that is unstable inside. Each drain's
+envelope is its voltage less the mean before the kick, high-passed at 100 MHz to remove the slow
+bias move, then the magnitude of the analytic signal averaged over 1 ns. The fall compares the
+largest envelope in the 20 ns after the kick with the largest in the 10 ns from kick + 300 ns, so
+an oscillation that grows reads negative. The level at 300 ns is never taken below the envelope 5
+to 14 ns before the kick, and the measurement refuses a node whose peak is less than 40 dB above
+that floor, so a pass cannot come from the simulator's numerical noise. A run without a kick, or
+one that ends less than 320 ns after it, fails.
 
 ## Files
 
