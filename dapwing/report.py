@@ -20,12 +20,18 @@ def read_figures(path):
 
 
 def runs(folder):
-    """Figures of each run folder below FOLDER, by run name, typical corner first."""
+    """Figures of each run folder below FOLDER, by run name, typical corner first (None for a
+    run that gave none)."""
     # a deck's figures come from its post script, a command bench's from the command
     logs = sorted(Path(folder).glob("*/post.log")) or sorted(Path(folder).glob("*/command.log"))
     if not logs:
         raise MeasurementError(f"{folder}: no run holds a post.log or command.log")
     found = {log.parent.name: read_figures(log) for log in logs}
+
+    # a deck run that timed out or failed has its simulator log and no post.log
+    for log in Path(folder).glob("*/run.log"):
+        if not (log.parent / "post.log").exists():
+            found[log.parent.name] = None
     rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
     return {name: found[name] for name in sorted(found, key=rank)}
 
@@ -37,11 +43,14 @@ def corner_table(folder, names):
     for name in names:
         cells = []
         for run, figures in table.items():
+            if figures is None:
+                cells.append("no value")
+                continue
             if name not in figures:
                 raise MeasurementError(f"{folder}/{run}: no figure {name}")
             value = figures[name]
             cell = f"{value:.3g}"
-            typical = table.get("tt", {}).get(name)
+            typical = (table.get("tt") or {}).get(name)
             if run != "tt" and typical:
                 cell += f" ({100 * (value / typical - 1):+.0f} %)"
             cells.append(cell)

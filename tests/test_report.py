@@ -22,6 +22,15 @@ def test_table_orders_corners_and_gives_change_from_tt(tmp_path):
     assert lines[2] == "| i_stage2_ma | 1 | 0.8 (-20 %) | 1.25 (+25 %) |"
 
 
+def test_table_marks_a_run_without_figures(tmp_path):
+    write_runs(tmp_path, {"tt": "p_hg_mw = 8.6\n"})
+    (tmp_path / "ff_cold").mkdir()
+    (tmp_path / "ff_cold" / "run.log").write_text("")
+    lines = corner_table(tmp_path, ["p_hg_mw"]).splitlines()
+    assert lines[0] == "| figure | tt | ff_cold |"
+    assert lines[2] == "| p_hg_mw | 8.6 | no value |"
+
+
 def test_table_refuses_a_missing_figure(tmp_path):
     write_runs(tmp_path, {"tt": "p_hg_mw = 8.6\n", "ss_hot": "other = 1\n"})
     with pytest.raises(MeasurementError, match="ss_hot: no figure p_hg_mw"):
