@@ -2,6 +2,7 @@
 .include benches/board.spice
 
 * EN is high from the start, so the DC point is the awake bias and no wake is simulated.
+.param hg_level=1
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
@@ -13,7 +14,7 @@ rmixer rfout 0 50
 cmixer rfout 0 0.15p
 
 * kick, 50 ps edge
-.param hg_level=1 kick_current=200u
+.param kick_current=200u
 vkick kick 0 pwl(0 0 20n 0 20.05n 1)
 gkick 0 rfin kick 0 {kick_current}
 

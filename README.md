@@ -224,10 +224,13 @@ It must be on and settled at 50 uA at least 200 ns before EN rises, which is the
 wake-up benches use.
 
 The ground limit comes from the output current, which returns through the VSS connection. When Ls
-also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With Ls
-on its own return and the drawn core, K at ff_cold is 2.85 with 0.1 nH on VSS and 1.21 with
-0.2 nH, where S11 is -8.9 dB (`make vss`, runs/vss.md, extracted leaves). An exposed pad with
-downbonds meets the 0.1 nH, and more than that is not allowed.
+also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With
+the tank VDD pads, the input ground pad, their bonds and coupling, K in high gain at ff_cold falls
+from 27.3 with 0.1 nH on each ground bond to 3.55 at 0.3 nH and 1.57 at 0.5 nH, and S11 rises
+from -15.7 to -10.9 dB (`make vss`, runs/vss.md, extracted leaves). The kick shows what K does
+not: in high gain the drains oscillate near 28 GHz at ff_cold for every bond from 0.2 to 0.5 nH,
+and at the ff crossing for 0.2 and 0.3 nH, while low gain rings down by more than 60 dB. With L1
+returned to the board's supply instead of its own VDD pad, K in high gain is 0.56 at ff_cold.
 
 | EN | HG | state |
 |---|---|---|
