@@ -240,6 +240,96 @@ Second-milestone review
      - ``noise`` on the extracted leaves in the sign-off run.
      - Sign-off run, extracted leaves: one f_added figure per leaf and coil at every corner (row 1).
 
+Third review
+------------
+
+The third review read the plans for the returns, the repairs and the linear range against the
+landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its minor findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - 14
+     - The linear range's targets were set at typical, where the corners take them away (an 18 dB
+       cut at D1 leaves about 0.3 dB of S21 at ss_hot).
+     - serious
+     - The cut at D1 is to be chosen from the model's per-stage intercepts at the worst corner and
+       crossing before lna_lin_switch is drawn, with an S21 window of -3 to 12 dB.
+     - The model bench in the linear range at every corner and ``make iip3`` in that range, once
+       the linear range is built.
+     - Open. The linear range is not built yet.
+   * - 15
+     - The gain step's shift at the ff crossing (8.08 dB against 11.84 dB at ff_cold) is not the
+       resistor corner, which accounts for only about 0.5 dB.
+     - serious
+     - Split first, then centre on the cause. The split put 3.20 of 3.22 dB in stage one's gain
+       changing with the range, through the later stages reaching back into D1. Ct21 went to
+       17.5 um (D2 above the band), the shunt pair to 0.9 um and Ct11 to 14.2 um.
+     - The split runs (design notes, Gain step), ``make crossings`` and ``make mismatch`` at the
+       crossing where the step is smallest.
+     - Extracted leaves. Sign-off run of commit 5167f38: 10.62 (ss_cold) to 11.84 dB (ff_hot) at
+       the five corners. ``make crossings`` and ``make mismatch`` (ff, 1.98 V, -40 C, res and cap
+       high, 20 samples): see runs/crossings.md and runs/mismatch.md, and the README's Results.
+   * - 16
+     - K from 50 ohm ports cannot show a loop that is unstable inside, and two separate ground
+       bonds share 0.1 to 0.15 nH through their coupling.
+     - serious
+     - Every bench bonds each pad with 0.3 nH, couples neighbours with k = 0.4, and gives stage one
+       and the bias their own ground pad (VSSI). A kick bench (a 200 uA step into RFIN, no tone)
+       is the project's own row at every corner: the ringing at D1, D2 and D3 must fall by 20 dB
+       within 300 ns.
+     - ``kick`` and ``sparam`` at every corner in the sign-off run, ``make vss`` (ground bonds of
+       0.1 to 0.5 nH at ff_cold and the ff crossing), and the ls_return fault.
+     - Extracted leaves, sign-off run of commit 5167f38: ring-down 61.7 to 63.4 dB, K in high gain
+       2.96 at ff_cold, S11 -11.5 dB there. The first strap netlist rang at 22 to 28 GHz in the
+       kick bench while K read 2.7 (design notes, Returns). ls_return (Ls on the VSS pad) fails
+       k_hg with 0.27 at ff_cold.
+   * - 17
+     - Every coil returning to one ideal VDD node hides a shared tank return about 0.3 nH from
+       stage one's tank.
+     - serious
+     - Each tank returns to a VDD pad of its own beside its drain pad (VDD1 to VDD3), where its
+       coil lands through its own bond. The pads join the met4 VDD bus on the die, and
+       spice/lna_core.spice carries each riser and bus segment's inductance.
+     - ``sparam`` and ``noise`` at every corner with those returns, and ``make vss`` with L1
+       returned to the board's supply behind the 1 nH supply connection.
+     - Extracted leaves, sign-off run of commit 5167f38: every locked row met, NF at ss_hot
+       3.94 dB. With L1 returned to the board's supply: see runs/vss.md.
+   * - 18
+     - A 10 ms hold-time run at the wake deck's 40 ps step limit cannot finish, and a long sleep
+       can read gmin, not leakage.
+     - serious
+     - A coarse sleep run with the reference off, shown unmoved when gmin changes tenfold, then the
+       wake deck from those voltages by ``.ic``.
+     - The hold-time runs at tt and ff_hot, once built.
+     - Open. Not built yet.
+   * - m9
+     - Two ground pads on one p-substrate are one net to Magic.
+     - minor
+     - LVS takes VSS and VSSI as one net with two pins, tied by a ptap1 element in the LVS netlist,
+       and the benches claim no separation beyond the drawn straps.
+     - LVS of lna_core in ``signoff run signoff/lna_core.toml``.
+     - Match, with the tank VDD pins tied to VDD by ntap1 elements the same way.
+   * - m10
+     - The low-gain IIP3 row is a stretch row.
+     - minor
+     - It stays printed as missed, with the analysis in the README.
+     - The model bench.
+     - Sign-off run of commit 5167f38: -18.3 to -22.1 dBm.
+   * - m11
+     - Magic counts the met3-to-met4 overlap over every MIM, 4.2 % of each MIM.
+     - minor
+     - A corrected copy of the extraction is to measure the effect.
+     - The sparam bench on the corrected copy, once built.
+     - Open. Not built yet.
+
 Project cases
 -------------
 

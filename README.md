@@ -12,15 +12,15 @@ so the capacitors keep their operating-point voltages. A wake after a short slee
 switches, and a cold wake has to charge the capacitors from the 50 uA reference.
 
 ```
-              VDD (bond wire) ───┬────────────────┬─────────────────┬──────
-                                 L1               L2                L3
-RFIN ─ Lg ─ G1 ┤Cin├ M1 ┐        │                │                 │
-               Cex │    M2 ── D1 ┴─┤Cc2├ M3 ── D2 ┴─┤Cc3├ M4 ── D3 ┴─┤Cout├─ RFOUT
-                   S1   │VCAS        │     S2   │shunt │     S3
-                   Ls   │            │    footer│(HG)  │    footer
-                  GND   │            │          │      │
+                          VDD1 ─L1─┐       VDD2 ─L2─┐        VDD3 ─L3─┐   (each joined to VDD on the die)
+RFIN ─ Lg ─ G1 ┤Cin├ M1 ┐          │                │                 │
+               Cex │    M2 ── D1 ──┴─┤Cc2├ M3 ── D2 ┴─┤Cc3├ M4 ── D3 ─┴─┤Cout├─ RFOUT
+                   S1   │VCAS          │     S2   │shunt │     S3
+                   Ls   │              │    footer│(HG)  │    footer
+                  GND   │              │          │      │
 IREF ─ pdn ─ bias mirror ─ hold gates and settling caps ─ VB1, VB2, VB3, VCAS
 EN ─── pdn (switches, footers, VCAS pull-down)      HG ─── bias (stage-two leg), gain switch
+VSSI: stage one and the bias          VSS: stages two and three, the footers, pdn
 ```
 
 Each stage's current is copied from the 50 uA reference by a mirror leg drawn as one finger of
@@ -30,80 +30,98 @@ cuts its current to about a third, and the gain switch puts a pair of res_high_p
 L2.
 
 The coils are off-chip parts, each modelled as an inductor with the series resistance that gives
-Q = 8 at 2.44 GHz. Ls returns to the board ground (GND), not to VSS, for the reason given under
-Pins.
+Q = 8 at 2.44 GHz, and each value includes the bond wires at its ends. Each tank coil runs from its
+drain pad to the tank's own VDD pad beside it, where the tuning MIM and the de-Q resistor return
+too, so the tank's current closes at its pad. Ls returns to the board ground (GND), not to VSS,
+for the reason given under Pins.
 
 | coil | value | where |
 |---|---|---|
 | Lg | 5.9 nH | RFIN to G1 |
 | Ls | 0.95 nH | S1 to the board ground |
-| L1 | 7.0 nH | D1 to VDD |
-| L2 | 4.0 nH | D2 to VDD |
-| L3 | 8.3 nH | D3 to VDD |
+| L1 | 7.0 nH | D1 to VDD1 |
+| L2 | 4.0 nH | D2 to VDD2 |
+| L3 | 8.3 nH | D3 to VDD3 |
 
 ## Results
 
 Every figure below is from the extracted layout: the benches simulate the C-only extraction of
-every drawn leaf, with the inter-cell wires and the input-side VSS strap as estimated in
-spice/lna_core.spice, and the EN and HG buffers from the kit's extracted layout. The run is the
-sign-off run, `signoff run signoff/dapwing.toml` (runs in build/signoff/dapwing), whose tt column
-`make tt` repeats. The stage currents and the power at tt are from `make currents`
-(runs/currents.md). The model rows are from the model bench and the IIP3 from `make iip3`, both
-on the extracted leaves and described under Model.
+every drawn leaf, with spice/lna_core.spice above them carrying the inter-cell wire loads and the
+on-die straps, spice/dapwing_lna.spice carrying the bond wires and their coupling, and the EN and HG
+buffers from the kit's extracted layout. The run is the sign-off run of commit 5167f38, `signoff
+run signoff/dapwing.toml` (runs in build/signoff/dapwing), whose tt column `make tt` repeats. The
+stage currents and the power at tt are from `make currents` (runs/currents.md). The model rows are
+from the model bench of the same run. The two-tone IIP3 is from `make iip3` on the design before
+the bond wires and pads went into the benches, and has not been run since (see IIP3 below).
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 22.1 dB | 11.2 dB | at least 14 dB (high gain) |
-| gain step | 10.8 dB | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 21.7 dB | 11.5 dB | at least 14 dB (high gain) |
-| noise figure at 2.44 GHz | 2.81 dB | | at most 4.5 dB |
-| largest S11, 2.40 to 2.48 GHz | -16.9 dB | -17.3 dB | at most -8 dB |
-| largest S22, 2.40 to 2.48 GHz | -13.0 dB | -9.4 dB | |
-| smallest K, 0.1 to 10 GHz | 6.1 | 12.0 | above 1 |
+| S21 at 2.44 GHz | 21.2 dB | 9.7 dB | at least 14 dB (high gain) |
+| gain step | 11.5 dB | | 8 to 14 dB |
+| tone gain into the mixer input, settled | 21.9 dB | 10.5 dB | at least 14 dB (high gain) |
+| noise figure at 2.44 GHz | 2.94 dB | | at most 4.5 dB |
+| largest S11, 2.40 to 2.48 GHz | -17.0 dB | -18.9 dB | at most -8 dB |
+| largest S22, 2.40 to 2.48 GHz | -12.5 dB | -8.1 dB | |
+| smallest K, 0.1 to 10 GHz | 5.10 | 14.4 | above 1 |
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 396 ns | 412 ns | at most 1000 ns |
-| power, reference included | 8.61 mW | | at most 12 mW |
-| model S21 less the transistors' | 0.071 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
-| IIP3 per tone, two-tone fit | -19.1 dBm | -21.5 dBm | low gain at least -10 dBm (stretch, from the model) |
+| wake-up, worst of three wakes | 403 ns | 410 ns | at most 1000 ns |
+| ring-down 300 ns after a kick, smallest of D1 to D3 | 62.6 dB, the smaller of both ranges | | at least 20 dB (the project's own row) |
+| power, reference included | 8.57 mW | | at most 12 mW |
+| model S21 less the transistors' | 0.050 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
+| IIP3 per tone, two-tone fit, before the returns | -19.1 dBm | -21.5 dBm | low gain at least -10 dBm (stretch, from the model) |
 
 The corners, from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21, high gain (dB) | 22.1 | 18.0 | 21.8 | 21.9 | 26.3 |
-| gain step (dB) | 10.83 | 10.09 | 9.43 | 12.50 | 11.84 |
-| noise figure (dB) | 2.81 | 3.94 | 2.31 | 3.23 | 1.91 |
-| largest S11, high gain (dB) | -16.9 | -19.9 | -25.1 | -12.2 | -11.2 |
-| largest S11, low gain (dB) | -17.3 | -19.1 | -23.4 | -13.6 | -12.8 |
-| smallest K, high gain | 6.13 | 7.27 | 6.10 | 5.48 | 2.85 |
-| worst wake, high gain (ns) | 396 | 335 | 506 | 346 | 334 |
-| worst wake, low gain (ns) | 412 | 430 | 419 | 356 | 351 |
-| tone gain, high gain (dB) | 21.7 | 17.0 | 20.8 | 22.1 | 25.9 |
+| S21, high gain (dB) | 21.2 | 18.6 | 22.4 | 19.2 | 24.3 |
+| gain step (dB) | 11.48 | 11.18 | 10.62 | 11.84 | 11.83 |
+| noise figure (dB) | 2.94 | 3.94 | 2.33 | 3.44 | 2.02 |
+| largest S11, high gain (dB) | -17.0 | -18.4 | -19.1 | -13.2 | -11.5 |
+| largest S11, low gain (dB) | -18.9 | -20.9 | -26.0 | -14.8 | -13.5 |
+| largest S22, high gain (dB) | -12.5 | -17.2 | -14.8 | -5.3 | -5.9 |
+| smallest K, high gain | 5.10 | 7.29 | 5.06 | 4.78 | 2.96 |
+| smallest K, low gain | 14.4 | 9.32 | 10.9 | 16.0 | 9.35 |
+| worst wake, high gain (ns) | 403 | 336 | 491 | 355 | 349 |
+| worst wake, low gain (ns) | 410 | 338 | 417 | 358 | 353 |
+| tone gain, high gain (dB) | 21.9 | 18.7 | 22.3 | 20.8 | 25.5 |
+| ring-down after the kick (dB) | 62.6 | 63.4 | 62.7 | 62.4 | 61.7 |
 
 The asleep current, judged at ff_hot, is 0.080 uA with HG low and 0.077 uA with HG high. Over 20
-fixed-seed mismatch samples at tt the run gives S21 from 21.2 to 22.7 dB, a gain step from 10.4 to
-11.7 dB and power from 7.7 to 9.4 mW. `make mismatch` (runs/mismatch.md) gives the gain step at
-ss_cold, the corner where it is smallest, from 8.95 to 10.43 dB over 20 samples.
+fixed-seed mismatch samples at tt the run gives S21 from 20.2 to 22.0 dB, a gain step from 11.0 to
+12.3 dB and power from 7.7 to 9.4 mW. `make mismatch` (runs/mismatch.md) gives the gain step at
+ff, 1.98 V and -40 C with res and cap high, the crossing where it is smallest, over 20 samples.
+
+Against the design before the pads and bond wires went in (sign-off run of commit 2a55687), S21 at
+ss_hot rose from 18.0 to 18.6 dB, the smallest gain step from 9.43 to 10.62 dB, K at ff_cold from
+2.85 to 2.96, and the worst wake fell from 506 to 491 ns, while NF at ss_hot stayed at 3.94 dB.
+Two margins over mismatch at tt shrank, because the step was centred over the whole range rather
+than at tt: the lowest S21 sample fell from 21.2 to 20.2 dB, and the highest gain step rose from
+11.7 to 12.3 dB. S22 in high gain at the fast corners rose from about -9 to -5.3 dB, which no row
+judges.
 
 The stage currents track within -15 to +21 % of typical, from `make currents`:
 
 | current (mA) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| stage one | 2.39 | 2.28 | 2.13 | 2.65 | 2.57 |
-| stage two, high gain | 0.818 | 0.723 | 0.702 | 0.932 | 0.965 |
-| stage three | 1.15 | 0.979 | 0.972 | 1.33 | 1.39 |
+| stage one | 2.37 | 2.26 | 2.11 | 2.63 | 2.54 |
+| stage two, high gain | 0.818 | 0.722 | 0.702 | 0.931 | 0.965 |
+| stage three | 1.15 | 0.980 | 0.972 | 1.33 | 1.39 |
 | bias, reference included | 0.422 | 0.372 | 0.327 | 0.463 | 0.449 |
-| power (mW) | 8.61 | 7.05 | 6.69 | 10.6 | 10.6 |
+| power (mW) | 8.57 | 7.02 | 6.65 | 10.6 | 10.6 |
 
-At the five corner crossings (`make crossings`, runs/crossings.md) every locked row is met too.
-The thinnest margin is the gain step at ff, 1.98 V and -40 C with res and cap high, 8.08 dB
-against the 8 dB minimum, because that corner pairs the strongest transistors with the weakest
-shunt.
+At the five corner crossings (`make crossings`, runs/crossings.md) every locked row and the kick
+row are met too. The gain step is smallest at ff, 1.98 V and -40 C with res and cap high, 9.88 dB,
+and `make mismatch` spreads it there from 9.40 to 10.79 dB over 20 samples (sigma 0.37 dB). The
+lowest S21 of any corner or crossing is 17.96 dB, at ss, 1.62 V and -40 C with res and cap low.
+K in high gain is at least 2.71 and the worst wake 485 ns.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml`, its own wiring in
-place of the estimates) gives S21 of 21.9, 17.8 and 26.0 dB at tt, ss_hot and ff_cold, within
-0.3 dB of the leaf-by-leaf figures above. S22 in low gain reaches -4.7 dB at ff_hot and ff_cold,
-which no row judges.
+place of the estimates) gives S21 of 21.1, 18.1 and 24.6 dB at tt, ss_hot and ff_cold, within
+0.5 dB of the leaf-by-leaf figures above. That extraction has no inductance, so it joins every VDD
+pin and both ground pins with ideal metal, and in high gain at ff_cold it reads K of 1.56 and S11
+of -9.5 dB against 2.96 and -11.5 dB with the straps. The sign-off rows are judged with the straps,
+which the drawing has.
 
 The datasheet, doc/datasheet.md, gives the same figures to a radio designer, with the pins, their
 timing, the board parts, plots and the limits of what was simulated.
@@ -127,29 +145,34 @@ brings G1 and the three drains out of dapwing_lna and adds AC shorts and test cu
 S21 is then 2 V(G1)/V(emf) times the three stage gains times the output section. The bench also runs
 the whole chain as the sparam bench drives it, and s21_err_db is the larger difference of the two
 ranges. The chain's S21 in high gain equals the sparam bench's at every corner. These figures are
-from `signoff sim signoff/dapwing.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the
-extracted leaves, and the transistor columns from the sign-off run:
+from the model bench of the sign-off run of commit 5167f38, on the extracted leaves, and the
+transistor columns from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 high gain, sparam bench (dB) | 22.06 | 17.99 | 21.75 | 21.85 | 26.30 |
-| S21 high gain, whole chain in the model bench (dB) | 22.06 | 17.99 | 21.75 | 21.85 | 26.30 |
-| S21 high gain, model (dB) | 22.13 | 18.02 | 21.79 | 21.85 | 26.34 |
-| S21 low gain, whole chain (dB) | 11.23 | 7.90 | 12.32 | 9.35 | 14.46 |
-| S21 low gain, model (dB) | 11.20 | 7.88 | 12.30 | 9.29 | 14.41 |
-| s21_err_db, at most 0.5 dB (dB) | 0.071 | 0.029 | 0.036 | 0.061 | 0.049 |
-| NF high gain, transistors (dB) | 2.81 | 3.94 | 2.31 | 3.23 | 1.91 |
-| NF high gain, model (dB) | 2.79 | 3.93 | 2.30 | 3.23 | 1.90 |
+| S21 high gain, sparam bench (dB) | 21.23 | 18.62 | 22.40 | 19.21 | 24.28 |
+| S21 high gain, whole chain in the model bench (dB) | 21.23 | 18.62 | 22.40 | 19.21 | 24.28 |
+| S21 high gain, model (dB) | 21.25 | 18.64 | 22.43 | 19.21 | 24.31 |
+| S21 low gain, whole chain (dB) | 9.75 | 7.44 | 11.78 | 7.37 | 12.45 |
+| S21 low gain, model (dB) | 9.70 | 7.41 | 11.74 | 7.30 | 12.35 |
+| s21_err_db, at most 0.5 dB (dB) | 0.050 | 0.030 | 0.038 | 0.076 | 0.097 |
+| NF high gain, transistors (dB) | 2.94 | 3.94 | 2.33 | 3.44 | 2.02 |
+| NF high gain, model (dB) | 2.94 | 4.02 | 2.42 | 3.45 | 1.93 |
+| D1, D2 and D3 tank centres, high gain (GHz) | 2.53, 2.79, 2.59 | 2.43, 2.66, 2.45 | 2.41, 2.68, 2.45 | 2.64, 2.90, 2.74 | 2.60, 2.92, 2.74 |
 | slowest held node | stage one's gate | stage one's gate | stage three's gate | stage one's gate | stage one's gate |
-| its time constant (ns) | 76 | 111 | 222 | 61 | 56 |
-| wake-up, model (ns) | 328 | 487 | 950 | 259 | 237 |
-| worst wake, high gain, transistors (ns) | 396 | 335 | 506 | 346 | 334 |
+| its time constant (ns) | 76 | 111 | 221 | 61 | 56 |
+| wake-up, model (ns) | 339 | 490 | 959 | 263 | 249 |
+| worst wake, high gain, transistors (ns) | 403 | 336 | 491 | 355 | 349 |
 
-The noise model agrees because Friis is exact with available gains, so what it adds is the split:
-at tt, stage one's noise factor against its source is 1.53 dB, stage two's 4.15 dB and stage
-three's 2.10 dB, and Lg's loss alone is 0.91 dB. The wake-up model is rough, 25 % short at the fast
-corners and up to 88 % long at ss_cold. It charges the whole gain change of the reference step to
-the slowest node, and it treats a large-signal charge from 0 V as one exponential.
+The noise model agreed within 0.03 dB before the bond wires went in. It now differs by up to
+0.09 dB, because the bonds and straps sit in no block of the Friis split and are counted with the
+blocks they join. At tt, stage one's noise factor against its source is 1.56 dB, stage two's
+5.20 dB and stage three's 3.92 dB, and Lg's loss alone is 0.92 dB. D2 sits above the band on
+purpose, which keeps stage two's high-gain gain, and with it the gain step, lower at the corners
+where the tanks stage one shares with both ranges move (see the design notes). The wake-up model
+is rough, 26 to 29 % short at the fast corners and 95 % long at ss_cold. It charges the whole gain
+change of the reference step to the slowest node, and it treats a large-signal charge from 0 V as
+one exponential.
 
 ### IIP3
 
@@ -158,7 +181,11 @@ target runs two equal tones at 2.440 and 2.441 GHz from 50 ohm into the mixer-in
 levels per range (-40 to -50 dBm per tone in high gain, -45 to -55 dBm in low gain) on the
 extracted leaves, and reads the tones by FFT over two whole 1 us beat periods. The recorded figure
 is the fit of slope-1 and slope-3 lines over the three levels. Figures in dBm per tone, from the
-model bench run above and the `make iip3` run of 2026-12-23:
+model bench of the sign-off run of commit 2a55687 and the `make iip3` run of 2026-12-23, both on
+the design before the pads, bond wires and the re-centred step. `make iip3` takes about half an
+hour on 8 cores and was not run again. The model bench of commit 5167f38 gives -19.9, -18.1,
+-21.2, -18.8 and -22.7 dBm in high gain and -20.2, -19.3, -22.1, -18.3 and -22.0 dBm in low gain
+at the five corners in the order of the table.
 
 | range | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -176,8 +203,8 @@ levels, and a probe at ss_hot (a copy of the deck, not kept) found such products
 have not found their cause. Every other fit has a slope of 2.88 to 3.09, and every run passed its
 own checks.
 
-The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -19.7 to
--23.4 dBm, so it is missed by 9.7 to 13.4 dB. Stage two's transconductance sets it. Stage one keeps
+The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -18.3 to
+-22.1 dBm (commit 5167f38), so it is missed by 8.3 to 12.1 dB. Stage two's transconductance sets it. Stage one keeps
 its full gain in both ranges, so D1 sees 23 times the incident wave at tt, and stage two's
 intercept of 0.64 V at D1 refers to 28 mV (-21 dBm) at the input. Reaching -10 dBm would need
 2.3 V at D1, beyond the supply. A step ahead of stage one would cost the noise figure that the
@@ -191,15 +218,34 @@ The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's de
 
 ![lna_core](doc/lna_core.png)
 
-The signal runs left to right along the bottom edge, which faces the coils: G1 and S1 on the left
-edge, D1, D2 and D3 on the bottom edge and RFOUT on the right. The bias sits above stage one,
+The signal runs left to right along the bottom edge, which faces the coils. The left edge holds
+VSSI, G1 and S1 from top to bottom, the bottom edge D1, VDD1, D2, VDD2, VDD3 and D3 from left to
+right, and the right edge RFOUT, VSS and VDD from bottom to top. The bias sits above stage one,
 whose mirror ratio matters most, and lna_pdn with its MIM arrays sits above stages two and three,
-with the footers Mf2 and Mf3 and their bypass right above M3 and M4. The VSS pin is at stage
-three. Stage three, the footers and stage two return on one met5 bus, and stage one and the bias
-reach the pin on a met5 strap of their own. That strap is about 330 um long and 2.5 um wide, and
-its inductance, 0.35 nH by a hand estimate (Grover's formula for a flat bar), is in the
-return of stage one and the bias alone. spice/lna_core.spice carries it, because the C-only
-extraction cannot.
+with the footers Mf2 and Mf3 and their bypass right above M3 and M4.
+
+Each tank VDD pin sits beside its drain pin and is joined on the die to its stage's tuning MIM and
+de-Q resistor, and through a riser to the met4 VDD bus (3 um wide) that runs above the stages to
+the VDD pin. lna_pdn's damped supply bypass joins that bus between stage two and stage three. The
+VSS pin is at stage three, where stage three, the footers and stage two return on one met5 bus.
+Stage one and the bias meet on a met5 junction above stage one, which reaches the VSSI pin on
+140 um of 6 um met5 and the VSS pin on a strap of its own, about 340 um of 2.5 um met5. The C-only
+extraction shows every VDD pin as one net and both ground pins as one net, because the metal and
+the substrate join them, so spice/lna_core.spice carries the inductance of each riser, bus
+segment and strap, each Grover's formula for a flat bar of its drawn length and width:
+
+| path | drawn | inductance |
+|---|---|---|
+| VDD1 to the bus | 106 um, 2 to 6 um wide | 0.096 nH |
+| VDD2 to stage two's riser | 51 um of 6 um met3 | 0.033 nH |
+| VDD3 to stage three's riser | 46 um of 7 to 8 um met5 | 0.026 nH |
+| bus, stage one to stage two to the gain switch | 54 and 85 um | 0.041 and 0.073 nH |
+| bus, gain switch to lna_pdn to stage three to VDD | 28, 75 and 23 um | 0.018, 0.062 and 0.014 nH |
+| VSSI to the input ground junction | 140 um of 6 um met5 | 0.12 nH |
+| input ground junction to VSS | 340 um of 2.5 um met5 | 0.39 nH |
+
+The substrate path between the ground pins is left out, because it is resistive and lies in
+parallel with the strap. Mutual inductance between the segments is left out too.
 
 Every bench simulates the C-only extraction of every leaf (signoff/dapwing.toml), with
 spice/lna_core.spice above them carrying the inter-cell wire loads as drawn (the flat extraction
@@ -211,26 +257,27 @@ of the six leaves and of lna_core, and S21 in high gain on the flat extraction o
 | pin | direction | use |
 |---|---|---|
 | RFIN | input | 50 ohm RF input, through Lg |
-| RFOUT | output | 50 ohm RF output, DC-blocked |
+| RFOUT | output | 50 ohm RF output, DC-blocked, on its own 0.3 nH bond |
 | EN | input | 1 awake, 0 asleep (CMOS levels from a kit buffer) |
 | HG | input | 1 high gain, 0 low gain |
 | IREF | input | 50 uA reference current, sunk to VSS |
-| VDD | supply | 1.62 to 1.98 V |
-| VSS | ground | must reach the board ground through at most 0.1 nH |
+| VDD | supply | 1.62 to 1.98 V, bonded to the board's supply |
+| VDD1, VDD2, VDD3 | supply | each tank's return, where its coil lands (joined to VDD on the die) |
+| VSS | ground | stages two and three, bonded to the board ground |
+| VSSI | ground | stage one and the bias, bonded to the board ground on its own bond |
 | GND | ground | board ground, where Ls returns on its own path (the drawn core's S1 pin carries Ls) |
 
 The reference may be switched off while EN is low, because the IP then holds the IREF pin low.
 It must be on and settled at 50 uA at least 200 ns before EN rises, which is the lead time the
 wake-up benches use.
 
-The ground limit comes from the output current, which returns through the VSS connection. When Ls
-also returned through VSS, a 1 nH bond wire there made the amplifier oscillate in high gain. With
-the tank VDD pads, the input ground pad, their bonds and coupling, K in high gain at ff_cold falls
-from 27.3 with 0.1 nH on each ground bond to 3.55 at 0.3 nH and 1.57 at 0.5 nH, and S11 rises
-from -15.7 to -10.9 dB (`make vss`, runs/vss.md, extracted leaves). The kick shows what K does
-not: in high gain the drains oscillate near 28 GHz at ff_cold for every bond from 0.2 to 0.5 nH,
-and at the ff crossing for 0.2 and 0.3 nH, while low gain rings down by more than 60 dB. With L1
-returned to the board's supply instead of its own VDD pad, K in high gain is 0.56 at ff_cold.
+Every bench bonds each pad with 0.3 nH and 0.06 ohm (0.2 ohm per nH for the skin loss), couples
+neighbouring bonds on one edge with k = 0.4, and feeds the board's supply through 1 nH and 0.2 ohm
+from the regulator. Each coil's value includes its own bond wires. Ls must return to the board
+ground on its own path: with Ls returned to the VSS pad instead, K in high gain falls to 0.27 at
+ff_cold (the ls_return fault). The record of the returns (`make vss`, runs/vss.md, extracted
+leaves) sweeps both ground bonds from 0.1 to 0.5 nH at ff_cold and at the crossing ff, 1.98 V and
+-40 C with res and cap high; its figures are given in the datasheet's Board section.
 
 | EN | HG | state |
 |---|---|---|
@@ -263,7 +310,7 @@ exit status, failed rows too:
 | target | what it runs | record |
 |---|---|---|
 | `make currents` | the power bench at the five corners, with each stage's current | runs/currents.md |
-| `make mismatch` | the sparam bench at ss_cold over 20 mismatch samples | runs/mismatch.md |
+| `make mismatch` | the sparam bench at the crossing ff, 1.98 V, -40 C with res and cap high over 20 mismatch samples | runs/mismatch.md |
 | `make crossings` | every bench at the five corner crossings (runs/crossings.toml) | runs/crossings.md |
 | `make vss` | the sparam and kick benches at ff_cold and ff_cold_rchigh against the ground bonds (0.1 to 0.5 nH), and with L1 returned to the board's supply | runs/vss.md |
 | `make iip3` | two-tone transients at every corner in both ranges (runs/iip3.toml) | runs/iip3.csv |
@@ -273,9 +320,10 @@ exit status, failed rows too:
 
 ## Benches
 
-Every bench is an ngspice deck in benches/ that includes benches/board.spice. The board feeds VDD
-through 1 nH and 0.2 ohm, returns VSS through 0.1 nH and 0.2 ohm, returns Ls straight to the board
-ground, drives EN and HG from sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the
+Every bench is an ngspice deck in benches/ that includes benches/board.spice. The board feeds its
+supply at the die through 1 nH and 0.2 ohm, the IP's own bond wires (in dapwing_lna) carry every pad
+to that supply or to the board ground, Ls returns straight to the board ground, and the board drives
+EN and HG from sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the
 50 uA reference from the supply so that it ramps with it. The measurement code is the Python
 package `dapwing`, which reads the binary raw files each deck writes.
 
@@ -309,7 +357,7 @@ one that ends less than 320 ns after it, fails.
 | folder | contents |
 |---|---|
 | xschem/ | the six leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_bias, lna_pdn) |
-| spice/ | lna_core (the cells wired, with the inter-cell wire loads and the input-side VSS strap), dapwing_lna (the core and its coils, with the board ground GND for Ls), the coil model |
+| spice/ | lna_core (the cells wired, with the inter-cell wire loads and the on-die straps), dapwing_lna (the core, its bond wires with their coupling, and its coils, with the board ground GND for Ls), the coil model |
 | layout/ | the Magic script that draws the core, and the script that draws its picture |
 | benches/ | the ngspice decks and the board around the IP |
 | dapwing/ | measurement code, the model (model.py) and its bench (modelbench.py) |

@@ -28,3 +28,8 @@ The model bench was timed the same way while helpers kept four other cores busy 
 runs. Most of its time goes to the compression runs, twelve 20 ns transients with a 5 ps step
 limit, and a second deck of them for any stage whose first amplitude showed too little or too
 much compression. At tt that second deck holds stage two in high gain and stage one in low gain.
+
+The kick bench was not timed this way. In the sign-off run of commit 5167f38 each of its runs, two
+345 ns transients with a 20 ps step limit, finished within about a minute per corner while the
+other benches kept the remaining cores busy. A run that oscillates forces steps of a few ps and
+took 4 to 20 minutes on an earlier netlist, so the bench allows 20 minutes.

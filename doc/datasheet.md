@@ -2,11 +2,11 @@
 
 Dapwing is a 2.4 GHz low-noise amplifier for the front of a low-power radio that sleeps between
 packets. It is hard IP on SKY130, a drawn core of 0.108 mm2 with five off-chip coils. Three tuned
-stages give 22 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11 dB for
-strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA even
-at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
-sleep. The input IIP3 at the typical corner is about -19 dBm in high gain and -21 dBm in low gain.
-These figures are simulated on the extracted layout (runs A, B and D under Electrical
+stages give 21 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11.5 dB
+for strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA
+even at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
+sleep. The input IIP3 at the typical corner is about -20 dBm in both ranges (model). These figures
+are simulated on the extracted layout with every pad's bond wire (runs A, B and E under Electrical
 characteristics).
 
 The fast wake comes from a held bias. When EN falls, hold gates isolate the bias-settling
@@ -18,7 +18,7 @@ reference, which takes longer but still stays well inside 1 us.
 ## Block diagram
 
 ```
-                          VDD ──────┬─────────────────────┬─────────────────────┬───────────
+                         VDD1 ──────┐          VDD2 ──────┐          VDD3 ──────┐  tank VDD pads
                                     L1                    L2                    L3    off-chip coils
                                     │                     │                     │
 RFIN ── Lg ── G1 ─┤Cin├─ stage 1 ── D1 ─┤Cc2├─ stage 2 ── D2 ─┤Cc3├─ stage 3 ── D3 ─┤Cout├── RFOUT
@@ -44,22 +44,30 @@ gain at tt).
 
 ## Pins
 
-The core has eleven pins, each a labelled metal rectangle on its edge. Positions are in um from the
-lower left corner of the 442.6 x 243.0 um core.
+The core has fifteen pins, each a labelled metal rectangle on its edge. Positions are in um from
+the lower left corner of the 442.6 x 243.0 um core.
 
 | pin | type | edge, layer, position | use |
 |---|---|---|---|
+| VSSI | ground | left, met5, y 76.0 to 82.0 | ground of stage one and the bias |
 | G1 | RF input | left, met4, y 63.4 to 67.4 | gate of stage one through the on-chip Cin, fed from RFIN through Lg |
 | S1 | RF | left, met3, y 9.5 to 15.5 | source of stage one, to the board ground through Ls |
-| D1 | RF | bottom, met4, x 157.0 to 163.0 | stage-one drain, to VDD through L1 |
-| D2 | RF | bottom, met4, x 320.0 to 330.0 | stage-two drain, to VDD through L2 |
-| D3 | RF | bottom, met4, x 412.0 to 438.8 | stage-three drain, to VDD through L3 |
+| D1 | RF | bottom, met4, x 157.0 to 163.0 | stage-one drain, to VDD1 through L1 |
+| VDD1 | supply | bottom, met3, x 166.4 to 172.4 | stage one's tank return, where L1 lands |
+| D2 | RF | bottom, met4, x 233.2 to 238.2 | stage-two drain, to VDD2 through L2 |
+| VDD2 | supply | bottom, met3, x 241.2 to 247.2 | stage two's tank return, where L2 lands |
+| VDD3 | supply | bottom, met5, x 402.0 to 410.0 | stage three's tank return, where L3 lands |
+| D3 | RF | bottom, met4, x 412.0 to 438.8 | stage-three drain, to VDD3 through L3 |
 | RFOUT | RF output | right, met3, y 15.3 to 19.3 | 50 ohm output, DC-blocked by Cout |
+| VSS | ground | right, met5, y 39.4 to 46.5 | ground of stages two and three, the footers and the power-down cell |
+| VDD | supply | right, met4, y 47.0 to 50.0 | 1.62 to 1.98 V |
 | EN | digital input | top, met3, x 200.0 to 202.0 | 1 awake, 0 asleep |
 | HG | digital input | top, met2, x 183.0 to 184.2 | 1 high gain, 0 low gain |
 | IREF | analog input | top, met3, x 215.3 to 217.3 | 50 uA reference current, sunk to VSS |
-| VDD | supply | right, met4, y 47.0 to 50.0 | 1.62 to 1.98 V |
-| VSS | ground | right, met5, y 39.4 to 46.5 | core ground, at most 0.1 nH to the board ground |
+
+VDD1, VDD2 and VDD3 are joined to VDD on the die, and VSSI to VSS by metal and the substrate, but
+each must be bonded on its own. Each tank's coil lands on its own VDD pad, so the tank's current
+closes there and does not cross another stage's return.
 
 RFIN is the board node ahead of Lg, and it carries no DC because Cin blocks it on chip. GND is the
 board ground where Ls returns. Ls must return there on its own path and never through VSS. When
@@ -84,11 +92,11 @@ value at the output. Three kinds of wake were simulated:
 
 | wake | state before EN rises | high gain (ns) | low gain (ns) |
 |---|---|---|---|
-| long sleep | held bias nodes leaked to 0 V | 333 to 398 | 350 to 430 |
-| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 334 to 506 | 351 to 427 |
-| warm | 2 us asleep | 22 to 40 | 29 to 150 |
+| long sleep | held bias nodes leaked to 0 V | 336 to 403 | 338 to 417 |
+| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 491 | 337 to 410 |
+| warm | 2 us asleep | 27 to 39 | 30 to 144 |
 
-The ranges run over the five corners of the sign-off run of commit 2a55687 on the extracted
+The ranges run over the five corners of the sign-off run of commit 5167f38 on the extracted
 leaves. The slowest wake is the power-up wake at ss_cold in high gain, shown below from the same
 run. HG was held steady during every wake, and switching HG while awake has not been simulated.
 
@@ -97,21 +105,41 @@ run. HG was held steady during every wake, and switching HG while awake has not 
 ## Board
 
 The design assumes these board parts. The testbenches model each coil as an inductor in series
-with the resistance that gives Q = 8 at 2.44 GHz, and the resistance is noisy.
+with the resistance that gives Q = 8 at 2.44 GHz, and the resistance is noisy. Each coil's value
+includes the bond wires at its ends.
 
 | part | value | series R at Q = 8 | between |
 |---|---|---|---|
 | Lg | 5.9 nH | 11.31 ohm | RFIN and G1 |
 | Ls | 0.95 nH | 1.82 ohm | S1 and the board ground |
-| L1 | 7.0 nH | 13.41 ohm | D1 and VDD |
-| L2 | 4.0 nH | 7.67 ohm | D2 and VDD |
-| L3 | 8.3 nH | 15.91 ohm | D3 and VDD |
-| VDD connection | 1 nH and 0.2 ohm | | the supply and VDD |
-| VSS connection | 0.1 nH and 0.2 ohm | | VSS and the board ground |
+| L1 | 7.0 nH | 13.41 ohm | D1 and VDD1 |
+| L2 | 4.0 nH | 7.67 ohm | D2 and VDD2 |
+| L3 | 8.3 nH | 15.91 ohm | D3 and VDD3 |
+| each bond wire | 0.3 nH and 0.06 ohm | | VDD, VSS, VSSI and RFOUT to the board, and inside each coil |
+| bond coupling | k = 0.4 | | neighbouring bonds on one edge |
+| supply connection | 1 nH and 0.2 ohm | | the regulator and the board's VDD at the die |
 
-The VSS connection must stay at or below 0.1 nH, which an exposed pad with downbonds can meet. At
-ff_cold with 0.2 nH, K in high gain falls from 2.85 to 1.21 and S11 rises to -8.9 dB (the VSS
-inductance record, `make vss`, extracted leaves). We give no margin beyond 0.1 nH.
+Each tank coil must land on its own VDD pad, not on the board's supply. With L1 returned to the
+board's supply behind the 1 nH supply connection instead, K in high gain falls to 0.77 at ff_cold
+and to -0.01 at ff, 1.98 V, -40 C with res and cap high, and S11 rises to -9.7 dB at ff_cold,
+although the amplifier still rings down after a kick with its 50 ohm and mixer loads. Ls must
+return to the board ground on its own path and never through VSS, which takes K in high gain to
+0.27 at ff_cold.
+
+Each ground bond (VSS and VSSI) is 0.3 nH in the testbenches and should stay at or below 0.4 nH.
+The returns record (`make vss`, runs/vss.md, extracted leaves) sweeps both together:
+
+| ground bonds | K high gain, ff_cold | S11 high gain, ff_cold | K high gain, crossing | S11 high gain, crossing | ring-down, either |
+|---|---|---|---|---|---|
+| 0.1 nH | 24 | -14.0 dB | 23 | -25.6 dB | 61.5 dB or more |
+| 0.2 nH | 5.83 | -12.9 dB | 5.51 | -19.9 dB | 61.6 dB or more |
+| 0.3 nH | 2.96 | -11.5 dB | 2.71 | -15.6 dB | 61.7 dB or more |
+| 0.4 nH | 1.87 | -10.0 dB | 1.66 | -13.0 dB | 61.8 dB or more |
+| 0.5 nH | 1.31 | -8.6 dB | 1.15 | -11.3 dB | 61.8 dB or more |
+
+The crossing is ff, 1.98 V and -40 C with res and cap high. At 0.5 nH the specification's rows
+still hold, but with little margin, so we give 0.4 nH as the largest ground bond. The ring-down
+of D1 is bounded by the envelope before the kick, so the figures are lower bounds.
 
 The output drives 50 ohm in the S-parameter testbenches and the radio's mixer input, modelled as
 50 ohm in parallel with 0.15 pF, in the wake-up testbenches.
@@ -139,73 +167,75 @@ capacitor corners as follows.
 ## Electrical characteristics
 
 Every figure in this section is simulated on the extracted layout. The testbenches run the C-only
-extraction of every drawn leaf, with the inter-cell wires and the input-side VSS strap estimated
-above them, and the board parts listed under Board. The typical value is at tt, and the minimum and
+extraction of every drawn leaf, with the inter-cell wires and the on-die straps estimated above
+them, every pad's bond wire, and the board parts listed under Board. The typical value is at tt, and the minimum and
 maximum are over the five corners, with the corner named. The mismatch column gives the range over
 20 fixed-seed samples of the kit's device mismatch at tt. The run column names where each figure
 comes from:
 
-- A is the sign-off run of commit 2a55687 (`signoff run signoff/dapwing.toml`), every testbench at
+- A is the sign-off run of commit 5167f38 (`signoff run signoff/dapwing.toml`), every testbench at
   every corner with the mismatch samples.
 - B is the stage-current record (`make currents`), the power testbench at the five corners.
-- C is the mismatch record (`make mismatch`), the sparam testbench at ss_cold over 20 samples.
-- D is the two-tone record of 2026-12-23 (`make iip3`, runs/iip3.csv), extracted leaves.
-- E is the model testbench at the five corners (`signoff sim signoff/dapwing.toml model`), the
-  model fitted from block runs on the extracted leaves.
+- C is the mismatch record (`make mismatch`), the sparam testbench at ff, 1.98 V, -40 C with res
+  and cap high over 20 samples.
+- D is the two-tone record of 2026-12-23 (`make iip3`, runs/iip3.csv), extracted leaves, on the
+  design before the bond wires, the tank VDD pads and the re-centred gain step (commit 2a55687).
+  It has not been run on the present design.
+- E is the model testbench of run A, the model fitted from block runs on the extracted leaves.
 
 | figure | min | typ | max | unit | mismatch at tt | run |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, high gain | 17.99 (ss_hot) | 22.06 | 26.30 (ff_cold) | dB | 21.22 to 22.74 | A |
-| S21 at 2.44 GHz, low gain | 7.90 (ss_hot) | 11.23 | 14.46 (ff_cold) | dB | 10.00 to 11.93 | A |
-| gain step, high gain less low gain | 9.43 (ss_cold) | 10.83 | 12.50 (ff_hot) | dB | 10.38 to 11.70 | A |
-| tone gain into the mixer input, high gain | 16.96 (ss_hot) | 21.66 | 25.87 (ff_cold) | dB | | A |
-| tone gain into the mixer input, low gain | 7.31 (ss_hot) | 11.47 | 15.25 (ff_cold) | dB | | A |
-| noise figure at 2.44 GHz, high gain | 1.91 (ff_cold) | 2.81 | 3.94 (ss_hot) | dB | | A |
-| largest S11 over 2.40 to 2.48 GHz, high gain | -25.1 (ss_cold) | -16.9 | -11.2 (ff_cold) | dB | -17.6 to -15.8 | A |
-| largest S11 over 2.40 to 2.48 GHz, low gain | -23.4 (ss_cold) | -17.3 | -12.8 (ff_cold) | dB | -17.7 to -16.4 | A |
-| largest S22 over 2.40 to 2.48 GHz, high gain | -18.3 (ss_hot) | -13.0 | -9.2 (ff_hot) | dB | -14.2 to -12.4 | A |
-| largest S22 over 2.40 to 2.48 GHz, low gain | -21.8 (ss_cold) | -9.4 | -4.7 (ff_hot) | dB | -9.6 to -9.2 | A |
-| smallest K over 0.1 to 10 GHz, high gain | 2.85 (ff_cold) | 6.13 | 7.27 (ss_hot) | | 5.55 to 6.86 | A |
-| smallest K over 0.1 to 10 GHz, low gain | 7.35 (ss_hot) | 12.02 | 16.09 (ff_hot) | | 10.81 to 13.10 | A |
-| largest \|Delta\| over 0.1 to 10 GHz, either range | 0.9910 (ff_cold) | 0.9919 | 0.9925 (ss_hot) | | 0.9917 to 0.9920 | A |
-| wake-up, worst of three wakes, high gain | 334 (ff_cold) | 396 | 506 (ss_cold) | ns | | A |
-| wake-up, worst of three wakes, low gain | 351 (ff_cold) | 412 | 430 (ss_hot) | ns | | A |
-| power awake, high gain, reference included | 6.69 (ss_cold) | 8.61 | 10.6 (ff_hot, ff_cold) | mW | 7.69 to 9.44 | B, mismatch A |
+| S21 at 2.44 GHz, high gain | 18.62 (ss_hot) | 21.23 | 24.28 (ff_cold) | dB | 20.22 to 22.02 | A |
+| S21 at 2.44 GHz, low gain | 7.37 (ff_hot) | 9.75 | 12.45 (ff_cold) | dB | 8.55 to 10.4 | A |
+| gain step, high gain less low gain | 10.62 (ss_cold) | 11.48 | 11.84 (ff_hot) | dB | 11.00 to 12.27 | A |
+| tone gain into the mixer input, high gain | 18.74 (ss_hot) | 21.94 | 25.47 (ff_cold) | dB | | A |
+| tone gain into the mixer input, low gain | 7.54 (ss_hot) | 10.5 | 13.6 (ff_cold) | dB | | A |
+| noise figure at 2.44 GHz, high gain | 2.02 (ff_cold) | 2.94 | 3.94 (ss_hot) | dB | | A |
+| largest S11 over 2.40 to 2.48 GHz, high gain | -19.1 (ss_cold) | -17.0 | -11.5 (ff_cold) | dB | -17.4 to -16.0 | A |
+| largest S11 over 2.40 to 2.48 GHz, low gain | -26.0 (ss_cold) | -18.9 | -13.5 (ff_cold) | dB | -19.0 to -18.1 | A |
+| largest S22 over 2.40 to 2.48 GHz, high gain | -17.2 (ss_hot) | -12.5 | -5.3 (ff_hot) | dB | -12.9 to -12.0 | A |
+| largest S22 over 2.40 to 2.48 GHz, low gain | -17.4 (ss_cold) | -8.1 | -3.9 (ff_cold) | dB | -8.2 to -7.9 | A |
+| smallest K over 0.1 to 10 GHz, high gain | 2.96 (ff_cold) | 5.10 | 7.29 (ss_hot) | | 4.79 to 5.54 | A |
+| smallest K over 0.1 to 10 GHz, low gain | 9.32 (ss_hot) | 14.4 | 16.0 (ff_hot) | | 13.4 to 15.4 | A |
+| largest \|Delta\| over 0.1 to 10 GHz, either range | 0.991 (ff_cold) | 0.992 | 0.992 (ss_hot) | | 0.992 | A |
+| ring-down 300 ns after a kick, smallest of D1 to D3 and both ranges | 61.7 (ff_cold) | 62.6 | 63.4 (ss_hot) | dB | | A |
+| wake-up, worst of three wakes, high gain | 336 (ss_hot) | 403 | 491 (ss_cold) | ns | | A |
+| wake-up, worst of three wakes, low gain | 338 (ss_hot) | 410 | 417 (ss_cold) | ns | | A |
+| power awake, high gain, reference included | 6.65 (ss_cold) | 8.57 | 10.6 (ff_hot, ff_cold) | mW | 7.66 to 9.40 | B, mismatch A |
 | current asleep, reference off, HG low | | | 0.080 (ff_hot) | uA | | A |
 | current asleep, reference off, HG high | | | 0.077 (ff_hot) | uA | | A |
-| IIP3 per tone, high gain, two-tone | -23.9 (ff_cold) | -19.1 | -17.4 (ss_hot, see below) | dBm | | D |
-| IIP3 per tone, low gain, two-tone | -23.6 (ff_cold) | -21.5 | -19.9 (ss_hot) | dBm | | D |
-| IIP3 per tone, low gain, model | -23.4 (ff_cold) | -21.3 | -19.7 (ss_hot) | dBm | | E |
-| S21 of the model less the transistors, larger of both ranges | 0.029 (ss_hot) | 0.071 | 0.071 (tt) | dB | | E |
+| IIP3 per tone, high gain, model | -22.7 (ff_cold) | -19.9 | -18.1 (ss_hot) | dBm | | E |
+| IIP3 per tone, low gain, model | -22.1 (ss_cold) | -20.2 | -18.3 (ff_hot) | dBm | | E |
+| IIP3 per tone, high gain, two-tone, earlier design | -23.9 (ff_cold) | -19.1 | -17.4 (ss_hot, see below) | dBm | | D |
+| IIP3 per tone, low gain, two-tone, earlier design | -23.6 (ff_cold) | -21.5 | -19.9 (ss_hot) | dBm | | D |
+| S21 of the model less the transistors, larger of both ranges | 0.030 (ss_hot) | 0.050 | 0.097 (ff_cold) | dB | | E |
 
 The asleep current was simulated only at ff_hot, the leakiest corner, so only its maximum is given.
-Noise figure was simulated in high gain only. At ss_cold, where the gain step is smallest, mismatch
-spreads the step from 8.95 to 10.43 dB over 20 samples (run C). S22 in low gain reaches -4.7 dB at
-the fast corners, which is worth a look if the stage after Dapwing is sensitive to its source
-match. The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
+Noise figure was simulated in high gain only. At ff, 1.98 V, -40 C with res and cap high, where the
+gain step is smallest, mismatch spreads the step from 9.40 to 10.79 dB over 20 samples (run C).
+S22 reaches -5.3 dB in high gain and -3.9 dB in low gain at the fast corners, which is worth a look
+if the stage after Dapwing is sensitive to its source match. The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
 
 The five corner crossings were also run on every testbench, with the kit's resistors and capacitors
-set against the transistors, and recorded at commit e00fc30 in the corner crossings record (`make
-crossings`, extracted leaves). Every row of the specification is met there, but a few figures go
-beyond the five-corner ranges above:
+set against the transistors, and recorded in the corner crossings record (`make crossings`,
+runs/crossings.md, extracted leaves, the design of run A). Every row of the specification and the
+ring-down row are met there, and a few figures go beyond the five-corner ranges above:
 
 | figure | at the crossings | crossing |
 |---|---|---|
-| gain step | 8.08 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
-| smallest K, high gain | 2.82 | ff, 1.98 V, -40 C, resistors and capacitors high |
-| wake-up, low gain | 489 ns | tt, 1.8 V, 27 C, resistors and capacitors high |
+| gain step | 9.88 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
+| S21, high gain | 17.96 dB | ss, 1.62 V, -40 C, resistors and capacitors low |
+| smallest K, high gain | 2.71 | ff, 1.98 V, -40 C, resistors and capacitors high |
+| wake-up, low gain | 485 ns | ff, 1.98 V, -40 C, resistors and capacitors high |
 | current asleep | 0.083 uA | ff, 1.62 V, 85 C, resistors and capacitors high |
-| largest \|Delta\| | 0.9929 | ff, 1.62 V, 85 C, resistors and capacitors high |
-
-The gain step is the thinnest margin, because that crossing pairs the strongest transistors with the
-weakest shunt.
 
 ### Linearity and the model
 
 The IIP3 is set by stage two's transconductance in both ranges, because stage one keeps its full
-gain ahead of the gain switch and D1 sees about 23 times the incident wave. In low gain it is
--19.9 to -23.6 dBm on the two-tone runs, which is about 10 dB short of the -10 dBm that the
-specification sets as a stretch goal. The two-tone levels were -40 to -50 dBm per tone in high
+gain ahead of the gain switch and D1 sees about 23 times the incident wave. In low gain the model
+of run A gives -18.3 to -22.1 dBm, about 10 dB short of the -10 dBm that the specification sets as
+a stretch goal. The two-tone record (D) and the model column below belong to the earlier design of
+commit 2a55687, before the bond wires and the re-centred step, and have not been rerun. The two-tone levels were -40 to -50 dBm per tone in high
 gain and -45 to -55 dBm in low gain, and the figure is the fit of slope-1 and slope-3 lines over
 them. In high gain at ss_hot and ff_hot the IM3 slope over those levels is only 2.32 and 2.25,
 because a fifth-order product barely changes with level, so run D marks those two fits failed.
@@ -214,18 +244,18 @@ They are given here for what they are.
 | range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | high gain | two-tone (D) | -19.07 | -17.38 (slope 2.32) | -19.67 | -21.67 (slope 2.25) | -23.89 |
-| high gain | model (E) | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
+| high gain | model, commit 2a55687 | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
 | high gain | model less two-tone | -1.05 | -0.33 | -1.02 | +1.50 | -0.05 |
 | low gain | two-tone (D) | -21.45 | -19.90 | -22.21 | -20.32 | -23.64 |
-| low gain | model (E) | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
+| low gain | model, commit 2a55687 | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
 | low gain | model less two-tone | +0.16 | +0.20 | -0.19 | +0.55 | +0.26 |
 
 The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
 gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
 available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
-third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.07 dB of the transistors at every corner
-in both ranges, and its noise figure within 0.03 dB. Its wake-up figure is a rough guide only, 237
-to 950 ns (E) against 334 to 506 ns on the transistors (A). The model leaves out the drains' own
+third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.10 dB of the transistors at every corner
+in both ranges, and its noise figure within 0.09 dB. Its wake-up figure is a rough guide only, 249
+to 959 ns (E) against 336 to 491 ns on the transistors (A). The model leaves out the drains' own
 nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB. A
 system model can use its stage gains and intercepts, which the model testbench prints at each
 corner.
@@ -248,38 +278,46 @@ corner, the range, the netlist and the command. They are generated, not kept in 
 ## Layout
 
 The core is 442.6 x 243.0 um (0.108 mm2) without the coils. The signal runs left to right along the
-bottom edge, which faces the coils. The bias sits above stage one and the power-down cell with its
-MIM arrays above stages two and three. Stage one and the bias return to VSS on a met5 strap of
-their own, about 0.35 nH by a hand estimate, which the testbenches carry because the extraction
-has no inductance.
+bottom edge, which faces the coils, with each tank's VDD pin beside its drain pin. The bias sits
+above stage one and the power-down cell with its MIM arrays above stages two and three. The tank
+VDD pins join a met4 VDD bus above the stages, which also carries the damped supply bypass, and
+stage one and the bias have their own ground pin, VSSI, and a met5 strap to VSS. The testbenches
+carry the inductance of each of those straps and bus segments (0.014 to 0.39 nH by Grover's
+formula, listed in the README's Layout section), because the extraction has none.
 
 ![Layout of the core](lna_core.png)
 
 The core's own sign-off configuration (`signoff run signoff/lna_core.toml`) was run on the drawn
-core as of commit 2a55687 and passed: DRC in Magic and KLayout and LVS for the six leaves and the core,
-and S21 in high gain on the flat extraction of the whole core, 21.86 dB at tt, 17.82 dB at ss_hot
-and 26.01 dB at ff_cold. That is within 0.3 dB of the leaf-by-leaf figures above. Antenna and
-density rules were not run.
+core of run A and passed: DRC in Magic and KLayout and LVS for the six leaves and the core, and S21
+in high gain on the flat extraction of the whole core, 21.1 dB at tt, 18.1 dB at ss_hot and 24.6 dB
+at ff_cold. That is within 0.5 dB of the leaf-by-leaf figures above. The flat extraction joins the
+VDD pins and the ground pins with ideal metal, so it gives K of 1.56 and S11 of -9.5 dB in high
+gain at ff_cold, against 2.96 and -11.5 dB with the straps. Antenna and density rules were not run.
 
 ## Limits of this characterisation
 
 The figures above cover the amplifier with ideal coil values, a fixed board and an ideal reference.
 These were not simulated:
 
-- Pads and ESD. The core has neither, and every coil connects to it through a pin. Pad, ESD and
-  bond-wire parasitics on G1, S1, D1, D2, D3 and RFOUT will detune the input match, the three tanks
-  and the output match, so the coils must be re-centred once the pad ring and package are known.
+- Pads and ESD. The core has neither, and every coil connects to it through a pin. Pad and ESD
+  capacitance on G1, S1, D1, D2, D3 and RFOUT will detune the input match, the three tanks and the
+  output match, so the coils must be re-centred once the pad ring is known.
 - The coils' own tolerances, self-resonance and mutual coupling. Each coil is a fixed inductance
   with Q = 8, and no corner varies it. The tanks are centred between the kit's capacitor corners,
   and a coil 4 % off its value moves its tank by about 2 %.
-- A package. Of the bond wires, only those on VDD and VSS are modelled.
-- Wire resistance inside the core. The extraction is C-only, and the VSS strap inductance is a
-  hand estimate.
+- A package beyond the bond wires. Every pad's bond is 0.3 nH with k = 0.4 to its neighbours on
+  one edge; EN, HG and IREF have no bond in the testbenches, and bonds on different edges do not
+  couple.
+- Wire resistance inside the core. The extraction is C-only, and the strap and bus inductances are
+  hand estimates without their mutual coupling.
+- Gate resistance. The kit's models have none (rgatemod = 0) and the C-only extraction adds none,
+  so gain far above the band, where the kick testbench once found an oscillation (design notes),
+  is likely overstated.
 - Noise in low gain, noise away from 2.44 GHz and noise of the reference. The testbench reference
   is a noiseless source that follows the supply.
 - The reference's own tolerance and compliance, and EN and HG drivers other than the kit buffer.
 - HG switching while awake, and supply ramps other than 0 V to VDD in 0.5 us.
-- Mismatch at corners other than tt (and ss_cold for the gain step), and the asleep current at
+- Mismatch at corners other than tt (and the ff crossing for the gain step), and the asleep current at
   corners other than ff_hot.
 - Stability outside 0.1 to 10 GHz, or on a board other than the one modelled. Inside that span, K
   above 1 with \|Delta\| below 1 covers any passive source and load.

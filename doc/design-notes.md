@@ -152,6 +152,67 @@ at 37 dB and the gain step and S11 rows failed. Ls is an off-chip coil, so it no
 to the board ground on its own path (the GND port of dapwing_lna), and the VSS connection is
 limited to 0.1 nH, which every bench models. K is now 12.3 at tt and 3.9 at ff_cold.
 
+## Returns
+
+**Tank pads bonded to the board alone oscillated near 10 GHz.** The first netlist of the tank
+VDD pads left them unjoined on the die, each bonded (0.3 nH) to the board's supply at the die
+with the coil's cold end on the board. `signoff sim signoff/dapwing.toml sparam --corner
+tt,ff_cold` (extracted leaves) gave K of -35.4 at tt and -26.9 at ff_cold, with S22 above 0 dB from
+9 to 10 GHz. Each tank MIM then reached an AC ground only through its pad's bond, and Ct21
+(about 0.8 pF) with 0.3 nH resonates at 10.4 GHz, so the gates of the next stages looked
+inductive above that. Shrinking either the tank bonds or the core VDD bond to 0.01 nH brought K
+back to 11.6 and 5.0. The tank pads are now joined on the die to the VDD bus, which carries
+lna_pdn's damped bypass, and each coil lands on its own pad through its own bond.
+
+**A star model of the VDD straps oscillated at 22 to 28 GHz.** The next netlist joined each tank
+pad to the VDD pad at the right edge by one inductance for the whole drawn path (0.43, 0.28 and
+0.07 nH), which also put lna_pdn's bypass behind those inductances. K stayed at 2.7 or more at
+ff_cold, but the kick bench rang at 27.6 GHz in high gain at tt, ff_cold and ff_cold_rchigh (D2
+swinging 1.5 to 2.1 V), the model bench's stage-three compression runs failed, and a wake run at
+tt timed out. A 1 pF capacitor from VDD2 to VSS made the kick ring down, so the loop ran through
+stage two's tank return. The drawing does not have that inductance: the tanks join the met4 bus
+within 10 to 60 um of their cells, and lna_pdn's VDD riser joins it between stage two and stage
+three. lna_core.spice now carries each pad's riser and each bus segment between the cells'
+risers, and the kick rings down by more than 60 dB at every corner. Note that the kit's models
+have no gate resistance (rgatemod = 0) and the C-only extraction adds none, so the gain at
+28 GHz is likely overstated, but the benches judge the design as modelled.
+
+**The input ground pad first sat 550 um from the input ground.** With VSSI placed below S1 on the
+left edge, its met5 ran down over stage one and along the bottom, about 0.5 nH to the point
+where stage one's and the bias's ground join the strap. It now leaves the left edge level with
+that junction, 140 um of 6 um met5 (0.12 nH).
+
+**LVS refused the pads joined on the die.** signoff's LVS of lna_core reported the ports VDD1 and
+VDD2 shorted, and VSS and VSSI shorted, because the schematic had them as separate ports. A port
+name cannot repeat on a .subckt line, so the LVS netlist (written by the Makefile from
+spice/lna_core.spice) ties each pair with an ntap1 or ptap1 element, which signoff's LVS reads as
+a wire.
+
+**The VDD2 strap came 1 um from Ct21.** The first strap to stage two's VDD port ran under the
+1.34 um MIM spacing (capm.11). Its join moved up to y = 37 to 45 um.
+
+## Gain step
+
+**The gain step's shift at the crossing came from stage one, not the shunt.** With the returns in
+place and before any re-centring, the sparam bench at ff, 1.98 V and -40 C (extracted leaves, the
+first returns netlist of commit 14732c4) gave a step of 11.63 dB with res and cap low, 11.70 dB
+with res high alone, 9.49 dB with cap high alone and 8.41 dB with both high. Block decks that
+reproduce the sparam S21 split the 3.22 dB: 3.20 dB is stage one's gain changing with the range
+(2.69 dB from the cap corner, 0.51 dB from res high on top of it), while stage two nets -0.09 dB
+(the resistor corner's -0.57 dB against +0.48 dB from cap high). D1 moves with the range, peaking
+at 2.47 GHz in high gain and 2.68 GHz in low gain at ff_cold, and 200 MHz of that comes from the
+shunt. With stage two off D1 sits at 2.72 GHz in every state, so the later stages reach back into
+D1, and in that netlist they did so through the supply: with current driven into D1, VDD1 swung
+19 % of V(D1) in high gain and 5 % in low gain. Holding VDD1 at AC ground gave 10.6 to 12.4 dB over
+twelve corners. Setting the bond coupling to zero did not help, and 10 pF more of on-die bypass
+gave only 9.23 to 11.50 dB. We centred the step instead: Ct21 went from 19.81 to 17.5 um, which puts
+D2 above the band and lowers stage two's high-gain gain and so the loop, the shunt pair went from
+1.3 to 0.9 um long to set the step's level, and Ct11 went from 14.84 to 14.2 um to re-centre D1 at
+ss_hot. Ct11 alone (12.4 to 15.3 um) left the smallest step at 8.78 dB or below, and Ct31 at 6.0 or
+7.5 um did nothing useful. On the final netlist (commit 5167f38) the split at the same crossing
+reads 11.83 dB (res and cap low), 11.91 dB (res high), 10.63 dB (cap high) and 9.88 dB (both
+high), from `signoff sim` on a scratch configuration with the two single-corner cases added.
+
 ## Benches
 
 **Long-sleep wake started from a state that no sleep reaches.** The DC operating point with EN
@@ -171,6 +232,13 @@ the run. This is the trapezoidal rule ringing in the stiff supply loop (bond wir
 circuit oscillation, but the window mean depended on it (16.7 nA). The standby and power benches now
 use Gear integration, and the same window reads 16.9 to 22.4 nA with a mean of 19.4 nA. The wake-up
 benches keep the trapezoidal rule, because Gear damps the 2.44 GHz tone.
+
+**An operating point after a transient read wrong with coupled bond wires.** The kick deck
+first ran its low-gain case after `alterparam hg_level = 0` and a new operating point in the same
+deck as the high-gain transient. With the coupled bond wires in the netlist, the drains then read
+0.08 V at tt, and a later `op` gave -0.76 V. The low-gain case now starts from `reset`, which
+gives the right bias. The sparam and model decks run no transient before their AC runs, so they
+are not affected.
 
 ## Model
 

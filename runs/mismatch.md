@@ -1,33 +1,33 @@
-# Mismatch at ss_cold
+# Mismatch at ff_cold_rchigh
 
-Written by `make mismatch` on 2026-12-23. Command: `signoff sim signoff/dapwing.toml sparam --corner ss_cold --samples 20`, which
+Written by `make mismatch` on 2026-12-23. Command: `signoff sim runs/crossings.toml sparam --corner ff_cold_rchigh --samples 20`, which
 exited with status 0.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, high gain, 50 ohm ports | at least 14 | 21.752 | dB | ss_cold | 21.752 | 21.752 | met |
-| S21 at 2.44 GHz, high gain, over fixed-seed mismatch (bias mirrors) | at least 14 | 20.727 | dB | ss_cold sample 15 | 20.727 | 22.576 | met |
-| S21 high gain less S21 low gain, at 2.44 GHz | at least 8, at most 14 | 9.4325 | dB | ss_cold | 9.4325 | 9.4325 | met |
-| gain step over fixed-seed mismatch (bias mirrors) | at least 8, at most 14 | 8.9466 | dB | ss_cold sample 12 | 8.9466 | 10.433 | met |
-| largest S11 over 2.40 to 2.48 GHz, high gain | at most -8 | -25.092 | dB | ss_cold | -25.092 | -25.092 | met |
-| largest S11 over 2.40 to 2.48 GHz, low gain | at most -8 | -23.397 | dB | ss_cold | -23.397 | -23.397 | met |
-| smallest Rollet K over 0.1 to 10 GHz, high gain | at least 1 | 6.0998 |  | ss_cold | 6.0998 | 6.0998 | met |
-| smallest Rollet K over 0.1 to 10 GHz, low gain | at least 1 | 9.0332 |  | ss_cold | 9.0332 | 9.0332 | met |
-| largest \|S11 S22 - S12 S21\| over 0.1 to 10 GHz, high gain | at most 1 | 0.99194 |  | ss_cold | 0.99194 | 0.99194 | met |
-| largest \|S11 S22 - S12 S21\| over 0.1 to 10 GHz, low gain | at most 1 | 0.99194 |  | ss_cold | 0.99194 | 0.99194 | met |
+| S21 at 2.44 GHz, high gain, 50 ohm ports | at least 14 | 27.375 | dB | ff_cold_rchigh | 27.375 | 27.375 | met |
+| S21 at 2.44 GHz, high gain, over fixed-seed mismatch (bias mirrors) | at least 14 | 26.609 | dB | ff_cold_rchigh sample 16 | 26.609 | 27.976 | met |
+| S21 high gain less S21 low gain, at 2.44 GHz | at least 8, at most 14 | 9.8773 | dB | ff_cold_rchigh | 9.8773 | 9.8773 | met |
+| gain step over fixed-seed mismatch (bias mirrors) | at least 8, at most 14 | 9.3988 | dB | ff_cold_rchigh sample 6 | 9.3988 | 10.786 | met |
+| largest S11 over 2.40 to 2.48 GHz, high gain | at most -8 | -15.598 | dB | ff_cold_rchigh | -15.598 | -15.598 | met |
+| largest S11 over 2.40 to 2.48 GHz, low gain | at most -8 | -24.037 | dB | ff_cold_rchigh | -24.037 | -24.037 | met |
+| smallest Rollet K over 0.1 to 10 GHz, high gain | at least 1 | 2.7084 |  | ff_cold_rchigh | 2.7084 | 2.7084 | met |
+| smallest Rollet K over 0.1 to 10 GHz, low gain | at least 1 | 8.4117 |  | ff_cold_rchigh | 8.4117 | 8.4117 | met |
+| largest \|S11 S22 - S12 S21\| over 0.1 to 10 GHz, high gain | at most 1 | 0.99235 |  | ff_cold_rchigh | 0.99235 | 0.99235 | met |
+| largest \|S11 S22 - S12 S21\| over 0.1 to 10 GHz, low gain | at most 1 | 0.99235 |  | ff_cold_rchigh | 0.99235 | 0.99235 | met |
 
 Spread over the samples, as signoff printed it:
 
 ```
-sparam ss_cold mismatch: s21_hg_db=20.727..22.576(sigma 0.546)
-s21_lg_db=10.839..13.139(sigma 0.78)
-gain_step_db=8.9466..10.433(sigma 0.4)
-s11_hg_db=-26.645..-20.954(sigma 1.37)
-s11_lg_db=-24.495..-20.346(sigma 1.08)
-k_hg_min=5.4485..6.9957(sigma 0.45)
-k_lg_min=8.0335..9.9242(sigma 0.503)
-delta_hg_max=0.99176..0.99206(sigma 6.87e-05)
-delta_lg_max=0.99176..0.99206(sigma 6.86e-05)
-s22_hg_db=-15.414..-12.94(sigma 0.668)
-s22_lg_db=-22.534..-20.507(sigma 0.611)
+sparam ff_cold_rchigh mismatch: s21_hg_db=26.609..27.976(sigma 0.394)
+s21_lg_db=16.293..18.142(sigma 0.622)
+gain_step_db=9.3988..10.786(sigma 0.372)
+s11_hg_db=-16.192..-15.128(sigma 0.271)
+s11_lg_db=-25.668..-21.427(sigma 1.03)
+k_hg_min=2.4995..3.0476(sigma 0.152)
+k_lg_min=7.8946..9.4307(sigma 0.495)
+delta_hg_max=0.99219..0.99245(sigma 5.88e-05)
+delta_lg_max=0.99219..0.99245(sigma 5.88e-05)
+s22_hg_db=-11.067..-10.006(sigma 0.311)
+s22_lg_db=-17.555..-16.01(sigma 0.522)
 ```
