@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout antenna mimfix tt test signoff crossings mismatch currents vss iip3 picture clean
 
 all: netlists
 
@@ -43,6 +43,16 @@ LVS_TIES := 'xtie_vdd1 VDD1 VDD ntap1' 'xtie_vdd2 VDD2 VDD ntap1' 'xtie_vdd3 VDD
 build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
 	{ grep -v '^cw_\|^lw_\|^\.param\|^\.ends' $< | sed 's/\bVSS_IN\b/VSSI/g; s/\bVDD_BUS_[A-Z]\b/VDD/g; s/\bVDD\([23]\)_TANK\b/VDD\1/g'; printf '%s\n' $(LVS_TIES) '.ends lna_core'; } > $@
+
+# Antenna rules of the kit on the drawn core, run on a copy of the cells so that Magic's .ext
+# files stay out of build/layout
+antenna: layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cp build/layout/*.mag build/antenna/
+	cd build/antenna && ANTENNA_CELL=lna_core magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/antenna.tcl </dev/null > lna_core.log 2> lna_core.err
+	$(PYTHON) -m dapwing.antenna build/antenna/lna_core.log build/antenna/lna_core.err
 
 # the core's picture for the README, from the built GDS; needs a Python with KLayout's module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
