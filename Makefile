@@ -142,6 +142,29 @@ vss: setup netlists layout $(VSS_DECKS)
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/sparam_l1_supply $(VSS_SPARAM); echo; \
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/kick_l1_supply $(VSS_KICK); } > runs/$@.md
 
+# The sparam and noise benches on Magic's extraction and on a copy less the MIM overlap, at tt
+# and ss_hot. BENCH_magic is the same deck run by dapwing.mimfix on signoff's netlist, and must
+# equal signoff's own run of BENCH, so that the change comes from the correction alone.
+MIMFIX_CORNERS := tt,ss_hot
+MIMFIX_COMMAND := signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix --corner $(MIMFIX_CORNERS) --samples 0
+mimfix: setup netlists layout
+	rm -rf build/mimfix
+	status=0; $(MIMFIX_COMMAND) -j $(JOBS) --out build/mimfix > build/mimfix.log 2>&1 || status=$$?; \
+	table=0; { $(call RECORD_HEAD,The MIM overlap,$(MIMFIX_COMMAND)); \
+	  echo "Magic's extraction against the copy less 84.03 aF/um2 over each MIM, both from the same"; \
+	  echo "deck on the extracted leaves (a figure in dB that moves by more than 0.2 dB is marked *)."; echo; \
+	  for bench in sparam noise; do \
+	    $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/$$bench build/mimfix/spec/$${bench}_magic \
+	      --same > /dev/null || table=$$?; \
+	    echo "## $$bench"; echo; \
+	    $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/$${bench}_magic build/mimfix/spec/$${bench}_mimfix \
+	      || table=$$?; echo; \
+	  done; \
+	  echo "The capacitance taken off at tt, by the MIMs between each pair of nets:"; echo; \
+	  cat build/mimfix/spec/sparam_mimfix/tt/corrections.md || table=$$?; \
+	} > runs/$@.md; \
+	test $$status -eq 0 && test $$table -eq 0
+
 # the datasheet's plots from a sign-off run's raw files
 .PHONY: plots touchstone
 RUN ?= build/signoff/dapwing/spec
