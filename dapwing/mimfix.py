@@ -183,16 +183,32 @@ def corrected_netlist(folder):
     return path
 
 
-def run_model(folder, root):
-    """The model bench in FOLDER on the corrected copy of signoff's netlist."""
+def run_model(folder, root, corrected=True, tanks_only=False):
+    """The model bench in FOLDER on the corrected copy of signoff's netlist, or only its
+    block runs and the tank fits in high gain when TANKS_ONLY."""
     from . import modelbench
 
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if not os.environ.get(name):
             raise MeasurementError(f"{name} is not set")
     folder.mkdir(parents=True, exist_ok=True)
-    os.environ["SIGNOFF_NETLIST"] = str(corrected_netlist(folder))
-    return modelbench.run(folder, root)
+    if corrected:
+        os.environ["SIGNOFF_NETLIST"] = str(corrected_netlist(folder))
+    if not tanks_only:
+        return modelbench.run(folder, root)
+
+    (folder / ".spiceinit").write_text(
+        "\n".join(modelbench.SPICEINIT + (f"setcs sourcepath = ( $sourcepath '{root}' )",)) + "\n")
+    (folder / "probed.spice").write_text(modelbench.probed_subcircuit(root))
+    control = modelbench.block_control(float(os.environ["SIGNOFF_VDD"]))
+    modelbench.run_deck(folder, "blocks", modelbench.deck(root, "blocks", control))
+    fit = modelbench.fit_range(folder, "hg")
+    figures = {}
+    for stage in modelbench.STAGE_NODES:
+        figures[f"f0_{stage}_ghz"] = fit.tanks[stage].f_0 / 1e9
+        figures[f"c{stage}_ff"] = fit.tanks[stage].capacitance * 1e15
+        figures[f"l{stage}_nh"] = fit.tanks[stage].inductance * 1e9
+    return figures
 
 
 def main(argv=None):
@@ -205,6 +221,9 @@ def main(argv=None):
                              help="leave Magic's extraction as it is")
     command = commands.add_parser("model", help="the model bench on the corrected copy")
     command.add_argument("folder", type=Path, help="run folder ($SIGNOFF_DIR)")
+    command = commands.add_parser("tanks", help="the model bench's tank fits in high gain")
+    command.add_argument("folder", type=Path, help="run folder ($SIGNOFF_DIR)")
+    command.add_argument("--magic", action="store_true", help="leave Magic's extraction as it is")
     command = commands.add_parser("compare", help="figures of two bench folders and their change")
     command.add_argument("magic", type=Path)
     command.add_argument("fixed", type=Path)
@@ -214,12 +233,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command in ("sparam", "noise", "model"):
+        if arguments.command in ("sparam", "noise", "model", "tanks"):
             folder, root = arguments.folder.resolve(), Path.cwd().resolve()
-            if arguments.command != "model":
-                figures = run_bench(folder, root, not arguments.magic, arguments.command)
-            else:
+            if arguments.command == "model":
                 figures = run_model(folder, root)
+            elif arguments.command == "tanks":
+                figures = run_model(folder, root, not arguments.magic, tanks_only=True)
+            else:
+                figures = run_bench(folder, root, not arguments.magic, arguments.command)
             for name, value in figures.items():
                 if not math.isfinite(value):
                     raise MeasurementError(f"{name} is not finite")
