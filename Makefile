@@ -142,11 +142,12 @@ vss: setup netlists layout $(VSS_DECKS)
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/sparam_l1_supply $(VSS_SPARAM); echo; \
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/kick_l1_supply $(VSS_KICK); } > runs/$@.md
 
-# The sparam and noise benches on Magic's extraction and on a copy less the MIM overlap, at tt
-# and ss_hot. BENCH_magic is the same deck run by dapwing.mimfix on signoff's netlist, and must
-# equal signoff's own run of BENCH, so that the change comes from the correction alone.
+# The sparam and noise benches and the tank fits on Magic's extraction and on a copy less the
+# MIM overlap, at tt and ss_hot. BENCH_magic is the same deck run by dapwing.mimfix on signoff's
+# netlist, and must equal signoff's own run of BENCH, so that the change comes from the
+# correction alone.
 MIMFIX_CORNERS := tt,ss_hot
-MIMFIX_COMMAND := signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix --corner $(MIMFIX_CORNERS) --samples 0
+MIMFIX_COMMAND := signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix tanks_magic tanks_mimfix --corner $(MIMFIX_CORNERS) --samples 0
 mimfix: setup netlists layout
 	rm -rf build/mimfix
 	status=0; $(MIMFIX_COMMAND) -j $(JOBS) --out build/mimfix > build/mimfix.log 2>&1 || status=$$?; \
@@ -160,6 +161,9 @@ mimfix: setup netlists layout
 	    $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/$${bench}_magic build/mimfix/spec/$${bench}_mimfix \
 	      || table=$$?; echo; \
 	  done; \
+	  echo "## Tank centres in high gain (GHz), from the model bench's fits"; echo; \
+	  $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/tanks_magic build/mimfix/spec/tanks_mimfix \
+	    --names f0_1_ghz f0_2_ghz f0_3_ghz --table-only || table=$$?; echo; \
 	  echo "The capacitance taken off at tt, by the MIMs between each pair of nets:"; echo; \
 	  cat build/mimfix/spec/sparam_mimfix/tt/corrections.md || table=$$?; \
 	} > runs/$@.md; \

@@ -228,6 +228,8 @@ def main(argv=None):
     command.add_argument("magic", type=Path)
     command.add_argument("fixed", type=Path)
     command.add_argument("--threshold", type=float, default=0.2)
+    command.add_argument("--names", nargs="+", help="only these figures, in this order")
+    command.add_argument("--table-only", action="store_true", help="no line on the moves")
     command.add_argument("--same", action="store_true",
                          help="fail unless every figure agrees within 1e-6 dB or 1e-6")
     arguments = parser.parse_args(argv)
@@ -246,7 +248,7 @@ def main(argv=None):
                     raise MeasurementError(f"{name} is not finite")
                 print(f"{name} = {float(value)!r}")
         else:
-            table, moved = difference_table(arguments.magic, arguments.fixed,
+            table, moved = difference_table(arguments.magic, arguments.fixed, arguments.names,
                                             threshold=arguments.threshold)
             if arguments.same:
                 _, differ = difference_table(arguments.magic, arguments.fixed, threshold=1e-6,
@@ -257,6 +259,8 @@ def main(argv=None):
                         f"{arguments.magic} and {arguments.fixed} differ in {len(differ)} "
                         f"figures, first {name} at {corner} by {change:+.3g}")
             print(table)
+            if arguments.table_only:
+                return 0
             print()
             if moved:
                 print(f"Figures in dB that move by more than {arguments.threshold} dB (marked *): "

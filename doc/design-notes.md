@@ -142,6 +142,36 @@ reported "no item of spec:gain_step went from pass to fail". The patch now makes
 the schematic and in layout/lna_core.tcl, so LVS still matches, and the fault rebuilds the layout.
 It drops the gain step to 4.4 to 7.9 dB over the corners.
 
+**Magic reads every MIM 4.2 % high.** The kit's Magic rules count the met3-to-met4 overlap under
+each MIM's top plate (84.03 aF/um2) as wiring between the two plates, on top of the MIM device,
+because the MIM plane is ordered after metal5 and shields nothing. `make mimfix` (runs/mimfix.md)
+runs the sparam and noise decks at tt and ss_hot on signoff's extracted netlist as it is and with
+84.03 aF/um2 times each MIM's W x L taken off the coupling capacitor between its plates' nets,
+which removes 2.5 pF in all (1.2 pF of it on VCASH). At tt the corrected copy gives 0.49 dB less
+S21 in high gain and 0.52 dB less in low gain, and S11 and S22 rise by 1.5 to 3.3 dB. At ss_hot
+S21 moves by -0.06 dB, and NF moves by at most 0.03 dB at either corner. The tank fits of the
+model bench at tt put D1, D2 and D3 at 2.531, 2.788 and 2.587 GHz on Magic's extraction and at
+2.564, 2.825 and 2.632 GHz on the corrected copy. D3 moves most, because Cout's overlap (14 fF)
+hangs on it too. Ct11, Ct21 and Ct31 of 14.47, 17.85 and 7.36 um bring the corrected copy back to
+2.531, 2.789 and 2.587 GHz, with DRC and LVS clean, but on Magic's extraction those sizes cost
+margin on three rows: S21 at ss_hot falls from 18.62 to 18.59 dB, the gain step spans 10.54 to
+11.96 dB against 10.62 to 11.84 dB, and K in low gain falls from 9.32 to 7.89 at ss_hot. The
+sizes were left as they are for now.
+
+**Signoff refuses a corrected copy of lna_stage1 and lna_pdn.** An `extracted` netlist must hold
+at least half of Magic's capacitance, and the overlap alone is more than half of the wiring in
+those two leaves (lna_stage1 keeps 286 of 639 fF). The copy is therefore made inside command
+benches (runs/mimfix.toml), from the netlist that signoff simulates. Each also runs uncorrected,
+and `make mimfix` fails unless that run equals signoff's own sparam and noise runs.
+
+**The kit's antenna script cannot report a violation.** check_antenna.py runs Magic's
+`antennacheck`, but Magic reports each violation only as feedback unless the check's debug flag
+is set, and the script keeps only Magic's output. A probe gate on 200 um of bare metal1 (antenna
+ratio about 2300 against 400) passes it. layout/antenna.tcl runs the same steps with the flag set
+and prints the feedback count beside the violations, which Magic writes to its error output.
+`make antenna` reads both and fails on any violation or on a log it cannot read. lna_core has no
+violation, with today's tank MIMs and with the sizes above.
+
 ## Board
 
 **Oscillation through a shared ground.** With Ls returned through the IP's VSS pin and VSS on a 1 nH

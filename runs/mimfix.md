@@ -1,6 +1,6 @@
 # The MIM overlap
 
-Written by `make mimfix` on 2026-12-23. Command: `signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix --corner tt,ss_hot --samples 0`, which
+Written by `make mimfix` on 2026-12-24. Command: `signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix tanks_magic tanks_mimfix --corner tt,ss_hot --samples 0`, which
 exited with status 0.
 
 Magic's extraction against the copy less 84.03 aF/um2 over each MIM, both from the same
@@ -67,6 +67,17 @@ Figures in dB that move by more than 0.2 dB (marked *): s21_hg_db at tt (-0.493)
 | f_added_other | ss_hot | 0.004 | 0.004 | +0.000 |
 
 No figure in dB moves by more than 0.2 dB.
+
+## Tank centres in high gain (GHz), from the model bench's fits
+
+| figure | corner | Magic | corrected | change |
+|---|---|---|---|---|
+| f0_1_ghz | tt | 2.531 | 2.564 | +0.033 |
+| f0_2_ghz | tt | 2.788 | 2.825 | +0.037 |
+| f0_3_ghz | tt | 2.587 | 2.632 | +0.045 |
+| f0_1_ghz | ss_hot | 2.432 | 2.465 | +0.033 |
+| f0_2_ghz | ss_hot | 2.663 | 2.696 | +0.033 |
+| f0_3_ghz | ss_hot | 2.449 | 2.487 | +0.038 |
 
 The capacitance taken off at tt, by the MIMs between each pair of nets:
 
