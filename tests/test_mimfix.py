@@ -88,3 +88,16 @@ def test_difference_refuses_unequal_runs(tmp_path):
     other = write_runs(tmp_path / "other", {"tt": {"s22_hg_db": 21.0}})
     with pytest.raises(MeasurementError):
         difference_table(magic, other)
+
+
+def test_bench_deck_includes_after_title(tmp_path):
+    from dapwing.mimfix import bench_deck
+
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* a bench\n.include benches/board.spice\nr1 a 0 50\n.end\n")
+    lines = bench_deck("/h/header.spice", tmp_path / "cells.spice", deck).splitlines()
+    assert lines[:4] == ["* a bench", ".include /h/header.spice",
+                         f".include {tmp_path / 'cells.spice'}", ".include benches/board.spice"]
+    deck.write_text("r1 a 0 50\n.end\n")
+    with pytest.raises(MeasurementError):
+        bench_deck("/h/header.spice", tmp_path / "cells.spice", deck)
