@@ -155,8 +155,12 @@ model bench at tt put D1, D2 and D3 at 2.531, 2.788 and 2.587 GHz on Magic's ext
 hangs on it too. Ct11, Ct21 and Ct31 of 14.47, 17.85 and 7.36 um bring the corrected copy back to
 2.531, 2.789 and 2.587 GHz, with DRC and LVS clean, but on Magic's extraction those sizes cost
 margin on three rows: S21 at ss_hot falls from 18.62 to 18.59 dB, the gain step spans 10.54 to
-11.96 dB against 10.62 to 11.84 dB, and K in low gain falls from 9.32 to 7.89 at ss_hot. The
-sizes were left as they are for now.
+11.96 dB against 10.62 to 11.84 dB, and K in low gain falls from 9.32 to 7.89 at ss_hot. At the
+crossing ff, 1.98 V and -40 C with res and cap high they lower the smallest step from 9.88 to
+9.63 dB, and 9.15 to 10.54 dB over 20 mismatch samples against 9.40 to 10.79 dB. The sizes were
+left as they are for now. With them unchanged, the corrected copy gives S21 of 18.10 dB at ff_hot
+against 19.21 dB on Magic's extraction, and 16.87 dB against 17.96 dB at ss, 1.62 V and -40 C with
+res and cap low, the lowest of the crossings.
 
 **Signoff refuses a corrected copy of lna_stage1 and lna_pdn.** An `extracted` netlist must hold
 at least half of Magic's capacitance, and the overlap alone is more than half of the wiring in
