@@ -74,7 +74,7 @@ proc place {device name x y args} {
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 14.2
+    variable ct11_side 14.47
 
     # A square MIM with its bottom plate centred on (x, y). The generator draws the
     # capacitor itself 0.73 um left of the plate's centre, which stage1 allows for.
@@ -645,8 +645,8 @@ proc draw_lna_bias {} {stage1_bias::bias}
 # lna_stage2, lna_gain_switch and lna_stage3
 
 # tuning values
-set ct21_side 17.5
-set ct31_side 6.85
+set ct21_side 17.85
+set ct31_side 7.36
 set cout1_side 13.0
 set cc21_side 16.0
 set cc31_side 22.0

@@ -38,7 +38,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=GATE}
 C {lab_pin.sym} 520 0 0 0 {name=l9 lab=VSS}
 T {strong inversion at 0.27 mA} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Ct21 model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Ct21 model=cap_mim_m3_1 W=17.85 L=17.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l10 lab=D2}
 C {lab_pin.sym} 750 30 0 0 {name=l11 lab=VDD}
 T {tunes L2 to 2.44 GHz} 790 40 0 0 0.2 0.2 {}

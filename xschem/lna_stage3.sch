@@ -39,7 +39,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l7 lab=S3}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=GATE}
 C {lab_pin.sym} 520 0 0 0 {name=l9 lab=VSS}
 T {gm for 1.2 mA} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Ct31 model=cap_mim_m3_1 W=6.85 L=6.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Ct31 model=cap_mim_m3_1 W=7.36 L=7.36 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l10 lab=D3}
 C {lab_pin.sym} 750 30 0 0 {name=l11 lab=VDD}
 T {tunes L3 with Cout} 790 40 0 0 0.2 0.2 {}
