@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout antenna mimfix tt test signoff crossings mismatch currents vss iip3 picture clean
 
 all: netlists
 
@@ -43,6 +43,16 @@ LVS_TIES := 'xtie_vdd1 VDD1 VDD ntap1' 'xtie_vdd2 VDD2 VDD ntap1' 'xtie_vdd3 VDD
 build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
 	{ grep -v '^cw_\|^lw_\|^\.param\|^\.ends' $< | sed 's/\bVSS_IN\b/VSSI/g; s/\bVDD_BUS_[A-Z]\b/VDD/g; s/\bVDD\([23]\)_TANK\b/VDD\1/g'; printf '%s\n' $(LVS_TIES) '.ends lna_core'; } > $@
+
+# Antenna rules of the kit on the drawn core, run on a copy of the cells so that Magic's .ext
+# files stay out of build/layout
+antenna: layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	cp build/layout/*.mag build/antenna/
+	cd build/antenna && ANTENNA_CELL=lna_core magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/antenna.tcl </dev/null > lna_core.log 2> lna_core.err
+	$(PYTHON) -m dapwing.antenna build/antenna/lna_core.log build/antenna/lna_core.err
 
 # the core's picture for the README, from the built GDS; needs a Python with KLayout's module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -131,6 +141,33 @@ vss: setup netlists layout $(VSS_DECKS)
 	  echo "## L1 returned to the board's supply, 0.3 nH ground bonds"; echo; \
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/sparam_l1_supply $(VSS_SPARAM); echo; \
 	  $(PYTHON) -m dapwing table build/vss/l1_supply/spec/kick_l1_supply $(VSS_KICK); } > runs/$@.md
+
+# The sparam and noise benches and the tank fits on Magic's extraction and on a copy less the
+# MIM overlap, at tt and ss_hot. BENCH_magic is the same deck run by dapwing.mimfix on signoff's
+# netlist, and must equal signoff's own run of BENCH, so that the change comes from the
+# correction alone.
+MIMFIX_CORNERS := tt,ss_hot
+MIMFIX_COMMAND := signoff sim runs/mimfix.toml sparam sparam_magic sparam_mimfix noise noise_magic noise_mimfix tanks_magic tanks_mimfix --corner $(MIMFIX_CORNERS) --samples 0
+mimfix: setup netlists layout
+	rm -rf build/mimfix
+	status=0; $(MIMFIX_COMMAND) -j $(JOBS) --out build/mimfix > build/mimfix.log 2>&1 || status=$$?; \
+	table=0; { $(call RECORD_HEAD,The MIM overlap,$(MIMFIX_COMMAND)); \
+	  echo "Magic's extraction against the copy less 84.03 aF/um2 over each MIM, both from the same"; \
+	  echo "deck on the extracted leaves (a figure in dB that moves by more than 0.2 dB is marked *)."; echo; \
+	  for bench in sparam noise; do \
+	    $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/$$bench build/mimfix/spec/$${bench}_magic \
+	      --same > /dev/null || table=$$?; \
+	    echo "## $$bench"; echo; \
+	    $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/$${bench}_magic build/mimfix/spec/$${bench}_mimfix \
+	      || table=$$?; echo; \
+	  done; \
+	  echo "## Tank centres in high gain (GHz), from the model bench's fits"; echo; \
+	  $(PYTHON) -m dapwing.mimfix compare build/mimfix/spec/tanks_magic build/mimfix/spec/tanks_mimfix \
+	    --names f0_1_ghz f0_2_ghz f0_3_ghz --table-only || table=$$?; echo; \
+	  echo "The capacitance taken off at tt, by the MIMs between each pair of nets:"; echo; \
+	  cat build/mimfix/spec/sparam_mimfix/tt/corrections.md || table=$$?; \
+	} > runs/$@.md; \
+	test $$status -eq 0 && test $$table -eq 0
 
 # the datasheet's plots from a sign-off run's raw files
 .PHONY: plots touchstone

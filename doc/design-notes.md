@@ -142,6 +142,41 @@ reported "no item of spec:gain_step went from pass to fail". The patch now makes
 the schematic and in layout/lna_core.tcl, so LVS still matches, and the fault rebuilds the layout.
 It drops the gain step to 4.4 to 7.9 dB over the corners.
 
+**Magic reads every MIM 4.2 % high.** The kit's Magic rules count the met3-to-met4 overlap under
+each MIM's top plate (84.03 aF/um2) as wiring between the two plates, on top of the MIM device,
+because the MIM plane is ordered after metal5 and shields nothing. `make mimfix` (runs/mimfix.md)
+runs the sparam and noise decks at tt and ss_hot on signoff's extracted netlist as it is and with
+84.03 aF/um2 times each MIM's W x L taken off the coupling capacitor between its plates' nets,
+which removes 2.5 pF in all (1.2 pF of it on VCASH). At tt the corrected copy gives 0.49 dB less
+S21 in high gain and 0.52 dB less in low gain, and S11 and S22 rise by 1.5 to 3.3 dB. At ss_hot
+S21 moves by -0.06 dB, and NF moves by at most 0.03 dB at either corner. The tank fits of the
+model bench at tt put D1, D2 and D3 at 2.531, 2.788 and 2.587 GHz on Magic's extraction and at
+2.564, 2.825 and 2.632 GHz on the corrected copy. D3 moves most, because Cout's overlap (14 fF)
+hangs on it too. With the sizes of that run the corrected copy gave S21 of 18.10 dB at ff_hot against
+19.21 dB on Magic's extraction, and 16.87 dB against 17.96 dB at ss, 1.62 V and -40 C with res and
+cap low, the lowest of the crossings. Ct11, Ct21 and Ct31 went from 14.2, 17.5 and 6.85 um to
+14.47, 17.85 and 7.36 um, which bring the corrected copy back to 2.531, 2.789 and 2.587 GHz, with
+DRC and LVS clean. On Magic's extraction the tanks now sit a little low, which costs a little
+margin on three rows there (sparam and noise at the five corners on the new sizes, before the
+sign-off run): S21 at ss_hot 18.59 dB against 18.62 dB, the gain step 10.54 to 11.96 dB against
+10.62 to 11.84 dB, and K in low gain 7.89 against 9.32 at ss_hot. On the corrected copy the lowest
+S21 of the five corners rises from 18.10 to 18.67 dB. The sign-off figures on the new sizes are in
+the README.
+
+**Signoff refuses a corrected copy of lna_stage1 and lna_pdn.** An `extracted` netlist must hold
+at least half of Magic's capacitance, and the overlap alone is more than half of the wiring in
+those two leaves (lna_stage1 keeps 286 of 639 fF). The copy is therefore made inside command
+benches (runs/mimfix.toml), from the netlist that signoff simulates. Each also runs uncorrected,
+and `make mimfix` fails unless that run equals signoff's own sparam and noise runs.
+
+**The kit's antenna script cannot report a violation.** check_antenna.py runs Magic's
+`antennacheck`, but Magic reports each violation only as feedback unless the check's debug flag
+is set, and the script keeps only Magic's output. A probe gate on 200 um of bare metal1 (antenna
+ratio about 2300 against 400) passes it. layout/antenna.tcl runs the same steps with the flag set
+and prints the feedback count beside the violations, which Magic writes to its error output.
+`make antenna` reads both and fails on any violation or on a log it cannot read. lna_core has no
+violation, with today's tank MIMs and with the sizes above.
+
 ## Board
 
 **Oscillation through a shared ground.** With Ls returned through the IP's VSS pin and VSS on a 1 nH
