@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout lef holdtime tt test signoff crossings mismatch currents vss iip3 picture clean
 
 all: netlists
 
@@ -26,8 +26,8 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o build/xschem $<
 	test -s $@
 
-# the drawn core, and its level-above netlist for LVS without the estimated wire loads
-layout: build/layout/lna_core.mag build/lvs/lna_core.spice
+# the drawn core, its level-above netlist for LVS without the estimated wire loads, and its abstract
+layout: build/layout/lna_core.mag build/lvs/lna_core.spice build/lef/lna_core.lef
 
 build/layout/lna_core.mag: layout/lna_core.tcl
 	rm -rf build/layout
@@ -43,6 +43,14 @@ LVS_TIES := 'xtie_vdd1 VDD1 VDD ntap1' 'xtie_vdd2 VDD2 VDD ntap1' 'xtie_vdd3 VDD
 build/lvs/lna_core.spice: spice/lna_core.spice
 	mkdir -p build/lvs
 	{ grep -v '^cw_\|^lw_\|^\.param\|^\.ends' $< | sed 's/\bVSS_IN\b/VSSI/g; s/\bVDD_BUS_[A-Z]\b/VDD/g; s/\bVDD\([23]\)_TANK\b/VDD\1/g'; printf '%s\n' $(LVS_TIES) '.ends lna_core'; } > $@
+
+# the core's abstract for an integrator, which the analog configuration's lef check judges
+lef: build/lef/lna_core.lef
+
+build/lef/lna_core.lef: build/layout/lna_core.mag layout/lef.tcl
+	mkdir -p build/lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl </dev/null
+	test -s $@
 
 # the core's picture for the README, from the built GDS; needs a Python with KLayout's module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
