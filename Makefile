@@ -166,6 +166,32 @@ iip3: setup netlists layout
 	} > runs/$@.csv; \
 	test $$status -eq 0 && test $$table -eq 0
 
+# Wake time against sleep time at tt and ff_hot in both ranges. The sleep runs hold the nodes at
+# three values of gmin, then each wake starts from one sleep's held nodes by .ic, two at a time,
+# and the wake-up benches give the warm and long-sleep wakes beside them.
+HOLD := build/holdtime
+HOLD_CORNERS := tt,ff_hot
+HOLD_JOBS ?= 2
+HOLD_SLEEP_COMMAND := signoff sim runs/holdtime.toml sleep sleep_tenth sleep_default --corner $(HOLD_CORNERS) --samples 0 --at hg_level=0,1
+HOLD_WAKE_COMMAND := signoff sim runs/holdtime.toml wakeup_held --samples 0
+HOLD_REFERENCE_COMMAND := signoff sim signoff/dapwing.toml wakeup_hg wakeup_lg --corner $(HOLD_CORNERS) --samples 0
+holdtime: setup netlists layout
+	rm -rf $(HOLD); mkdir -p $(HOLD)/wake; status=0; \
+	$(HOLD_SLEEP_COMMAND) -j $(HOLD_JOBS) --out $(HOLD)/sleep > $(HOLD)/sleep.log 2>&1 || status=$$?; \
+	$(PYTHON) -m dapwing holdtime starts $(HOLD) > $(HOLD)/starts.txt || status=$$?; \
+	xargs -P $(HOLD_JOBS) -L 1 sh -c '$(HOLD_WAKE_COMMAND) -j 1 --out $(HOLD)/wake/$$0 "$$@" > $(HOLD)/wake/$$0.log 2>&1' \
+	  < $(HOLD)/starts.txt || status=$$?; \
+	$(HOLD_REFERENCE_COMMAND) -j $(HOLD_JOBS) --out $(HOLD)/wakeup > $(HOLD)/wakeup.log 2>&1 || status=$$?; \
+	record=0; { echo "# Wake-up against sleep time"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD), on the extracted leaves."; \
+	  echo "The commands below exited with status $$status, and each wake run adds \`--corner\`, \`--at hg_level\`"; \
+	  echo "and the four held nodes' \`--at NODE_start\` from its sleep run."; echo; \
+	  echo '```'; echo "$(HOLD_SLEEP_COMMAND)"; echo "$(HOLD_WAKE_COMMAND)"; echo "$(HOLD_REFERENCE_COMMAND)"; echo '```'; echo; \
+	  $(PYTHON) -m dapwing holdtime record $(HOLD) --plot doc/wake_sleep.png \
+	    --source "make holdtime, commit $$(git rev-parse --short HEAD)" || record=$$?; \
+	} > runs/$@.md; \
+	test $$status -eq 0 && test $$record -eq 0
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 

@@ -1,33 +1,24 @@
 * Dapwing wake-up stimulus, shared by both gain ranges
 * Run 1 holds the supply and wakes twice (a long sleep, then a warm wake after 2 us of sleep).
 * Run 2 ramps the supply from 0 with EN low and wakes once.
-.include benches/board.spice
+.include benches/wake_parts.spice
 .param powerup=0 shift=0 lead=200n
-.param tone_amplitude=6.3246m
 
 vsupply supply 0 pwl(0 {vdd*(1-powerup)} 0.5u {vdd} 10u {vdd})
 ven en_in 0 pwl(0 0 {0.3u+shift} 0 {0.3u+shift+100p} {vdd}
 + {2.4u+shift} {vdd} {2.4u+shift+100p} 0 {4.4u+shift} 0 {4.4u+shift+100p} {vdd})
-vhg hg_in 0 {hg_level*vdd}
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
 
 * the radio turns the reference on a lead time before EN and off with it
 viref_on iref_on 0 pwl(0 0 {0.3u+shift-lead} 0 {0.3u+shift-lead+10n} 1
 + {2.4u+shift} 1 {2.4u+shift+10n} 0 {4.4u+shift-lead} 0 {4.4u+shift-lead+10n} 1)
 
-* -40 dBm tone from 50 ohm, on only around each wake
+* the tone, on only around each wake
 vtone_gate tone_gate 0 pwl(0 0 {0.05u+shift} 0 {0.06u+shift} 1
 + {2.45u+shift} 1 {2.46u+shift} 0 {4.15u+shift} 0 {4.16u+shift} 1)
-btone emf 0 v = {tone_amplitude} * sin(2*3.141592653589793*2.44e9*time) * v(tone_gate)
-rsource emf rfin 50
 
 * A long sleep leaks the held nodes to near 0 V, while the DC point with EN low leaves them at
 * a gmin balance near VDD/2, so they start from 0 V. The supply ramp of run 2 starts at 0 V anyway.
 .ic v(xdut.xcore.vb1)=0 v(xdut.xcore.vb2)=0 v(xdut.xcore.vb3)=0 v(xdut.xcore.vcash)=0
-
-* mixer input
-rmixer rfout 0 50
-cmixer rfout 0 0.15p
 
 * A 40 ps step limit keeps ten points in each tone period and an extracted run near 8 minutes.
 .control

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kick, noise, plots, report, sparams, supply, touchstone, twotone, wakeup
+from . import holdtime, kick, noise, plots, report, sparams, supply, touchstone, twotone, wakeup
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -148,6 +148,7 @@ def _parser():
         command.add_argument("folder", type=Path, metavar="DIR", help="run folder")
 
     twotone.add_commands(commands)
+    holdtime.add_commands(commands)
 
     command = commands.add_parser("table", help="figures of a bench's runs, one column per corner")
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
