@@ -16,7 +16,7 @@ SLEEPS = (0.15e-3, 1e-3, 10e-3)
 CORNERS = ("tt", "ff_hot")
 RANGES = {"hg": 1, "lg": 0}
 RANGE_NAMES = {"hg": "high gain", "lg": "low gain"}
-GMIN = {"sleep_default": 1e-12, "sleep": 1e-13, "sleep_tenth": 1e-14}
+GMIN = {"sleep_default": 1e-12, "sleep": 1e-15, "sleep_tenth": 1e-16}
 GMIN_LIMIT = 1e-3
 AWAKE_LEAD = 10e-9
 WARM_SLEEP = 2e-6
@@ -169,7 +169,8 @@ def held_table(held, problems):
     lines = [
         "| corner | range | node | sleep (ms) | "
         + " | ".join(f"gmin {value:g} (V)" for value in GMIN.values())
-        + " | 1e-13 less 1e-12 (mV) | 1e-14 less 1e-13 (mV) |",
+        + f" | {GMIN['sleep']:g} less {GMIN['sleep_default']:g} (mV)"
+        + f" | {GMIN['sleep_tenth']:g} less {GMIN['sleep']:g} (mV) |",
         "|---" * (6 + len(GMIN)) + "|",
     ]
     for corner in CORNERS:
@@ -192,7 +193,8 @@ def held_table(held, problems):
                     if sleep is not None and check is not None and abs(check) >= GMIN_LIMIT:
                         problems.append(
                             f"{node.upper()} at {corner}, {RANGE_NAMES[gain_range]}, after "
-                            f"{sleep * 1e3:g} ms: gmin from 1e-13 to 1e-14 S moves it "
+                            f"{sleep * 1e3:g} ms: gmin from {GMIN['sleep']:g} to "
+                            f"{GMIN['sleep_tenth']:g} S moves it "
                             f"{check * 1e3:+.3f} mV"
                         )
                     moves = [_cell(None if move is None else move * 1e3, "+.3f")
@@ -248,9 +250,10 @@ def record_text(arguments):
         "## Held nodes",
         "",
         "Each held node just before EN falls (awake) and at each time after it, with the "
-        "reference off. The sleep bench reads them at gmin 1e-13 S and the wakes start from "
-        "those values. The check is the move when gmin falls tenfold again, which must stay "
-        "under 1 mV. The kit's default of 1e-12 S is shown beside them.",
+        f"reference off. The sleep bench reads them at gmin {GMIN['sleep']:g} S and the wakes "
+        "start from those values. The check is the move when gmin falls tenfold again, which "
+        f"must stay under 1 mV. ngspice's default of {GMIN['sleep_default']:g} S is shown "
+        "beside them.",
         "",
         *held_table(held, problems),
         "",
@@ -274,7 +277,7 @@ def record_text(arguments):
     ]
     lines += [f"- {problem}" for problem in problems] or [
         "Every run gave its figures, and no held node moved by 1 mV or more when gmin fell "
-        "from 1e-13 to 1e-14 S."
+        f"from {GMIN['sleep']:g} to {GMIN['sleep_tenth']:g} S."
     ]
     print("\n".join(lines))
     if arguments.plot:
