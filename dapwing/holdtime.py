@@ -239,7 +239,11 @@ def time_table(folder):
     for log in runs:
         deck = log.parent / "run.sp"
         seconds = log.stat().st_mtime - deck.stat().st_mtime if deck.is_file() else None
-        lines.append(f"| {log.parent.parent.name} | {log.parent.name} | {_cell(seconds, '.0f')} |")
+        # a wake run's own folder name carries every --at value, so its wake's name stands in
+        run = log.parent.name
+        if log.parent.parent.name == "wakeup_held":
+            run = log.parents[3].name
+        lines.append(f"| {log.parent.parent.name} | {run} | {_cell(seconds, '.0f')} |")
     return lines
 
 

@@ -33,3 +33,18 @@ The kick bench was not timed this way. In the sign-off run of commit 5167f38 eac
 345 ns transients with a 20 ps step limit, finished within about a minute per corner while the
 other benches kept the remaining cores busy. A run that oscillates forces steps of a few ps and
 took 4 to 20 minutes on an earlier netlist, so the bench allows 20 minutes.
+
+The hold-time benches of `make holdtime` (runs/holdtime.toml) were timed from each run's folder,
+from its deck being written to its log's last line, two runs at a time while the machine's other
+work kept its load near 11 on the 8 cores. runs/holdtime.md lists every run.
+
+| bench | what it runs | tt wall (s) | ff_hot wall (s) |
+|---|---|---|---|
+| sleep, sleep_tenth, sleep_default | awake, then 10 ms asleep with a 2 us step limit, Gear, no tone | 21 to 31 | 22 to 40 |
+| wakeup_held | one wake, 2.45 us at the 40 ps step limit, from the held nodes by `.ic` | 341 to 560 | 318 to 400 |
+
+One wakeup_held run at tt, timed alone under `/usr/bin/time` with
+`signoff sim runs/holdtime.toml wakeup_held --corner tt --samples 0 -j 1` while about ten other
+simulations shared the machine, took 479.6 s of user time and 487 s of wall time. That is close to
+the whole wakeup_hg bench above for a quarter of its simulated time, but the wakeup_hg figure was
+taken with nothing else running, so the two are not comparable.

@@ -240,6 +240,16 @@ deck as the high-gain transient. With the coupled bond wires in the netlist, the
 gives the right bias. The sparam and model decks run no transient before their AC runs, so they
 are not affected.
 
+**The default gmin set the held nodes over a long sleep.** ngspice puts gmin (1e-12 S by default)
+across every junction, and in sleep the hold switches and the mirror side they leak into carry
+only picoamperes. In the sleep bench at ff_hot in high gain (`signoff sim runs/holdtime.toml` with
+copies of the deck at each gmin, extracted leaves), VB2 read 0.828 V 10 ms after EN fell at the
+default gmin, 0.780 V at 1e-13 S, 0.774 V at 1e-14 S and 0.7735 V at both 1e-15 and 1e-16 S. At
+tt the default still moved VB2 by 1.6 mV against 1e-13 S. A reltol of 1e-5 changed none of these
+by more than 0.05 mV, so the integration was not the cause. The sleep bench now runs at 1e-15 S and
+its check at 1e-16 S, with the default beside them in the record. The wake decks keep the default,
+because the 50 mV that it adds over 10 ms at ff_hot comes to about 10 uV over a 2 us wake.
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
