@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spicelog
+from . import spicelog, wakeup
 from .errors import MeasurementError
-from .rawfile import find_plot
+from .rawfile import RawFileError, find_plot
 from .report import read_figures
 
 NODES = ("vb1", "vb2", "vb3", "vcash")
@@ -144,16 +144,40 @@ def collect(folder):
     folder = Path(folder)
     held = {bench: sleep_runs(folder / "sleep" / "spec" / bench) for bench in GMIN}
     wakes = {}
+    partial = []
     for corner in CORNERS:
         for gain_range in RANGES:
             for sleep in SLEEPS:
                 name = wake_name(corner, gain_range, sleep)
                 figures = _single_run(folder / "wake" / name / "spec" / "wakeup_held")
                 wakes[(corner, gain_range, sleep)] = figures and figures.get("wake_held_1_ns")
-            reference = _post(folder / "wakeup" / "spec" / f"wakeup_{gain_range}" / corner) or {}
-            wakes[(corner, gain_range, "warm")] = reference.get("wake_sleep_2_ns")
-            wakes[(corner, gain_range, "long")] = reference.get("wake_sleep_1_ns")
-    return held, wakes
+            run = folder / "wakeup" / "spec" / f"wakeup_{gain_range}" / corner
+            reference = _post(run)
+            if reference is None:
+                reference = _first_transient(run)
+                if reference:
+                    partial.append(f"wakeup_{gain_range} at {corner}")
+            wakes[(corner, gain_range, "warm")] = (reference or {}).get("wake_sleep_2_ns")
+            wakes[(corner, gain_range, "long")] = (reference or {}).get("wake_sleep_1_ns")
+    return held, wakes, partial
+
+
+def _first_transient(run):
+    """The long-sleep and warm wakes of a wake-up run that stopped before its power-up run.
+
+    A run that timed out in its second transient has written its first, whose two wakes are
+    read on their own. The finals are not checked against the power-up wake's.
+    """
+    path = run / "wakeup_sleep.raw"
+    if not path.is_file():
+        return None
+    try:
+        found = wakeup.measure([path])
+    except (MeasurementError, RawFileError):
+        return None
+    if len(found) != 2:
+        return None
+    return {"wake_sleep_1_ns": found[0].wake * 1e9, "wake_sleep_2_ns": found[1].wake * 1e9}
 
 
 def _cell(value, form):
@@ -248,8 +272,12 @@ def time_table(folder):
 
 
 def record_text(arguments):
-    held, wakes = collect(arguments.folder)
-    problems = []
+    held, wakes, partial = collect(arguments.folder)
+    problems = [
+        f"{run} gave no figures, so its warm and long-sleep wakes are read from its first "
+        "transient alone"
+        for run in partial
+    ]
     lines = [
         "## Held nodes",
         "",

@@ -141,3 +141,16 @@ def test_record_fails_a_missing_wake(tmp_path, capsys):
     assert status == 1
     assert "| ff_hot | low gain | 30 | 40 | failed | 42 | 400 |" in text
     assert "the wake after the 1 ms sleep at ff_hot, low gain, gave no figure" in text
+
+
+def test_timed_out_reference_reads_its_first_transient_and_fails(tmp_path, capsys, raw_writer):
+    from test_wakeup import overshoot, run, settled
+
+    root = tree(tmp_path)
+    folder = root / "wakeup" / "spec" / "wakeup_lg" / "ff_hot"
+    (folder / "post.log").unlink()
+    run(folder / "wakeup_sleep.raw", raw_writer, [overshoot, settled])
+    status, text = _record(root, capsys)
+    assert status == 1
+    assert "| ff_hot | low gain | 1 | 40 | 41 | 42 | 601 |" in text
+    assert "wakeup_lg at ff_hot gave no figures" in text
