@@ -48,3 +48,8 @@ One wakeup_held run at tt, timed alone under `/usr/bin/time` with
 simulations shared the machine, took 479.6 s of user time and 487 s of wall time. That is close to
 the whole wakeup_hg bench above for a quarter of its simulated time, but the wakeup_hg figure was
 taken with nothing else running, so the two are not comparable.
+
+In the same `make holdtime` run the wakeup_hg and wakeup_lg benches at tt and ff_hot reached their
+20-minute limit after about 18 minutes in their first transient and were stopped in the power-up
+transient, so they gave no figures. runs/holdtime.md reads their long-sleep and warm wakes from the
+first transient alone and fails for it.

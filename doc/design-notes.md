@@ -248,7 +248,8 @@ default gmin, 0.780 V at 1e-13 S, 0.774 V at 1e-14 S and 0.7735 V at both 1e-15 
 tt the default still moved VB2 by 1.6 mV against 1e-13 S. A reltol of 1e-5 changed none of these
 by more than 0.05 mV, so the integration was not the cause. The sleep bench now runs at 1e-15 S and
 its check at 1e-16 S, with the default beside them in the record. The wake decks keep the default,
-because the 50 mV that it adds over 10 ms at ff_hot comes to about 10 uV over a 2 us wake.
+because the up to 60 mV that it adds over 10 ms at ff_hot comes to about 12 uV over a 2 us
+wake.
 
 ## Model
 
