@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout antenna mimfix tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 picture clean
 
 all: netlists
 
@@ -26,8 +26,8 @@ build/xschem/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o build/xschem $<
 	test -s $@
 
-# the drawn core, and its level-above netlist for LVS without the estimated wire loads
-layout: build/layout/lna_core.mag build/lvs/lna_core.spice
+# the drawn core, its level-above netlist for LVS without the estimated wire loads, and its abstract
+layout: build/layout/lna_core.mag build/lvs/lna_core.spice build/lef/lna_core.lef
 
 build/layout/lna_core.mag: layout/lna_core.tcl
 	rm -rf build/layout
@@ -53,6 +53,14 @@ antenna: layout
 	cd build/antenna && ANTENNA_CELL=lna_core magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  $(CURDIR)/layout/antenna.tcl </dev/null > lna_core.log 2> lna_core.err
 	$(PYTHON) -m dapwing.antenna build/antenna/lna_core.log build/antenna/lna_core.err
+
+# the core's abstract for an integrator, which the analog configuration's lef check judges
+lef: build/lef/lna_core.lef
+
+build/lef/lna_core.lef: build/layout/lna_core.mag layout/lef.tcl
+	mkdir -p build/lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lef.tcl </dev/null
+	test -s $@
 
 # the core's picture for the README, from the built GDS; needs a Python with KLayout's module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -194,6 +202,32 @@ iip3: setup netlists layout
 	  $(PYTHON) -m dapwing iip3 build/iip3/spec --corners $(CORNERS) --at backoff=$(IIP3_LEVELS) || table=$$?; \
 	} > runs/$@.csv; \
 	test $$status -eq 0 && test $$table -eq 0
+
+# Wake time against sleep time at tt and ff_hot in both ranges. The sleep runs hold the nodes at
+# three values of gmin, then each wake starts from one sleep's held nodes by .ic, two at a time,
+# and the wake-up benches give the warm and long-sleep wakes beside them.
+HOLD := build/holdtime
+HOLD_CORNERS := tt,ff_hot
+HOLD_JOBS ?= 2
+HOLD_SLEEP_COMMAND := signoff sim runs/holdtime.toml sleep sleep_tenth sleep_default --corner $(HOLD_CORNERS) --samples 0 --at hg_level=0,1
+HOLD_WAKE_COMMAND := signoff sim runs/holdtime.toml wakeup_held --samples 0
+HOLD_REFERENCE_COMMAND := signoff sim signoff/dapwing.toml wakeup_hg wakeup_lg --corner $(HOLD_CORNERS) --samples 0
+holdtime: setup netlists layout
+	rm -rf $(HOLD); mkdir -p $(HOLD)/wake; status=0; \
+	$(HOLD_SLEEP_COMMAND) -j $(HOLD_JOBS) --out $(HOLD)/sleep > $(HOLD)/sleep.log 2>&1 || status=$$?; \
+	$(PYTHON) -m dapwing holdtime starts $(HOLD) > $(HOLD)/starts.txt || status=$$?; \
+	xargs -P $(HOLD_JOBS) -L 1 sh -c '$(HOLD_WAKE_COMMAND) -j 1 --out $(HOLD)/wake/$$0 "$$@" > $(HOLD)/wake/$$0.log 2>&1' \
+	  < $(HOLD)/starts.txt || status=$$?; \
+	$(HOLD_REFERENCE_COMMAND) -j $(HOLD_JOBS) --out $(HOLD)/wakeup > $(HOLD)/wakeup.log 2>&1 || status=$$?; \
+	record=0; { echo "# Wake-up against sleep time"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD), on the extracted leaves."; \
+	  echo "The commands below exited with status $$status, and each wake run adds \`--corner\`, \`--at hg_level\`"; \
+	  echo "and the four held nodes' \`--at NODE_start\` from its sleep run."; echo; \
+	  echo '```'; echo "$(HOLD_SLEEP_COMMAND)"; echo "$(HOLD_WAKE_COMMAND)"; echo "$(HOLD_REFERENCE_COMMAND)"; echo '```'; echo; \
+	  $(PYTHON) -m dapwing holdtime record $(HOLD) --plot doc/wake_sleep.png \
+	    --source "make holdtime, commit $$(git rev-parse --short HEAD)" || record=$$?; \
+	} > runs/$@.md; \
+	test $$status -eq 0 && test $$record -eq 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
