@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout tt test signoff crossings mismatch currents vss iip3 wakemodel picture clean
 
 all: netlists
 
@@ -157,6 +157,20 @@ iip3: setup netlists layout
 	  $(PYTHON) -m dapwing iip3 build/iip3/spec --corners $(CORNERS) --at backoff=$(IIP3_LEVELS) || table=$$?; \
 	} > runs/$@.csv; \
 	test $$status -eq 0 && test $$table -eq 0
+
+# The model's wake-up against the transistors' worst wake, from a sign-off run. The model and
+# the wake-up benches may come from separate runs, e.g. MODEL_RUN=build/model5.
+MODEL_RUN ?= build/signoff/dapwing
+WAKE_RUN ?= $(MODEL_RUN)
+WAKEMODEL_COMMAND = $(PYTHON) -m dapwing wakemodel $(MODEL_RUN) $(WAKE_RUN) --corners $(CORNERS)
+wakemodel: setup
+	status=0; $(WAKEMODEL_COMMAND) > build/wakemodel.table 2> build/wakemodel.log || status=$$?; \
+	{ echo "# Wake-up model against the transistors"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command: \`$(WAKEMODEL_COMMAND)\`, which"; \
+	  echo "exited with status $$status. The model column is model_wake_hg_ns or model_wake_lg_ns of the"; \
+	  echo "model bench in $(MODEL_RUN), the others are from the wake-up benches in $(WAKE_RUN)."; echo; \
+	  cat build/wakemodel.table; echo; sed 's/^/    /' build/wakemodel.log; } > runs/$@.md; \
+	test $$status -eq 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests

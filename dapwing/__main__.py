@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import kick, noise, plots, report, sparams, supply, touchstone, twotone, wakeup
+from . import kick, noise, plots, report, sparams, supply, touchstone, twotone, wakemodel, wakeup
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -153,7 +153,7 @@ def _parser():
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
     command.add_argument("names", nargs="+", metavar="FIGURE")
     command.set_defaults(run=table_text)
-    for module in (kick, plots, touchstone):
+    for module in (kick, plots, touchstone, wakemodel):
         module.add_command(commands)
     return parser
 

@@ -1,4 +1,4 @@
-"""Dapwing's behavioural model: stage gains, Friis noise, wake-up constant and IIP3."""
+"""Dapwing's behavioural model: stage gains, Friis noise, cold wake-up and IIP3."""
 
 import math
 from dataclasses import dataclass
@@ -163,11 +163,193 @@ def elmore_delay(frequency, transfer):
     return -math.atan2(ratio.imag, ratio.real) / (2.0 * math.pi * frequency)
 
 
-def wake_time(tau, final, one_db):
-    """Time for a node charging from 0 V towards final to come within one_db of it."""
-    if not 0.0 < one_db < abs(final):
-        raise MeasurementError(f"1 dB step of {one_db:.3g} V does not fit in {final:.3g} V")
-    return tau * math.log(abs(final) / one_db)
+def node_capacitance(frequency, admittance):
+    """Capacitance and conductance of a node from its admittance at a low frequency."""
+    admittance = complex(admittance)
+    capacitance = admittance.imag / (2.0 * math.pi * frequency)
+    if not (math.isfinite(capacitance) and capacitance > 0.0 and admittance.real > 0.0):
+        raise MeasurementError(f"node admittance {admittance:.4g} S is not a capacitor and a "
+                               "conductance to ground")
+    return capacitance, admittance.real
+
+
+@dataclass
+class HeldNode:
+    """A held node charging from 0 V: slew at current/capacitance, then settle with tau."""
+
+    final: float
+    current: float
+    capacitance: float
+    tau: float
+
+    def __post_init__(self):
+        values = (self.final, self.current, self.capacitance, self.tau)
+        if not all(math.isfinite(value) and value > 0.0 for value in values):
+            raise MeasurementError(
+                f"held node needs positive final, current, capacitance and tau, got {values}")
+
+    @property
+    def slew_rate(self):
+        return self.current / self.capacitance
+
+    @property
+    def knee(self):
+        """Distance from final where the slew hands over to the exponential."""
+        return min(self.final, self.slew_rate * self.tau)
+
+    @property
+    def slew_time(self):
+        return (self.final - self.knee) / self.slew_rate
+
+    def error(self, time):
+        """Distance below final at a time after the wake, never negative."""
+        time = np.asarray(time, dtype=float)
+        slewing = self.final - self.slew_rate * time
+        settling = self.knee * np.exp(-np.maximum(time - self.slew_time, 0.0) / self.tau)
+        return np.where(time < self.slew_time, slewing, settling)
+
+    def time_to(self, tolerance):
+        """Time until the node is within tolerance of final."""
+        if tolerance >= self.final:
+            return 0.0
+        if tolerance >= self.knee:
+            return (self.final - tolerance) / self.slew_rate
+        return self.slew_time + self.tau * math.log(self.knee / tolerance)
+
+
+def gain_cost(offsets, losses):
+    """Gain lost (dB, positive) against a node's distance below final (negative above it),
+    piecewise linear and held at the end values."""
+    offsets = np.asarray(offsets, dtype=float)
+    losses = np.abs(np.asarray(losses, dtype=float))
+    if (offsets.size < 2 or offsets.size != losses.size or not np.all(np.isfinite(offsets))
+            or not np.all(np.isfinite(losses))):
+        raise MeasurementError("gain cost needs two or more finite offsets and losses")
+    if np.any(np.diff(offsets) <= 0.0):
+        raise MeasurementError("gain cost offsets must rise")
+    return lambda error: np.interp(error, offsets, losses)
+
+
+def one_db_offset(offsets, losses, band_db=1.0):
+    """Smallest distance below final that costs band_db, or inf if no offset does."""
+    offsets = np.asarray(offsets, dtype=float)
+    losses = np.abs(np.asarray(losses, dtype=float))
+    below = offsets >= 0.0
+    offsets, losses = offsets[below], losses[below]
+    above = np.nonzero(losses >= band_db)[0]
+    if above.size == 0:
+        return math.inf
+    index = int(above[0])
+    if index == 0:
+        return float(offsets[0])
+    fraction = (band_db - losses[index - 1]) / (losses[index] - losses[index - 1])
+    return float(offsets[index - 1] + fraction * (offsets[index] - offsets[index - 1]))
+
+
+@dataclass
+class ChargedNode:
+    """A held node charged by the net current its circuit pushes into it at each voltage,
+    with its stage's gate (gate_capacitance) behind a resistor lagging it by lag."""
+
+    final: float
+    capacitance: float
+    voltages: np.ndarray
+    currents: np.ndarray
+    lag: float = 0.0
+    gate_capacitance: float = 0.0
+
+    def __post_init__(self):
+        self.voltages = np.asarray(self.voltages, dtype=float)
+        self.currents = np.asarray(self.currents, dtype=float)
+        if (self.voltages.size < 2 or self.voltages.size != self.currents.size
+                or not np.all(np.isfinite(self.voltages)) or not np.all(np.isfinite(self.currents))
+                or np.any(np.diff(self.voltages) <= 0.0)):
+            raise MeasurementError("charging current needs two or more finite points at "
+                                   "rising voltages")
+        if not (math.isfinite(self.capacitance) and self.capacitance > 0.0
+                and math.isfinite(self.lag) and self.lag >= 0.0
+                and math.isfinite(self.gate_capacitance) and self.gate_capacitance >= 0.0):
+            raise MeasurementError(f"held node needs a positive capacitance and a lag of 0 or "
+                                   f"more, got {self.capacitance} F and {self.lag} s")
+
+    def current(self, voltage):
+        return np.interp(voltage, self.voltages, self.currents)
+
+    @property
+    def tau(self):
+        """Small-signal constant C/g at the operating point, gate included."""
+        slope = -np.gradient(self.currents, self.voltages)
+        conductance = float(np.interp(self.final, self.voltages, slope))
+        total = self.capacitance + self.gate_capacitance
+        return total / conductance if conductance > 0.0 else math.inf
+
+    @classmethod
+    def slew_then_settle(cls, node, lag=0.0):
+        """The charging current of a HeldNode: its full current up to the knee, then the
+        conductance C/tau."""
+        voltages = np.unique([-node.final, 0.0, node.final - node.knee, node.final,
+                              2.0 * node.final])
+        currents = np.minimum(node.current, node.capacitance / node.tau * (node.final - voltages))
+        return cls(node.final, node.capacitance, voltages, currents, lag)
+
+
+def trajectories(nodes, start, couplings=None, step=0.1e-9, stop=5e-6):
+    """Held-node voltages and the voltages of the gates behind them after the wake.
+
+    C dv/dt = I(v - shift) - C_gate dg/dt, where I is the node's charging current and shift,
+    for each coupling (node, other, shift), is what the other node's present voltage adds to
+    its operating point. The gate follows with dg/dt = (v - g) / lag.
+    """
+    count = len(nodes)
+    if len(start) != count:
+        raise MeasurementError("trajectories need one start voltage per held node")
+    times = np.arange(0.0, stop + 0.5 * step, step)
+    voltages = np.empty((times.size, count))
+    gates = np.empty((times.size, count))
+    voltage = np.array(start, dtype=float)
+    gate = voltage.copy()
+    capacitance = np.array([node.capacitance for node in nodes])
+    gate_capacitance = np.array([node.gate_capacitance for node in nodes])
+    direct = np.array([node.lag == 0.0 for node in nodes])
+    follow = np.array([1.0 - math.exp(-step / node.lag) if node.lag > 0.0 else 1.0
+                       for node in nodes])
+    for index in range(times.size):
+        voltages[index], gates[index] = voltage, gate
+        shift = np.zeros(count)
+        for node, other, move in couplings or ():
+            shift[node] += float(move(voltage[other]))
+        current = np.array([node.current(voltage[number] - shift[number])
+                            for number, node in enumerate(nodes)])
+        moved = (voltage - gate) * follow
+        voltage = voltage + (current * step - gate_capacitance * moved) / capacitance
+        gate = np.where(direct, voltage, gate + moved)
+    return times, voltages, gates
+
+
+def settled_time(times, cost, band_db=1.0):
+    """Last instant the total gain cost is above band_db, 0 if it never is."""
+    excess = np.asarray(cost, dtype=float) - band_db
+    outside = np.nonzero(excess > 0.0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last == excess.size - 1:
+        raise MeasurementError(f"held nodes still cost more than {band_db} dB at "
+                               f"{times[-1] * 1e9:.0f} ns")
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def wake_time(nodes, costs, start=None, couplings=None, band_db=1.0, step=0.1e-9):
+    """Wake time of the held nodes from start (0 V by default): the last instant the gain
+    costs of their gates, added, lie above band_db."""
+    if len(nodes) != len(costs) or not nodes:
+        raise MeasurementError("wake time needs one gain cost per held node")
+    start = [0.0] * len(nodes) if start is None else start
+    times, _, gates = trajectories(nodes, start, couplings, step=step)
+    total = sum(cost(node.final - gates[:, index])
+                for index, (node, cost) in enumerate(zip(nodes, costs)))
+    return settled_time(times, total, band_db)
 
 
 # compression

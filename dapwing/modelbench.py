@@ -42,10 +42,25 @@ BIAS_NODES = (
     "xdut.xcore.xstage2.gate",
     "xdut.xcore.xstage3.gate",
     "xdut.xcore.vcas",
-    "xdut.xcore.vcash",
+    "held_vb1",
+    "held_vb2",
+    "held_vb3",
+    "held_vcash",
 )
 BIAS_FREQUENCY = 10e3
-REFERENCE_STEP = 2.5e-6
+# well above 1 / (2 pi Rb C) of every gate, so that the gates drop out of a held node's admittance
+GATE_FREQUENCY = 100e6
+
+# held nodes, each with the node whose settling it waits on, and the distances below its
+# operating point at which the gain is read (V)
+HELD_NODES = {
+    "vb1": "xdut.xcore.xstage1.gate",
+    "vb2": "xdut.xcore.xstage2.gate",
+    "vb3": "xdut.xcore.xstage3.gate",
+    "vcash": "xdut.xcore.vcas",
+}
+BELOW = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2)
+ABOVE = (0.01, 0.03, 0.1, 0.3, 0.6)
 
 # compression: first guess of each stage's test amplitude at its input (V peak), then
 # a small one for the linear gain, and the window of whole periods at the end of the run
@@ -58,19 +73,33 @@ TRAN_STEP = 5e-12
 WINDOW_PERIODS = 24
 
 
-def probed_subcircuit(root):
-    """dapwing_lna with G1 and the drains brought out, otherwise line for line the same."""
-    text = (root / "spice" / "dapwing_lna.spice").read_text()
+def _subcircuit(path, name):
+    text = path.read_text()
     match = re.search(
-        r"^\.subckt\s+dapwing_lna\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I
+        rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I
     )
     if not match:
-        raise MeasurementError("spice/dapwing_lna.spice: no dapwing_lna subcircuit")
-    ports, body = match.group(1).split(), match.group(2)
+        raise MeasurementError(f"{path}: no {name} subcircuit")
+    return match.group(1).split(), match.group(2).rstrip()
+
+
+def probed_subcircuit(root):
+    """dapwing_lna with G1, the drains and the held nodes brought out, otherwise line for line
+    the same, on a copy of lna_core with the held nodes as ports."""
+    core_ports, core_body = _subcircuit(root / "spice" / "lna_core.spice", "lna_core")
+    ports, body = _subcircuit(root / "spice" / "dapwing_lna.spice", "dapwing_lna")
+    held = [node.upper() for node in HELD_NODES]
+    body, count = re.subn(r"^(xcore\s.*\S)\s+lna_core\s*$",
+                          rf"\1 {' '.join(held)} lna_core_probed", body, flags=re.M | re.I)
+    if count != 1:
+        raise MeasurementError("spice/dapwing_lna.spice: no single xcore instance of lna_core")
     return "\n".join([
-        "* written by the model bench from spice/dapwing_lna.spice",
-        f".subckt dapwing_lna_probed {' '.join(ports)} G1 D1 D2 D3",
-        body.rstrip(),
+        "* written by the model bench from spice/lna_core.spice and spice/dapwing_lna.spice",
+        f".subckt lna_core_probed {' '.join(core_ports + held)}",
+        core_body,
+        ".ends lna_core_probed",
+        f".subckt dapwing_lna_probed {' '.join(ports)} G1 D1 D2 D3 {' '.join(held)}",
+        body,
         ".ends dapwing_lna_probed",
     ]) + "\n"
 
@@ -124,22 +153,49 @@ def block_control(vdd):
                       f"write {mode}_inject{stage}.raw v(d{stage}) v(rfout)",
                       f"alter cshort{held} = 1e-21", f"alter @iinject{stage}[acmag] = 0"]
 
-        # bias nodes from the reference
-        lines += ["alter @iinject_ref[acmag] = 1",
-                  f"ac lin 1 {BIAS_FREQUENCY:g} {BIAS_FREQUENCY:g}",
+        # bias nodes from the reference, then each held node's own admittance
+        low = f"ac lin 1 {BIAS_FREQUENCY:g} {BIAS_FREQUENCY:g}"
+        lines += ["alter @iinject_ref[acmag] = 1", low,
                   f"write {mode}_bias.raw " + " ".join(f"v({node})" for node in BIAS_NODES),
-                  "alter @iinject_ref[acmag] = 0",
+                  "alter @iinject_ref[acmag] = 0"]
+        for node in HELD_NODES:
+            lines += [f"alter @iheld_{node}[acmag] = 1", low,
+                      f"write {mode}_held_{node}.raw v(held_{node})",
+                      f"ac lin 1 {GATE_FREQUENCY:g} {GATE_FREQUENCY:g}",
+                      f"write {mode}_held_{node}_fast.raw v(held_{node})",
+                      f"alter @iheld_{node}[acmag] = 0"]
+        lines += ["op", f"write {mode}_op.raw " + " ".join(f"v(held_{node})" for node in HELD_NODES),
                   "alter @vport1[acmag] = 1"]
 
-    # high gain only: the reference step and the noise
-    lines.append(f"alter vhg dc = {vdd!r}")
-    probes = " ".join(f"v({node})" for node in BIAS_NODES)
-    for name, step in (("nominal", 0.0), ("lowered", -REFERENCE_STEP)):
-        lines += [f"alter iinject_ref dc = {step!r}", "op", f"write hg_op_{name}.raw {probes}",
-                  f"ac lin 1 {CENTRE:g} {CENTRE:g}", f"write hg_gain_{name}.raw v(emf1) v(rfout)"]
-    lines += ["alter iinject_ref dc = 0",
+    # high gain only: the noise
+    lines += [f"alter vhg dc = {vdd!r}",
               f"noise v(rfout) vport1 lin 1 {CENTRE:g} {CENTRE:g} 1",
               "write hg_noise.raw all"]
+    return lines
+
+
+def held_offsets(final, vdd):
+    """Distances below final at which the node is held, from above it (negative) to 0 V."""
+    above = [-offset for offset in reversed(ABOVE) if final + offset < vdd]
+    return above + [0.0] + [offset for offset in BELOW if offset < final] + [final]
+
+
+def wake_control(vdd, finals):
+    """Each held node held at offsets about its operating point and at 0 V, for the current
+    its circuit pushes into it, the other held nodes' voltages and the gain, in both ranges."""
+    lines = ["alter @vport1[acmag] = 1"]
+    probes = " ".join(f"v(held_{node})" for node in HELD_NODES)
+    for mode, level in MODES.items():
+        lines.append(f"alter vhg dc = {level * vdd!r}")
+        for node in HELD_NODES:
+            final = finals[mode][node]
+            lines.append(f"alter rforce_{node} = 1")
+            for index, offset in enumerate(held_offsets(final, vdd)):
+                lines += [f"alter vforce_{node} dc = {final - offset!r}", "op",
+                          f"write {mode}_level_{node}_{index}.raw {probes} i(vforce_{node})",
+                          f"ac lin 1 {CENTRE:g} {CENTRE:g}",
+                          f"write {mode}_offset_{node}_{index}.raw v(emf1) v(rfout)"]
+            lines += [f"alter rforce_{node} = 1e12", f"alter vforce_{node} dc = 0"]
     return lines
 
 
@@ -318,22 +374,78 @@ def bias_delays(folder, mode):
             for node, value in zip(BIAS_NODES, values)}
 
 
-def one_db_voltage(folder, node):
-    """Held-node voltage and the departure from it that costs 1 dB of gain.
+def held_finals(folder):
+    finals = {}
+    for mode in MODES:
+        names = tuple(f"v(held_{node})" for node in HELD_NODES)
+        plot = find_plot(folder / f"{mode}_op.raw", names)
+        finals[mode] = {node: float(plot.real(f"v(held_{node})")[0]) for node in HELD_NODES}
+        for node, value in finals[mode].items():
+            if not 0.0 < value < float(os.environ["SIGNOFF_VDD"]):
+                raise MeasurementError(f"{mode}: held node {node} sits at {value:.4g} V")
+    return finals
 
-    The reference is lowered a little and the gain change is charged to this node alone,
-    although every bias node moves with the reference, so the voltage is on the small side.
-    """
-    values, gains = {}, {}
-    for name in ("nominal", "lowered"):
-        plot = find_plot(folder / f"hg_op_{name}.raw", (f"v({node})",))
-        values[name] = float(plot.real(f"v({node})")[0])
-        frequency, (emf, rfout) = _ac(folder / f"hg_gain_{name}.raw", ("v(emf1)", "v(rfout)"))
-        gains[name] = _db(rfout[0] / emf[0])
-    slope = (gains["nominal"] - gains["lowered"]) / (values["nominal"] - values["lowered"])
-    if not math.isfinite(slope) or slope == 0.0:
-        raise MeasurementError(f"gain does not follow v({node}) in the reference step")
-    return values["nominal"], 1.0 / abs(slope)
+
+def _op_value(path, name):
+    plot = find_plot(path, (name,))
+    if plot.complex:
+        raise RawFileError(f"{path}: plot '{plot.name}' is not an operating point")
+    return float(plot.real(name)[0])
+
+
+def held_nodes(folder, mode, finals, delays, vdd):
+    """Each held node's fit (final, charging current, capacitance and settling constant), the
+    gain its distance from final costs, and the shift it gives the other held nodes."""
+    nodes, costs, couplings, figures = [], [], [], {}
+    names = list(HELD_NODES)
+    for number, (node, settles) in enumerate(HELD_NODES.items()):
+        final = finals[mode][node]
+        frequency, (voltage,) = _ac(folder / f"{mode}_held_{node}.raw", (f"v(held_{node})",))
+        capacitance, conductance = model.node_capacitance(float(frequency[0]),
+                                                          1.0 / complex(voltage[0]))
+        frequency, (voltage,) = _ac(folder / f"{mode}_held_{node}_fast.raw",
+                                    (f"v(held_{node})",))
+        own, _ = model.node_capacitance(float(frequency[0]), 1.0 / complex(voltage[0]))
+        own = min(own, capacitance)
+        lag = max(delays[settles] - delays[f"held_{node}"], 0.0)
+        offsets = held_offsets(final, vdd)
+        gains, levels, currents = [], [], []
+        for index in range(len(offsets)):
+            _, (emf, rfout) = _ac(folder / f"{mode}_offset_{node}_{index}.raw",
+                                  ("v(emf1)", "v(rfout)"))
+            gains.append(_db(rfout[0] / emf[0]))
+            level = folder / f"{mode}_level_{node}_{index}.raw"
+            levels.append([_op_value(level, f"v(held_{other})") for other in names])
+            currents.append(_op_value(level, f"i(vforce_{node})"))
+        reference = offsets.index(0.0)
+        losses = np.asarray(gains[reference]) - np.asarray(gains)
+        held_at = final - np.asarray(offsets)
+        order = np.argsort(held_at)
+        held = model.ChargedNode(final, own, held_at[order], np.asarray(currents)[order],
+                                 lag, capacitance - own)
+        nodes.append(held)
+        costs.append(model.gain_cost(offsets, losses))
+
+        # how holding this node moves the others, as a function of its voltage
+        levels = np.asarray(levels)
+        for other in range(len(names)):
+            if other != number:
+                shift = levels[order, other] - finals[mode][names[other]]
+                couplings.append((other, number,
+                                  lambda value, x=held_at[order], y=shift: np.interp(value, x, y)))
+
+        one_db = model.one_db_offset(offsets, losses)
+        prefix = f"{mode}_{node}"
+        figures[f"held_{prefix}_v"] = final
+        figures[f"held_{prefix}_charge_ua"] = float(held.current(0.0)) * 1e6
+        figures[f"held_{prefix}_c_pf"] = capacitance * 1e12
+        figures[f"held_{prefix}_c_gate_pf"] = (capacitance - own) * 1e12
+        figures[f"held_{prefix}_g_us"] = conductance * 1e6
+        figures[f"held_{prefix}_tau_ns"] = held.tau * 1e9
+        figures[f"held_{prefix}_lag_ns"] = lag * 1e9
+        figures[f"held_{prefix}_loss_at_0v_db"] = float(abs(losses[-1]))
+        figures[f"held_{prefix}_one_db_mv"] = one_db * 1e3 if math.isfinite(one_db) else final * 1e3
+    return nodes, costs, couplings, figures
 
 
 # compression
@@ -459,17 +571,22 @@ def run(folder, root):
         label = "lg" if number == 0 else f"stage{number}"
         figures[f"f_{label}_db"] = 10.0 * math.log10(value)
 
-    delays = bias_delays(folder, "hg")
-    slowest = max(delays, key=delays.get)
-    final, step = one_db_voltage(folder, slowest)
-    figures["model_tau_ns"] = delays[slowest] * 1e9
-    figures["model_wake_ns"] = model.wake_time(delays[slowest], final, step) * 1e9
-    figures["wake_node_v"] = final
-    figures["wake_one_db_mv"] = step * 1e3
-    for node, delay in delays.items():
-        parts = node.split(".")
-        label = parts[-2] if parts[-1] == "gate" else parts[-1]
-        figures[f"tau_{label}_ns"] = delay * 1e9
+    finals = held_finals(folder)
+    run_deck(folder, "wake", deck(root, "blocks", wake_control(float(os.environ["SIGNOFF_VDD"]),
+                                                               finals)))
+    for mode in MODES:
+        delays = bias_delays(folder, mode)
+        nodes, costs, couplings, held = held_nodes(folder, mode, finals, delays,
+                                                   float(os.environ["SIGNOFF_VDD"]))
+        figures.update(held)
+        figures[f"model_wake_{mode}_ns"] = model.wake_time(nodes, costs) * 1e9
+        figures[f"model_wake_{mode}_coupled_ns"] = model.wake_time(nodes, costs,
+                                                                   couplings=couplings) * 1e9
+        for node, delay in delays.items():
+            parts = node.split(".")
+            label = parts[-2] if parts[-1] == "gate" else parts[-1].removeprefix("held_")
+            figures[f"tau_{mode}_{label}_ns"] = delay * 1e9
+    figures["model_wake_ns"] = max(figures["model_wake_hg_ns"], figures["model_wake_lg_ns"])
 
     fit = fits["hg"]
     for stage in STAGE_NODES:

@@ -88,11 +88,137 @@ def test_output_section_round_trip():
     assert r_series == pytest.approx(0.75)
 
 
-def test_wake_time_from_zero():
-    # a node charging to 0.5 V with 100 ns, 1 dB costing 5 mV: 100 ns * ln(100)
-    assert model.wake_time(100e-9, 0.5, 0.005) == pytest.approx(460.517e-9, rel=1e-5)
+def test_slew_then_settle_worked_by_hand():
+    # 0.6 V at 10 mV/ns with 20 ns: the slew hands over 0.2 V from final after 40 ns, and
+    # 2 mV is reached 20 ns * ln(100) later, 132.1 ns in all
+    node = model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9)
+    assert node.knee == pytest.approx(0.2)
+    assert node.slew_time == pytest.approx(40e-9)
+    assert node.time_to(2e-3) == pytest.approx(40e-9 + 20e-9 * math.log(100.0), rel=1e-9)
+    assert float(node.error(node.time_to(2e-3))) == pytest.approx(2e-3, rel=1e-6)
+
+    # twice the capacitance halves the slew rate: the knee falls to 0.1 V, reached after
+    # 100 ns, and the wake is 100 ns + 20 ns * ln(50)
+    doubled = model.HeldNode(final=0.6, current=10e-6, capacitance=2e-12, tau=20e-9)
+    assert doubled.time_to(2e-3) == pytest.approx(100e-9 + 20e-9 * math.log(50.0), rel=1e-9)
+
+
+def test_slow_node_settles_from_zero():
+    # a knee above final leaves no slew, only tau ln(V / dV)
+    node = model.HeldNode(final=0.5, current=50e-6, capacitance=1e-12, tau=100e-9)
+    assert node.slew_time == 0.0
+    assert node.time_to(5e-3) == pytest.approx(100e-9 * math.log(100.0), rel=1e-9)
+
+
+def test_wake_of_one_node_against_its_cost():
+    # 1 dB for every 10 mV below final: the wake is the time to 10 mV
+    node = model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9)
+    cost = model.gain_cost([0.0, 0.6], [0.0, 60.0])
+    assert model.wake_time([model.ChargedNode.slew_then_settle(node)], [cost]) == pytest.approx(node.time_to(0.01), rel=2e-3)
+    assert model.one_db_offset([0.0, 0.6], [0.0, 60.0]) == pytest.approx(0.01)
+
+
+def test_costs_of_two_nodes_add():
+    # two equal nodes, each costing 1 dB per 10 mV, must each come within 5 mV
+    node = model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9)
+    cost = model.gain_cost([0.0, 0.6], [0.0, 60.0])
+    assert model.wake_time([model.ChargedNode.slew_then_settle(node)] * 2, [cost, cost]) == pytest.approx(node.time_to(0.005),
+                                                                        rel=2e-3)
+
+
+def test_slower_node_sets_the_wake_in_either_order():
+    fast = model.HeldNode(final=0.6, current=50e-6, capacitance=1e-12, tau=10e-9)
+    slow = model.HeldNode(final=0.6, current=5e-6, capacitance=1e-12, tau=60e-9)
+    sharp = model.gain_cost([0.0, 0.6], [0.0, 60.0])
+    free = model.gain_cost([0.0, 0.6], [0.0, 1e-6])
+    expected = slow.time_to(0.01)
+    fast, slow = (model.ChargedNode.slew_then_settle(node) for node in (fast, slow))
+    assert model.wake_time([fast, slow], [free, sharp]) == pytest.approx(expected, rel=1e-3)
+    assert model.wake_time([slow, fast], [sharp, free]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_node_costing_under_1_db_needs_no_wait():
+    node = model.HeldNode(final=1.5, current=40e-6, capacitance=30e-12, tau=100e-9)
+    charged = model.ChargedNode.slew_then_settle(node)
+    assert model.wake_time([charged], [model.gain_cost([0.0, 1.5], [0.0, 0.4])]) == 0.0
+    assert model.one_db_offset([0.0, 1.5], [0.0, 0.4]) == math.inf
+
+
+def test_trajectory_of_a_lone_node_is_slew_then_settle():
+    node = model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9)
+    charged = model.ChargedNode.slew_then_settle(node)
+    assert charged.tau == pytest.approx(20e-9)
+    times, voltages, gates = model.trajectories([charged], [0.0], step=0.05e-9, stop=400e-9)
+    assert np.max(np.abs(0.6 - voltages[:, 0] - node.error(times))) < 2e-3
+    assert np.array_equal(voltages, gates)
+
+
+def test_gate_lags_its_node():
+    # a node at final from the start: the gate behind it closes in with its own lag
+    node = model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9)
+    charged = model.ChargedNode.slew_then_settle(node, lag=50e-9)
+    cost = model.gain_cost([0.0, 0.6], [0.0, 60.0])
+    wake = model.wake_time([charged], [cost], start=[0.6])
+    assert wake == 0.0
+    times, voltages, gates = model.trajectories([charged], [0.6], step=0.05e-9, stop=10e-9)
+    assert gates[-1, 0] == pytest.approx(0.6)
+
+
+def test_coupled_node_waits_for_the_one_that_holds_it_up():
+    # B sits 0.3 V above final until A passes 0.5 V at 100 ns, then settles with 20 ns
+    # to within 3 mV: 100 ns + 20 ns * ln(100)
+    slow = model.ChargedNode.slew_then_settle(
+        model.HeldNode(final=1.0, current=5e-6, capacitance=1e-12, tau=1e-9))
+    held = model.ChargedNode.slew_then_settle(
+        model.HeldNode(final=0.6, current=1e-3, capacitance=1e-12, tau=20e-9))
+    shift = lambda value: np.interp(value, [0.0, 0.5, 0.5001, 1.0], [0.3, 0.3, 0.0, 0.0])
+    free = model.gain_cost([-1.0, 0.0, 1.0], [0.0, 0.0, 0.0])
+    sharp = model.gain_cost([-0.6, 0.0, 0.6], [200.0, 0.0, 200.0])
+    wake = model.wake_time([slow, held], [free, sharp], couplings=[(1, 0, shift)])
+    assert wake == pytest.approx(100e-9 + 20e-9 * math.log(100.0), abs=1.5e-9)
+
+    # without the coupling B settles from 0 V with its own 20 ns: 20 ns * ln(200)
+    alone = model.wake_time([slow, held], [free, sharp])
+    assert alone == pytest.approx(20e-9 * math.log(200.0), abs=1.5e-9)
+
+
+def test_node_starting_above_final_settles_down():
+    node = model.ChargedNode.slew_then_settle(
+        model.HeldNode(final=0.6, current=10e-6, capacitance=1e-12, tau=20e-9))
+    cost = model.gain_cost([-0.6, 0.0, 0.6], [60.0, 0.0, 60.0])
+    wake = model.wake_time([node], [cost], start=[0.9])
+    assert wake == pytest.approx(20e-9 * math.log(30.0), abs=0.5e-9)
+
+
+def test_garbled_held_node_fails():
+    for values in ((0.6, -10e-6, 1e-12, 20e-9), (0.6, 10e-6, 0.0, 20e-9),
+                   (math.nan, 10e-6, 1e-12, 20e-9), (0.6, 10e-6, 1e-12, -20e-9)):
+        with pytest.raises(MeasurementError):
+            model.HeldNode(*values)
     with pytest.raises(MeasurementError):
-        model.wake_time(100e-9, 0.005, 0.5)
+        model.gain_cost([0.0, 0.2, 0.1], [0.0, 1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        model.gain_cost([0.0, 0.2], [0.0])
+    with pytest.raises(MeasurementError):
+        model.gain_cost([0.0, 0.2], [0.0, math.nan])
+    with pytest.raises(MeasurementError):
+        model.wake_time([], [])
+    with pytest.raises(MeasurementError):
+        model.ChargedNode(0.6, 1e-12, [0.0, 0.6, 0.3], [1e-5, 0.0, 5e-6])
+    with pytest.raises(MeasurementError):
+        model.ChargedNode(0.6, 1e-12, [0.0, 0.6], [1e-5, math.nan])
+    with pytest.raises(MeasurementError):
+        model.ChargedNode(0.6, -1e-12, [0.0, 0.6], [1e-5, 0.0])
+
+
+def test_node_capacitance_from_its_admittance():
+    # 7 pF beside 0.5 mS at 10 kHz
+    admittance = 0.5e-3 + 2j * math.pi * 10e3 * 7e-12
+    capacitance, conductance = model.node_capacitance(10e3, admittance)
+    assert capacitance == pytest.approx(7e-12)
+    assert conductance == pytest.approx(0.5e-3)
+    with pytest.raises(MeasurementError):
+        model.node_capacitance(10e3, 0.5e-3 - 2j * math.pi * 10e3 * 7e-12)
 
 
 def test_elmore_delay_of_one_pole():
@@ -118,11 +244,26 @@ def test_missing_block_run_fails(tmp_path):
 
 def test_probed_copy_keeps_the_body(project_root):
     text = modelbench.probed_subcircuit(project_root)
-    original = (project_root / "spice" / "dapwing_lna.spice").read_text()
-    for line in original.splitlines():
-        if line.startswith(("x", "X")):
-            assert line in text
-    assert ".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND G1 D1 D2 D3" in text
+    for name in ("dapwing_lna.spice", "lna_core.spice"):
+        original = (project_root / "spice" / name).read_text()
+        for line in original.splitlines():
+            if line.startswith(("x", "X")) and not line.startswith("xcore "):
+                assert line in text
+    assert (".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND G1 D1 D2 D3 "
+            "VB1 VB2 VB3 VCASH") in text
+    assert ".subckt lna_core_probed G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI "\
+        "VB1 VB2 VB3 VCASH" in text
+    assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI VB1 VB2 "\
+        "VB3 VCASH lna_core_probed\n" in text
+
+
+def test_garbled_wake_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "hg_op.raw").write_bytes(b"Title: model bench\nDate: now\n"
+                                         b"Plotname: Operating Point\nFlags: real\n"
+                                         b"No. Variables: 4\nNo. Points: 1\nVariables:\n")
+    with pytest.raises((RawFileError, MeasurementError)):
+        modelbench.held_finals(tmp_path)
 
 
 def test_bench_fails_when_ngspice_fails(tmp_path, monkeypatch, project_root):
