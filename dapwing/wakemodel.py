@@ -22,7 +22,7 @@ def _figures(path):
         return None
     try:
         return read_figures(path)
-    except MeasurementError:
+    except (MeasurementError, ValueError):
         return None
 
 

@@ -272,6 +272,34 @@ the noise bench does. In the block deck AC plots come first and the noise spectr
 name, so the deck stopped with "no such plot named noise1". The deck now writes the current plot
 right after `noise`, which is the noise spectrum.
 
+**Wake-up model 95 % long at ss_cold and 26 to 29 % short at the fast corners.** The first
+wake-up model took the Elmore delay of the slowest held node from the reference and charged it
+from 0 V as one exponential, to within a 1 dB voltage read from a reference step that moved every
+node at once. A copy of the high-gain wake deck that also writes the held nodes (`signoff sim` at
+ss_cold on the extracted leaves, not kept) showed that the nodes first charge at their legs'
+currents (VCASH rises at about 3 mV/ns from the 127 uA cascode leg) and only the last tens of
+millivolts follow a small-signal constant. The model bench now holds each held node through a
+1 ohm source at about 20 DC points, from above its operating point down to 0 V, and reads the net
+current into it, the other held nodes and the gain at each. It reads the node's capacitance at
+10 kHz and again at 100 MHz, where the gate behind Rb drops out. Each node is charged by that
+current, and its gate lags by the difference of the two nodes' Elmore delays from the reference.
+
+**VB1 overshoots while the cascode leg is low.** In the same probe VB1 rose to 1.06 V at 150 ns
+after EN and fell back to 0.83 V by 200 ns, because Mcr in VB1's mirror leg conducts only once
+VCASM has risen. A coupled version of the model shifts VB1 by what the held-VCASH DC points give
+it. It overshoots later and higher than the transistors and reads 635 ns (high gain) and 660 ns
+(low gain) at ss_cold, because VCASM runs ahead of VCASH through the hold gate's dead zone (1.16 V
+against 0.66 V at 200 ns), which the DC points cannot show. The bench prints it as
+model_wake_hg_coupled_ns and model_wake_lg_coupled_ns, and the record judges the uncoupled figures.
+
+**Power-up wake at ss_cold set by VB3 from above.** At ss_cold the power-up wake (491 ns in high
+gain) is longer than the long-sleep wake (398 ns). The probe shows the same trajectories for every
+node but VB3, which the supply ramp lifts through Cc3 to 1.01 V against its 0.89 V operating point.
+Above the operating point VB3's net current is only 0.67 uA at 100 mV, because both halves of its
+hold gate sit near threshold at 0.89 V and 1.62 V, so VB3 falls back with about 190 ns. Started
+from the probe's voltages at EN, the model gives 512 ns. The model bench starts from 0 V only,
+because the power-up state comes from the supply ramp, which no DC or AC run gives.
+
 ## Two-tone runs
 
 These entries come from `signoff sim runs/iip3.toml iip3_hg iip3_lg --corner tt` on the extracted
@@ -288,6 +316,24 @@ steps stay uniform and the result matches the default within 0.02 dB, so the def
 step limit is 20 ps. Halving it moves the high-gain fit from -19.07 to -19.33 dBm and leaves the
 low-gain fit at -21.45 dBm.
 
+**Odd-order ladder in high gain at ss_hot and ff_hot, cause not found.** The IM3 slope over the
+three levels is 2.32 at ss_hot and 2.25 at ff_hot, because a ladder of products at every odd order,
+from the fifth on, decays by only about 4 dB per order and hardly follows the drive. At ss_hot the fifth-order product
+reads -92.3, -92.9 and -95.5 dBm at -40, -45 and -50 dBm per tone, where a fifth-order term would
+fall by 50 dB. We probed a copy of the high-gain deck that also writes the held and switched nodes
+(`signoff sim` at ss_hot and ff_hot, -45 dBm per tone, extracted leaves, not kept). No bias node
+holds the beat: VB1 to VB3, VCAS and VCASH carry at most 16 uV at 1 MHz and under 1 uV at 2 to
+4 MHz, and none moves by more than 1 uV between the two beat periods. S2 and S3 carry 49 to 108 uV
+at 1 MHz (the stage currents' envelope across the footers) and under 1 uV at its harmonics, which
+cannot make a ladder. The ladder is already on G1 (IM5 -86 dBc and IM7 -90 dBc at ff_hot) and
+grows by about 13 dB against the tone through stage one and again through stage two, not through
+stage three. A run with reltol of 1e-5 and trtol of 1000 at ff_hot reads it within 0.5 dB. No
+circuit change was made.
+
+**Probe file lost to a port name.** The first probe deck saved xdut.xcore.en and xdut.xcore.d1,
+which do not exist: a port of lna_core carries the name of the net above it (en, xdut.d1). One
+missing name makes ngspice refuse the whole write, so the node file of the first runs was empty.
+
 ## Faults
 
 **Second circuit fault not caught by the row it was aimed at.** The first slip we tried set the
@@ -299,4 +345,3 @@ one's gain and so failed the noise-figure row too (7.11 dB at ss_hot). The fault
 16.85 um in place of 6.85 um. On the sparam and noise benches at the five corners, only the S21 row
 fails (10.09 dB at ss_hot), NF at ss_hot stays at 3.91 dB, and LVS of lna_stage3 and lna_core still
 matches.
-
