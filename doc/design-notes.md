@@ -318,17 +318,17 @@ low-gain fit at -21.45 dBm.
 
 **Odd-order ladder in high gain at ss_hot and ff_hot, cause not found.** The IM3 slope over the
 three levels is 2.32 at ss_hot and 2.25 at ff_hot, because a ladder of products at every odd order,
-from the fifth on, decays by only about 4 dB per order and hardly follows the drive. At ss_hot the fifth-order product
-reads -92.3, -92.9 and -95.5 dBm at -40, -45 and -50 dBm per tone, where a fifth-order term would
-fall by 50 dB. We probed a copy of the high-gain deck that also writes the held and switched nodes
-(`signoff sim` at ss_hot and ff_hot, -45 dBm per tone, extracted leaves, not kept). No bias node
-holds the beat: VB1 to VB3, VCAS and VCASH carry at most 16 uV at 1 MHz and under 1 uV at 2 to
-4 MHz, and none moves by more than 1 uV between the two beat periods. S2 and S3 carry 49 to 108 uV
-at 1 MHz (the stage currents' envelope across the footers) and under 1 uV at its harmonics, which
-cannot make a ladder. The ladder is already on G1 (IM5 -86 dBc and IM7 -90 dBc at ff_hot) and
-grows by about 13 dB against the tone through stage one and again through stage two, not through
-stage three. A run with reltol of 1e-5 and trtol of 1000 at ff_hot reads it within 0.5 dB. No
-circuit change was made.
+from the fifth on, decays by only about 4 dB per order and hardly follows the drive. At ss_hot the
+fifth-order product reads -92.3, -92.9 and -95.5 dBm at -40, -45 and -50 dBm per tone, where a
+fifth-order term would fall by 50 dB. We probed a copy of the high-gain deck that also writes the
+held and switched nodes (`signoff sim` at ss_hot and ff_hot, -45 dBm per tone, extracted leaves, not
+kept). No bias node holds the beat: VB1 to VB3, VCAS and VCASH carry at most 16 uV at 1 MHz and
+under 1 uV at 2 to 4 MHz, and none moves by more than 1 uV between the two beat periods. S2 and S3
+carry 49 to 108 uV at 1 MHz (the stage currents' envelope across the footers) and under 1 uV at its
+harmonics, which cannot make a ladder. The ladder is already on G1 (IM5 -86 dBc and IM7 -90 dBc at
+ff_hot) and grows by about 13 dB against the tone through stage one and again through stage two, not
+through stage three. A run with reltol of 1e-5 and trtol of 1000 at ff_hot reads it within 0.5 dB.
+No circuit change was made.
 
 **Probe file lost to a port name.** The first probe deck saved xdut.xcore.en and xdut.xcore.d1,
 which do not exist: a port of lna_core carries the name of the net above it (en, xdut.d1). One
