@@ -166,9 +166,11 @@ WAKEMODEL_COMMAND = $(PYTHON) -m dapwing wakemodel $(MODEL_RUN) $(WAKE_RUN) --co
 wakemodel: setup
 	status=0; $(WAKEMODEL_COMMAND) > build/wakemodel.table 2> build/wakemodel.log || status=$$?; \
 	{ echo "# Wake-up model against the transistors"; echo; \
-	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command: \`$(WAKEMODEL_COMMAND)\`, which"; \
-	  echo "exited with status $$status. The model column is model_wake_hg_ns or model_wake_lg_ns of the"; \
-	  echo "model bench in $(MODEL_RUN), the others are from the wake-up benches in $(WAKE_RUN)."; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command:"; echo; \
+	  echo "    $(WAKEMODEL_COMMAND)"; echo; \
+	  echo "It exited with status $$status. The model columns are model_wake_hg_ns and model_wake_lg_ns, and"; \
+	  echo "their coupled variants, of the model bench in $(MODEL_RUN). The others are from the wake-up"; \
+	  echo "benches in $(WAKE_RUN). A row fails when the model is more than 25 % off the worst wake."; echo; \
 	  cat build/wakemodel.table; echo; sed 's/^/    /' build/wakemodel.log; } > runs/$@.md; \
 	test $$status -eq 0
 

@@ -35,6 +35,7 @@ def compare(model_run, wake_run, corners):
         for key, name in RANGES.items():
             wakes = _figures(Path(wake_run) / "spec" / f"wakeup_{key}" / corner / "post.log")
             modelled = (model or {}).get(f"model_wake_{key}_ns")
+            coupled = (model or {}).get(f"model_wake_{key}_coupled_ns")
             worst = (wakes or {}).get("wake_ns")
             which = None
             if wakes and worst is not None:
@@ -43,7 +44,8 @@ def compare(model_run, wake_run, corners):
             difference = (100.0 * (modelled / worst - 1.0)
                           if modelled is not None and worst else None)
             rows.append({
-                "corner": corner, "range": name, "model": modelled, "worst": worst,
+                "corner": corner, "range": name, "model": modelled, "coupled": coupled,
+                "worst": worst,
                 "which": which, "long_sleep": (wakes or {}).get("wake_sleep_1_ns"),
                 "difference": difference,
             })
@@ -56,12 +58,14 @@ def _cell(value, form):
 
 def table(rows):
     lines = ["| corner | range | model (ns) | worst wake (ns) | worst of | long-sleep wake (ns) "
-             "| model less worst |", "|---|---|---|---|---|---|---|"]
+             "| model less worst | coupled model (ns) |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(" | ".join([
             f"| {row['corner']}", row["range"], _cell(row["model"], ".0f"),
             _cell(row["worst"], ".0f"), row["which"] or "missing",
-            _cell(row["long_sleep"], ".0f"), _cell(row["difference"], "+.1f") + " % |",
+            _cell(row["long_sleep"], ".0f"),
+            "missing" if row["difference"] is None else f"{row['difference']:+.1f} %",
+            _cell(row["coupled"], ".0f") + " |",
         ]))
     return "\n".join(lines)
 
