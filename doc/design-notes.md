@@ -283,6 +283,10 @@ millivolts follow a small-signal constant. The model bench now holds each held n
 current into it, the other held nodes and the gain at each. It reads the node's capacitance at
 10 kHz and again at 100 MHz, where the gate behind Rb drops out. Each node is charged by that
 current, and its gate lags by the difference of the two nodes' Elmore delays from the reference.
+On the model bench at the five corners (extracted leaves) it gives 318, 416, 462, 245 and 244 ns
+in high gain at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the transistors' worst wakes of
+403, 336, 491, 355 and 349 ns (sign-off run of commit 5167f38), so it is still 30 to 31 % short
+at the fast corners, where the VB1 overshoot below sets the wake.
 
 **VB1 overshoots while the cascode leg is low.** In the same probe VB1 rose to 1.06 V at 150 ns
 after EN and fell back to 0.83 V by 200 ns, because Mcr in VB1's mirror leg conducts only once
