@@ -286,7 +286,8 @@ current, and its gate lags by the difference of the two nodes' Elmore delays fro
 On the model bench at the five corners (extracted leaves) it gives 318, 416, 462, 245 and 244 ns
 in high gain at tt, ss_hot, ss_cold, ff_hot and ff_cold, against the transistors' worst wakes of
 403, 336, 491, 355 and 349 ns (sign-off run of commit 5167f38), so it is still 30 to 31 % short
-at the fast corners, where the VB1 overshoot below sets the wake.
+at the fast corners. There the coupled variant below, which follows the VB1 overshoot, comes
+within 4 and 8 %.
 
 **VB1 overshoots while the cascode leg is low.** In the same probe VB1 rose to 1.06 V at 150 ns
 after EN and fell back to 0.83 V by 200 ns, because Mcr in VB1's mirror leg conducts only once
