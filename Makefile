@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 picture clean
+.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 wakemodel picture clean
 
 all: netlists
 
@@ -228,6 +228,22 @@ holdtime: setup netlists layout
 	    --source "make holdtime, commit $$(git rev-parse --short HEAD)" || record=$$?; \
 	} > runs/$@.md; \
 	test $$status -eq 0 && test $$record -eq 0
+
+# The model's wake-up against the transistors' worst wake, from a sign-off run. The model and
+# the wake-up benches may come from separate runs, e.g. MODEL_RUN=build/model5.
+MODEL_RUN ?= build/signoff/dapwing
+WAKE_RUN ?= $(MODEL_RUN)
+WAKEMODEL_COMMAND = $(PYTHON) -m dapwing wakemodel $(MODEL_RUN) $(WAKE_RUN) --corners $(CORNERS)
+wakemodel: setup
+	status=0; $(WAKEMODEL_COMMAND) > build/wakemodel.table 2> build/wakemodel.log || status=$$?; \
+	{ echo "# Wake-up model against the transistors"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d). Command:"; echo; \
+	  echo "    $(WAKEMODEL_COMMAND)"; echo; \
+	  echo "It exited with status $$status. The model columns are model_wake_hg_ns and model_wake_lg_ns, and"; \
+	  echo "their coupled variants, of the model bench in $(MODEL_RUN). The others are from the wake-up"; \
+	  echo "benches in $(WAKE_RUN). A row fails when the model is more than 25 % off the worst wake."; echo; \
+	  cat build/wakemodel.table; echo; sed 's/^/    /' build/wakemodel.log; } > runs/$@.md; \
+	test $$status -eq 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests
