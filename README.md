@@ -212,7 +212,7 @@ high-gain rows need.
 ## Layout
 
 The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators
-(`make layout` writes the cells and build/layout/lna_core.gds). It is 442.6 x 243.0 um, or
+(`make layout` writes the cells and build/layout/lna_core.gds). It is 443.1 x 243.0 um, or
 0.108 mm2, without the coils. The picture is drawn from that GDS by `make picture`
 (layout/picture.py with KLayout's Python module).
 
@@ -251,6 +251,41 @@ Every bench simulates the C-only extraction of every leaf (signoff/dapwing.toml)
 spice/lna_core.spice above them carrying the inter-cell wire loads as drawn (the flat extraction
 of lna_core less the leaves' own). signoff/lna_core.toml checks DRC (Magic and KLayout) and LVS
 of the six leaves and of lna_core, and S21 in high gain on the flat extraction of the whole core.
+
+`make layout` also writes the core's abstract, build/lef/lna_core.lef, with Magic's `lef write
+-hide` (layout/lef.tcl). Each pin is on its own metal and the rest of the cell is one obstruction
+per layer. signoff/lna_core.toml names it, so its lef check judges the size, the pins and the
+cover against the layout. The LEF is built, not kept in the repository.
+
+signoff runs no antenna rules, so `make antenna` runs the kit's rules on lna_core through Magic's
+`antennacheck` (layout/antenna.tcl), and CI runs it after `make layout`. The kit's own script,
+check_antenna.py, cannot be used as it is: Magic reports each violation only as feedback unless
+the check's debug flag is set, and the script reads only Magic's output, so it passed a probe gate
+on 200 um of bare metal1 (an antenna ratio of about 2300 against 400). layout/antenna.tcl sets the
+flag, and dapwing/antenna.py fails on any violation, on an error, on a line it does not know and
+on a log that does not finish. lna_core has no violation, in about 2.5 s.
+
+### MIM overlap
+
+Magic's rules for the kit count the met3-to-met4 overlap under each MIM's top plate
+(84.03 aF/um2) as wiring between the two plates, on top of the MIM device, because the MIM plane is
+ordered after metal5 and shields nothing. Each MIM therefore reads about 4.2 % high in every bench,
+2.5 pF over the core, 1.2 pF of it on VCASH. `make mimfix` (runs/mimfix.md, dapwing/mimfix.py)
+runs the sparam and noise benches and the model bench's tank fits at tt and ss_hot on signoff's
+extracted netlist as it is and on a copy with that capacitance taken off between each MIM's plates.
+signoff would not take the corrected leaves as an `extracted` netlist, because the overlap alone
+is more than half of the wiring capacitance of lna_stage1 and lna_pdn, so the copy is made inside
+command benches, and their uncorrected runs must equal signoff's own.
+
+On the tank MIMs of the previous design (Ct11, Ct21 and Ct31 of 14.2, 17.5 and 6.85 um) the
+corrected copy put D1, D2 and D3 33 to 45 MHz higher at tt and gave 0.49 dB less S21 in high gain,
+and S11 and S22 moved by 1.5 to 3.8 dB. The tanks were therefore re-centred on the corrected copy:
+Ct11, Ct21 and Ct31 are now 14.47, 17.85 and 7.36 um, which put the corrected copy's tanks at
+2.531, 2.789 and 2.587 GHz at tt, where Magic's extraction had them before. On these sizes the
+corrected copy still differs from Magic's extraction (runs/mimfix.md): S21 in high gain by
+-0.34 dB at tt and +0.08 dB at ss_hot, S11 by up to +1.9 dB, S22 by -2.3 to +4.7 dB, and NF by at
+most 0.05 dB. The sign-off rows are judged on Magic's extraction, where the tanks now sit 33 to
+44 MHz lower than on the corrected copy.
 
 ## Pins
 
@@ -317,6 +352,9 @@ exit status, failed rows too:
 | `make touchstone` | the sparam bench at every corner, written as .s2p files into build/touchstone | |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run's raw files (RUN=folder) | |
 | `make picture` | the core's picture, doc/lna_core.png, from the built GDS | |
+| `make mimfix` | the sparam and noise benches and the tank fits at tt and ss_hot, on Magic's extraction and on a copy less the MIM overlap (runs/mimfix.toml) | runs/mimfix.md |
+| `make holdtime` | a 10 ms sleep at three values of gmin, then one wake from each sleep's held nodes, at tt and ff_hot in both ranges, with the wake-up benches beside them (runs/holdtime.toml) | runs/holdtime.md, doc/wake_sleep.png |
+| `make wakemodel` | the model's wake-up against the worst wake of the wake-up benches, from a sign-off run (MODEL_RUN and WAKE_RUN folders) | runs/wakemodel.md |
 
 ## Benches
 
@@ -336,6 +374,8 @@ package `dapwing`, which reads the binary raw files each deck writes.
 | power | EN and HG high, no tone, supply power once settled, and each stage's current in its drain coil | p_hg_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
 | model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain | s21_err_db, iip3_lg_dbm, iip3_hg_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
 | kick | EN and HG high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, then the same in low gain | ringdown_db, and each drain's own fall as ringdown_hg_d1_db to ringdown_lg_d3_db |
+| sleep, sleep_tenth, sleep_default | awake from the DC point, then EN low and the reference off for 10 ms, no tone, at gmin 1e-15, 1e-16 and 1e-12 S (runs/holdtime.toml) | each held node awake and 0.15, 1 and 10 ms after EN fell |
+| wakeup_held | the wake-up deck's tone and load around one wake, with the held nodes started by `.ic` from a sleep run (runs/holdtime.toml) | wake_ns, gain_db |
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose

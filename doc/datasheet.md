@@ -45,19 +45,20 @@ gain at tt).
 ## Pins
 
 The core has fifteen pins, each a labelled metal rectangle on its edge. Positions are in um from
-the lower left corner of the 442.6 x 243.0 um core.
+the lower left corner of the 443.1 x 243.0 um core, as the core's LEF (`make layout`,
+build/lef/lna_core.lef) gives them.
 
 | pin | type | edge, layer, position | use |
 |---|---|---|---|
 | VSSI | ground | left, met5, y 76.0 to 82.0 | ground of stage one and the bias |
 | G1 | RF input | left, met4, y 63.4 to 67.4 | gate of stage one through the on-chip Cin, fed from RFIN through Lg |
 | S1 | RF | left, met3, y 9.5 to 15.5 | source of stage one, to the board ground through Ls |
-| D1 | RF | bottom, met4, x 157.0 to 163.0 | stage-one drain, to VDD1 through L1 |
-| VDD1 | supply | bottom, met3, x 166.4 to 172.4 | stage one's tank return, where L1 lands |
-| D2 | RF | bottom, met4, x 233.2 to 238.2 | stage-two drain, to VDD2 through L2 |
-| VDD2 | supply | bottom, met3, x 241.2 to 247.2 | stage two's tank return, where L2 lands |
+| D1 | RF | bottom, met4, x 156.7 to 162.7 | stage-one drain, to VDD1 through L1 |
+| VDD1 | supply | bottom, met3, x 166.0 to 172.0 | stage one's tank return, where L1 lands |
+| D2 | RF | bottom, met4, x 231.2 to 236.2 | stage-two drain, to VDD2 through L2 |
+| VDD2 | supply | bottom, met3, x 239.2 to 245.2 | stage two's tank return, where L2 lands |
 | VDD3 | supply | bottom, met5, x 402.0 to 410.0 | stage three's tank return, where L3 lands |
-| D3 | RF | bottom, met4, x 412.0 to 438.8 | stage-three drain, to VDD3 through L3 |
+| D3 | RF | bottom, met4, x 412.0 to 439.4 | stage-three drain, to VDD3 through L3 |
 | RFOUT | RF output | right, met3, y 15.3 to 19.3 | 50 ohm output, DC-blocked by Cout |
 | VSS | ground | right, met5, y 39.4 to 46.5 | ground of stages two and three, the footers and the power-down cell |
 | VDD | supply | right, met4, y 47.0 to 50.0 | 1.62 to 1.98 V |
@@ -277,7 +278,7 @@ corner, the range, the netlist and the command. They are generated, not kept in 
 
 ## Layout
 
-The core is 442.6 x 243.0 um (0.108 mm2) without the coils. The signal runs left to right along the
+The core is 443.1 x 243.0 um (0.108 mm2) without the coils. The signal runs left to right along the
 bottom edge, which faces the coils, with each tank's VDD pin beside its drain pin. The bias sits
 above stage one and the power-down cell with its MIM arrays above stages two and three. The tank
 VDD pins join a met4 VDD bus above the stages, which also carries the damped supply bypass, and
@@ -292,7 +293,12 @@ core of run A and passed: DRC in Magic and KLayout and LVS for the six leaves an
 in high gain on the flat extraction of the whole core, 21.1 dB at tt, 18.1 dB at ss_hot and 24.6 dB
 at ff_cold. That is within 0.5 dB of the leaf-by-leaf figures above. The flat extraction joins the
 VDD pins and the ground pins with ideal metal, so it gives K of 1.56 and S11 of -9.5 dB in high
-gain at ff_cold, against 2.96 and -11.5 dB with the straps. Antenna and density rules were not run.
+gain at ff_cold, against 2.96 and -11.5 dB with the straps.
+
+The kit's antenna rules, run on the core by `make antenna` through Magic's antenna check, find no
+violation. Density rules were not run. `make layout` writes the core's abstract,
+build/lef/lna_core.lef, with each pin on its own metal and the rest covered by obstructions, and
+the core's sign-off configuration checks it against the layout.
 
 ## Limits of this characterisation
 
@@ -308,6 +314,13 @@ These were not simulated:
 - A package beyond the bond wires. Every pad's bond is 0.3 nH with k = 0.4 to its neighbours on
   one edge; EN, HG and IREF have no bond in the testbenches, and bonds on different edges do not
   couple.
+- The MIM capacitors as drawn. Magic's extraction counts the met3-to-met4 overlap under each MIM
+  as well as the MIM itself, so every MIM reads about 4.2 % high in the testbenches. The tank MIMs
+  are sized so that a copy of the extraction without that overlap puts the tanks where they
+  belong, and every figure above is from the uncorrected extraction, which puts D1, D2 and D3
+  33 to 44 MHz lower. On the copy S21 in high gain is 0.34 dB lower at tt and 0.08 dB higher at
+  ss_hot, S11 is up to 1.9 dB higher, S22 moves by -2.3 to +4.7 dB, and NF by at most 0.05 dB (`make mimfix`,
+  runs/mimfix.md, extracted leaves).
 - Wire resistance inside the core. The extraction is C-only, and the strap and bus inductances are
   hand estimates without their mutual coupling.
 - Gate resistance. The kit's models have none (rgatemod = 0) and the C-only extraction adds none,

@@ -351,6 +351,24 @@ hold gate sit near threshold at 0.89 V and 1.62 V, so VB3 falls back with about 
 from the probe's voltages at EN, the model gives 512 ns. The model bench starts from 0 V only,
 because the power-up state comes from the supply ramp, which no DC or AC run gives.
 
+**Wake-up model still 30 % short at the fast corners after three tries.** The target is the
+transistors' worst wake within 25 % at every corner in both ranges. We tried three forms on the
+same block runs (model bench at the five corners, extracted leaves, before the tanks were re-centred;
+the third form was evaluated on that run's raw files by a script that is not kept):
+
+| form | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| each node charged alone (judged) | -21, -22 % | +24, +24 % | -6, +21 % | -31, -31 % | -30, -30 % |
+| VB1 shifted by the held-VCASH points | +13, +12 % | +57, +56 % | +29, +58 % | +4, +3 % | +8, +7 % |
+| the same, with VCASM taken 0.2 V ahead of VCASH | -7, -8 % | +16, +17 % | -4, +25 % | -16, -17 % | -11, -12 % |
+
+Each cell gives high gain, then low gain, against the sign-off run of commit 5167f38. The third
+form lands inside 25 % everywhere, but its 0.2 V lead is chosen to fit the transistors and is not
+measured by any block run (VCASM leads by 0.5 V at 200 ns in the ss_cold probe, and the lead
+changes along the wake), so it is not used. The bench prints the first form as model_wake_hg_ns
+and model_wake_lg_ns and the second as the coupled figures. A model that follows VCASM through the
+hold gate needs a block run of the gate's dead zone, which the model bench does not have yet.
+
 ## Two-tone runs
 
 These entries come from `signoff sim runs/iip3.toml iip3_hg iip3_lg --corner tt` on the extracted
