@@ -308,8 +308,13 @@ landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its mino
      - serious
      - A coarse sleep run with the reference off, shown unmoved when gmin changes tenfold, then the
        wake deck from those voltages by ``.ic``.
-     - The hold-time runs at tt and ff_hot, once built.
-     - Open. Not built yet.
+     - ``make holdtime`` (runs/holdtime.md): the sleep bench at gmin 1e-15 S with its check at
+       1e-16 S, then one wake per sleep from its held nodes, at tt and ff_hot in both ranges.
+     - Extracted leaves, design before the tank MIMs were re-centred. At the default gmin the held
+       nodes read gmin, not leakage (VB2 moved by 59 mV at ff_hot between 1e-12 and 1e-15 S), so the
+       bench reads at 1e-15 S, where a tenfold cut moves no node by more than 0.062 mV. The wake
+       after 10 ms is 44 to 48 ns at tt and 116 ns at ff_hot. The record exits 1 because the
+       wake-up benches beside it ran out of their 20-minute time-out in the power-up transient.
    * - m9
      - Two ground pads on one p-substrate are one net to Magic.
      - minor
@@ -322,13 +327,18 @@ landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its mino
      - minor
      - It stays printed as missed, with the analysis in the README.
      - The model bench.
-     - Sign-off run of commit 5167f38: -18.3 to -22.1 dBm.
+     - Sign-off run of commit 5dfec5c: -18.6 to -22.2 dBm (5167f38: -18.3 to -22.1 dBm).
    * - m11
      - Magic counts the met3-to-met4 overlap over every MIM, 4.2 % of each MIM.
      - minor
-     - A corrected copy of the extraction is to measure the effect.
-     - The sparam bench on the corrected copy, once built.
-     - Open. Not built yet.
+     - A copy of the extraction with 84.03 aF/um2 over each MIM taken off measures the effect, and
+       the tank MIMs are centred on it (Ct11, Ct21 and Ct31 from 14.2, 17.5 and 6.85 um to 14.47,
+       17.85 and 7.36 um).
+     - ``make mimfix`` (runs/mimfix.md): sparam, noise and the tank fits at tt and ss_hot on both.
+     - Extracted leaves. On the old sizes the copy put the tanks 33 to 45 MHz higher and gave
+       0.49 dB less S21 at tt. On the new sizes the copy's tanks sit where Magic's were before, and
+       the copy differs from Magic's extraction by -0.34 dB of S21 at tt, up to +1.9 dB of S11 and
+       at most 0.05 dB of NF. The sign-off rows stay on Magic's extraction (README, Results).
 
 Project cases
 -------------
@@ -391,3 +401,33 @@ Project cases
        weakest shunt) against the 8 dB minimum, NF is 3.47 dB at ff, 1.62 V and 85 C with res and
        cap high, and the worst wake is 489 ns. K is at least 2.82. A first run of the same target
        on the schematic, before drawing, also met every row.
+   * - P5
+     - signoff runs no antenna rules, and the kit's antenna script for Magic cannot report a
+       violation, because Magic prints each one only as feedback unless the check's debug flag is
+       set.
+     - minor
+     - ``make antenna`` runs Magic's ``antennacheck`` with the flag set (layout/antenna.tcl) and
+       fails on any violation or on a log it cannot read.
+     - CI, after ``make layout``, and tests/test_antenna.py, whose probe gate on 200 um of metal1
+       must give exactly one violation.
+     - No violation on lna_core.
+   * - P6
+     - The model's wake-up charged the slowest node from 0 V as one exponential and was 95 % long
+       at ss_cold and 26 to 29 % short at the fast corners.
+     - minor
+     - Each held node is charged by the net current its circuit gives it at about 20 held DC
+       points, then settles with C/g, its gate lagging behind Rb, and the gain costs of the nodes
+       add up.
+     - The model bench at every corner and ``make wakemodel`` (runs/wakemodel.md).
+     - Within 25 % at tt, ss_hot and ss_cold, but 30 to 31 % short at ff_hot and ff_cold, where
+       VB1 overshoots while the cascode leg is low. Three forms were tried (design notes, Model),
+       and the miss is listed in signoff/pending.
+   * - P7
+     - The high-gain two-tone fits at ss_hot and ff_hot had IM3 slopes of 2.32 and 2.25, from a
+       ladder of odd-order products that hardly follows the drive.
+     - minor
+     - The held and switched nodes were probed at the beat. None holds it (at most 16 uV at
+       1 MHz) and none drifts, and the ladder is already at G1. Its cause is not found, and no
+       circuit was changed.
+     - The probe runs (design notes, Two-tone runs) and ``make iip3`` on the present design.
+     - See the README's IIP3 section.

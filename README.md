@@ -48,59 +48,64 @@ for the reason given under Pins.
 Every figure below is from the extracted layout: the benches simulate the C-only extraction of
 every drawn leaf, with spice/lna_core.spice above them carrying the inter-cell wire loads and the
 on-die straps, spice/dapwing_lna.spice carrying the bond wires and their coupling, and the EN and HG
-buffers from the kit's extracted layout. The run is the sign-off run of commit 5167f38, `signoff
-run signoff/dapwing.toml` (runs in build/signoff/dapwing), whose tt column `make tt` repeats. The
-stage currents and the power at tt are from `make currents` (runs/currents.md). The model rows are
-from the model bench of the same run. The two-tone IIP3 is from `make iip3` on the design before
-the bond wires and pads went into the benches, and has not been run since (see IIP3 below).
+buffers from the kit's extracted layout. The run is the sign-off run of commit 5dfec5c, `signoff
+run signoff/dapwing.toml` inside `.ci/run` on a clean clone (runs in build/signoff/dapwing), whose tt
+column `make tt` repeats. The model rows are from the model bench of the same run, and the
+two-tone IIP3 is from `make iip3` on the same circuits (runs/iip3.csv, see IIP3 below).
 
 | figure | high gain | low gain | limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 21.2 dB | 9.7 dB | at least 14 dB (high gain) |
-| gain step | 11.5 dB | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 21.9 dB | 10.5 dB | at least 14 dB (high gain) |
-| noise figure at 2.44 GHz | 2.94 dB | | at most 4.5 dB |
-| largest S11, 2.40 to 2.48 GHz | -17.0 dB | -18.9 dB | at most -8 dB |
-| largest S22, 2.40 to 2.48 GHz | -12.5 dB | -8.1 dB | |
-| smallest K, 0.1 to 10 GHz | 5.10 | 14.4 | above 1 |
+| S21 at 2.44 GHz | 21.5 dB | 10.1 dB | at least 14 dB (high gain) |
+| gain step | 11.4 dB | | 8 to 14 dB |
+| tone gain into the mixer input, settled | 22.0 dB | 10.7 dB | at least 14 dB (high gain) |
+| noise figure at 2.44 GHz | 2.91 dB | | at most 4.5 dB |
+| largest S11, 2.40 to 2.48 GHz | -18.0 dB | -19.5 dB | at most -8 dB |
+| largest S22, 2.40 to 2.48 GHz | -16.4 dB | -9.7 dB | |
+| smallest K, 0.1 to 10 GHz | 5.38 | 12.2 | above 1 |
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 403 ns | 410 ns | at most 1000 ns |
-| ring-down 300 ns after a kick, smallest of D1 to D3 | 62.6 dB, the smaller of both ranges | | at least 20 dB (the project's own row) |
-| power, reference included | 8.57 mW | | at most 12 mW |
-| model S21 less the transistors' | 0.050 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
-| IIP3 per tone, two-tone fit, before the returns | -19.1 dBm | -21.5 dBm | low gain at least -10 dBm (stretch, from the model) |
+| wake-up, worst of three wakes | 401 ns | 409 ns | at most 1000 ns |
+| ring-down 300 ns after a kick, smallest of D1 to D3 | 62.7 dB, the smaller of both ranges | | at least 20 dB (the project's own row) |
+| power, reference included | 8.57 mW (make currents) | | at most 12 mW |
+| model S21 less the transistors' | 0.051 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
+| IIP3 per tone, two-tone fit | -20.1 dBm | -20.8 dBm | low gain at least -10 dBm (stretch, from the model) |
 
 The corners, from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21, high gain (dB) | 21.2 | 18.6 | 22.4 | 19.2 | 24.3 |
-| gain step (dB) | 11.48 | 11.18 | 10.62 | 11.84 | 11.83 |
-| noise figure (dB) | 2.94 | 3.94 | 2.33 | 3.44 | 2.02 |
-| largest S11, high gain (dB) | -17.0 | -18.4 | -19.1 | -13.2 | -11.5 |
-| largest S11, low gain (dB) | -18.9 | -20.9 | -26.0 | -14.8 | -13.5 |
-| largest S22, high gain (dB) | -12.5 | -17.2 | -14.8 | -5.3 | -5.9 |
-| smallest K, high gain | 5.10 | 7.29 | 5.06 | 4.78 | 2.96 |
-| smallest K, low gain | 14.4 | 9.32 | 10.9 | 16.0 | 9.35 |
-| worst wake, high gain (ns) | 403 | 336 | 491 | 355 | 349 |
-| worst wake, low gain (ns) | 410 | 338 | 417 | 358 | 353 |
-| tone gain, high gain (dB) | 21.9 | 18.7 | 22.3 | 20.8 | 25.5 |
-| ring-down after the kick (dB) | 62.6 | 63.4 | 62.7 | 62.4 | 61.7 |
+| S21, high gain (dB) | 21.5 | 18.6 | 22.3 | 19.9 | 24.9 |
+| gain step (dB) | 11.41 | 11.16 | 10.54 | 11.96 | 11.84 |
+| noise figure (dB) | 2.91 | 3.94 | 2.33 | 3.39 | 2.00 |
+| largest S11, high gain (dB) | -18.0 | -19.4 | -19.4 | -13.4 | -12.0 |
+| largest S11, low gain (dB) | -19.5 | -21.5 | -26.4 | -15.0 | -13.8 |
+| largest S22, high gain (dB) | -16.4 | -14.4 | -13.0 | -6.4 | -7.4 |
+| largest S22, low gain (dB) | -9.7 | -16.0 | -17.3 | -4.7 | -4.5 |
+| smallest K, high gain | 5.38 | 7.68 | 5.31 | 4.95 | 3.11 |
+| smallest K, low gain | 12.17 | 7.89 | 9.24 | 16.24 | 9.81 |
+| worst wake, high gain (ns) | 401 | 336 | 487 | 352 | 346 |
+| worst wake, low gain (ns) | 409 | 338 | 417 | 357 | 352 |
+| tone gain, high gain (dB) | 22.0 | 18.5 | 22.0 | 21.3 | 25.7 |
+| ring-down after the kick (dB) | 62.7 | 63.4 | 62.7 | 62.5 | 61.8 |
 
-The asleep current, judged at ff_hot, is 0.080 uA with HG low and 0.077 uA with HG high. Over 20
-fixed-seed mismatch samples at tt the run gives S21 from 20.2 to 22.0 dB, a gain step from 11.0 to
-12.3 dB and power from 7.7 to 9.4 mW. `make mismatch` (runs/mismatch.md) gives the gain step at
-ff, 1.98 V and -40 C with res and cap high, the crossing where it is smallest, over 20 samples.
+The asleep current, judged at ff_hot, is 0.080 uA, the larger of HG low and high. Over 20
+fixed-seed mismatch samples at tt the run gives S21 from 20.7 to 22.3 dB, a gain step from 10.94 to
+12.21 dB and power from 7.7 to 9.4 mW.
 
-Against the design before the pads and bond wires went in (sign-off run of commit 2a55687), S21 at
-ss_hot rose from 18.0 to 18.6 dB, the smallest gain step from 9.43 to 10.62 dB, K at ff_cold from
-2.85 to 2.96, and the worst wake fell from 506 to 491 ns, while NF at ss_hot stayed at 3.94 dB.
-Two margins over mismatch at tt shrank, because the step was centred over the whole range rather
-than at tt: the lowest S21 sample fell from 21.2 to 20.2 dB, and the highest gain step rose from
-11.7 to 12.3 dB. S22 in high gain at the fast corners rose from about -9 to -5.3 dB, which no row
-judges.
+The power at tt is from `make currents` (runs/currents.md), which ran on commit 5167f38 with the
+previous tank MIMs. The MIMs carry no DC, and the 20 mismatch samples of the power row in the run
+above span the same 7.7 to 9.4 mW as they did then.
 
-The stage currents track within -15 to +21 % of typical, from `make currents`:
+Against the previous design (sign-off run of commit 5167f38), the tank MIMs were re-centred on a
+copy of the extraction without the MIM overlap (see Layout). On Magic's extraction, which the rows
+judge, the tanks therefore sit lower than before, and three margins shrank a little: S21 at ss_hot
+fell from 18.62 to 18.59 dB, the tone gain in high gain at ss_hot from 18.74 to 18.45 dB, the
+smallest gain step from 10.62 to 10.54 dB, the largest rose from 11.84 to 11.96 dB, and K in low
+gain at ss_hot fell from 9.32 to 7.89. S11 in high gain at ff_cold fell from -11.5 to -12.0 dB, K in
+high gain at ff_cold rose from 2.96 to 3.11, S22 in high gain at the fast corners fell from -5.3 to
+-6.4 dB, and the lowest S21 over mismatch at tt rose from 20.2 to 20.7 dB. On the corrected copy
+the lowest S21 of the five corners rose from 18.10 to 18.67 dB.
+
+The stage currents track within -15 to +21 % of typical, from `make currents` (commit 5167f38):
 
 | current (mA) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -110,18 +115,22 @@ The stage currents track within -15 to +21 % of typical, from `make currents`:
 | bias, reference included | 0.422 | 0.372 | 0.327 | 0.463 | 0.449 |
 | power (mW) | 8.57 | 7.02 | 6.65 | 10.6 | 10.6 |
 
-At the five corner crossings (`make crossings`, runs/crossings.md) every locked row and the kick
-row are met too. The gain step is smallest at ff, 1.98 V and -40 C with res and cap high, 9.88 dB,
-and `make mismatch` spreads it there from 9.40 to 10.79 dB over 20 samples (sigma 0.37 dB). The
-lowest S21 of any corner or crossing is 17.96 dB, at ss, 1.62 V and -40 C with res and cap low.
-K in high gain is at least 2.71 and the worst wake 485 ns.
+The corner crossings record (`make crossings`, runs/crossings.md) and the mismatch record (`make
+mismatch`, runs/mismatch.md) are from commit 5167f38 and were not rerun on the re-centred tanks.
+There every locked row and the kick row were met, the gain step was smallest at ff, 1.98 V and
+-40 C with res and cap high (9.88 dB, and 9.40 to 10.79 dB over 20 mismatch samples), the lowest
+S21 of any crossing was 17.96 dB, at ss, 1.62 V and -40 C with res and cap low, K in high gain was
+at least 2.71 and the worst wake 485 ns. On the re-centred tanks only the sparam bench was run at
+the five crossings and the mismatch samples (`signoff sim runs/crossings.toml sparam`, runs not
+kept): the lowest S21 is 18.65 dB, the smallest gain step 9.63 dB at ff, 1.98 V and -40 C with res
+and cap high, 9.15 to 10.54 dB over 20 samples there, and K in high gain at least 2.83.
 
-The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml`, its own wiring in
-place of the estimates) gives S21 of 21.1, 18.1 and 24.6 dB at tt, ss_hot and ff_cold, within
-0.5 dB of the leaf-by-leaf figures above. That extraction has no inductance, so it joins every VDD
-pin and both ground pins with ideal metal, and in high gain at ff_cold it reads K of 1.56 and S11
-of -9.5 dB against 2.96 and -11.5 dB with the straps. The sign-off rows are judged with the straps,
-which the drawing has.
+The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml` in the same CI
+run, its own wiring in place of the estimates) gives S21 of 21.3, 18.0 and 25.1 dB at tt, ss_hot
+and ff_cold, within 0.6 dB of the leaf-by-leaf figures above. That extraction has no inductance, so
+it joins every VDD pin and both ground pins with ideal metal, and in high gain at ff_cold it reads
+K of 1.63 and S11 of -9.8 dB against 3.11 and -12.0 dB with the straps. The sign-off rows are
+judged with the straps, which the drawing has.
 
 The datasheet, doc/datasheet.md, gives the same figures to a radio designer, with the pins, their
 timing, the board parts, plots and the limits of what was simulated.
@@ -139,40 +148,48 @@ brings G1 and the three drains out of dapwing_lna and adds AC shorts and test cu
 | stage gain | drain shorted (short-circuit current), then a test current into the drain with the stage's input shorted | A = g_m Z_tank, where the drain impedance is fitted as the coil at Q = 8 in parallel with C and R_p |
 | output section | the stage-three test current | Cout and its series loss into 50 ohm |
 | noise | one .noise run, grouped by block | Friis with each stage's noise factor and available gain, Lg's loss first |
-| wake-up | a 10 kHz test current on IREF, and a 5 % step of the reference | the Elmore delay of each held node, and the slowest one charging from 0 V to within the voltage that costs 1 dB, tau ln(V / dV_1dB) |
+| wake-up | VB1, VB2, VB3 and VCASH held through 1 ohm at about 20 DC points from above their operating points to 0 V, with the net current into the node, the other held nodes and the gain at each, and each node's admittance at 10 kHz and 100 MHz | each node charged from 0 V by its own net current, C dv/dt = I(v), which slews at the leg's current and settles with C/g near the operating point; its stage's gate lags by the difference of the two nodes' Elmore delays from IREF, and the wake ends when the nodes' gain costs, added, stay under 1 dB |
 | compression | 20 ns single tones at two amplitudes, with the stage's drain shorted | each transconductance's a3/a1, cascaded as 1/A^2 = sum of A_before^2 / A_IIP3^2 at each stage's input, referred to the 50 ohm source |
 
 S21 is then 2 V(G1)/V(emf) times the three stage gains times the output section. The bench also runs
 the whole chain as the sparam bench drives it, and s21_err_db is the larger difference of the two
 ranges. The chain's S21 in high gain equals the sparam bench's at every corner. These figures are
-from the model bench of the sign-off run of commit 5167f38, on the extracted leaves, and the
+from the model bench of the sign-off run of commit 5dfec5c, on the extracted leaves, and the
 transistor columns from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 high gain, sparam bench (dB) | 21.23 | 18.62 | 22.40 | 19.21 | 24.28 |
-| S21 high gain, whole chain in the model bench (dB) | 21.23 | 18.62 | 22.40 | 19.21 | 24.28 |
-| S21 high gain, model (dB) | 21.25 | 18.64 | 22.43 | 19.21 | 24.31 |
-| S21 low gain, whole chain (dB) | 9.75 | 7.44 | 11.78 | 7.37 | 12.45 |
-| S21 low gain, model (dB) | 9.70 | 7.41 | 11.74 | 7.30 | 12.35 |
-| s21_err_db, at most 0.5 dB (dB) | 0.050 | 0.030 | 0.038 | 0.076 | 0.097 |
-| NF high gain, transistors (dB) | 2.94 | 3.94 | 2.33 | 3.44 | 2.02 |
-| NF high gain, model (dB) | 2.94 | 4.02 | 2.42 | 3.45 | 1.93 |
-| D1, D2 and D3 tank centres, high gain (GHz) | 2.53, 2.79, 2.59 | 2.43, 2.66, 2.45 | 2.41, 2.68, 2.45 | 2.64, 2.90, 2.74 | 2.60, 2.92, 2.74 |
-| slowest held node | stage one's gate | stage one's gate | stage three's gate | stage one's gate | stage one's gate |
-| its time constant (ns) | 76 | 111 | 221 | 61 | 56 |
-| wake-up, model (ns) | 339 | 490 | 959 | 263 | 249 |
-| worst wake, high gain, transistors (ns) | 403 | 336 | 491 | 355 | 349 |
+| S21 high gain, sparam bench (dB) | 21.53 | 18.59 | 22.29 | 19.91 | 24.85 |
+| S21 high gain, whole chain in the model bench (dB) | 21.53 | 18.59 | 22.29 | 19.91 | 24.85 |
+| S21 high gain, model (dB) | 21.56 | 18.61 | 22.32 | 19.91 | 24.88 |
+| S21 low gain, whole chain (dB) | 10.13 | 7.43 | 11.76 | 7.95 | 13.01 |
+| S21 low gain, model (dB) | 10.08 | 7.39 | 11.71 | 7.88 | 12.92 |
+| s21_err_db, at most 0.5 dB (dB) | 0.051 | 0.042 | 0.046 | 0.073 | 0.092 |
+| NF high gain, transistors (dB) | 2.91 | 3.94 | 2.33 | 3.39 | 2.00 |
+| NF high gain, model (dB) | 2.93 | 4.05 | 2.46 | 3.39 | 1.90 |
+| D1, D2 and D3 tank centres, high gain (GHz) | 2.50, 2.75, 2.54 | 2.40, 2.63, 2.40 | 2.38, 2.64, 2.41 | 2.61, 2.86, 2.69 | 2.57, 2.89, 2.70 |
+| wake-up, model, high and low gain (ns) | 317, 320 | 415, 418 | 460, 504 | 244, 246 | 242, 247 |
+| worst wake, transistors, high and low gain (ns) | 401, 409 | 336, 338 | 487, 417 | 352, 357 | 346, 352 |
+| coupled wake-up, model, high and low gain (ns) | 455, 456 | 524, 528 | 632, 659 | 369, 369 | 376, 376 |
 
-The noise model agreed within 0.03 dB before the bond wires went in. It now differs by up to
-0.09 dB, because the bonds and straps sit in no block of the Friis split and are counted with the
-blocks they join. At tt, stage one's noise factor against its source is 1.56 dB, stage two's
-5.20 dB and stage three's 3.92 dB, and Lg's loss alone is 0.92 dB. D2 sits above the band on
+The noise model differs from the transistors by up to 0.14 dB, because the bonds and straps sit in
+no block of the Friis split and are counted with the blocks they join. D2 sits above the band on
 purpose, which keeps stage two's high-gain gain, and with it the gain step, lower at the corners
-where the tanks stage one shares with both ranges move (see the design notes). The wake-up model
-is rough, 26 to 29 % short at the fast corners and 95 % long at ss_cold. It charges the whole gain
-change of the reference step to the slowest node, and it treats a large-signal charge from 0 V as
-one exponential.
+where the tanks stage one shares with both ranges move (see the design notes). The tank centres
+are Magic's, and a copy without the MIM overlap puts each about 35 MHz higher (see Layout).
+
+The wake-up model follows each held node as it charges from 0 V at the current its circuit pushes
+into it, which the model bench reads at DC points with the node held, and ends with the node's
+small-signal constant near its operating point. It lies within 25 % of the transistors' worst wake
+at tt, ss_hot and ss_cold, and is about 30 % short at ff_hot and ff_cold, which `make wakemodel`
+(runs/wakemodel.md) records as failed and signoff/pending lists. At the fast corners VB1 overshoots
+above 1 V while the cascode leg's VCASM is still low, and its gate settles back through Rb1, which
+no held DC point shows. The coupled variant shifts VB1 by what the held-VCASH points give it. It
+comes within 3 to 9 % at the fast corners but is up to 58 % long at the slow ones, because VCASM
+runs ahead of VCASH through the hold gate, so it is printed and not judged. The power-up wake at
+ss_cold is set by VB3, which the supply ramp lifts to 1.01 V through Cc3 and which falls back with
+about 190 ns through its weak hold gate. The model starts from 0 V only, because no DC or AC run
+gives the ramp's state. The three forms tried are in the design notes.
 
 ### IIP3
 
@@ -181,30 +198,37 @@ target runs two equal tones at 2.440 and 2.441 GHz from 50 ohm into the mixer-in
 levels per range (-40 to -50 dBm per tone in high gain, -45 to -55 dBm in low gain) on the
 extracted leaves, and reads the tones by FFT over two whole 1 us beat periods. The recorded figure
 is the fit of slope-1 and slope-3 lines over the three levels. Figures in dBm per tone, from the
-model bench of the sign-off run of commit 2a55687 and the `make iip3` run of 2026-12-23, both on
-the design before the pads, bond wires and the re-centred step. `make iip3` takes about half an
-hour on 8 cores and was not run again. The model bench of commit 5167f38 gives -19.9, -18.1,
--21.2, -18.8 and -22.7 dBm in high gain and -20.2, -19.3, -22.1, -18.3 and -22.0 dBm in low gain
-at the five corners in the order of the table.
+model bench of the sign-off run of commit 5dfec5c and the `make iip3` run of 2026-12-24 on the same
+circuits (run in a clone of commit 012b408, whose circuits and two-tone benches are the same). It took
+about two and a half hours with three runs at a time beside the sign-off run.
 
 | range | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| high gain | model | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
-| high gain | two-tone | -19.07 | -17.38 * | -19.67 | -21.67 * | -23.89 |
-| high gain | model less two-tone | -1.05 | -0.33 | -1.02 | +1.50 | -0.05 |
-| low gain | model | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
-| low gain | two-tone | -21.45 | -19.90 | -22.21 | -20.32 | -23.64 |
-| low gain | model less two-tone | +0.16 | +0.20 | -0.19 | +0.55 | +0.26 |
+| high gain | model | -19.90 | -17.94 | -20.99 | -19.10 | -22.93 |
+| high gain | two-tone | -20.08 | -18.92 * | -20.26 | -21.86 * | -23.91 |
+| high gain | model less two-tone | +0.18 | +0.98 | -0.73 | +2.76 | +0.98 |
+| low gain | model | -20.39 | -19.33 | -22.09 | -18.56 | -22.22 |
+| low gain | two-tone | -20.77 | -19.77 | -22.20 | -19.21 | -22.60 |
+| low gain | model less two-tone | +0.38 | +0.44 | +0.11 | +0.65 | +0.38 |
 
-In high gain at ss_hot and ff_hot (marked *) the IM3 slope over the three levels is 2.32 and 2.25,
+In high gain at ss_hot and ff_hot (marked *) the IM3 slope over the three levels is 2.20 and 2.02,
 outside the 2.7 to 3.3 that the record accepts, so those two fits are marked failed in runs/iip3.csv
-and `make iip3` exits non-zero. At ff_hot a fifth-order product stays near -84 dBm at all three
-levels, and a probe at ss_hot (a copy of the deck, not kept) found such products at D1 already. We
-have not found their cause. Every other fit has a slope of 2.88 to 3.09, and every run passed its
-own checks.
+and `make iip3` exits non-zero. At both corners the two upper levels agree with each other (-17.5
+and -17.8 dBm at ss_hot, -19.9 and -20.9 dBm at ff_hot per level), and the IM3 of the lowest level
+sits 7 to 8 dB above the slope-3 line. A ladder of products at every odd order sets that floor. At
+ss_hot its fifth-order product reads -92.3, -92.9 and -95.5 dBm at -40, -45 and -50 dBm per tone,
+where a fifth-order term would fall by 50 dB. We probed a copy of the high-gain deck that also
+writes the held and switched nodes at ss_hot and ff_hot (-45 dBm per tone, not kept). No bias node
+holds the beat: VB1 to VB3, VCAS and VCASH carry at most 16 uV at 1 MHz and under 1 uV at its
+harmonics, and none moves by more than 1 uV between the two beat periods. The footer nodes S2 and
+S3 carry the stage currents' envelope (49 to 108 uV at 1 MHz) and nothing at its harmonics. The
+ladder is already at G1 (IM5 -86 dBc at ff_hot) and grows against the tone through stages one and
+two. Halving the step limit, and 100 times tighter tolerances, move it by under 0.8 dB. We have not
+found its cause, so the two fits stay failed in the record, and signoff/pending lists them. Every
+other fit has a slope of 2.85 to 2.95.
 
-The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -18.3 to
--22.1 dBm (commit 5167f38), so it is missed by 8.3 to 12.1 dB. Stage two's transconductance sets it. Stage one keeps
+The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -18.6 to
+-22.2 dBm (commit 5dfec5c), so it is missed by 8.6 to 12.2 dB. Stage two's transconductance sets it. Stage one keeps
 its full gain in both ranges, so D1 sees 23 times the incident wave at tt, and stage two's
 intercept of 0.64 V at D1 refers to 28 mV (-21 dBm) at the input. Reaching -10 dBm would need
 2.3 V at D1, beyond the supply. A step ahead of stage one would cost the noise figure that the

@@ -53,3 +53,11 @@ In the same `make holdtime` run the wakeup_hg and wakeup_lg benches at tt and ff
 20-minute limit after about 18 minutes in their first transient and were stopped in the power-up
 transient, so they gave no figures. runs/holdtime.md reads their long-sleep and warm wakes from the
 first transient alone and fails for it.
+
+On the machine of the sign-off run of commit 5dfec5c (8 cores of a 2 GHz AMD EPYC), with every
+core busy (eight sign-off runs and three two-tone runs at once), each wake-up run took 34 to 38
+minutes of wall time for both transients, and 26 minutes when fewer runs shared the machine, so the
+wake-up benches allow 60 minutes and the model bench 30.
+The whole `.ci/run` took 3938 s there, with three two-tone runs of `make iip3` beside it. The same
+sparam run at tt, timed as above while that run kept every core busy, took 22.6 s of user time
+against 7.5 s in the table.

@@ -2,7 +2,7 @@
 
 Dapwing is a 2.4 GHz low-noise amplifier for the front of a low-power radio that sleeps between
 packets. It is hard IP on SKY130, a drawn core of 0.108 mm2 with five off-chip coils. Three tuned
-stages give 21 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11.5 dB
+stages give 21.5 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11.4 dB
 for strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA
 even at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
 sleep. The input IIP3 at the typical corner is about -20 dBm in both ranges (model). These figures
@@ -93,15 +93,39 @@ value at the output. Three kinds of wake were simulated:
 
 | wake | state before EN rises | high gain (ns) | low gain (ns) |
 |---|---|---|---|
-| long sleep | held bias nodes leaked to 0 V | 336 to 403 | 338 to 417 |
-| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 491 | 337 to 410 |
-| warm | 2 us asleep | 27 to 39 | 30 to 144 |
+| long sleep | held bias nodes leaked to 0 V | 336 to 401 | 338 to 417 |
+| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 487 | 337 to 409 |
+| warm | 2 us asleep | 26 to 39 | 30 to 145 |
 
-The ranges run over the five corners of the sign-off run of commit 5167f38 on the extracted
+The ranges run over the five corners of the sign-off run of commit 5dfec5c on the extracted
 leaves. The slowest wake is the power-up wake at ss_cold in high gain, shown below from the same
 run. HG was held steady during every wake, and switching HG while awake has not been simulated.
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
+
+A warm wake is short only while the held nodes keep their charge, and they leak while the
+amplifier sleeps. The hold-time record (`make holdtime`, runs/holdtime.md, extracted leaves, on the
+design before the tank MIMs were re-centred) sleeps with the reference off for 10 ms at tt and at
+ff_hot, where leakage is largest, and then wakes from the held voltages after 0.15, 1 and 10 ms.
+Times are in ns:
+
+| sleep before EN rises | tt, high gain | tt, low gain | ff_hot, high gain | ff_hot, low gain |
+|---|---|---|---|---|
+| 2 us | 33 | 38 | 35 | 38 |
+| 0.15 ms | 43 | 47 | 43 | 45 |
+| 1 ms | 43 | 47 | 52 | 53 |
+| 10 ms | 44 | 48 | 116 | 116 |
+| long sleep, from 0 V | 403 | 410 | 355 | 358 |
+
+At ff_hot VB2 falls from 0.97 to 0.77 V and VB3 from 0.79 to 0.57 V over 10 ms, which is what
+lengthens that wake. A sleep much longer than 10 ms moves toward the long-sleep wake, which is
+still inside 1 us. The sleep runs read the held nodes at a gmin of 1e-15 S, because ngspice's
+default of 1e-12 S is near the hold gates' own leakage and moved VB2 by up to 59 mV at ff_hot.
+Cutting gmin tenfold again moves no held node by more than 0.07 mV. The 2 us and long-sleep rows
+come from the first transient of the wake-up testbenches in the same record, whose power-up
+transients ran out of time, so the record is marked failed for that reason.
+
+![Wake time against sleep time](wake_sleep.png)
 
 ## Board
 
@@ -174,53 +198,57 @@ maximum are over the five corners, with the corner named. The mismatch column gi
 20 fixed-seed samples of the kit's device mismatch at tt. The run column names where each figure
 comes from:
 
-- A is the sign-off run of commit 5167f38 (`signoff run signoff/dapwing.toml`), every testbench at
-  every corner with the mismatch samples.
-- B is the stage-current record (`make currents`), the power testbench at the five corners.
+- A is the sign-off run of commit 5dfec5c (`signoff run signoff/dapwing.toml` inside `.ci/run` on a
+  clean clone), every testbench at every corner with the mismatch samples.
+- B is the stage-current record (`make currents`), the power testbench at the five corners, run on
+  commit 5167f38 with the previous tank MIMs, which carry no DC.
 - C is the mismatch record (`make mismatch`), the sparam testbench at ff, 1.98 V, -40 C with res
-  and cap high over 20 samples.
-- D is the two-tone record of 2026-12-23 (`make iip3`, runs/iip3.csv), extracted leaves, on the
-  design before the bond wires, the tank VDD pads and the re-centred gain step (commit 2a55687).
-  It has not been run on the present design.
+  and cap high over 20 samples, run on commit 5167f38 with the previous tank MIMs.
+- D is the two-tone record of 2026-12-24 (`make iip3`, runs/iip3.csv), extracted leaves, on the
+  circuits of run A.
 - E is the model testbench of run A, the model fitted from block runs on the extracted leaves.
 
 | figure | min | typ | max | unit | mismatch at tt | run |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, high gain | 18.62 (ss_hot) | 21.23 | 24.28 (ff_cold) | dB | 20.22 to 22.02 | A |
-| S21 at 2.44 GHz, low gain | 7.37 (ff_hot) | 9.75 | 12.45 (ff_cold) | dB | 8.55 to 10.4 | A |
-| gain step, high gain less low gain | 10.62 (ss_cold) | 11.48 | 11.84 (ff_hot) | dB | 11.00 to 12.27 | A |
-| tone gain into the mixer input, high gain | 18.74 (ss_hot) | 21.94 | 25.47 (ff_cold) | dB | | A |
-| tone gain into the mixer input, low gain | 7.54 (ss_hot) | 10.5 | 13.6 (ff_cold) | dB | | A |
-| noise figure at 2.44 GHz, high gain | 2.02 (ff_cold) | 2.94 | 3.94 (ss_hot) | dB | | A |
-| largest S11 over 2.40 to 2.48 GHz, high gain | -19.1 (ss_cold) | -17.0 | -11.5 (ff_cold) | dB | -17.4 to -16.0 | A |
-| largest S11 over 2.40 to 2.48 GHz, low gain | -26.0 (ss_cold) | -18.9 | -13.5 (ff_cold) | dB | -19.0 to -18.1 | A |
-| largest S22 over 2.40 to 2.48 GHz, high gain | -17.2 (ss_hot) | -12.5 | -5.3 (ff_hot) | dB | -12.9 to -12.0 | A |
-| largest S22 over 2.40 to 2.48 GHz, low gain | -17.4 (ss_cold) | -8.1 | -3.9 (ff_cold) | dB | -8.2 to -7.9 | A |
-| smallest K over 0.1 to 10 GHz, high gain | 2.96 (ff_cold) | 5.10 | 7.29 (ss_hot) | | 4.79 to 5.54 | A |
-| smallest K over 0.1 to 10 GHz, low gain | 9.32 (ss_hot) | 14.4 | 16.0 (ff_hot) | | 13.4 to 15.4 | A |
+| S21 at 2.44 GHz, high gain | 18.59 (ss_hot) | 21.53 | 24.85 (ff_cold) | dB | 20.66 to 22.32 | A |
+| S21 at 2.44 GHz, low gain | 7.43 (ss_hot) | 10.13 | 13.01 (ff_cold) | dB | 8.91 to 10.82 | A |
+| gain step, high gain less low gain | 10.54 (ss_cold) | 11.41 | 11.96 (ff_hot) | dB | 10.94 to 12.21 | A |
+| tone gain into the mixer input, high gain | 18.45 (ss_hot) | 21.97 | 25.71 (ff_cold) | dB |  | A |
+| tone gain into the mixer input, low gain | 7.22 (ss_hot) | 10.72 | 14.05 (ff_cold) | dB |  | A |
+| noise figure at 2.44 GHz, high gain | 2.00 (ff_cold) | 2.91 | 3.94 (ss_hot) | dB |  | A |
+| largest S11 over 2.40 to 2.48 GHz, high gain | -19.4 (ss_hot, ss_cold) | -18.0 | -12.0 (ff_cold) | dB | -18.7 to -16.7 | A |
+| largest S11 over 2.40 to 2.48 GHz, low gain | -26.4 (ss_cold) | -19.5 | -13.8 (ff_cold) | dB | -19.7 to -18.6 | A |
+| largest S22 over 2.40 to 2.48 GHz, high gain | -16.4 (tt) | -16.4 | -6.4 (ff_hot) | dB | -17.1 to -15.6 | A |
+| largest S22 over 2.40 to 2.48 GHz, low gain | -17.3 (ss_cold) | -9.7 | -4.5 (ff_cold) | dB | -9.9 to -9.5 | A |
+| smallest K over 0.1 to 10 GHz, high gain | 3.11 (ff_cold) | 5.38 | 7.68 (ss_hot) |  | 5.06 to 5.78 | A |
+| smallest K over 0.1 to 10 GHz, low gain | 7.89 (ss_hot) | 12.17 | 16.24 (ff_hot) |  | 11.39 to 12.99 | A |
 | largest \|Delta\| over 0.1 to 10 GHz, either range | 0.991 (ff_cold) | 0.992 | 0.992 (ss_hot) | | 0.992 | A |
-| ring-down 300 ns after a kick, smallest of D1 to D3 and both ranges | 61.7 (ff_cold) | 62.6 | 63.4 (ss_hot) | dB | | A |
-| wake-up, worst of three wakes, high gain | 336 (ss_hot) | 403 | 491 (ss_cold) | ns | | A |
-| wake-up, worst of three wakes, low gain | 338 (ss_hot) | 410 | 417 (ss_cold) | ns | | A |
+| ring-down 300 ns after a kick, smallest of D1 to D3 and both ranges | 61.8 (ff_cold) | 62.7 | 63.4 (ss_hot) | dB |  | A |
+| wake-up, worst of three wakes, high gain | 336 (ss_hot) | 401 | 487 (ss_cold) | ns |  | A |
+| wake-up, worst of three wakes, low gain | 338 (ss_hot) | 409 | 417 (ss_cold) | ns |  | A |
 | power awake, high gain, reference included | 6.65 (ss_cold) | 8.57 | 10.6 (ff_hot, ff_cold) | mW | 7.66 to 9.40 | B, mismatch A |
 | current asleep, reference off, HG low | | | 0.080 (ff_hot) | uA | | A |
 | current asleep, reference off, HG high | | | 0.077 (ff_hot) | uA | | A |
-| IIP3 per tone, high gain, model | -22.7 (ff_cold) | -19.9 | -18.1 (ss_hot) | dBm | | E |
-| IIP3 per tone, low gain, model | -22.1 (ss_cold) | -20.2 | -18.3 (ff_hot) | dBm | | E |
-| IIP3 per tone, high gain, two-tone, earlier design | -23.9 (ff_cold) | -19.1 | -17.4 (ss_hot, see below) | dBm | | D |
-| IIP3 per tone, low gain, two-tone, earlier design | -23.6 (ff_cold) | -21.5 | -19.9 (ss_hot) | dBm | | D |
-| S21 of the model less the transistors, larger of both ranges | 0.030 (ss_hot) | 0.050 | 0.097 (ff_cold) | dB | | E |
+| IIP3 per tone, high gain, model | -22.9 (ff_cold) | -19.9 | -17.9 (ss_hot) | dBm |  | E |
+| IIP3 per tone, low gain, model | -22.2 (ff_cold) | -20.4 | -18.6 (ff_hot) | dBm |  | E |
+| IIP3 per tone, high gain, two-tone | -23.9 (ff_cold) | -20.1 | -18.9 (ss_hot, see below) | dBm | | D |
+| IIP3 per tone, low gain, two-tone | -22.6 (ff_cold) | -20.8 | -19.2 (ff_hot) | dBm | | D |
+| S21 of the model less the transistors, larger of both ranges | 0.042 (ss_hot) | 0.051 | 0.092 (ff_cold) | dB |  | E |
 
 The asleep current was simulated only at ff_hot, the leakiest corner, so only its maximum is given.
 Noise figure was simulated in high gain only. At ff, 1.98 V, -40 C with res and cap high, where the
 gain step is smallest, mismatch spreads the step from 9.40 to 10.79 dB over 20 samples (run C).
-S22 reaches -5.3 dB in high gain and -3.9 dB in low gain at the fast corners, which is worth a look
+On the present tank MIMs the same samples, run once and not kept as a record, spread it from 9.15 to
+10.54 dB. S22 reaches -6.4 dB in high gain and -4.5 dB in low gain at the fast corners, which is worth a look
 if the stage after Dapwing is sensitive to its source match. The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
 
 The five corner crossings were also run on every testbench, with the kit's resistors and capacitors
 set against the transistors, and recorded in the corner crossings record (`make crossings`,
-runs/crossings.md, extracted leaves, the design of run A). Every row of the specification and the
-ring-down row are met there, and a few figures go beyond the five-corner ranges above:
+runs/crossings.md, extracted leaves, commit 5167f38 with the previous tank MIMs). Every row of the
+specification and the ring-down row are met there, and a few figures go beyond the five-corner
+ranges above. On the present tank MIMs only the sparam testbench was run at the crossings (not kept
+as a record): the smallest gain step is 9.63 dB, the lowest S21 18.65 dB and the smallest K 2.83,
+at the same crossings as in the table.
 
 | figure | at the crossings | crossing |
 |---|---|---|
@@ -234,30 +262,32 @@ ring-down row are met there, and a few figures go beyond the five-corner ranges 
 
 The IIP3 is set by stage two's transconductance in both ranges, because stage one keeps its full
 gain ahead of the gain switch and D1 sees about 23 times the incident wave. In low gain the model
-of run A gives -18.3 to -22.1 dBm, about 10 dB short of the -10 dBm that the specification sets as
-a stretch goal. The two-tone record (D) and the model column below belong to the earlier design of
-commit 2a55687, before the bond wires and the re-centred step, and have not been rerun. The two-tone levels were -40 to -50 dBm per tone in high
-gain and -45 to -55 dBm in low gain, and the figure is the fit of slope-1 and slope-3 lines over
-them. In high gain at ss_hot and ff_hot the IM3 slope over those levels is only 2.32 and 2.25,
-because a fifth-order product barely changes with level, so run D marks those two fits failed.
-They are given here for what they are.
+of run A gives -18.6 to -22.2 dBm, about 10 dB short of the -10 dBm that the specification sets as
+a stretch goal. The two-tone levels were -40 to -50 dBm per tone in high gain and -45 to -55 dBm in
+low gain, and the figure is the fit of slope-1 and slope-3 lines over them. In high gain at ss_hot
+and ff_hot the IM3 slope over those levels is only 2.20 and 2.02, because a ladder of odd-order
+products, present from the input on, sets a floor under the lowest level's IM3 and barely changes
+with level. Its cause is not known, so run D marks those two fits failed. Read one level at a
+time, the two upper levels give -17.5 and -17.8 dBm at ss_hot and -19.9 and -20.9 dBm at ff_hot.
 
 | range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| high gain | two-tone (D) | -19.07 | -17.38 (slope 2.32) | -19.67 | -21.67 (slope 2.25) | -23.89 |
-| high gain | model, commit 2a55687 | -20.12 | -17.71 | -20.68 | -20.16 | -23.94 |
-| high gain | model less two-tone | -1.05 | -0.33 | -1.02 | +1.50 | -0.05 |
-| low gain | two-tone (D) | -21.45 | -19.90 | -22.21 | -20.32 | -23.64 |
-| low gain | model, commit 2a55687 | -21.29 | -19.70 | -22.40 | -19.77 | -23.38 |
-| low gain | model less two-tone | +0.16 | +0.20 | -0.19 | +0.55 | +0.26 |
+| high gain | two-tone (D) | -20.08 | -18.92 (slope 2.20) | -20.26 | -21.86 (slope 2.02) | -23.91 |
+| high gain | model (E) | -19.90 | -17.94 | -20.99 | -19.10 | -22.93 |
+| high gain | model less two-tone | +0.18 | +0.98 | -0.73 | +2.76 | +0.98 |
+| low gain | two-tone (D) | -20.77 | -19.77 | -22.20 | -19.21 | -22.60 |
+| low gain | model (E) | -20.39 | -19.33 | -22.09 | -18.56 | -22.22 |
+| low gain | model less two-tone | +0.38 | +0.44 | +0.11 | +0.65 | +0.38 |
 
 The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
 gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
 available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
-third-order term. Its S21 at 2.44 GHz lies within 0.03 to 0.10 dB of the transistors at every corner
-in both ranges, and its noise figure within 0.09 dB. Its wake-up figure is a rough guide only, 249
-to 959 ns (E) against 336 to 491 ns on the transistors (A). The model leaves out the drains' own
-nonlinearity, which is why its high-gain IIP3 differs from the two-tone figure by up to 1.5 dB. A
+third-order term. Its S21 at 2.44 GHz lies within 0.04 to 0.10 dB of the transistors at every corner
+in both ranges, and its noise figure within 0.14 dB. Its wake-up figure, each held node charged by
+its own current, follows the transistors within 25 % at tt, ss_hot and ss_cold and is about 30 %
+short at ff_hot and ff_cold (242 to 504 ns in E against 336 to 487 ns in A, runs/wakemodel.md).
+The model leaves out the drains' own nonlinearity, which is why its high-gain IIP3 differs from the
+two-tone figure by up to 1 dB where the fit holds. A
 system model can use its stage gains and intercepts, which the model testbench prints at each
 corner.
 
@@ -289,11 +319,11 @@ formula, listed in the README's Layout section), because the extraction has none
 ![Layout of the core](lna_core.png)
 
 The core's own sign-off configuration (`signoff run signoff/lna_core.toml`) was run on the drawn
-core of run A and passed: DRC in Magic and KLayout and LVS for the six leaves and the core, and S21
-in high gain on the flat extraction of the whole core, 21.1 dB at tt, 18.1 dB at ss_hot and 24.6 dB
-at ff_cold. That is within 0.5 dB of the leaf-by-leaf figures above. The flat extraction joins the
-VDD pins and the ground pins with ideal metal, so it gives K of 1.56 and S11 of -9.5 dB in high
-gain at ff_cold, against 2.96 and -11.5 dB with the straps.
+core of run A in the same CI run and passed: DRC in Magic and KLayout and LVS for the six leaves and
+the core, the LEF check, and S21 in high gain on the flat extraction of the whole core, 21.3 dB at
+tt, 18.0 dB at ss_hot and 25.1 dB at ff_cold. That is within 0.6 dB of the leaf-by-leaf figures
+above. The flat extraction joins the VDD pins and the ground pins with ideal metal, so it gives K
+of 1.63 and S11 of -9.8 dB in high gain at ff_cold, against 3.11 and -12.0 dB with the straps.
 
 The kit's antenna rules, run on the core by `make antenna` through Magic's antenna check, find no
 violation. Density rules were not run. `make layout` writes the core's abstract,

@@ -286,6 +286,11 @@ its check at 1e-16 S, with the default beside them in the record. The wake decks
 because the up to 60 mV that it adds over 10 ms at ff_hot comes to about 12 uV over a 2 us
 wake.
 
+**Wake-up benches timed out in a full sign-off.** On a slower machine, with every core busy, one
+wake-up run needed 18 to 30 minutes for its first transient alone, so every wake-up run of two
+sign-off runs stopped at the bench's 20-minute limit and the wake rows gave no value. The wake-up
+benches now allow 60 minutes and the model bench 30 (doc/bench-times.md).
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
