@@ -422,10 +422,10 @@ one that ends less than 320 ns after it, fails.
 |---|---|
 | xschem/ | the six leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_bias, lna_pdn) |
 | spice/ | lna_core (the cells wired, with the inter-cell wire loads and the on-die straps), dapwing_lna (the core, its bond wires with their coupling, and its coils, with the board ground GND for Ls), the coil model |
-| layout/ | the Magic script that draws the core, and the script that draws its picture |
+| layout/ | the Magic script that draws the core, the antenna and LEF scripts, and the script that draws its picture |
 | benches/ | the ngspice decks and the board around the IP |
 | dapwing/ | measurement code, the model (model.py) and its bench (modelbench.py) |
 | tests/ | tests of the measurement code, with their decks in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| runs/ | the records of the runs outside CI, and the crossing corners' configuration |
+| runs/ | the records of the runs outside CI, and the configurations of the crossing corners, the returns, the MIM overlap, the hold time and the two tones |
 | doc/ | the datasheet and its plots, design notes, the design review table, bench run times and the layout picture |
