@@ -38,24 +38,15 @@ def held_voltages(path, sleeps=SLEEPS):
     time = plot.real("time")
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time is not increasing")
-    enable = plot.real("v(en)")
 
-    # EN falls exactly once, at half its swing
-    low, high = float(np.min(enable)), float(np.max(enable))
-    if high - low < 0.1:
-        raise MeasurementError(f"{path}: v(en) does not switch")
-    threshold = 0.5 * (low + high)
-    above = enable >= threshold
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    # EN falls exactly once
+    rises, falls = wakeup.enable_edges(path, time, plot.real("v(en)"))
     if falls.size != 1 or rises.size != 0:
         raise MeasurementError(
             f"{path}: EN must fall once and never rise, it falls {falls.size} and rises "
             f"{rises.size} times"
         )
-    index = falls[0]
-    fraction = (threshold - enable[index]) / (enable[index + 1] - enable[index])
-    edge = time[index] + fraction * (time[index + 1] - time[index])
+    edge = float(falls[0])
     if edge - AWAKE_LEAD < time[0]:
         raise MeasurementError(f"{path}: EN falls before the run has been awake")
     if edge + max(sleeps) > time[-1]:

@@ -85,20 +85,22 @@ def _mean(times, values, start, stop, path, what):
     return float(np.mean(values[inside]))
 
 
+def enable_edges(path, time, enable):
+    """Rising and falling EN edges at half its swing."""
+    low, high = float(np.min(enable)), float(np.max(enable))
+    if high - low < 0.1:
+        raise MeasurementError(f"{path}: v(en) does not switch")
+    threshold = 0.5 * (low + high)
+    return (_crossings(time, enable, threshold, True),
+            _crossings(time, enable, threshold, False))
+
+
 def wakes_in_file(path, tone=2.44e9):
     plot = find_plot(path, ("time", "v(en)", "v(emf)", "v(rfout)"))
     time = plot.real("time")
     if np.any(np.diff(time) < 0):
         raise MeasurementError(f"{path}: time is not monotonic")
-    enable = plot.real("v(en)")
-
-    # EN edges at half its swing
-    low, high = float(np.min(enable)), float(np.max(enable))
-    if high - low < 0.1:
-        raise MeasurementError(f"{path}: v(en) does not switch")
-    threshold = 0.5 * (low + high)
-    rising = _crossings(time, enable, threshold, True)
-    falling = _crossings(time, enable, threshold, False)
+    rising, falling = enable_edges(path, time, plot.real("v(en)"))
     if rising.size == 0:
         raise MeasurementError(f"{path}: v(en) never rises")
 
