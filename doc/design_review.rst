@@ -340,6 +340,68 @@ landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its mino
        the copy differs from Magic's extraction by -0.34 dB of S21 at tt, up to +1.9 dB of S11 and
        at most 0.05 dB of NF. The sign-off rows stay on Magic's extraction (README, Results).
 
+Fourth review
+-------------
+
+The fourth review read the plans for the linear range, range switching and the output match
+against the built design. Rows 19 to 21 carry its finding numbers, and n1 to n3 are its minor
+findings. None of that work is built yet, so each row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 20 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - 19
+     - The linear range's cut binds at two opposite crossings (IIP3 at ff, 1.98 V, -40 C with res
+       and cap high, the S21 floor at ss, 1.62 V, -40 C with res and cap low), and the resistor
+       corner works against both.
+     - serious
+     - The cut is to be chosen from the model's per-stage intercepts at both crossings, with a PMOS
+       whose on-resistance is a fair part of the shunt.
+     - The model bench in the linear range and ``make crossings``, once the linear range is built.
+     - Open. The linear range is not built yet.
+   * - 20
+     - An awake range edge has no sleep floor, so the wake's rules refuse it or pass a switch that
+       does nothing.
+     - serious
+     - A switching measurement of its own, which needs the corner's own step between the two states.
+     - Its tests and the switching benches, once built.
+     - Open. Not built yet.
+   * - 21
+     - A switching bench built like the wake deck breaks the run-time budget.
+     - serious
+     - Each awake edge is its own short deck started from the old state's operating point.
+     - The switching benches and doc/bench-times.md, once built.
+     - Open. Not built yet.
+   * - n1
+     - A -40 dBm tone never tests the step down from an overdriven high gain, and a change of HG in
+       sleep adds VB2's settling to the warm wake.
+     - minor
+     - One edge runs with a -25 dBm tone, and two wakes follow a change of HG in sleep.
+     - The switching benches and their make target, once built.
+     - Open. Not built yet.
+   * - n2
+     - S22 of -10 dB cannot be reached by re-centring D3 alone.
+     - minor
+     - D3's loaded Q must fall by 20 to 30 %, or the L-section's Q.
+     - The S22 rows at every corner, once built.
+     - Open. The sign-off run of commit 5dfec5c gives S22 of -6.4 and -4.7 dB at ff_hot and -7.4 and
+       -4.5 dB at ff_cold (high and low gain), with the tanks re-centred on the extraction less the
+       MIM overlap.
+   * - n3
+     - NF at ss_hot leaves 0.06 dB to the plan's 4.0 dB, and a shunt resistor on the D1 side would
+       load D1 through the off PMOS.
+     - minor
+     - The PMOS's drain goes on D1, and its off capacitance is absorbed by re-centring Ct11.
+     - The noise bench at ss_hot, once lna_lin_switch is built.
+     - Open. NF at ss_hot is 3.94 dB in the sign-off run of commit 5dfec5c.
+
 Project cases
 -------------
 
