@@ -646,8 +646,8 @@ proc draw_lna_bias {} {stage1_bias::bias}
 
 # tuning values
 set ct21_side 17.85
-set ct31_side 7.36
-set cout1_side 13.0
+set rq3_length 9.7
+set cout1_side 14.5
 set cc21_side 16.0
 set cc31_side 22.0
 
@@ -798,7 +798,7 @@ proc draw_lna_stage2 {} {
 }
 
 proc draw_lna_stage3 {} {
-    global ct31_side cout1_side cc31_side
+    global rq3_length cout1_side cc31_side
     load lna_stage3 -silent
     set top 31.0
     lassign [s23_amplifier 3 $cc31_side 2.5 16 $top] mx my vx
@@ -808,20 +808,26 @@ proc draw_lna_stage3 {} {
     stack 2 4 [expr {$vx + 0.5}] [expr {$my - 2.6}] [expr {$vx + 3.0}] [expr {$my - 0.08}] 0.07
     rect metal4 [expr {$vx + 0.5}] 0 [expr {$vx + 3.0}] [expr {$my - 0.08}]
 
-    # tank MIM and output MIM, top plates on the bus
-    set tx0 [expr {$vx + 4.4}]
-    lassign [place cap_mim_m3_1 xct31 $tx0 2.6 w $ct31_side l $ct31_side m 1] tx ty
-    set ox0 [expr {$tx0 + $ct31_side + 1.86 + 1.6}]
+    # de-Q resistor standing on the bus, VDD end at the top
+    lassign [place res_high_po_1p41 xrq3 [expr {$vx + 4.4}] 1.0 l $rq3_length m 1 viagl 100] qx qy
+    set inner [expr {($rq3_length - 0.16) / 2.0 + 0.025}]
+    set outer [expr {$inner + 2.105}]
+    stack 1 4 [expr {$qx - 0.655}] [expr {$qy - $outer}] [expr {$qx + 0.655}] [expr {$qy - $inner}] 0.07
+    rect metal4 [expr {$vx + 0.5}] 0 [expr {$qx + 0.655}] [expr {$qy - $inner}]
+    stack 1 3 [expr {$qx - 0.655}] [expr {$qy + $inner}] [expr {$qx + 0.655}] [expr {$qy + $outer}] 0.07
+    rect metal3 [expr {$qx - 0.655}] [expr {$qy + $inner}] [expr {$qx + 0.655}] $top
+    rect metal3 [expr {$qx - 0.655}] [expr {$qy + $outer + 1.0}] [expr {$qx + 2.6}] $top
+    pin VDD metal3 [expr {$qx - 0.655}] [expr {$top - 2.0}] [expr {$qx + 2.6}] $top
+
+    # resistor ring to VSS
+    rect metal1 [expr {$vx + 0.1}] [expr {$qy + 2.0}] [expr {$qx - 1.2}] [expr {$qy + 3.0}]
+
+    # output MIM, top plate on the bus
+    set ox0 [expr {$qx + 2.6 + 1.5}]
     lassign [place cap_mim_m3_1 xcout1 $ox0 2.6 w $cout1_side l $cout1_side m 1] ox oy
-    set tplate [expr {$tx + $ct31_side / 2.0 - 0.925}]
     set oplate [expr {$ox + $cout1_side / 2.0 - 0.925}]
-    rect metal4 [expr {$tx0 + 0.6}] 0 [expr {$tplate - 0.4}] 3.4
     rect metal4 [expr {$ox0 + 0.6}] 0 [expr {$oplate - 0.4}] 3.4
     pin D3 metal4 [expr {$vx + 0.5}] 0 [expr {$oplate - 0.4}] 2.2
-
-    # VDD on the tank MIM's bottom plate
-    rect metal3 [expr {$tx0 + 0.6}] [expr {$ty + $ct31_side / 2.0}] [expr {$tplate - 0.4}] $top
-    pin VDD metal3 [expr {$tx0 + 0.6}] [expr {$top - 2.0}] [expr {$tplate - 0.4}] $top
 
     # RFOUT from the output MIM's bottom plate at the right edge
     set right [expr {$ox + $cout1_side / 2.0 + 0.93}]
@@ -1293,7 +1299,7 @@ namespace eval core {
         rect metal3 $strap 0 [expr {$strap + 6}] [expr {$y2 + 6}]
 
         # Stage three's strap is metal5 over M3, clear of the D3 metal, and meets the VDD metal
-        # above Ct31, whose top plate rises with its side.
+        # above the de-Q resistor.
         lassign [at lna_stage3 VDD] x1 y1 x2 y2
         set strap [expr {[at lna_stage3 D3 x1] - 10}]
         stack 3 5 $x1 [expr {$y1 - 8}] $x2 [expr {$y1 - 1}]

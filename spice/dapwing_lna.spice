@@ -19,7 +19,7 @@ xlg RFIN G1_BOND lna_coil l=5.9n bond={lbond}
 xls S1_BOND GND lna_coil l=0.95n bond={lbond}
 xl1 D1_BOND VDD1_BOND lna_coil l=7.0n bond={2*lbond}
 xl2 D2_BOND VDD2_BOND lna_coil l=4.0n bond={2*lbond}
-xl3 D3_BOND VDD3_BOND lna_coil l=8.3n bond={2*lbond}
+xl3 D3_BOND VDD3_BOND lna_coil l=10.0n bond={2*lbond}
 
 * left edge, top to bottom
 lb_vssi VSSI VSSI_WIRE {lvss}

@@ -39,11 +39,12 @@ C {lab_pin.sym} 520 30 0 0 {name=l7 lab=S3}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=GATE}
 C {lab_pin.sym} 520 0 0 0 {name=l9 lab=VSS}
 T {gm for 1.2 mA} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Ct31 model=cap_mim_m3_1 W=7.36 L=7.36 MF=1 spiceprefix=X}
-C {lab_pin.sym} 750 -30 0 0 {name=l10 lab=D3}
-C {lab_pin.sym} 750 30 0 0 {name=l11 lab=VDD}
-T {tunes L3 with Cout} 790 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=Cout1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 750 0 0 0 {name=Rq3 W=1.41 L=9.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 750 -30 0 0 {name=l10 lab=VDD}
+C {lab_pin.sym} 750 30 0 0 {name=l11 lab=D3}
+C {lab_pin.sym} 730 0 0 0 {name=l14 lab=VSS}
+T {de-Q, about 2.5 kohm, widens the match} 790 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=Cout1 model=cap_mim_m3_1 W=14.5 L=14.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l12 lab=D3}
 C {lab_pin.sym} 1000 30 0 0 {name=l13 lab=RFOUT}
 T {series arm of the output L-match} 1040 40 0 0 0.2 0.2 {}
