@@ -29,6 +29,46 @@ lower stage-two current supplies about 4 dB of the step.
 **S22 of -7.7 dB after adding Ct3.** The drain tuning cap of stage three went in without retuning L3.
 L3 was retuned to 8.3 nH.
 
+**S22 above -10 dB at the fast corners and in low gain.** On the extracted leaves (`signoff sim
+signoff/dapwing.toml sparam --corner ... --samples 0`, commit 7271845) the largest S22 over 2.40 to
+2.48 GHz read -6.4 and -4.7 dB at ff_hot and -7.4 and -4.5 dB at ff_cold (high and low gain), and
+-9.7 dB in low gain at tt. The model bench's D3 fit in high gain put D3 at 2.54, 2.40, 2.69 and
+2.70 GHz at tt, ss_hot, ff_hot and ff_cold, with 475, 514, 435 and 438 fF and R_p of 461, 402, 533
+and 522 ohm, a loaded Q of 3.1 to 3.9. Three things add up here. Most of D3's capacitance is MIM:
+Cout (13 um, seen through the 50 ohm load as about 0.33 pF) and Ct31 (about 0.12 pF). The MIM corner
+moves the area capacitance by 11 %, so D3 moves by about 6 %, and the crossings with cap low
+(ss, 1.62 V and -40 C, and tt) read like ff whatever the process. The L-section's own Q is 3.8, which
+leaves little bandwidth for that move. Stage two's state also reaches D3 through M4's Cgd. With
+the D2 tank at high impedance in high gain, the Miller term adds roughly 25 to 55 fF at D3 and, because D2
+sits above the band and looks inductive there, a negative conductance that raises D3's resistance.
+The shunt across D2 in low gain removes both, so low gain sits higher and is the worse range at the
+fast corners. (These capacitances and conductances come from a scratch de-embedding of the sparam runs
+through the nominal element models, not kept.)
+
+The fix takes Ct31 out, raises L3 from 8.3 to 10 nH, adds Rq3 (9.7 um of 1.41 um res_high_po,
+about 2.5 kohm) from D3 to the tank's VDD and grows Cout from 13 to 14.5 um. Without Ct31 the tank
+stores less energy for the same match, and the larger coil has proportionally less loss, so Rq3
+brings R_p back down to what the match needs. The loaded Q of the D3 fit falls to 1.6 to 2.0 (D3 at
+2.45, 2.32, 2.58 and 2.59 GHz at tt, ss_hot, ff_hot and ff_cold, model bench on the new leaves).
+On the extracted leaves every locked corner meets -10 dB in both ranges (the worst is -10.55 dB, low
+gain at ff_cold) and S21 at ss_hot is 17.92 dB. The crossing ff, 1.98 V and -40 C with res and cap
+high is still at -9.29 dB in high gain, where the Miller conductance is largest (R_p high and the
+port at 76 + j37 ohm mid-band). We tried three ways to close it, on copies of the sparam runs'
+netlists with stage three edited by hand (the other leaves extracted, not kept):
+
+| try | S21 at ss_hot | worst locked corner | ff, 1.98 V, -40 C, res and cap high |
+|---|---|---|---|
+| Ct31 out, L3 10 to 12 nH, no de-Q | 19.1 to 19.4 dB | -4.1 to -8.2 dB | not run |
+| Rq3 of 2 to 4.9 kohm, L3 9.5 to 12.5 nH, Cout 13 to 15 um (kept: 2.5 kohm, 10 nH, 14.5 um) | 17.6 to 18.9 dB | -6.5 to -11.0 dB | -7.0 to -12.0 dB |
+| lower Q: Rq3 of 2 kohm, L3 9.5 nH, Cout 15 um, and the same with an 8 um MIM from RFOUT to VSS | 17.44 and 17.85 dB | -11.1 and -11.1 dB | -9.8 and -9.5 dB |
+| a cascode of 16 x 2.5 um on M4, gate on VDD | 16.31 dB | -8.6 dB | -10.2 dB (low gain -9.1 dB) |
+
+Most of the second try's grid ran only ss_hot, ss_cold and ff_cold of the locked corners, with the
+crossings with res and cap high and tt with res and cap low. Every size that pulls the crossing under
+-10 dB pushes low gain at a cap-low corner (ff_cold, or tt with res and cap low) above it, or takes
+S21 at ss_hot under 17.5 dB. The shunt MIM also cut K in low gain at ss_hot from 26 to 7, and
+the cascode lost 1.6 dB of S21 without making the ranges agree, so neither was kept.
+
 ## Bias and power-down
 
 **Mirror legs drawn at exact width ratios gave M3 1.05 mA and M4 1.77 mA.** The legs are 0.5 to 2 um
@@ -419,3 +459,11 @@ one's gain and so failed the noise-figure row too (7.11 dB at ss_hot). The fault
 16.85 um in place of 6.85 um. On the sparam and noise benches at the five corners, only the S21 row
 fails (10.09 dB at ss_hot), NF at ss_hot stays at 3.91 dB, and LVS of lna_stage3 and lna_core still
 matches.
+
+**The D3 fault went uncaught with the de-Q resistor in.** With Ct31 gone the fault first slipped
+L3 to 30 nH in place of 10 nH. Rq3 keeps D3 loaded even off tune, so S21 in high gain fell only to
+15.08 dB at ss_hot (sparam bench at ss_hot and ff_hot on a patched copy, extracted leaves). The
+fault now enters L3 as 100n. On the sparam bench at the five corners S21 falls to 13.42 dB at
+ss_hot and 14.16 dB at ff_hot, and the gain step, S11, K and Delta rows are still met. The
+ls_return fault now takes K in high gain under 1 at ss_cold (0.99) and ff_cold (0.46) only, and at
+1.01 and 1.03 at tt and ff_hot.
