@@ -1,5 +1,5 @@
 # Dapwing builds and runs
-CELLS := lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_bias lna_pdn
+CELLS := lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_lin_switch lna_bias lna_pdn
 BENCHES := sparam noise wakeup_hg wakeup_lg standby power kick
 PYTHON ?= python3
 JOBS ?= 6
@@ -117,7 +117,7 @@ $(VSS_COIL)/dapwing_lna.spice: spice/dapwing_lna.spice
 	mkdir -p $(@D)
 	sed -e '/^\.subckt dapwing_lna /s/$$/ SUPPLY/' \
 	  -e 's/^xl1 D1_BOND VDD1_BOND lna_coil l=7.0n bond={2\*lbond}$$/xl1 D1_BOND SUPPLY lna_coil l=7.0n bond={lbond}/' $< > $@
-	grep -q '^\.subckt dapwing_lna .* GND SUPPLY$$' $@ && grep -q '^xl1 D1_BOND SUPPLY ' $@
+	grep -q '^\.subckt dapwing_lna .* GND LIN SUPPLY$$' $@ && grep -q '^xl1 D1_BOND SUPPLY ' $@
 
 $(VSS_COIL)/board.spice: benches/board.spice
 	mkdir -p $(@D)
@@ -127,7 +127,7 @@ $(VSS_COIL)/board.spice: benches/board.spice
 $(VSS_COIL)/%.sp: benches/%.sp
 	mkdir -p $(@D)
 	sed -e 's|^\.include benches/board\.spice$$|.include $(VSS_COIL)/board.spice|' \
-	  -e 's/^\(xdut .* vdd 0\) dapwing_lna$$/\1 supply dapwing_lna/' $< > $@
+	  -e 's/^\(xdut .* vdd 0 lin\) dapwing_lna$$/\1 supply dapwing_lna/' $< > $@
 	grep -q '^\.include $(VSS_COIL)/board\.spice$$' $@ && grep -q ' supply dapwing_lna$$' $@
 
 VSS_DECKS := $(addprefix $(VSS_COIL)/,dapwing_lna.spice board.spice sparam.sp kick.sp)

@@ -14,8 +14,9 @@
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
+vlin lin_in 0 0
 viref_on iref_on 0 1
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
+xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
 * two equal tones from 50 ohm
 vtone1 emf tone 0 sin(0 {tone_amplitude} 2.440g)

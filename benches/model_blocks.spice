@@ -6,10 +6,11 @@
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
+vlin lin_in 0 0
 viref_on iref_on 0 1
 
 * dapwing_lna with G1, the three drains and the held nodes brought out
-xdut rfin rfout en hg iref vdd 0 g1 d1 d2 d3 held_vb1 held_vb2 held_vb3 held_vcash dapwing_lna_probed
+xdut rfin rfout en hg iref vdd 0 lin g1 d1 d2 d3 held_vb1 held_vb2 held_vb3 held_vcash dapwing_lna_probed
 
 * ports, noiseless so that F counts the amplifier alone
 vport1 emf1 0 dc 0 ac 1 sin(0 {drive_port} 2.44g)

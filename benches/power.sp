@@ -4,7 +4,8 @@
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {vdd}
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
+vlin lin_in 0 0
+xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
 viref_on iref_on 0 1
 

@@ -6,7 +6,8 @@
 vsupply supply 0 {vdd}
 ven en_in 0 pwl(0 {vdd} {awake} {vdd} {awake+100p} 0)
 vhg hg_in 0 {hg_level*vdd}
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
+vlin lin_in 0 0
+xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 viref_on iref_on 0 pwl(0 1 {awake} 1 {awake+10n} 0)
 
 rsource rfin 0 50

@@ -4,7 +4,8 @@
 vsupply supply 0 {vdd}
 ven en_in 0 pwl(0 0 0.3u 0 0.3001u {vdd} 1.3u {vdd} 1.3001u 0)
 vhg hg_in 0 pwl(0 0 11.3u 0 11.3001u {vdd})
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
+vlin lin_in 0 0
+xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
 viref_on iref_on 0 pwl(0 0 0.1u 0 0.11u 1 1.3u 1 1.31u 0)
 

@@ -3,7 +3,8 @@
 .param tone_amplitude=6.3246m
 
 vhg hg_in 0 {hg_level*vdd}
-xdut rfin rfout en hg iref vdd 0 dapwing_lna
+vlin lin_in 0 {lin_level*vdd}
+xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
 * -40 dBm tone from 50 ohm, on while v(tone_gate) is 1
 btone emf 0 v = {tone_amplitude} * sin(2*3.141592653589793*2.44e9*time) * v(tone_gate)

@@ -1,5 +1,5 @@
 * Dapwing wake-up after a sleep, the held nodes started where the sleep run left them
-.param hg_level=1 lead=200n edge=0.3u
+.param hg_level=1 lin_level=0 lead=200n edge=0.3u
 .param vb1_start=0 vb2_start=0 vb3_start=0 vcash_start=0
 .include benches/wake_parts.spice
 

@@ -716,6 +716,119 @@ proc draw_lna_gain_switch {} {
     pin HG metal3 0 [expr {$top - 2.0}] 2.6 $top
 }
 
+# lna_lin_switch: the D1 shunt of the linear range, sizes in the schematic's units
+set lin_pmos_w 96
+set lin_pmos_nf 24
+set lin_res_l 0.9
+set lin_res_count 2
+
+# M6 at the bottom with its drains on D1, the shunt resistors above it from X to VDD1, the LIN
+# inverter on top. M6's ring ties to VDD on the left, its gate leaves on the right.
+proc draw_lna_lin_switch {} {
+    global lin_pmos_w lin_pmos_nf lin_res_l lin_res_count
+    load lna_lin_switch -silent
+    set nf $lin_pmos_nf
+    set w [expr {$lin_pmos_w / double($nf)}]
+    set pmos_half [expr {$nf * 0.24 + 0.835}]
+    set res_half [expr {($lin_res_count - 1) * 3.105 + 3.74}]
+    set bar [expr {($lin_res_count - 1) * 3.105 + 2.845}]
+    # the well tie on the left sets the cell's origin, which lna_core places by
+    set mx [expr {max($nf * 0.24 + 1.885, $res_half + 0.3)}]
+
+    # devices
+    set pmos_top [expr {0.3 + $w + 2.19}]
+    lassign [place pfet_01v8 xm6 [expr {$mx - $pmos_half}] 0.3 \
+        w $w l 0.15 nf $nf m 1 guard 1 viagl 100] mx my
+    set res_bottom [expr {$pmos_top + 0.85}]
+    lassign [place res_high_po_5p73 xrlin [expr {$mx - $res_half}] $res_bottom \
+        l $lin_res_l nx $lin_res_count m 1 n_guard 1 viagl 100] rx ry
+    set res_top [expr {2 * $ry - $res_bottom}]
+    rect nwell [expr {$rx - $res_half}] [expr {$pmos_top - 0.595}] [expr {$rx + $res_half}] [expr {$res_bottom + 0.405}]
+    set low [expr {$ry - $lin_res_l / 2.0 - 1.92}]
+    set high [expr {$ry + $lin_res_l / 2.0 + 1.92}]
+    set inner [expr {$lin_res_l / 2.0 - 0.125}]
+    rect metal1 [expr {$rx - $bar}] $low [expr {$rx + $bar}] [expr {$ry - $inner}]
+    rect metal1 [expr {$rx - $bar}] [expr {$ry + $inner}] [expr {$rx + $bar}] $high
+
+    # drains up to D1 on metal4 at the bottom edge
+    set xl [expr {$mx - $nf * 0.24 - 0.22}]
+    set xr [expr {$mx + $nf * 0.24 + 0.22}]
+    s23_stripe_vias $mx $nf 1 [expr {$my - $w / 2.0 + 0.15}] [expr {$my - 0.3}]
+    stack 2 4 $xl [expr {$my - $w / 2.0 + 0.05}] $xr [expr {$my - 0.2}]
+    rect metal4 $xl 0 $xr [expr {$my - 0.2}]
+
+    # sources up to the resistors' lower ends (X)
+    s23_stripe_vias $mx $nf 0 [expr {$my + 0.3}] [expr {$my + $w / 2.0 - 0.15}]
+    rect metal2 $xl [expr {$my + 0.2}] $xr [expr {$my + $w / 2.0 - 0.05}]
+    rect metal2 [expr {$rx - $bar}] [expr {$my + 0.2}] [expr {$rx + $bar}] [expr {$ry - $inner}]
+    rect via1 [expr {$rx - $bar + 0.15}] [expr {$low + 0.12}] [expr {$rx + $bar - 0.15}] [expr {$ry - $inner - 0.125}]
+
+    # VDD1 from the resistors' upper ends down the right side
+    set vx [expr {$mx + max($pmos_half, $res_half) + 0.3}]
+    stack 1 3 [expr {$rx - $bar}] [expr {$ry + $inner}] [expr {$rx + $bar}] $high 0.07
+    rect metal3 [expr {$rx + $bar - 1.0}] [expr {$ry + $inner}] [expr {$vx + 2.0}] $high
+    rect metal3 $vx 0 [expr {$vx + 2.0}] $high
+
+    # gate bars out to a riser on the right
+    set gx [expr {$mx + $nf * 0.24 + 1.07}]
+    lassign [s23_gate_bars $mx $my $w $nf 0.205 [expr {$mx - ($nf / 2 - 0.5) * 0.48 - 0.145}] [expr {$gx + 0.4}]] gy1 gy2
+    rect metal1 $gx $gy1 [expr {$gx + 0.4}] $gy2
+    rect via1 [expr {$gx + 0.07}] [expr {$my - 0.4}] [expr {$gx + 0.33}] [expr {$my + 0.4}]
+
+    # well ties: M6's ring and the resistors' ring joined on the left
+    set tx [expr {$mx - $nf * 0.24 - 0.485}]
+    rect metal1 [expr {$tx - 1.4}] [expr {$my - $w / 2.0 - 0.945}] $tx [expr {$ry - 1.0}]
+    rect metal1 [expr {$tx - 1.4}] [expr {$ry - 2.0}] [expr {$rx - $res_half + 0.38}] [expr {$ry - 1.0}]
+    stack 1 3 [expr {$tx - 1.4}] [expr {$my - 1.0}] [expr {$tx - 0.2}] [expr {$ry - 1.0}] 0.07
+
+    # inverter above the resistors, PMOS on the left; both gates on one bar below, drains on
+    # one met2 bar, each source and ring top on its own supply pad
+    set top [expr {$res_top + 6.9}]
+    set iy [expr {$res_top + 1.5 + 1.515}]
+    set px [expr {$gx - 1.67}]
+    set nx [expr {$gx + 1.8}]
+    place pfet_01v8 xmlinp $px $iy -centre w 0.84 l 0.15 nf 1 guard 1 topc 0 viagt 100
+    place nfet_01v8 xmlinn $nx $iy -centre w 0.42 l 0.15 nf 1 guard 1 topc 0 viagt 100
+    set lin_y [expr {$res_top + 0.7}]
+    rect metal1 [expr {$px - 0.145}] $lin_y [expr {$nx + 1.8}] [expr {$lin_y + 0.3}]
+    rect metal1 [expr {$px - 0.145}] $lin_y [expr {$px + 0.145}] [expr {$iy - 0.625}]
+    rect metal1 [expr {$nx - 0.145}] $lin_y [expr {$nx + 0.145}] [expr {$iy - 0.3}]
+    set lx [expr {$nx + 1.65}]
+    rect via1 [expr {$lx - 0.13}] [expr {$lin_y + 0.02}] [expr {$lx + 0.13}] [expr {$lin_y + 0.28}]
+    rect metal1 [expr {$lx - 0.15}] [expr {$lin_y - 0.05}] [expr {$lx + 0.15}] [expr {$lin_y + 0.35}]
+    rect metal2 [expr {$lx - 0.15}] [expr {$lin_y - 0.05}] [expr {$lx + 0.15}] $top
+    stack 2 3 [expr {$lx - 0.5}] [expr {$top - 1.5}] [expr {$lx + 0.5}] $top 0.07
+
+    # LINB: both drains and M6's gate riser. Without a top gate contact the generator's box
+    # sits 0.155 um below the diffusion's centre.
+    set sy [expr {$iy + 0.155}]
+    stage1_bias::via1_at [expr {$px + 0.22}] $sy
+    stage1_bias::via1_at [expr {$nx + 0.22}] $sy
+    rect metal2 [expr {$px + 0.07}] [expr {$sy - 0.19}] [expr {$nx + 0.37}] [expr {$sy + 0.19}]
+    rect metal2 $gx [expr {$my - 0.4}] [expr {$gx + 0.4}] [expr {$sy + 0.19}]
+
+    # supply pads: each source stripe up to its ring's top side and on to the top edge
+    foreach {x rise} [list $px 1.0 $nx 0.9] {
+        rect metal1 [expr {$x - 0.35}] $sy [expr {$x - 0.09}] [expr {$iy + $rise + 0.1}]
+        rect metal1 [expr {$x - 0.6}] [expr {$iy + $rise}] [expr {$x + 0.6}] $top
+        stack 1 3 [expr {$x - 0.6}] [expr {$top - 1.5}] [expr {$x + 0.6}] $top 0.07
+    }
+    rect metal3 [expr {$tx - 1.4}] [expr {$my - 1.0}] [expr {$tx - 0.5}] $top
+    rect metal3 [expr {$tx - 1.4}] [expr {$top - 1.5}] [expr {$px + 0.6}] $top
+
+    # ports, in the schematic's order
+    pin D1 metal4 $xl 0 $xr 1.0
+    pin LIN metal3 [expr {$lx - 0.5}] [expr {$top - 1.5}] [expr {$lx + 0.5}] $top
+    pin VDD1 metal3 $vx 0 [expr {$vx + 2.0}] 1.0
+    pin VDD metal3 [expr {$px - 0.6}] [expr {$top - 1.5}] [expr {$px + 0.6}] $top
+    pin VSS metal3 [expr {$nx - 0.6}] [expr {$top - 1.5}] [expr {$nx + 0.6}] $top
+
+    select top cell
+    lassign [select bbox] x1 y1
+    select clear
+    if {$x1 != 0 || $y1 != 0} {error "lna_lin_switch: lower-left corner at $x1 $y1, not at the origin"}
+}
+
 # Input MIM, bias resistor and the gain FET with its gate, source and substrate wiring, shared
 # by stages two and three. Returns the centre of the FET and the x of its substrate tie.
 proc s23_amplifier {suffix mim_side w nf top} {
@@ -1200,8 +1313,10 @@ proc draw_lna_pdn {} {
 # lna_core: the six leaves placed and wired
 namespace eval core {
     # Stages two and three sit under the footer pins of lna_pdn, so their x follows S2 and S3.
+    # The linear-range switch sits between stage one and stage two, above the D1 line.
     variable places {
-        lna_stage1 {0 8} lna_gain_switch {300 8} lna_bias {130.5 135.1} lna_pdn {192 53}
+        lna_stage1 {0 8} lna_lin_switch {174.7 8.5} lna_gain_switch {317 8} lna_bias {130.5 135.1}
+        lna_pdn {209 53}
     }
     variable ports {}
 
@@ -1233,7 +1348,7 @@ namespace eval core {
     proc draw {} {
         variable places
         variable ports
-        foreach cell {lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_bias lna_pdn} {
+        foreach cell {lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_lin_switch lna_bias lna_pdn} {
             read_ports $cell
         }
         lassign [dict get $places lna_pdn] px py
@@ -1248,7 +1363,7 @@ namespace eval core {
             lassign $corner x y
             box ${x}um ${y}um ${x}um ${y}um
             getcell $cell
-            identify x[string map {lna_ "" gain_switch gain} $cell]
+            identify x[string map {lna_ "" gain_switch gain lin_switch lin} $cell]
         }
         wires
         pins
@@ -1260,13 +1375,16 @@ namespace eval core {
         # The drain lines run along the channel under the stages, above the pins on the
         # bottom edge, and cross the tank VDD straps there (metal4 over metal3).
 
-        # D1 from stage one down and over to stage two's input
+        # D1 from stage one down and over to stage two's input, past the linear-range switch
         lassign [at lna_stage1 D1] x1 y1 x2 y2
         rect metal4 $x1 0 $x2 $y2
-        rect metal4 $x1 4 180 8
         lassign [at lna_stage2 IN] ix1 iy1 ix2 iy2
-        rect metal4 176 4 180 $iy2
-        rect metal4 176 $iy1 $ix2 $iy2
+        set rise [expr {$ix1 - 5}]
+        rect metal4 $x1 4 [expr {$rise + 4}] 8
+        rect metal4 $rise 4 [expr {$rise + 4}] $iy2
+        rect metal4 $rise $iy1 $ix2 $iy2
+        lassign [at lna_lin_switch D1] x1 y1 x2 y2
+        rect metal4 $x1 4 $x2 $y2
 
         # D2 from stage two to the gain switch and stage three
         lassign [at lna_stage2 D2] x1 y1 x2 y2
@@ -1284,9 +1402,13 @@ namespace eval core {
         rect metal4 $x1 0 $x2 $y2
 
         # Tank VDD straps, each from its stage's tank to a pin beside the drain pin. Stage
-        # one's VDD metal ends at the bottom plate of Ct11, 1.4 um above the cell's edge.
+        # one's VDD metal ends at the bottom plate of Ct11, 1.4 um above the cell's edge, and
+        # runs along the bottom edge under D1 to the VDD1 pin past the linear-range switch.
         set x1 [expr {[at lna_stage1 VDD x1] - 0.5}]
         rect metal3 $x1 0 [expr {$x1 + 6}] 10.5
+        lassign [at lna_lin_switch VDD1] vx1 vy1 vx2 vy2
+        rect metal3 $x1 0 [expr {$vx2 + 3}] 3
+        rect metal3 $vx1 0 $vx2 $vy2
         lassign [at lna_stage2 VDD] x1 y1 x2 y2
         set strap [expr {[at lna_stage2 D2 x2] + 3}]
         rect metal3 [expr {$x2 - 2}] $y1 [expr {$strap + 6}] [expr {$y2 + 6}]
@@ -1331,7 +1453,7 @@ namespace eval core {
         stack 2 3 183 $y1 184.2 $y2
 
         # stage-three return: stage two, the footers and stage three on one met5 bus
-        rect metal5 205 43.5 $right 46.5
+        rect metal5 222 43.5 $right 46.5
         foreach cell {lna_stage2 lna_stage3} {
             lassign [at $cell VSS] x1 y1 x2 y2
             rect metal3 $x1 $y1 $x2 46.5
@@ -1374,6 +1496,17 @@ namespace eval core {
         rect metal4 [at lna_bias VDD x1] 72 178 74
         rect metal4 176 47 178 74
 
+        # Linear-range switch: VDD up to the bus, VSS to the input-side strap, LIN up the
+        # channel beside lna_pdn to the top edge
+        lassign [at lna_lin_switch VDD] x1 y1 x2 y2
+        rect metal3 $x1 $y1 $x2 50
+        stack 3 4 $x1 47 $x2 50
+        lassign [at lna_lin_switch VSS] x1 y1 x2 y2
+        rect metal3 $x1 $y1 $x2 41.9
+        stack 3 5 [expr {$x2 - 3}] 39.4 $x2 41.9
+        lassign [at lna_lin_switch LIN] x1 y1 x2 y2
+        rect metal3 $x1 $y1 $x2 [at lna_pdn EN y2]
+
         # VB1 and VCAS from lna_pdn down to stage one, VB1 on met1 under the other crossings
         lassign [at lna_stage1 VB1] x1 y1 x2 y2
         rect metal2 $x1 $y1 $x2 102
@@ -1413,7 +1546,7 @@ namespace eval core {
         pin G1 metal4 {*}[at lna_stage1 G1]
         pin S1 metal3 {*}[at lna_stage1 S1]
         pin D1 metal4 [at lna_stage1 D1 x1] 0 [at lna_stage1 D1 x2] 2.5
-        set x1 [expr {[at lna_stage1 VDD x1] - 0.5}]
+        set x1 [expr {[at lna_lin_switch VDD1 x2] - 3}]
         pin VDD1 metal3 $x1 0 [expr {$x1 + 6}] 2.5
         pin D2 metal4 [at lna_stage2 D2 x1] 0 [at lna_stage2 D2 x2] 2.5
         set x1 [expr {[at lna_stage2 D2 x2] + 3}]
@@ -1428,13 +1561,16 @@ namespace eval core {
         pin VDD metal4 [expr {$right - 3}] 47 $right 50
         pin VSS metal5 [expr {$right - 3}] 39.4 $right 46.5
         pin VSSI metal5 0 76 2 82
+        set x1 [at lna_lin_switch LIN x1]
+        set y2 [at lna_pdn EN y2]
+        pin LIN metal3 $x1 [expr {$y2 - 2}] [at lna_lin_switch LIN x2] $y2
     }
 }
 
 proc draw_lna_core {} {core::draw}
 
 # build: the leaves are written first, because the core reads their port rectangles back
-foreach cell {lna_stage1 lna_bias lna_stage2 lna_gain_switch lna_stage3 lna_pdn} {
+foreach cell {lna_stage1 lna_bias lna_stage2 lna_gain_switch lna_lin_switch lna_stage3 lna_pdn} {
     draw_$cell
 }
 writeall force

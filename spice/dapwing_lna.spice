@@ -11,8 +11,8 @@
 * pad to its own VDD pad, and its value includes the bond wires at both ends. Ls returns to GND
 * on its own path, because sharing a ground bond with the output current closes a loop through
 * the input.
-.subckt dapwing_lna RFIN RFOUT EN HG IREF VDD GND
-xcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI lna_core
+.subckt dapwing_lna RFIN RFOUT EN HG IREF VDD GND LIN
+xcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI LIN lna_core
 
 * coils, less the bond wires written out below
 xlg RFIN G1_BOND lna_coil l=5.9n bond={lbond}

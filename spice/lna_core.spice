@@ -6,11 +6,12 @@
 * L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm and t = 1.26 um.
 .param vssi_strap=0.12n vss_strap=0.39n
 
-.subckt lna_core G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI
+.subckt lna_core G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI LIN
 xstage1 G1 S1 D1 VB1 VCAS VDD1 VSS_IN lna_stage1
 xstage2 D1 D2 S2 VB2 VDD2_TANK VSS lna_stage2
 xstage3 D2 D3 RFOUT S3 VB3 VDD3_TANK VSS lna_stage3
 xgain D2 HG VDD_BUS_G lna_gain_switch
+xlin D1 LIN VDD1 VDD_BUS_A VSS_IN lna_lin_switch
 xbias IREF_I HG VB1M VB2M VB3M VCASM VDD_BUS_A VSS_IN lna_bias
 xpdn EN IREF IREF_I VB1M VB2M VB3M VCASM VB1 VB2 VB3 VCAS VCASH S2 S3 VDD_BUS_P VSS lna_pdn
 

@@ -8,7 +8,7 @@ from dapwing import sparams, touchstone
 from dapwing.__main__ import main
 from dapwing.errors import MeasurementError
 
-LEAVES = ("lna_stage1", "lna_stage2", "lna_stage3", "lna_gain_switch", "lna_bias", "lna_pdn")
+LEAVES = ("lna_stage1", "lna_stage2", "lna_stage3", "lna_gain_switch", "lna_lin_switch", "lna_bias", "lna_pdn")
 
 
 def bench_run(run_deck, tmp_path, folder, band_deck="lpad_sparam.cir", wide_deck="lpad_sparam_wide.cir"):
