@@ -799,6 +799,16 @@ proc draw_lna_lin_switch {} {
     rect metal2 [expr {$lx - 0.15}] [expr {$lin_y - 0.05}] [expr {$lx + 0.15}] $top
     stack 2 3 [expr {$lx - 0.5}] [expr {$top - 1.5}] [expr {$lx + 0.5}] $top 0.07
 
+    # LIN's line in lna_core reaches only the inverter's gates, so its riser ends on the
+    # diffusion of an NMOS held off. Magic's antenna check finds no boundary for the kit's diode.
+    place nfet_01v8 xmlind $lx 10.5 -centre w 2 l 0.15 nf 1 guard 1 viagb 100
+    stage1_bias::via1_at [expr {$lx - 0.22}] 10.5
+    stage1_bias::via1_at [expr {$lx + 0.22}] 10.5
+    rect metal2 [expr {$lx - 0.37}] 10.31 [expr {$lx + 0.37}] 10.69
+    rect metal2 [expr {$lx - 0.15}] 10.5 [expr {$lx + 0.15}] $lin_y
+    rect metal1 [expr {$lx - 0.145}] [expr {10.5 - 1.9}] [expr {$lx + 0.145}] [expr {10.5 - 1.16}]
+    rect metal1 [expr {$lx - 0.145}] [expr {10.5 + 1.16}] [expr {$lx + 0.145}] [expr {10.5 + 1.47}]
+
     # LINB: both drains and M6's gate riser. Without a top gate contact the generator's box
     # sits 0.155 um below the diffusion's centre.
     set sy [expr {$iy + 0.155}]

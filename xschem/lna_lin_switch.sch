@@ -74,3 +74,22 @@ C {lab_pin.sym} 270 270 0 0 {name=l15 lab=LINB}
 C {lab_pin.sym} 230 300 0 0 {name=l16 lab=LIN}
 C {lab_pin.sym} 270 330 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 270 300 0 0 {name=l18 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=Mlind
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 270 0 0 {name=l19 lab=LIN}
+C {lab_pin.sym} 480 300 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 520 330 0 0 {name=l21 lab=LIN}
+C {lab_pin.sym} 520 300 0 0 {name=l22 lab=VSS}
+T {held off, its diffusion is the antenna diode of LIN's long line, which reaches only the inverter's gates} 540 340 0 0 0.2 0.2 {}
