@@ -74,7 +74,7 @@ proc place {device name x y args} {
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 14.47
+    variable ct11_side 13.3
 
     # A square MIM with its bottom plate centred on (x, y). The generator draws the
     # capacitor itself 0.73 um left of the plate's centre, which stage1 allows for.
