@@ -1,12 +1,12 @@
-* Dapwing ring-down after a current step into RFIN, no tone, both gain ranges
+* Dapwing ring-down after a current step into RFIN, no tone, both gain ranges with LIN low and high
 .include benches/board.spice
 
 * EN is high from the start, so the DC point is the awake bias and no wake is simulated.
-.param hg_level=1
+.param hg_level=1 lin_level=0
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
-vlin lin_in 0 0
+vlin lin_in 0 {lin_level*vdd}
 viref_on iref_on 0 1
 xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
@@ -33,5 +33,19 @@ reset
 save v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 tran 5p 345n 0 20p
 write kick_lg.raw v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+
+* linear range and lowest state
+alterparam hg_level = 1
+alterparam lin_level = 1
+reset
+save v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+tran 5p 345n 0 20p
+write kick_lin.raw v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+
+alterparam hg_level = 0
+reset
+save v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
+tran 5p 345n 0 20p
+write kick_lowest.raw v(kick) v(xdut.d1) v(xdut.d2) v(xdut.d3)
 .endc
 .end

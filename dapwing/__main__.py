@@ -11,6 +11,7 @@ BAND = (2.40e9, 2.48e9)
 WIDE = (0.1e9, 10e9)
 CENTRE = 2.44e9
 STAGE_COILS = ("l.xdut.xl1.l1", "l.xdut.xl2.l1", "l.xdut.xl3.l1")
+SPARAM_STATES = ("hg", "lg", "lin", "lowest")
 
 
 class Parser(argparse.ArgumentParser):
@@ -30,8 +31,8 @@ def _network(folder, name):
 def sparam_figures(arguments):
     folder = arguments.folder
     figures = {}
-    band = {mode: _network(folder, f"sparam_{mode}_band") for mode in ("hg", "lg")}
-    wide = {mode: _network(folder, f"sparam_{mode}_wide") for mode in ("hg", "lg")}
+    band = {mode: _network(folder, f"sparam_{mode}_band") for mode in SPARAM_STATES}
+    wide = {mode: _network(folder, f"sparam_{mode}_wide") for mode in SPARAM_STATES}
 
     for mode in ("hg", "lg"):
         figures[f"s21_{mode}_db"] = sparams.s21_db_at(band[mode], CENTRE)
@@ -44,6 +45,14 @@ def sparam_figures(arguments):
         figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
     for mode in ("hg", "lg"):
         figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
+
+    # the linear range (LIN and HG high) and the lowest state (LIN high, HG low)
+    for mode in ("lin", "lowest"):
+        figures[f"s21_{mode}_db"] = sparams.s21_db_at(band[mode], CENTRE)
+        figures[f"s11_{mode}_db"] = sparams.s_db_max(band[mode], 0, 0, *BAND)
+        figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
+        figures[f"k_{mode}_min"] = sparams.k_min(wide[mode], *WIDE)
+        figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
     return figures
 
 
@@ -58,6 +67,16 @@ def noise_figures(arguments):
     figures = {"nf_hg_db": result.nf_db}
     for block in sorted(result.blocks, key=lambda name: (name == "other", name)):
         figures[f"f_added_{block}"] = result.blocks[block]
+
+    # the linear range, recorded only
+    linear = noise.noise_figure(
+        arguments.folder / "noise_lin.raw",
+        rs=arguments.rs,
+        frequency=arguments.freq,
+        top=arguments.top,
+        depth=arguments.depth,
+    )
+    figures["nf_lin_db"] = linear.nf_db
     return figures
 
 
@@ -100,6 +119,8 @@ def power_figures(arguments):
     path = arguments.folder / "power.raw"
     window = arguments.window[0]
     figures = {"p_hg_mw": supply.delivered_power(path, window) * 1e3}
+    if arguments.lin_window is not None:
+        figures["p_lin_mw"] = supply.delivered_power(path, arguments.lin_window) * 1e3
 
     # each drain coil runs from its stage's drain to VDD, so a stage's current reads negative
     total = supply.delivered_currents(path, [window])[0]
@@ -143,6 +164,10 @@ def _parser():
             metavar=("T0", "T1"), help="averaging window (s)",
         )
         command.set_defaults(run=run)
+    commands.choices["power"].add_argument(
+        "--lin-window", nargs=2, type=float, metavar=("T0", "T1"),
+        help="averaging window with LIN high (s), for p_lin_mw",
+    )
 
     for command in commands.choices.values():
         command.add_argument("folder", type=Path, metavar="DIR", help="run folder")

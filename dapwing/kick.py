@@ -12,7 +12,7 @@ from .errors import MeasurementError
 from .rawfile import find_plot
 
 NODES = ("xdut.d1", "xdut.d2", "xdut.d3")
-RANGES = ("hg", "lg")
+RANGES = ("hg", "lg", "lin", "lowest")
 SPAN = 300e-9
 PEAK_SPAN = 20e-9
 LEVEL_SPAN = 10e-9
