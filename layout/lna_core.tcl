@@ -74,7 +74,7 @@ proc place {device name x y args} {
 namespace eval stage1_bias {
     # D1 tuning MIM side, re-centred on the extracted cell. Ct11 grows up and to the
     # right from a fixed corner; above about 18.4 um the VDD line from Rq1 runs under it.
-    variable ct11_side 13.3
+    variable ct11_side 12.8
 
     # A square MIM with its bottom plate centred on (x, y). The generator draws the
     # capacitor itself 0.73 um left of the plate's centre, which stage1 allows for.
@@ -717,23 +717,24 @@ proc draw_lna_gain_switch {} {
 }
 
 # lna_lin_switch: the D1 shunt of the linear range, sizes in the schematic's units
-set lin_pmos_w 96
-set lin_pmos_nf 24
+set lin_pmos_w 140
+set lin_pmos_nf 28
 set lin_res_l 0.9
-set lin_res_count 2
+set lin_res_count 6
+set lin_inverter_w {2 1}
 
 # M6 at the bottom with its drains on D1, the shunt resistors above it from X to VDD1, the LIN
-# inverter on top. M6's ring ties to VDD on the left, its gate leaves on the right.
+# inverter on top. Both rings tie to VDD on the left, M6's gate leaves on the right.
 proc draw_lna_lin_switch {} {
-    global lin_pmos_w lin_pmos_nf lin_res_l lin_res_count
+    global lin_pmos_w lin_pmos_nf lin_res_l lin_res_count lin_inverter_w
     load lna_lin_switch -silent
     set nf $lin_pmos_nf
     set w [expr {$lin_pmos_w / double($nf)}]
+    lassign $lin_inverter_w wp wn
     set pmos_half [expr {$nf * 0.24 + 0.835}]
     set res_half [expr {($lin_res_count - 1) * 3.105 + 3.74}]
     set bar [expr {($lin_res_count - 1) * 3.105 + 2.845}]
-    # the well tie on the left sets the cell's origin, which lna_core places by
-    set mx [expr {max($nf * 0.24 + 1.885, $res_half + 0.3)}]
+    set mx [expr {max($pmos_half, $res_half) + 2.0}]
 
     # devices
     set pmos_top [expr {0.3 + $w + 2.19}]
@@ -743,7 +744,8 @@ proc draw_lna_lin_switch {} {
     lassign [place res_high_po_5p73 xrlin [expr {$mx - $res_half}] $res_bottom \
         l $lin_res_l nx $lin_res_count m 1 n_guard 1 viagl 100] rx ry
     set res_top [expr {2 * $ry - $res_bottom}]
-    rect nwell [expr {$rx - $res_half}] [expr {$pmos_top - 0.595}] [expr {$rx + $res_half}] [expr {$res_bottom + 0.405}]
+    rect nwell [expr {$rx - max($pmos_half, $res_half)}] [expr {$pmos_top - 0.595}] \
+        [expr {$rx + max($pmos_half, $res_half)}] [expr {$res_bottom + 0.405}]
     set low [expr {$ry - $lin_res_l / 2.0 - 1.92}]
     set high [expr {$ry + $lin_res_l / 2.0 + 1.92}]
     set inner [expr {$lin_res_l / 2.0 - 0.125}]
@@ -760,7 +762,7 @@ proc draw_lna_lin_switch {} {
     # sources up to the resistors' lower ends (X)
     s23_stripe_vias $mx $nf 0 [expr {$my + 0.3}] [expr {$my + $w / 2.0 - 0.15}]
     rect metal2 $xl [expr {$my + 0.2}] $xr [expr {$my + $w / 2.0 - 0.05}]
-    rect metal2 [expr {$rx - $bar}] [expr {$my + 0.2}] [expr {$rx + $bar}] [expr {$ry - $inner}]
+    rect metal2 [expr {min($xl, $rx - $bar)}] [expr {$my + 0.2}] [expr {max($xr, $rx + $bar)}] [expr {$ry - $inner}]
     rect via1 [expr {$rx - $bar + 0.15}] [expr {$low + 0.12}] [expr {$rx + $bar - 0.15}] [expr {$ry - $inner - 0.125}]
 
     # VDD1 from the resistors' upper ends down the right side
@@ -769,30 +771,37 @@ proc draw_lna_lin_switch {} {
     rect metal3 [expr {$rx + $bar - 1.0}] [expr {$ry + $inner}] [expr {$vx + 2.0}] $high
     rect metal3 $vx 0 [expr {$vx + 2.0}] $high
 
-    # gate bars out to a riser on the right
-    set gx [expr {$mx + $nf * 0.24 + 1.07}]
+    # gate bars out to a riser on the right, clear of the resistors
+    set gx [expr {$mx + max($nf * 0.24 + 1.07, $res_half + 0.5)}]
     lassign [s23_gate_bars $mx $my $w $nf 0.205 [expr {$mx - ($nf / 2 - 0.5) * 0.48 - 0.145}] [expr {$gx + 0.4}]] gy1 gy2
     rect metal1 $gx $gy1 [expr {$gx + 0.4}] $gy2
     rect via1 [expr {$gx + 0.07}] [expr {$my - 0.4}] [expr {$gx + 0.33}] [expr {$my + 0.4}]
 
-    # well ties: M6's ring and the resistors' ring joined on the left
+    # well ties: M6's ring and the resistors' ring each over to the VDD line on the left edge
     set tx [expr {$mx - $nf * 0.24 - 0.485}]
-    rect metal1 [expr {$tx - 1.4}] [expr {$my - $w / 2.0 - 0.945}] $tx [expr {$ry - 1.0}]
-    rect metal1 [expr {$tx - 1.4}] [expr {$ry - 2.0}] [expr {$rx - $res_half + 0.38}] [expr {$ry - 1.0}]
-    stack 1 3 [expr {$tx - 1.4}] [expr {$my - 1.0}] [expr {$tx - 0.2}] [expr {$ry - 1.0}] 0.07
+    rect metal1 [expr {$tx - 1.4}] [expr {$my - $w / 2.0 - 0.945}] $tx [expr {$my + $w / 2.0 + 0.945}]
+    rect metal1 0 [expr {$my - 0.5}] $tx [expr {$my + 0.5}]
+    stack 1 3 0 [expr {$my - 0.5}] 1.2 [expr {$my + 0.5}] 0.07
+    rect metal1 0 [expr {$ry - 1.0}] [expr {$rx - $res_half + 0.38}] [expr {$ry + 1.0}]
+    stack 1 3 0 [expr {$ry - 1.0}] 1.2 [expr {$ry + 1.0}] 0.07
 
-    # inverter above the resistors, PMOS on the left; both gates on one bar below, drains on
-    # one met2 bar, each source and ring top on its own supply pad
-    set top [expr {$res_top + 6.9}]
-    set iy [expr {$res_top + 1.5 + 1.515}]
+    # Inverter above the resistors, PMOS on the left. Without a top gate contact the
+    # generator's box sits below the diffusion's centre (0.18 um for the PMOS, 0.155 um for
+    # the NMOS), so the drains are contacted 0.155 um above the box centre.
+    set half_p [expr {($wp + 2.19) / 2.0}]
+    set half_n [expr {($wn + 2.1) / 2.0}]
+    set iy [expr {$res_top + 1.5 + $half_p}]
+    set top [expr {$iy + $half_p + 1.9}]
     set px [expr {$gx - 1.67}]
     set nx [expr {$gx + 1.8}]
-    place pfet_01v8 xmlinp $px $iy -centre w 0.84 l 0.15 nf 1 guard 1 topc 0 viagt 100
-    place nfet_01v8 xmlinn $nx $iy -centre w 0.42 l 0.15 nf 1 guard 1 topc 0 viagt 100
+    place pfet_01v8 xmlinp $px $iy -centre w $wp l 0.15 nf 1 guard 1 topc 0 viagt 100
+    place nfet_01v8 xmlinn $nx $iy -centre w $wn l 0.15 nf 1 guard 1 topc 0 viagt 100
+
+    # LIN: both gates on one bar below
     set lin_y [expr {$res_top + 0.7}]
     rect metal1 [expr {$px - 0.145}] $lin_y [expr {$nx + 1.8}] [expr {$lin_y + 0.3}]
-    rect metal1 [expr {$px - 0.145}] $lin_y [expr {$px + 0.145}] [expr {$iy - 0.625}]
-    rect metal1 [expr {$nx - 0.145}] $lin_y [expr {$nx + 0.145}] [expr {$iy - 0.3}]
+    rect metal1 [expr {$px - 0.145}] $lin_y [expr {$px + 0.145}] [expr {$iy + 0.18 - $wp / 2.0 - 0.385}]
+    rect metal1 [expr {$nx - 0.145}] $lin_y [expr {$nx + 0.145}] [expr {$iy + 0.155 - $wn / 2.0 - 0.245}]
     set lx [expr {$nx + 1.65}]
     rect via1 [expr {$lx - 0.13}] [expr {$lin_y + 0.02}] [expr {$lx + 0.13}] [expr {$lin_y + 0.28}]
     rect metal1 [expr {$lx - 0.15}] [expr {$lin_y - 0.05}] [expr {$lx + 0.15}] [expr {$lin_y + 0.35}]
@@ -801,16 +810,16 @@ proc draw_lna_lin_switch {} {
 
     # LIN's line in lna_core reaches only the inverter's gates, so its riser ends on the
     # diffusion of an NMOS held off. Magic's antenna check finds no boundary for the kit's diode.
-    place nfet_01v8 xmlind $lx 10.5 -centre w 2 l 0.15 nf 1 guard 1 viagb 100
-    stage1_bias::via1_at [expr {$lx - 0.22}] 10.5
-    stage1_bias::via1_at [expr {$lx + 0.22}] 10.5
-    rect metal2 [expr {$lx - 0.37}] 10.31 [expr {$lx + 0.37}] 10.69
-    rect metal2 [expr {$lx - 0.15}] 10.5 [expr {$lx + 0.15}] $lin_y
-    rect metal1 [expr {$lx - 0.145}] [expr {10.5 - 1.9}] [expr {$lx + 0.145}] [expr {10.5 - 1.16}]
-    rect metal1 [expr {$lx - 0.145}] [expr {10.5 + 1.16}] [expr {$lx + 0.145}] [expr {10.5 + 1.47}]
+    set dy [expr {$ry - 1.0}]
+    place nfet_01v8 xmlind $lx $dy -centre w 2 l 0.15 nf 1 guard 1 viagb 100
+    stage1_bias::via1_at [expr {$lx - 0.22}] $dy
+    stage1_bias::via1_at [expr {$lx + 0.22}] $dy
+    rect metal2 [expr {$lx - 0.37}] [expr {$dy - 0.19}] [expr {$lx + 0.37}] [expr {$dy + 0.19}]
+    rect metal2 [expr {$lx - 0.15}] $dy [expr {$lx + 0.15}] $lin_y
+    rect metal1 [expr {$lx - 0.145}] [expr {$dy - 1.9}] [expr {$lx + 0.145}] [expr {$dy - 1.16}]
+    rect metal1 [expr {$lx - 0.145}] [expr {$dy + 1.16}] [expr {$lx + 0.145}] [expr {$dy + 1.47}]
 
-    # LINB: both drains and M6's gate riser. Without a top gate contact the generator's box
-    # sits 0.155 um below the diffusion's centre.
+    # LINB: both drains and M6's gate riser
     set sy [expr {$iy + 0.155}]
     stage1_bias::via1_at [expr {$px + 0.22}] $sy
     stage1_bias::via1_at [expr {$nx + 0.22}] $sy
@@ -818,13 +827,13 @@ proc draw_lna_lin_switch {} {
     rect metal2 $gx [expr {$my - 0.4}] [expr {$gx + 0.4}] [expr {$sy + 0.19}]
 
     # supply pads: each source stripe up to its ring's top side and on to the top edge
-    foreach {x rise} [list $px 1.0 $nx 0.9] {
+    foreach {x rise} [list $px [expr {$half_p - 0.515}] $nx [expr {$half_n - 0.36}]] {
         rect metal1 [expr {$x - 0.35}] $sy [expr {$x - 0.09}] [expr {$iy + $rise + 0.1}]
         rect metal1 [expr {$x - 0.6}] [expr {$iy + $rise}] [expr {$x + 0.6}] $top
         stack 1 3 [expr {$x - 0.6}] [expr {$top - 1.5}] [expr {$x + 0.6}] $top 0.07
     }
-    rect metal3 [expr {$tx - 1.4}] [expr {$my - 1.0}] [expr {$tx - 0.5}] $top
-    rect metal3 [expr {$tx - 1.4}] [expr {$top - 1.5}] [expr {$px + 0.6}] $top
+    rect metal3 0 [expr {$my - 0.5}] 1.2 $top
+    rect metal3 0 [expr {$top - 1.5}] [expr {$px + 0.6}] $top
 
     # ports, in the schematic's order
     pin D1 metal4 $xl 0 $xr 1.0
@@ -1325,8 +1334,8 @@ namespace eval core {
     # Stages two and three sit under the footer pins of lna_pdn, so their x follows S2 and S3.
     # The linear-range switch sits between stage one and stage two, above the D1 line.
     variable places {
-        lna_stage1 {0 8} lna_lin_switch {174.7 8.5} lna_gain_switch {317 8} lna_bias {130.5 135.1}
-        lna_pdn {209 53}
+        lna_stage1 {0 8} lna_lin_switch {171.5 8.5} lna_gain_switch {340 8} lna_bias {130.5 135.1}
+        lna_pdn {232 53}
     }
     variable ports {}
 
@@ -1463,7 +1472,7 @@ namespace eval core {
         stack 2 3 183 $y1 184.2 $y2
 
         # stage-three return: stage two, the footers and stage three on one met5 bus
-        rect metal5 222 43.5 $right 46.5
+        rect metal5 245 43.5 $right 46.5
         foreach cell {lna_stage2 lna_stage3} {
             lassign [at $cell VSS] x1 y1 x2 y2
             rect metal3 $x1 $y1 $x2 46.5

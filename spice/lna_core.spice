@@ -2,9 +2,9 @@
 
 * On-die ground straps, which the C-only extraction cannot show: VSSI pad to the junction of stage
 * one's and the bias's ground (met5, 140 um x 6 um), and that junction to the VSS pad at stage
-* three (met5, 357 um x 2.5 um). Each is Grover's flat bar of the whole drawn length,
+* three (met5, 380 um x 2.5 um). Each is Grover's flat bar of the whole drawn length,
 * L = 0.2 l (ln(2 l / (w + t)) + 0.5) nH with l in mm and t = 1.26 um.
-.param vssi_strap=0.12n vss_strap=0.41n
+.param vssi_strap=0.12n vss_strap=0.44n
 
 .subckt lna_core G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI LIN
 xstage1 G1 S1 D1 VB1 VCAS VDD1 VSS_IN lna_stage1
@@ -23,12 +23,12 @@ lw_vss_in VSS_IN VSS {vss_strap}
 * The tank VDD pads join the met4 VDD bus (3 um wide, along y = 47 to 50 um), which runs to the
 * VDD pad at the right edge past each cell's VDD riser. Each segment is Grover's flat bar of its
 * own drawn length and width, mutual inductance left out, and risers under 30 um are left out.
-* VDD1's pad sits past the linear-range switch, so its strap adds 25 um of 3 um met3 along the
-* bottom edge (0.015 nH) to the 106 um up stage one (0.096 nH).
-lw_vdd1 VDD1 VDD_BUS_A 0.111n
+* VDD1's pad sits past the linear-range switch, so its strap adds 46 um of 3 um met3 along the
+* bottom edge (0.033 nH) to the 106 um up stage one (0.096 nH).
+lw_vdd1 VDD1 VDD_BUS_A 0.129n
 lw_vdd2 VDD2 VDD2_TANK 0.033n
 lw_vdd3 VDD3 VDD3_TANK 0.026n
-lw_bus_ab VDD_BUS_A VDD2_TANK 0.057n
+lw_bus_ab VDD_BUS_A VDD2_TANK 0.081n
 lw_bus_bg VDD2_TANK VDD_BUS_G 0.073n
 lw_bus_gp VDD_BUS_G VDD_BUS_P 0.018n
 lw_bus_pc VDD_BUS_P VDD3_TANK 0.062n

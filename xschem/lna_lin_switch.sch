@@ -11,8 +11,8 @@ C {iopin.sym} -300 -140 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M6
 L=0.15
-W=96
-nf=24
+W=140
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -27,19 +27,15 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=LINB}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {on-resistance a fair part of the shunt, so its process shift offsets the resistor's; drain on D1, so only its off capacitance loads the tank} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=Rlin W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
+T {about 27 ohm on, 57 % of the shunt, so its process shift offsets the resistor's; drain on D1, so only its 58 fF off loads the tank} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 250 0 0 0 {name=Rlin W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 250 -30 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 250 30 0 0 {name=l6 lab=VDD1}
 C {lab_pin.sym} 230 0 0 0 {name=l7 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=Rlin2 W=5.73 L=0.9 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -30 0 0 {name=l8 lab=X}
-C {lab_pin.sym} 500 30 0 0 {name=l9 lab=VDD1}
-C {lab_pin.sym} 480 0 0 0 {name=l10 lab=VDD}
-T {shunt pair sets the linear range's cut with M6, body on VDD (n-well)} 290 40 0 0 0.2 0.2 {}
+T {six gain-switch units in parallel, about 21 ohm, set the cut with M6; body on VDD (n-well)} 290 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mlinp
 L=0.15
-W=0.84
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,10 +51,10 @@ C {lab_pin.sym} 20 270 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=LIN}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=LINB}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=VDD}
-T {minimum inverter, M6's gate is a static load} 40 340 0 0 0.2 0.2 {}
+T {drives M6's gate, a static load} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mlinn
 L=0.15
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

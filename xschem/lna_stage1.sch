@@ -78,7 +78,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Ccas2 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 500 270 0 0 {name=l22 lab=VCAS}
 C {lab_pin.sym} 500 330 0 0 {name=l23 lab=VSS}
 T {} 540 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 300 0 0 {name=Ct11 model=cap_mim_m3_1 W=13.3 L=13.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 300 0 0 {name=Ct11 model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 270 0 0 {name=l24 lab=D1}
 C {lab_pin.sym} 750 330 0 0 {name=l25 lab=VDD}
 T {tunes L1 to 2.44 GHz} 790 340 0 0 0.2 0.2 {}
