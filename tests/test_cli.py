@@ -23,7 +23,7 @@ def test_sparam(run_deck, tmp_path, capsys):
     flipped = run_deck("lpad_flipped_sparam.cir", tmp_path / "flipped")
     folder = tmp_path / "run"
     folder.mkdir()
-    for mode, source in (("hg", normal), ("lg", flipped)):
+    for mode, source in (("hg", normal), ("lg", flipped), ("lin", flipped), ("lowest", normal)):
         for span in ("band", "wide"):
             for port in ("p1", "p2"):
                 shutil.copy(source / f"sparam_{port}.raw", folder / f"sparam_{mode}_{span}_{port}.raw")
@@ -33,7 +33,17 @@ def test_sparam(run_deck, tmp_path, capsys):
     assert list(result) == [
         "s21_hg_db", "s21_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "k_hg_min",
         "k_lg_min", "delta_hg_max", "delta_lg_max", "s22_hg_db", "s22_lg_db",
+        "s21_lin_db", "s11_lin_db", "s22_lin_db", "k_lin_min", "delta_lin_max",
+        "s21_lowest_db", "s11_lowest_db", "s22_lowest_db", "k_lowest_min", "delta_lowest_max",
     ]
+    assert result["s21_lin_db"] == pytest.approx(db(2 / 7), abs=1e-4)
+    assert result["s11_lin_db"] == pytest.approx(db(1 / 7), abs=1e-4)
+    assert result["s22_lin_db"] == pytest.approx(db(3 / 7), abs=1e-4)
+    assert result["s11_lowest_db"] == pytest.approx(db(3 / 7), abs=1e-4)
+    assert result["s22_lowest_db"] == pytest.approx(db(1 / 7), abs=1e-4)
+    assert result["k_lin_min"] == pytest.approx(5.0, rel=1e-5)
+    assert result["k_lowest_min"] == pytest.approx(5.0, rel=1e-5)
+    assert result["delta_lowest_max"] == pytest.approx(1 / 7, rel=1e-5)
     assert result["s21_hg_db"] == pytest.approx(db(2 / 7), abs=1e-4)
     assert result["gain_step_db"] == pytest.approx(0.0, abs=1e-4)
     assert result["s11_hg_db"] == pytest.approx(db(3 / 7), abs=1e-4)
@@ -43,10 +53,43 @@ def test_sparam(run_deck, tmp_path, capsys):
     assert result["delta_hg_max"] == pytest.approx(1 / 7, rel=1e-5)
 
 
-def test_noise(run_deck, capsys):
-    folder = run_deck("lpad_noise.cir")
+def sparam_folder_less(run_deck, tmp_path, missing):
+    source = run_deck("lpad_sparam.cir", tmp_path / "source")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for mode in ("hg", "lg", "lin", "lowest"):
+        for span in ("band", "wide"):
+            for port in ("p1", "p2"):
+                shutil.copy(source / f"sparam_{port}.raw", folder / f"sparam_{mode}_{span}_{port}.raw")
+    (folder / missing).unlink()
+    return folder
+
+
+def test_sparam_needs_the_linear_states(run_deck, tmp_path, capsys):
+    folder = sparam_folder_less(run_deck, tmp_path, "sparam_lowest_wide_p2.raw")
+    assert main(["sparam", str(folder)]) == 1
+    assert "sparam_lowest_wide_p2.raw" in capsys.readouterr().err
+
+
+def test_noise(run_deck, tmp_path, capsys):
+    source = run_deck("lpad_noise.cir")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(source / "noise.raw", folder / "noise.raw")
+    shutil.copy(source / "noise.raw", folder / "noise_lin.raw")
     result = figures(capsys, ["noise", str(folder), "--rs", "50"])
-    assert result == pytest.approx({"nf_hg_db": 10.7918, "f_added_xseries": 2.0, "f_added_other": 9.0}, rel=1e-4)
+    assert result == pytest.approx({
+        "nf_hg_db": 10.7918, "f_added_xseries": 2.0, "f_added_other": 9.0, "nf_lin_db": 10.7918,
+    }, rel=1e-4)
+
+
+def test_noise_needs_the_linear_range(run_deck, tmp_path, capsys):
+    source = run_deck("lpad_noise.cir", tmp_path / "source")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(source / "noise.raw", folder / "noise.raw")
+    assert main(["noise", str(folder), "--rs", "50"]) == 1
+    assert "noise_lin.raw" in capsys.readouterr().err
 
 
 def test_standby_and_power(run_deck, tmp_path, capsys):
@@ -57,6 +100,27 @@ def test_standby_and_power(run_deck, tmp_path, capsys):
         result = figures(capsys, ["standby", str(tmp_path), "--window", "1e-6", "4.5e-6", "--window", "6e-6", "9.5e-6"])
         assert result["i_vdd_ua"] == pytest.approx(3.0, rel=1e-5)
         assert sorted([result["i_vdd_w1_ua"], result["i_vdd_w2_ua"]]) == pytest.approx([1.0, 3.0], rel=1e-5)
+
+
+def test_standby_takes_the_largest_of_four_windows(run_deck, tmp_path, capsys):
+    source = run_deck("supply_load.cir", tmp_path / "source")
+    windows = ["--window", "1e-6", "2.5e-6", "--window", "2.5e-6", "4.5e-6",
+               "--window", "6e-6", "7.5e-6", "--window", "7.5e-6", "9.5e-6"]
+    for raw, last in (("supply_low_first.raw", 3.0), ("supply_high_first.raw", 1.0)):
+        shutil.copy(source / raw, tmp_path / "standby.raw")
+        result = figures(capsys, ["standby", str(tmp_path), *windows])
+        assert result["i_vdd_ua"] == pytest.approx(3.0, rel=1e-5)
+        assert result["i_vdd_w4_ua"] == pytest.approx(last, rel=1e-5)
+
+
+def test_power_with_lin_high(run_deck, tmp_path, capsys):
+    source = run_deck("stage_currents.cir", tmp_path / "source")
+    shutil.copy(source / "stage_currents_lin.raw", tmp_path / "power.raw")
+    result = figures(capsys, ["power", str(tmp_path), "--window", "1e-6", "1.4e-6",
+                              "--lin-window", "1.6e-6", "2e-6"])
+    assert result["p_hg_mw"] == pytest.approx(1.8 * 3.6, rel=1e-4)
+    assert result["p_lin_mw"] == pytest.approx(1.8 * 4.6, rel=1e-4)
+    assert result["i_bias_ma"] == pytest.approx(0.1, rel=1e-4)
 
 
 def test_power_and_stage_currents(run_deck, tmp_path, capsys):

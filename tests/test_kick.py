@@ -43,10 +43,12 @@ def falls(path):
     return [result.fall_db for result in kick.ringdowns(path)]
 
 
-def run_folder(folder, high, low, log=OK_LOG):
+def run_folder(folder, high, low, log=OK_LOG, linear=None, lowest=None):
     folder.mkdir()
     shutil.copy(high, folder / "kick_hg.raw")
     shutil.copy(low, folder / "kick_lg.raw")
+    shutil.copy(linear or high, folder / "kick_lin.raw")
+    shutil.copy(lowest or low, folder / "kick_lowest.raw")
     (folder / "run.log").write_text(log)
     return folder
 
@@ -83,6 +85,23 @@ def test_growing_range_sets_the_figure(tanks, tmp_path, capsys):
     folder = run_folder(tmp_path / "run", tanks / "kick_decay.raw", tanks / "kick_growing.raw")
     result = figures(capsys, folder)
     assert result["ringdown_db"] == result["ringdown_lg_d2_db"] < 0
+
+
+def test_growing_linear_state_sets_the_figure(tanks, tmp_path, capsys):
+    decaying = tanks / "kick_decay.raw"
+    for name, linear, lowest in (("lin", tanks / "kick_growing.raw", decaying),
+                                 ("lowest", decaying, tanks / "kick_growing.raw")):
+        folder = run_folder(tmp_path / name, decaying, decaying, linear=linear, lowest=lowest)
+        result = figures(capsys, folder)
+        assert result["ringdown_db"] == result[f"ringdown_{name}_d2_db"] < 0
+        assert result["ringdown_hg_d2_db"] == pytest.approx(expected_fall(DECAYING[1]), abs=0.5)
+
+
+def test_missing_linear_state_fails(tanks, tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", tanks / "kick_decay.raw", tanks / "kick_decay.raw")
+    (folder / "kick_lowest.raw").unlink()
+    assert main(["kick", str(folder)]) == 1
+    assert "kick_lowest.raw: cannot read raw file" in capsys.readouterr().err
 
 
 def test_kick_that_never_came_fails(tanks):

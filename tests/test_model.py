@@ -249,12 +249,12 @@ def test_probed_copy_keeps_the_body(project_root):
         for line in original.splitlines():
             if line.startswith(("x", "X")) and not line.startswith("xcore "):
                 assert line in text
-    assert (".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND G1 D1 D2 D3 "
+    assert (".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND LIN G1 D1 D2 D3 "
             "VB1 VB2 VB3 VCASH") in text
     assert ".subckt lna_core_probed G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI "\
-        "VB1 VB2 VB3 VCASH" in text
-    assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI VB1 VB2 "\
-        "VB3 VCASH lna_core_probed\n" in text
+        "LIN VB1 VB2 VB3 VCASH" in text
+    assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI LIN VB1 "\
+        "VB2 VB3 VCASH lna_core_probed\n" in text
 
 
 def test_garbled_wake_run_fails(tmp_path, monkeypatch):
