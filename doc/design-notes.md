@@ -177,6 +177,33 @@ and prints the feedback count beside the violations, which Magic writes to its e
 `make antenna` reads both and fails on any violation or on a log it cannot read. lna_core has no
 violation, with today's tank MIMs and with the sizes above.
 
+**The linear-range switch shorted LIN to VSS in the core.** The first drawing of
+lna_lin_switch had its well tie 1.7 um from the cell's left edge, and Magic's `getcell` places a
+cell by its bounding box, so the whole leaf landed 1.7 um left of the port rectangles that the core
+reads back. LVS of lna_core then found LIN on VSS and the switch's VDD on a net of its own, while
+the leaf alone matched. The well tie now sets the cell's origin, and the script stops if the cell's
+lower-left corner is not at (0, 0). Moving the cell by that offset put LIN's riser over the ends of
+the mirror outputs' met3, which shorted LIN to VCAS and VB1M to VCASM, so the riser runs 0.9 um
+clear of them.
+
+**LIN's line failed the antenna check.** LIN runs about 215 um of met3 from the top edge down to the
+switch, and reaches only the gates of its inverter, so `make antenna` reported a met3 ratio of 1931
+against 400. The kit's pw2nd diode on LIN cleared the ratio, but Magic's `antennacheck` left a
+feedback area on it ("Could not determine device boundary"), which `make antenna` counts as a
+failure. The riser now ends on a 2 um NMOS held off (gate and body on VSS), whose drain and source
+are both on LIN, and lna_core has no violation.
+
+**The switch's off capacitance detuned D1.** With LIN low the switch's PMOS hangs its drain
+junction and overlap on D1, about 58 fF at tt from the chosen sizes. On the first cut (a 96 um PMOS
+and two resistors) `signoff sim signoff/dapwing.toml sparam --corner tt` (extracted leaves) gave
+S21 in high gain of 21.18 dB against 21.53 dB without the switch. Ct11 at 13.6 um brought S21 back
+to 21.54 dB but left NF at ss_hot at 3.954 dB, over the 3.95 dB the high-gain margin allows, while
+13.3 um gave 21.53 dB at tt and 3.935 dB at ss_hot. On the chosen sizes (a 140 um PMOS in 28
+fingers and six resistors) the cell is 45 um wide, so lna_pdn and the later stages moved 40 um to
+the right, the straps grew, and Ct11 went to 12.8 um: S21 in high gain is 21.58 dB at tt and
+18.68 dB at ss_hot, NF at ss_hot 3.931 dB, and K in high gain at ff_cold 3.17. 12.3 um gave
+21.40 dB at tt.
+
 ## Board
 
 **Oscillation through a shared ground.** With Ls returned through the IP's VSS pin and VSS on a 1 nH
