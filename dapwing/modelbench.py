@@ -28,9 +28,9 @@ SPICEINIT = (
     "set ngbehavior=hsa",
 )
 
-# noise groups, by dapwing.noise block name at depth 2
+# noise groups, by dapwing.noise block name at depth 2; the linear-range switch hangs on D1
 NOISE_GROUPS = {
-    1: ("xcore_xstage1", "xls", "xl1", "xcore_xbias", "xcore_xpdn", "other"),
+    1: ("xcore_xstage1", "xls", "xl1", "xcore_xlin", "xcore_xbias", "xcore_xpdn", "other"),
     2: ("xcore_xstage2", "xcore_xgain", "xl2"),
     3: ("xcore_xstage3", "xl3"),
 }
