@@ -192,14 +192,17 @@ touchstone: setup netlists layout
 	$(PYTHON) -m dapwing touchstone build/touchstone_runs/spec/sparam build/touchstone \
 	  --corners $(CORNERS) --command '$(TOUCHSTONE_COMMAND)'
 
-# two-tone IIP3 at every corner in both ranges, each level backoff dB below the range's top level
+# Two-tone IIP3 at every corner in the three ranges, each level backoff dB below the range's top
+# level. IIP3_BENCHES picks ranges, for example IIP3_BENCHES="iip3_lin".
 IIP3_LEVELS := 0,5,10
-IIP3_COMMAND := signoff sim runs/iip3.toml iip3_hg iip3_lg --corner $(CORNERS) --samples 0 --at backoff=$(IIP3_LEVELS)
+IIP3_BENCHES := iip3_hg iip3_lg iip3_lin
+IIP3_COMMAND = signoff sim runs/iip3.toml $(IIP3_BENCHES) --corner $(CORNERS) --samples 0 --at backoff=$(IIP3_LEVELS)
 iip3: setup netlists layout
 	status=0; $(IIP3_COMMAND) -j $(JOBS) --out build/iip3 > build/iip3.log 2>&1 || status=$$?; \
 	table=0; { echo "# Two-tone IIP3 on the extracted core, written by make iip3 on $$(date -u +%Y-%m-%d)"; \
 	  echo "# command: $(IIP3_COMMAND)"; echo "# exit status: $$status"; \
-	  $(PYTHON) -m dapwing iip3 build/iip3/spec --corners $(CORNERS) --at backoff=$(IIP3_LEVELS) || table=$$?; \
+	  $(PYTHON) -m dapwing iip3 build/iip3/spec --corners $(CORNERS) --at backoff=$(IIP3_LEVELS) \
+	    --benches $(subst $(eval) ,$(COMMA),$(strip $(IIP3_BENCHES))) || table=$$?; \
 	} > runs/$@.csv; \
 	test $$status -eq 0 && test $$table -eq 0
 

@@ -25,7 +25,10 @@ IM3_DRIFT_DB = 0.5
 INPUT_BALANCE_DB = 0.1
 SLOPE_LIMIT = 0.3
 FIGURES = ("pin_dbm", "fund_dbm", "im3_dbm", "iip3_dbm")
-RANGES = {"iip3_hg": "high", "iip3_lg": "low"}
+RANGES = {"iip3_hg": "high", "iip3_lg": "low", "iip3_lin": "lin"}
+
+# the linear range's floor per tone; the other ranges are recorded only
+IIP3_FLOORS = {"lin": -10.0}
 
 
 @dataclass
@@ -218,10 +221,11 @@ def _run_figures(folder):
     return figures, "ok"
 
 
-def table_rows(spec_folder, corners, parameter, values):
+def table_rows(spec_folder, corners, parameter, values, benches=tuple(RANGES)):
     """One row per corner, range and level, and one fit row per corner and range."""
     rows = []
-    for bench, gain_range in RANGES.items():
+    for bench in benches:
+        gain_range = RANGES[bench]
         for corner in corners:
             folders = _level_folders(Path(spec_folder) / bench, corner, parameter)
             levels = []
@@ -247,11 +251,14 @@ def table_rows(spec_folder, corners, parameter, values):
                     [figures["im3_dbm"] for figures in levels],
                 )
                 row.update(iip3_dbm=result.iip3_dbm, im3_slope=result.im3_slope, fund_slope=result.fund_slope)
+                floor = IIP3_FLOORS.get(gain_range)
                 if abs(result.im3_slope - 3.0) > SLOPE_LIMIT:
                     row["status"] = (
                         f"IM3 slope {result.im3_slope:.2f} is outside "
                         f"{3 - SLOPE_LIMIT:g} to {3 + SLOPE_LIMIT:g}"
                     )
+                elif floor is not None and result.iip3_dbm < floor:
+                    row["status"] = f"IIP3 {result.iip3_dbm:.2f} dBm is below {floor:g} dBm"
                 else:
                     row["status"] = "ok"
             rows.append(row)
@@ -267,7 +274,11 @@ def write_table(arguments):
     values = [float(value) for value in text.split(",") if value]
     if not parameter or not values:
         raise MeasurementError(f"--at must read NAME=V1,V2,..., not '{arguments.at}'")
-    rows = table_rows(arguments.folder, arguments.corners.split(","), parameter, values)
+    benches = arguments.benches.split(",")
+    unknown = [bench for bench in benches if bench not in RANGES]
+    if unknown:
+        raise MeasurementError(f"no two-tone bench is named {', '.join(unknown)}")
+    rows = table_rows(arguments.folder, arguments.corners.split(","), parameter, values, benches)
 
     writer = csv.DictWriter(sys.stdout, COLUMNS, lineterminator="\n")
     writer.writeheader()
@@ -297,4 +308,5 @@ def add_commands(commands):
     command.add_argument("folder", type=Path, metavar="DIR", help="signoff's spec folder")
     command.add_argument("--corners", required=True, help="corners, with commas between them")
     command.add_argument("--at", required=True, metavar="NAME=VALUES", help="the swept level parameter")
+    command.add_argument("--benches", default=",".join(RANGES), help="two-tone benches, with commas between them")
     command.set_defaults(run=write_table)

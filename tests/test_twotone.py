@@ -159,9 +159,9 @@ def test_cli_refuses_a_failed_operating_point(cubic, tmp_path, capsys, log):
     assert captured.out == ""
 
 
-def spec_folder(root, broken=()):
-    """signoff's folders for two corners, both ranges and three levels, with post.log figures."""
-    for bench, offset in (("iip3_hg", -50.0), ("iip3_lg", -40.0)):
+def spec_folder(root, broken=(), benches=(("iip3_hg", -50.0), ("iip3_lg", -40.0))):
+    """signoff's folders for two corners, the ranges given and three levels, with post.log figures."""
+    for bench, offset in benches:
         for corner in ("tt", "ss_hot"):
             for backoff in (0.0, 5.0, 10.0):
                 folder = root / bench / f"{corner}_backoff_{backoff}"
@@ -174,8 +174,8 @@ def spec_folder(root, broken=()):
     return root
 
 
-def table(capsys, root):
-    status = main(["iip3", str(root), "--corners", "tt,ss_hot", "--at", "backoff=0,5,10"])
+def table(capsys, root, benches="iip3_hg,iip3_lg"):
+    status = main(["iip3", str(root), "--corners", "tt,ss_hot", "--at", "backoff=0,5,10", "--benches", benches])
     captured = capsys.readouterr()
     rows = list(csv.reader(captured.out.splitlines()))
     return status, rows, captured.err
@@ -219,3 +219,34 @@ def test_table_gives_the_post_script_error(tmp_path, capsys):
     assert status == 1
     assert rows[2][3] == "dapwing: the output fundamental moved +0.100 dB, so the amplifier has not settled"
     assert rows[2][4:] == [""] * 6
+
+
+def test_linear_range_fit_must_reach_its_floor(tmp_path, capsys):
+    # ideal lines with IIP3 of -10 dBm, moved to -9 and -11 dBm by the IM3 offset
+    for offset, passes in ((-2.0, True), (2.0, False)):
+        root = spec_folder(tmp_path / f"offset_{offset:g}", benches=(("iip3_lin", -20.0),))
+        for log in root.glob("iip3_lin/*/post.log"):
+            text = log.read_text().splitlines()
+            figures = dict(line.split(" = ") for line in text)
+            figures["im3_dbm"] = repr(float(figures["im3_dbm"]) + offset)
+            log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+        status, rows, _ = table(capsys, root, benches="iip3_lin")
+        fits = [row for row in rows if row[2] == "fit"]
+        assert [row[1] for row in fits] == ["lin", "lin"]
+        assert float(fits[0][7]) == pytest.approx(-10.0 - offset / 2)
+        if passes:
+            assert status == 0 and fits[0][3] == "ok"
+        else:
+            assert status == 1 and fits[0][3] == "IIP3 -11.00 dBm is below -10 dBm"
+
+
+def test_table_refuses_an_unknown_bench(tmp_path, capsys):
+    status, _, error = table(capsys, spec_folder(tmp_path), benches="iip3_hg,iip3_mid")
+    assert status == 1
+    assert "iip3_mid" in error
+
+
+def test_missing_linear_runs_fail(tmp_path, capsys):
+    status, rows, _ = table(capsys, spec_folder(tmp_path), benches="iip3_hg,iip3_lin")
+    assert status == 1
+    assert [row[3] for row in rows if row[1] == "lin" and row[2] != "fit"] == ["no run folder"] * 6

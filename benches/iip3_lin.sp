@@ -1,0 +1,3 @@
+* Dapwing two-tone intermodulation in the linear range
+.param hg_level=1 lin_level=1 pin_top=-25
+.include benches/iip3.spice
