@@ -13,8 +13,10 @@ from .rawfile import find_plot
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 SPARAM_CORNERS = ("ss_hot", "tt", "ff_cold")
-COLOURS = {"ss_hot": "tab:blue", "tt": "tab:green", "ff_cold": "tab:red"}
+COLOURS = {"ss_hot": "tab:blue", "tt": "tab:green", "ff_cold": "tab:red", "ss_cold": "tab:purple",
+           "ff_hot": "tab:orange"}
 RANGE_NAMES = {"hg": "high gain", "lg": "low gain"}
+S22_RANGES = {"hg": "high gain", "lg": "low gain", "lin": "linear range"}
 RANGE_STYLES = {"hg": "-", "lg": "--"}
 WAKE_CORNER = "ss_cold"
 WAKE_BENCH = "wakeup_hg"
@@ -36,14 +38,18 @@ def _pyplot():
     return pyplot
 
 
-def limits(path):
-    """Each row's bounds by name, from the locked limits file."""
-    path = Path(path)
-    try:
-        rows = tomllib.loads(path.read_text())["spec"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot read the rows ({error})") from None
-    return {row["name"]: (row.get("min"), row.get("max")) for row in rows}
+def limits(path, *more):
+    """Each row's bounds by name, from the locked limits file and any file of the project's own rows."""
+    table = {}
+    for number, path in enumerate((path, *more)):
+        path = Path(path)
+        try:
+            document = tomllib.loads(path.read_text())
+            rows = document["spec"] if number == 0 else document.get("spec", [])
+        except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+            raise MeasurementError(f"{path}: cannot read the rows ({error})") from None
+        table.update({row["name"]: (row.get("min"), row.get("max")) for row in rows})
+    return table
 
 
 def _bound(table, name, side):
@@ -142,6 +148,34 @@ def sparam_plots(run, output, source, table):
     return written
 
 
+def s22_plot(run, output, source, table):
+    pyplot = _pyplot()
+    folders = {corner: _run_folder(run, "sparam", corner) for corner in CORNERS}
+    limit = _bound(table, "s22_hg", "max")
+
+    figure, panels = pyplot.subplots(len(S22_RANGES), 1, sharex=True, figsize=(WIDTH_INCHES, 7.0))
+    for axes, (mode, name) in zip(panels, S22_RANGES.items()):
+        for corner, folder in folders.items():
+            network = touchstone.sweep(folder, mode, "band")
+            label = f"{corner} ({_supply_and_temperature(folder)})"
+            axes.plot(network.f / 1e9, network.s_db[:, 1, 1], color=COLOURS[corner], linewidth=1.3,
+                      label=label)
+        if mode in RANGE_NAMES:
+            axes.axhline(limit, color="0.2", linewidth=0.8, linestyle=":")
+            axes.text(0.99, limit, f"limit {limit:g} dB", fontsize=8, ha="right", va="bottom",
+                      transform=axes.get_yaxis_transform())
+        else:
+            axes.text(0.99, 0.05, "recorded, not judged", fontsize=8, ha="right", va="bottom",
+                      transform=axes.transAxes)
+        axes.set_ylabel(f"S22 (dB)\n{name}")
+    panels[-1].set_xlabel("frequency (GHz)")
+    figure.suptitle("S22 over 2.40 to 2.48 GHz at every corner")
+    handles, labels = panels[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=8, ncol=3, loc="upper center", bbox_to_anchor=(0.5, 0.96))
+    caption = f"sparam bench, {_netlist(folders.values())}, {source}"
+    return [_save(pyplot, figure, caption, Path(output) / "sparam_s22.png", top=0.9)]
+
+
 def noise_plot(run, output, source, table):
     pyplot = _pyplot()
     folders = {corner: _run_folder(run, "noise", corner) for corner in CORNERS}
@@ -227,10 +261,10 @@ def plots_text(arguments):
     output = Path(arguments.output)
     output.mkdir(parents=True, exist_ok=True)
     source = arguments.source or f"run {run}"
-    table = limits(arguments.limits)
+    table = limits(arguments.limits, arguments.rows)
 
     written = []
-    for draw in (sparam_plots, noise_plot, wakeup_plot):
+    for draw in (sparam_plots, s22_plot, noise_plot, wakeup_plot):
         written.extend(draw(run, output, source, table))
     return "\n".join(str(path) for path in written)
 
@@ -241,4 +275,6 @@ def add_command(commands):
     command.add_argument("output", type=Path, metavar="OUTDIR")
     command.add_argument("--source", help="the run as the captions name it")
     command.add_argument("--limits", type=Path, default=Path("signoff/dapwing.limits.toml"))
+    command.add_argument("--rows", type=Path, default=Path("signoff/dapwing.toml"),
+                         help="the project's own rows, beside the locked ones")
     command.set_defaults(run=plots_text)

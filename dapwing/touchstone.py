@@ -9,7 +9,12 @@ import skrf
 from . import sparams
 from .errors import MeasurementError
 
-RANGES = {"hg": "high gain (EN and HG high)", "lg": "low gain (EN high, HG low)"}
+RANGES = {
+    "hg": "high gain (EN and HG high, LIN low)",
+    "lg": "low gain (EN high, HG and LIN low)",
+    "lin": "linear range (EN, HG and LIN high)",
+    "lowest": "lowest range (EN and LIN high, HG low)",
+}
 CELL_LINE = re.compile(r"^\* (lna_\w+), (.+)$")
 RUN_LINE = re.compile(r"^\* run at (.+)$")
 

@@ -12,6 +12,7 @@ from test_wakeup import overshoot, run as wake_run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "dapwing.limits.toml"
+ROWS = ROOT / "tests" / "cases" / "own_rows.toml"
 CONDITIONS = {
     "tt": "tt, 1.8 V, 27 C",
     "ss_hot": "ss, 1.62 V, 85 C",
@@ -27,8 +28,7 @@ def signoff_run(run_deck, tmp_path, raw_writer):
     noise = run_deck("lpad_noise.cir", tmp_path / "noise_source")
     for corner in plots.CORNERS:
         folders = [run / "noise" / corner]
-        if corner in plots.SPARAM_CORNERS:
-            folders.append(bench_run(run_deck, tmp_path / corner, run / "sparam" / corner))
+        folders.append(bench_run(run_deck, tmp_path / corner, run / "sparam" / corner))
         if corner == plots.WAKE_CORNER:
             folders.append(run / plots.WAKE_BENCH / corner)
         folders[0].mkdir(parents=True)
@@ -47,11 +47,11 @@ def signoff_run(run_deck, tmp_path, raw_writer):
 def test_every_plot_is_small_and_700_px_wide(run_deck, tmp_path, raw_writer, capsys):
     run = signoff_run(run_deck, tmp_path, raw_writer)
     output = tmp_path / "doc"
-    argv = ["plots", str(run), str(output), "--source", "L-pad run", "--limits", str(LIMITS)]
+    argv = ["plots", str(run), str(output), "--source", "L-pad run", "--limits", str(LIMITS), "--rows", str(ROWS)]
     assert main(argv) == 0
 
     names = [Path(line).name for line in capsys.readouterr().out.split()]
-    assert names == ["sparam_band.png", "sparam_wide.png", "noise_figure.png", "wakeup_ss_cold.png"]
+    assert names == ["sparam_band.png", "sparam_wide.png", "sparam_s22.png", "noise_figure.png", "wakeup_ss_cold.png"]
     for name in names:
         path = output / name
         assert path.stat().st_size < 100_000
@@ -62,9 +62,23 @@ def test_every_plot_is_small_and_700_px_wide(run_deck, tmp_path, raw_writer, cap
 def test_missing_wake_run_fails(run_deck, tmp_path, raw_writer, capsys):
     run = signoff_run(run_deck, tmp_path, raw_writer)
     (run / plots.WAKE_BENCH / plots.WAKE_CORNER / "wakeup_powerup.raw").unlink()
-    argv = ["plots", str(run), str(tmp_path / "doc"), "--limits", str(LIMITS)]
+    argv = ["plots", str(run), str(tmp_path / "doc"), "--limits", str(LIMITS), "--rows", str(ROWS)]
     assert main(argv) == 1
     assert "wakeup_powerup.raw: no such run file" in capsys.readouterr().err
+
+
+def test_missing_linear_range_fails(run_deck, tmp_path, raw_writer, capsys):
+    run = signoff_run(run_deck, tmp_path, raw_writer)
+    (run / "sparam" / "ff_hot" / "sparam_lin_band_p2.raw").unlink()
+    argv = ["plots", str(run), str(tmp_path / "doc"), "--limits", str(LIMITS), "--rows", str(ROWS)]
+    assert main(argv) == 1
+    assert "ff_hot/sparam_lin_band_p2.raw: no such run file" in capsys.readouterr().err
+
+
+def test_own_rows_join_the_locked_ones():
+    table = plots.limits(LIMITS, ROWS)
+    assert table["s22_hg"] == (None, -10)
+    assert table["nf_hg"] == (None, 4.5)
 
 
 def test_limits_come_from_the_locked_rows():

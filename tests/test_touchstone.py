@@ -12,11 +12,11 @@ LEAVES = ("lna_stage1", "lna_stage2", "lna_stage3", "lna_gain_switch", "lna_bias
 
 
 def bench_run(run_deck, tmp_path, folder, band_deck="lpad_sparam.cir", wide_deck="lpad_sparam_wide.cir"):
-    """A sparam run folder whose two ranges are both the L-pad."""
+    """A sparam run folder whose ranges are all the L-pad."""
     band = run_deck(band_deck, tmp_path / "band")
     wide = run_deck(wide_deck, tmp_path / "wide")
     folder.mkdir(parents=True)
-    for mode in ("hg", "lg"):
+    for mode in touchstone.RANGES:
         for span, source in (("band", band), ("wide", wide)):
             for port in ("p1", "p2"):
                 shutil.copy(source / f"sparam_{port}.raw", folder / f"sparam_{mode}_{span}_{port}.raw")
@@ -71,13 +71,15 @@ def test_command_writes_every_corner(run_deck, tmp_path, capsys):
     argv = ["touchstone", str(tmp_path / "bench"), str(output), "--corners", "tt", "--command", "make it"]
     assert main(argv) == 0
     assert capsys.readouterr().out.split() == [
-        str(output / "dapwing_tt_hg.s2p"), str(output / "dapwing_tt_lg.s2p"),
+        str(output / f"dapwing_tt_{mode}.s2p") for mode in ("hg", "lg", "lin", "lowest")
     ]
 
     comments = [line for line in (output / "dapwing_tt_lg.s2p").read_text().splitlines() if line.startswith("!")]
     assert "low gain" in comments[0] and "corner tt (tt, 1.8 V, 27 C)" in comments[0]
     assert comments[1].startswith("! 108 points from 0.1 to 10 GHz")
     assert "extracted layout" in comments[2]
+    lowest = (output / "dapwing_tt_lowest.s2p").read_text().splitlines()[0]
+    assert "lowest range (EN and LIN high, HG low)" in lowest
     assert comments[3] == "! Simulated by: make it"
 
 
