@@ -14,7 +14,7 @@
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
-vlin lin_in 0 0
+vlin lin_in 0 {lin_level*vdd}
 viref_on iref_on 0 1
 xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 

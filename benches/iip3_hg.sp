@@ -1,3 +1,3 @@
 * Dapwing two-tone intermodulation in high gain
-.param hg_level=1 pin_top=-40
+.param hg_level=1 lin_level=0 pin_top=-40
 .include benches/iip3.spice
