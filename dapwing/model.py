@@ -132,9 +132,14 @@ def s21(input_network, stage_gains, output_ratio):
 # noise
 
 
-def lossy_line_factor(r_loss, temperature, r_s=R_SOURCE):
-    """F of a series loss r_loss at its own temperature, from source r_s."""
-    return 1.0 + (temperature / T0) * r_loss / r_s
+def block_factor(density, r_source, gain_to_output):
+    """F of a block from its own devices' output noise: 1 + N / (4 k T0 R_s |A|^2), where A
+    carries a source of resistance R_s at the block's input to the output."""
+    if not (math.isfinite(density) and density >= 0.0 and r_source > 0.0
+            and abs(gain_to_output) > 0.0):
+        raise MeasurementError(f"block noise {density:.4g} V^2/Hz, source {r_source:.4g} ohm and "
+                               f"gain {abs(gain_to_output):.4g} give no noise factor")
+    return 1.0 + density / (4.0 * BOLTZMANN * T0 * r_source * abs(gain_to_output) ** 2)
 
 
 def available_gain(voltage_gain, r_source, r_output):

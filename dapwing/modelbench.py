@@ -28,13 +28,15 @@ SPICEINIT = (
     "set ngbehavior=hsa",
 )
 
-# noise groups, by dapwing.noise block name at depth 2
+# Friis blocks, by dapwing.noise block name at depth 2 and each bond wire by its pad. The
+# straps are inductors and add no noise of their own.
 NOISE_GROUPS = {
-    1: ("xcore_xstage1", "xls", "xl1", "xcore_xbias", "xcore_xpdn", "other"),
-    2: ("xcore_xstage2", "xcore_xgain", "xl2"),
-    3: ("xcore_xstage3", "xl3"),
+    0: ("xlg", "bond_g1"),
+    1: ("xcore_xstage1", "xls", "xl1", "xcore_xbias", "xcore_xpdn", "bond_s1", "bond_vssi",
+        "bond_d1", "bond_vdd1", "other"),
+    2: ("xcore_xstage2", "xcore_xgain", "xl2", "bond_d2", "bond_vdd2"),
+    3: ("xcore_xstage3", "xl3", "bond_d3", "bond_vdd3", "bond_rfout", "bond_vss", "bond_vdd"),
 }
-LG_GROUP = "xlg"
 
 # nodes the wake-up waits on: each stage's gate behind its bias resistor, and the cascode
 BIAS_NODES = (
@@ -326,35 +328,50 @@ def _db(value):
 # noise
 
 
-def noise_factor(folder, mode, fit, temperature):
-    """Friis over Lg, the three stages, from the stage groups of one .noise run."""
+def noise_block(device):
+    """Friis block name of a device from the noise run: its block at depth 2, or its pad for
+    a bond wire of dapwing_lna."""
+    parts = noise.instance_path(device).split(".")
+    if len(parts) == 2 and parts[0] == "xdut" and parts[1].startswith("rb_"):
+        return "bond_" + parts[1][3:]
+    return noise.block_name(device, "xdut", 2)
+
+
+def block_noise(contributions):
+    """Output noise density of each Friis block from each device's density."""
+    place = {name: block for block, names in NOISE_GROUPS.items() for name in names}
+    densities = dict.fromkeys(NOISE_GROUPS, 0.0)
+    unknown = set()
+    for device, density in contributions.items():
+        name = noise_block(device)
+        if name not in place:
+            unknown.add(name)
+            continue
+        densities[place[name]] += float(density)
+    if unknown:
+        raise MeasurementError(f"noise from blocks the model does not place: {sorted(unknown)}")
+    return densities
+
+
+def noise_factor(folder, mode, fit):
+    """Friis over the input network and the three stages, from one .noise run."""
     path = folder / f"{mode}_noise.raw"
     plot = find_plot(path, ("frequency", "inoise_spectrum", "onoise_spectrum"))
     index = _centre(plot.real("frequency"))
     transistor = noise.noise_figure(path, rs=model.R_SOURCE, frequency=CENTRE, depth=2)
-
-    groups = {}
-    for device, values in noise.device_contributions(plot).items():
-        block = noise.block_name(device, "xdut", 2)
-        groups[block] = groups.get(block, 0.0) + float(values[index])
-    known = set(sum(NOISE_GROUPS.values(), ())) | {LG_GROUP}
-    unknown = set(groups) - known
-    if unknown:
-        raise MeasurementError(f"{path}: noise from blocks the model does not place: {unknown}")
+    densities = block_noise({device: values[index] for device, values
+                             in noise.device_contributions(plot).items()})
 
     output = model.output_section(CENTRE, fit.c_out, fit.r_out_series)
     after = {3: fit.stage_gain(3) * output}
     after[2] = fit.stage_gain(2) * after[3]
     after[1] = fit.input_gain * fit.stage_gain(1) * after[2]
+    after[0] = after[1]
 
-    r_lg = fit.z_lg.real
-    r_node = {1: model.R_SOURCE + r_lg, 2: fit.tanks[1](CENTRE).real,
-              3: fit.tanks[2](CENTRE).real}
-    four_kt = 4.0 * model.BOLTZMANN * model.T0
-    factors = [model.lossy_line_factor(r_lg, temperature)]
-    for stage in STAGE_NODES:
-        density = sum(groups.get(name, 0.0) for name in NOISE_GROUPS[stage])
-        factors.append(1.0 + density / (four_kt * r_node[stage] * abs(after[stage]) ** 2))
+    r_node = {0: model.R_SOURCE, 1: model.R_SOURCE + fit.z_lg.real,
+              2: fit.tanks[1](CENTRE).real, 3: fit.tanks[2](CENTRE).real}
+    factors = [model.block_factor(densities[block], r_node[block], after[block])
+               for block in NOISE_GROUPS]
     gains = [
         model.R_SOURCE / r_node[1],
         model.available_gain(fit.input_gain * fit.stage_gain(1), r_node[1], r_node[2]),
@@ -534,7 +551,6 @@ def run(folder, root):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         "\n".join(SPICEINIT + (f"setcs sourcepath = ( $sourcepath '{root}' )",)) + "\n")
-    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     (folder / "probed.spice").write_text(probed_subcircuit(root))
     run_deck(folder, "chain", deck(root, "chain", chain_control()))
@@ -564,9 +580,10 @@ def run(folder, root):
             figures[f"compression_{mode}_stage{stage}_db"] = 20.0 * math.log10(ratio)
             figures[f"level_{mode}_stage{stage}_mv"] = level * 1e3
 
-    factor, factors, gains, transistor = noise_factor(folder, "hg", fits["hg"], temperature)
+    factor, factors, gains, transistor = noise_factor(folder, "hg", fits["hg"])
     figures["model_nf_hg_db"] = 10.0 * math.log10(factor)
     figures["nf_hg_db"] = 10.0 * math.log10(transistor)
+    figures["nf_err_db"] = abs(figures["model_nf_hg_db"] - figures["nf_hg_db"])
     for number, value in enumerate(factors):
         label = "lg" if number == 0 else f"stage{number}"
         figures[f"f_{label}_db"] = 10.0 * math.log10(value)
@@ -607,7 +624,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="run folder ($SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not os.environ.get(name):
                 raise MeasurementError(f"{name} is not set")
         figures = run(arguments.folder.resolve(), Path.cwd().resolve())

@@ -54,9 +54,37 @@ def test_friis_worked_by_hand():
     assert model.friis([2.0, 3.0, 5.0], [10.0, 20.0]) == pytest.approx(2.22)
 
 
-def test_lossy_input_coil():
-    # 11.3 ohm in series with 50 ohm at 290 K: F = 1.226
-    assert model.lossy_line_factor(11.3, model.T0) == pytest.approx(1.226)
+def test_block_factor_of_a_series_resistor():
+    # 11.3 ohm at 290 K in series with 50 ohm, gain 3 to the output: F = 1 + 11.3/50 = 1.226
+    gain = 3.0 * np.exp(0.7j)
+    density = 4.0 * model.BOLTZMANN * model.T0 * 11.3 * abs(gain) ** 2
+    assert model.block_factor(density, 50.0, gain) == pytest.approx(1.226)
+    assert model.block_factor(density, 25.0, gain) == pytest.approx(1.452)
+
+
+@pytest.mark.parametrize("density, gain", [(-1e-18, 3.0), (math.nan, 3.0), (1e-18, 0.0)])
+def test_block_factor_refuses_garbled_noise(density, gain):
+    with pytest.raises(MeasurementError):
+        model.block_factor(density, 50.0, gain)
+
+
+def test_bonds_join_their_own_blocks():
+    contributions = {
+        "r.xdut.rb_g1": 1.0,
+        "r.xdut.xlg.r1": 2.0,
+        "r.xdut.rb_d2": 4.0,
+        "m.xdut.xcore.xstage3.xm4.msky130_fd_pr__nfet_01v8": 8.0,
+        "r.xdut.rb_vss": 16.0,
+        "rvdd_wire": 32.0,
+        "r.xdut.rb_s1": 64.0,
+    }
+    assert modelbench.block_noise(contributions) == {0: 3.0, 1: 96.0, 2: 4.0, 3: 24.0}
+
+
+@pytest.mark.parametrize("device", ["r.xdut.rb_spare", "r.xdut.xcore.xspare.xr1.r1"])
+def test_noise_from_an_unplaced_block_fails(device):
+    with pytest.raises(MeasurementError):
+        modelbench.block_noise({"r.xdut.rb_g1": 1.0, device: 1.0})
 
 
 def test_tank_fit_recovers_its_parts():
