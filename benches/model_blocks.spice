@@ -1,12 +1,12 @@
 * Dapwing model bench: each stage with its real neighbours as source and load
 .include benches/board.spice
-.param hg_level=1 drive_port=0 drive_d1=0 drive_d2=0
+.param hg_level=1 lin_level=0 drive_port=0 drive_d1=0 drive_d2=0
 .param c_short0=1e-21 c_short1=1e-21 c_short2=1e-21 c_short3=1e-21
 
 vsupply supply 0 {vdd}
 ven en_in 0 {vdd}
 vhg hg_in 0 {hg_level*vdd}
-vlin lin_in 0 0
+vlin lin_in 0 {lin_level*vdd}
 viref_on iref_on 0 1
 
 * dapwing_lna with G1, the three drains and the held nodes brought out

@@ -17,7 +17,9 @@ from .rawfile import RawFileError, find_plot
 
 CENTRE = 2.44e9
 BAND = (2.38e9, 2.50e9, 13)
-MODES = {"hg": 1, "lg": 0}
+# each range with its HG and LIN levels, and the ranges whose wake-up the bench models
+MODES = {"hg": (1, 0), "lg": (0, 0), "lin": (1, 1)}
+WAKE_MODES = ("hg", "lg")
 STAGE_NODES = {1: ("g1", "d1"), 2: ("d1", "d2"), 3: ("d2", "d3")}
 SHORTS = {"g1": 0, "d1": 1, "d2": 2, "d3": 3}
 SPICEINIT = (
@@ -32,8 +34,8 @@ SPICEINIT = (
 # straps are inductors and add no noise of their own.
 NOISE_GROUPS = {
     0: ("xlg", "bond_g1"),
-    1: ("xcore_xstage1", "xls", "xl1", "xcore_xbias", "xcore_xpdn", "bond_s1", "bond_vssi",
-        "bond_d1", "bond_vdd1", "other"),
+    1: ("xcore_xstage1", "xls", "xl1", "xcore_xlin", "xcore_xbias", "xcore_xpdn", "bond_s1",
+        "bond_vssi", "bond_d1", "bond_vdd1", "other"),
     2: ("xcore_xstage2", "xcore_xgain", "xl2", "bond_d2", "bond_vdd2"),
     3: ("xcore_xstage3", "xl3", "bond_d3", "bond_vdd3", "bond_rfout", "bond_vss", "bond_vdd"),
 }
@@ -122,22 +124,26 @@ def deck(root, circuit, control):
     return "\n".join(lines) + "\n"
 
 
-def chain_control():
-    return [
-        f"ac lin 1 {CENTRE:g} {CENTRE:g}",
-        "write chain_hg.raw v(port1) v(port2)",
-        "alter vhg dc = 0",
-        f"ac lin 1 {CENTRE:g} {CENTRE:g}",
-        "write chain_lg.raw v(port1) v(port2)",
-    ]
+def levels(mode, vdd):
+    """alter lines that set HG and LIN for one range."""
+    hg, lin = MODES[mode]
+    return [f"alter vhg dc = {hg * vdd!r}", f"alter vlin dc = {lin * vdd!r}"]
+
+
+def chain_control(vdd):
+    lines = []
+    for mode in MODES:
+        lines += levels(mode, vdd) + [f"ac lin 1 {CENTRE:g} {CENTRE:g}",
+                                      f"write chain_{mode}.raw v(port1) v(port2)"]
+    return lines
 
 
 def block_control(vdd):
     start, stop, points = BAND
     sweep = f"ac lin {points} {start:.6g} {stop:.6g}"
     lines = []
-    for mode, level in MODES.items():
-        lines.append(f"alter vhg dc = {level * vdd!r}")
+    for mode in MODES:
+        lines += levels(mode, vdd)
 
         # port drive, then each drain shorted
         lines += ["alter @vport1[acmag] = 1", sweep,
@@ -156,6 +162,9 @@ def block_control(vdd):
                       f"alter cshort{held} = 1e-21", f"alter @iinject{stage}[acmag] = 0"]
 
         # bias nodes from the reference, then each held node's own admittance
+        if mode not in WAKE_MODES:
+            lines.append("alter @vport1[acmag] = 1")
+            continue
         low = f"ac lin 1 {BIAS_FREQUENCY:g} {BIAS_FREQUENCY:g}"
         lines += ["alter @iinject_ref[acmag] = 1", low,
                   f"write {mode}_bias.raw " + " ".join(f"v({node})" for node in BIAS_NODES),
@@ -170,7 +179,7 @@ def block_control(vdd):
                   "alter @vport1[acmag] = 1"]
 
     # high gain only: the noise
-    lines += [f"alter vhg dc = {vdd!r}",
+    lines += levels("hg", vdd) + [
               f"noise v(rfout) vport1 lin 1 {CENTRE:g} {CENTRE:g} 1",
               "write hg_noise.raw all"]
     return lines
@@ -187,8 +196,8 @@ def wake_control(vdd, finals):
     its circuit pushes into it, the other held nodes' voltages and the gain, in both ranges."""
     lines = ["alter @vport1[acmag] = 1"]
     probes = " ".join(f"v(held_{node})" for node in HELD_NODES)
-    for mode, level in MODES.items():
-        lines.append(f"alter vhg dc = {level * vdd!r}")
+    for mode in WAKE_MODES:
+        lines += levels(mode, vdd)
         for node in HELD_NODES:
             final = finals[mode][node]
             lines.append(f"alter rforce_{node} = 1")
@@ -210,7 +219,8 @@ def compression_control(runs):
     lines = []
     for name, mode, stage, source, amplitude in runs:
         node_in = STAGE_NODES[stage][0]
-        lines.append(f"alterparam hg_level = {MODES[mode]}")
+        hg, lin = MODES[mode]
+        lines += [f"alterparam hg_level = {hg}", f"alterparam lin_level = {lin}"]
         lines += [f"alterparam {other} = 0" for other in ("drive_port", "drive_d1", "drive_d2")]
         lines += [f"alterparam c_short{index} = {1e-6 if index == stage else 1e-21}"
                   for index in STAGE_NODES]
@@ -393,7 +403,7 @@ def bias_delays(folder, mode):
 
 def held_finals(folder):
     finals = {}
-    for mode in MODES:
+    for mode in WAKE_MODES:
         names = tuple(f"v(held_{node})" for node in HELD_NODES)
         plot = find_plot(folder / f"{mode}_op.raw", names)
         finals[mode] = {node: float(plot.real(f"v(held_{node})")[0]) for node in HELD_NODES}
@@ -553,7 +563,7 @@ def run(folder, root):
         "\n".join(SPICEINIT + (f"setcs sourcepath = ( $sourcepath '{root}' )",)) + "\n")
 
     (folder / "probed.spice").write_text(probed_subcircuit(root))
-    run_deck(folder, "chain", deck(root, "chain", chain_control()))
+    run_deck(folder, "chain", deck(root, "chain", chain_control(float(os.environ["SIGNOFF_VDD"]))))
     run_deck(folder, "blocks", deck(root, "blocks", block_control(float(os.environ["SIGNOFF_VDD"]))))
     fits = {mode: fit_range(folder, mode) for mode in MODES}
     intercepts = compression(folder, fits, root)
@@ -576,6 +586,8 @@ def run(folder, root):
             model.cascade_intercept(before, amplitudes))
         for stage in STAGE_NODES:
             amplitude, ratio, level = intercepts[(mode, stage)]
+            figures[f"iip3_{mode}_stage{stage}_dbm"] = model.amplitude_to_dbm(
+                amplitude / abs(before[stage - 1]))
             figures[f"a_iip3_{mode}_stage{stage}_mv"] = amplitude * 1e3
             figures[f"compression_{mode}_stage{stage}_db"] = 20.0 * math.log10(ratio)
             figures[f"level_{mode}_stage{stage}_mv"] = level * 1e3
@@ -591,7 +603,7 @@ def run(folder, root):
     finals = held_finals(folder)
     run_deck(folder, "wake", deck(root, "blocks", wake_control(float(os.environ["SIGNOFF_VDD"]),
                                                                finals)))
-    for mode in MODES:
+    for mode in WAKE_MODES:
         delays = bias_delays(folder, mode)
         nodes, costs, couplings, held = held_nodes(folder, mode, finals, delays,
                                                    float(os.environ["SIGNOFF_VDD"]))
@@ -615,6 +627,9 @@ def run(folder, root):
         figures[f"f0_{stage}_ghz"] = fit.tanks[stage].f_0 / 1e9
         figures[f"tank{stage}_fit_pct"] = fit.tanks[stage].residual * 100
     figures["c_out_ff"] = fit.c_out * 1e15
+    figures["rp1_lin_ohm"] = fits["lin"].tanks[1].r_p
+    figures["tank1_lin_fit_pct"] = fits["lin"].tanks[1].residual * 100
+    figures["cut_lin_db"] = figures["model_s21_hg_db"] - figures["model_s21_lin_db"]
     figures["lg_loss_ohm"] = fit.z_lg.real
     return figures
 

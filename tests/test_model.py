@@ -277,12 +277,33 @@ def test_probed_copy_keeps_the_body(project_root):
         for line in original.splitlines():
             if line.startswith(("x", "X")) and not line.startswith("xcore "):
                 assert line in text
-    assert (".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND G1 D1 D2 D3 "
+    assert (".subckt dapwing_lna_probed RFIN RFOUT EN HG IREF VDD GND LIN G1 D1 D2 D3 "
             "VB1 VB2 VB3 VCASH") in text
     assert ".subckt lna_core_probed G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT EN HG IREF VDD VSS VSSI "\
-        "VB1 VB2 VB3 VCASH" in text
-    assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI VB1 VB2 "\
-        "VB3 VCASH lna_core_probed\n" in text
+        "LIN VB1 VB2 VB3 VCASH" in text
+    assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI LIN VB1 "\
+        "VB2 VB3 VCASH lna_core_probed\n" in text
+
+
+def test_each_range_sets_hg_and_lin():
+    lines = modelbench.chain_control(1.8)
+    assert lines[:4] == ["alter vhg dc = 1.8", "alter vlin dc = 0.0", "ac lin 1 2.44e+09 2.44e+09",
+                         "write chain_hg.raw v(port1) v(port2)"]
+    assert lines[4:6] == ["alter vhg dc = 0.0", "alter vlin dc = 0.0"]
+    assert lines[8:10] == ["alter vhg dc = 1.8", "alter vlin dc = 1.8"]
+    assert lines[11] == "write chain_lin.raw v(port1) v(port2)"
+    blocks = modelbench.block_control(1.8)
+    assert blocks[blocks.index("write lin_drive.raw v(emf1) v(rfin) v(g1) v(d1) v(d2) v(d3) "
+                               "v(rfout)") - 3] == "alter vlin dc = 1.8"
+    assert not any(line.startswith("write lin_op") or line.startswith("write lin_bias")
+                   for line in blocks)
+    noise = blocks.index("noise v(rfout) vport1 lin 1 2.44e+09 2.44e+09 1")
+    assert blocks[noise - 2:noise] == ["alter vhg dc = 1.8", "alter vlin dc = 0.0"]
+    runs = modelbench.compression_control([("t", "lin", 2, "drive_d1", 0.1),
+                                           ("u", "lg", 1, "drive_port", 0.1)])
+    assert runs[:2] == ["alterparam hg_level = 1", "alterparam lin_level = 1"]
+    second = runs.index("write t.raw v(d1) i(vsense2)") + 1
+    assert runs[second:second + 2] == ["alterparam hg_level = 0", "alterparam lin_level = 0"]
 
 
 def test_garbled_wake_run_fails(tmp_path, monkeypatch):
