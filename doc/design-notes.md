@@ -374,6 +374,56 @@ changes along the wake), so it is not used. The bench prints the first form as m
 and model_wake_lg_ns and the second as the coupled figures. A model that follows VCASM through the
 hold gate needs a block run of the gate's dead zone, which the model bench does not have yet.
 
+**Model NF 0.15 dB above the transistors at the ff crossing.** The Friis split took the input
+network's noise factor as a lossy line from the real part of Lg's measured impedance, which is
+V(RFIN) less V(G1) over the input current. That difference also holds what the G1 bond picks up
+from the S1 and VSSI bonds beside it (k = 0.4), which carry stage one's own current. At ff, 1.98 V
+and -40 C with res and cap high it read 15.0 ohm against 11.4 ohm for Lg's loss and the G1 bond,
+and the model gave 2.10 dB against the transistors' 1.95 dB. The bond resistors sat in no block
+and were added to stage one, so the G1 bond was counted twice. Each Friis block now takes its own
+devices' noise from the noise run, the input network being Lg and the G1 bond, and each bond wire
+goes with the stage whose pads it serves. The straps are inductors and add no noise. On the raw
+files of the model bench at the five corners (extracted leaves, before the linear-range cell) the
+model now lies 0.002 to 0.013 dB under the transistors, against -0.10 to +0.13 dB before. The bench
+prints the difference as nf_err_db, which the model_nf row holds to 0.05 dB.
+
+**The linear range's cut, chosen on the model.** We sized the D1 shunt of lna_lin_switch before
+it was drawn. A small ngspice deck of the candidate devices (res_high_po units of 5.73 by 0.9 um
+in parallel, a pfet_01v8 of L = 0.15 um with its gate from a two-transistor inverter, not kept)
+gave the shunt's impedance at 2.44 GHz at each corner, on and off. We put it across the D1 tank
+that the model bench fitted in high gain, took the off capacitance out of that tank as Ct11's
+re-centring will, and rescaled the incident gains at D1 and D2 by the change in D1's impedance
+for S21 and the cascaded IIP3. The stage intercepts are the high-gain ones, because the shunt
+does not move stage one's drain-shorted transconductance or the later stages' bias. The block
+runs are the model bench at the five corners (signoff/dapwing.toml) and at the two crossings
+(runs/crossings.toml), on commit 7271845's extracted leaves.
+
+The choice is six resistor units (20.6 ohm at tt) in series with a PMOS of W = 140 um, nf = 28
+(26.9 ohm at tt), 46.4 ohm in all. The PMOS is the larger part on purpose. Its on-resistance falls
+by 16 % at ff and 1.98 V and rises by 22 % at ss and 1.62 V, against +12 and -15 % for the resistor
+at the crossings, so the cut comes out larger at ff_cold_rchigh, where the high-gain S21 is
+highest, than at ss_cold_rclow. A shunt of four units and W = 200 um, with the PMOS at 40 %, kept
+2.8 dB of margin against 3.4 dB, and an all-resistor shunt cannot cancel at all. Off, the PMOS
+puts 58 fF (53 to 72 fF) and about 37 kohm on D1, which costs 0.06 to 0.13 dB of high-gain S21.
+
+| corner | S21 high gain (dB) | switch off (dB) | cut (dB) | S21 linear (dB) | IIP3 linear (dBm) | stage one, two, three (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 21.56 | 21.47 | 18.70 | 2.78 | -3.37 | 0.5, 2.0, 1.9 |
+| ss_hot | 18.61 | 18.48 | 17.92 | 0.56 | -1.38 | 3.9, 3.3, 3.0 |
+| ss_cold | 22.32 | 22.23 | 17.57 | 4.66 | -4.96 | 0.0, 0.2, -0.7 |
+| ff_hot | 19.91 | 19.85 | 19.02 | 0.83 | -2.23 | 1.7, 2.0, 4.4 |
+| ff_cold | 24.88 | 24.82 | 19.25 | 5.56 | -5.65 | -1.4, -0.2, -0.9 |
+| ff_cold_rchigh | 27.18 | 27.11 | 18.51 | 8.60 | -5.64 | 1.1, 0.8, -3.1 |
+| ss_cold_rclow | 18.66 | 18.58 | 17.41 | 1.17 | -4.97 | -1.8, -0.1, 2.2 |
+
+S21 and IIP3 are from the model, the switch-off column keeps the tank's centre and adds only the
+off loss, and the last column gives each stage's intercept referred to the input. S21 in the
+linear range spans 0.56 to 8.60 dB and IIP3 is -5.6 dBm or better, so the -3 to 12 dB window and
+the -10 dBm row keep at least 3.4 dB, more than the model's -0.7 to +1.0 dB spread against two
+tones. The upper end of the window binds at ff_cold_rchigh before IIP3 does. The PMOS's own
+triode distortion is not in the model, which measures each transconductance with its drain
+shorted, so the two-tone runs in the linear range must confirm the IIP3 margin.
+
 ## Two-tone runs
 
 These entries come from `signoff sim runs/iip3.toml iip3_hg iip3_lg --corner tt` on the extracted
