@@ -451,6 +451,34 @@ tones. The upper end of the window binds at ff_cold_rchigh before IIP3 does. The
 triode distortion is not in the model, which measures each transconductance with its drain
 shorted, so the two-tone runs in the linear range must confirm the IIP3 margin.
 
+**The drawn cut came out 1.1 to 1.8 dB larger than the estimate.** The model bench now fits the
+linear range from its own block runs (mode `lin`, LIN and HG high). On the drawn cell at the sizes
+above, with the new stage three (`signoff sim` of the model bench at the five corners and
+`runs/crossings.toml` at the two crossings, commit 8f908a4, extracted leaves), it gives:
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | ff_cold_rchigh | ss_cold_rclow |
+|---|---|---|---|---|---|---|---|
+| S21 high gain, whole chain (dB) | 20.98 | 18.00 | 21.78 | 20.11 | 24.71 | 26.76 | 18.81 |
+| S21 linear, whole chain (dB) | 1.30 | -1.67 | 3.41 | 0.26 | 5.44 | 8.19 | 0.30 |
+| S21 linear, model (dB) | 1.34 | -1.72 | 3.39 | 0.34 | 5.51 | 8.23 | 0.39 |
+| s21_err_db, all three ranges (dB) | 0.046 | 0.044 | 0.036 | 0.085 | 0.068 | 0.061 | 0.088 |
+| IIP3 linear, model (dBm) | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 | -6.80 | -5.28 |
+| stage one, two, three terms (dBm) | 0.6, 0.5, 1.9 | 3.4, 2.0, 3.1 | -0.6, -1.4, -1.0 | 2.3, 1.2, 4.2 | -0.6, -1.5, -1.1 | 0.2, -1.4, -3.9 | -1.4, -1.4, 2.0 |
+| nf_err_db (dB) | 0.021 | 0.017 | 0.015 | 0.021 | 0.025 | 0.022 | 0.017 |
+
+Every limit of the linear range holds, but the S21 floor keeps only 1.3 dB at ss_hot, where the
+estimate gave 3.6 dB. The cut matched the estimate within 0.1 dB at ff_cold_rchigh and was 1.1 to
+1.8 dB larger at the other corners. Two things were missing from the estimate. The new stage three
+took 0.6 dB of high-gain S21 at ss_hot. In the linear range the measured transconductances of
+stages two and three also fall by 0.5 to 1 dB (at ss_cold_rclow 3.94 to 3.52 mS and 9.47 to
+8.49 mS), and the input gain moves by -0.2 to +0.8 dB. We think the fall is what stage one's
+current feeds forward through the shared supply and grounds, which the drain-shorted run counts
+against a D1 swing about 18 dB smaller than in high gain. It was not probed further. Scaled from
+these linear-range fits by the change of D1's impedance, a shunt of seven units with a PMOS of
+W = 100 um, nf = 20 would give -0.3 dB at ss_hot, 9.3 dB at ff_cold_rchigh and IIP3 of -7.7 dBm
+there, at least 2.3 dB inside every limit, with about 42 fF off instead of 58 fF. That shunt has
+not been drawn or run.
+
 ## Two-tone runs
 
 These entries come from `signoff sim runs/iip3.toml iip3_hg iip3_lg --corner tt` on the extracted
