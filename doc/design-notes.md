@@ -451,7 +451,7 @@ tones. The upper end of the window binds at ff_cold_rchigh before IIP3 does. The
 triode distortion is not in the model, which measures each transconductance with its drain
 shorted, so the two-tone runs in the linear range must confirm the IIP3 margin.
 
-**The drawn cut came out 1.1 to 1.8 dB larger than the estimate.** The model bench now fits the
+**The drawn cut came out up to 1.8 dB larger than the estimate.** The model bench now fits the
 linear range from its own block runs (mode `lin`, LIN and HG high). On the drawn cell at the sizes
 above, with the new stage three (`signoff sim` of the model bench at the five corners and
 `runs/crossings.toml` at the two crossings, commit 8f908a4, extracted leaves), it gives:
@@ -467,8 +467,8 @@ above, with the new stage three (`signoff sim` of the model bench at the five co
 | nf_err_db (dB) | 0.021 | 0.017 | 0.015 | 0.021 | 0.025 | 0.022 | 0.017 |
 
 Every limit of the linear range holds, but the S21 floor keeps only 1.3 dB at ss_hot, where the
-estimate gave 3.6 dB. The cut matched the estimate within 0.1 dB at ff_cold_rchigh and was 1.1 to
-1.8 dB larger at the other corners. Two things were missing from the estimate. The new stage three
+estimate gave 3.6 dB. The cut matched the estimate within 0.1 dB at ff_cold and ff_cold_rchigh
+and was 0.8 to 1.8 dB larger at the other five. Two things were missing from the estimate. The new stage three
 took 0.6 dB of high-gain S21 at ss_hot. In the linear range the measured transconductances of
 stages two and three also fall by 0.5 to 1 dB (at ss_cold_rclow 3.94 to 3.52 mS and 9.47 to
 8.49 mS), and the input gain moves by -0.2 to +0.8 dB. We think the fall is what stage one's
