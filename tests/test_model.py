@@ -54,9 +54,37 @@ def test_friis_worked_by_hand():
     assert model.friis([2.0, 3.0, 5.0], [10.0, 20.0]) == pytest.approx(2.22)
 
 
-def test_lossy_input_coil():
-    # 11.3 ohm in series with 50 ohm at 290 K: F = 1.226
-    assert model.lossy_line_factor(11.3, model.T0) == pytest.approx(1.226)
+def test_block_factor_of_a_series_resistor():
+    # 11.3 ohm at 290 K in series with 50 ohm, gain 3 to the output: F = 1 + 11.3/50 = 1.226
+    gain = 3.0 * np.exp(0.7j)
+    density = 4.0 * model.BOLTZMANN * model.T0 * 11.3 * abs(gain) ** 2
+    assert model.block_factor(density, 50.0, gain) == pytest.approx(1.226)
+    assert model.block_factor(density, 25.0, gain) == pytest.approx(1.452)
+
+
+@pytest.mark.parametrize("density, gain", [(-1e-18, 3.0), (math.nan, 3.0), (1e-18, 0.0)])
+def test_block_factor_refuses_garbled_noise(density, gain):
+    with pytest.raises(MeasurementError):
+        model.block_factor(density, 50.0, gain)
+
+
+def test_bonds_join_their_own_blocks():
+    contributions = {
+        "r.xdut.rb_g1": 1.0,
+        "r.xdut.xlg.r1": 2.0,
+        "r.xdut.rb_d2": 4.0,
+        "m.xdut.xcore.xstage3.xm4.msky130_fd_pr__nfet_01v8": 8.0,
+        "r.xdut.rb_vss": 16.0,
+        "rvdd_wire": 32.0,
+        "r.xdut.rb_s1": 64.0,
+    }
+    assert modelbench.block_noise(contributions) == {0: 3.0, 1: 96.0, 2: 4.0, 3: 24.0}
+
+
+@pytest.mark.parametrize("device", ["r.xdut.rb_spare", "r.xdut.xcore.xspare.xr1.r1"])
+def test_noise_from_an_unplaced_block_fails(device):
+    with pytest.raises(MeasurementError):
+        modelbench.block_noise({"r.xdut.rb_g1": 1.0, device: 1.0})
 
 
 def test_tank_fit_recovers_its_parts():
@@ -255,6 +283,27 @@ def test_probed_copy_keeps_the_body(project_root):
         "LIN VB1 VB2 VB3 VCASH" in text
     assert "\nxcore G1 S1 D1 VDD1 D2 VDD2 D3 VDD3 RFOUT_PAD EN HG IREF VDD_PAD VSS VSSI LIN VB1 "\
         "VB2 VB3 VCASH lna_core_probed\n" in text
+
+
+def test_each_range_sets_hg_and_lin():
+    lines = modelbench.chain_control(1.8)
+    assert lines[:4] == ["alter vhg dc = 1.8", "alter vlin dc = 0.0", "ac lin 1 2.44e+09 2.44e+09",
+                         "write chain_hg.raw v(port1) v(port2)"]
+    assert lines[4:6] == ["alter vhg dc = 0.0", "alter vlin dc = 0.0"]
+    assert lines[8:10] == ["alter vhg dc = 1.8", "alter vlin dc = 1.8"]
+    assert lines[11] == "write chain_lin.raw v(port1) v(port2)"
+    blocks = modelbench.block_control(1.8)
+    assert blocks[blocks.index("write lin_drive.raw v(emf1) v(rfin) v(g1) v(d1) v(d2) v(d3) "
+                               "v(rfout)") - 3] == "alter vlin dc = 1.8"
+    assert not any(line.startswith("write lin_op") or line.startswith("write lin_bias")
+                   for line in blocks)
+    noise = blocks.index("noise v(rfout) vport1 lin 1 2.44e+09 2.44e+09 1")
+    assert blocks[noise - 2:noise] == ["alter vhg dc = 1.8", "alter vlin dc = 0.0"]
+    runs = modelbench.compression_control([("t", "lin", 2, "drive_d1", 0.1),
+                                           ("u", "lg", 1, "drive_port", 0.1)])
+    assert runs[:2] == ["alterparam hg_level = 1", "alterparam lin_level = 1"]
+    second = runs.index("write t.raw v(d1) i(vsense2)") + 1
+    assert runs[second:second + 2] == ["alterparam hg_level = 0", "alterparam lin_level = 0"]
 
 
 def test_garbled_wake_run_fails(tmp_path, monkeypatch):
