@@ -80,10 +80,16 @@ RECORD_HEAD = echo "\# $(1)"; echo; echo "Written by \`make $@\` on $$(date -u +
   echo "exited with status $$status."; echo
 RECORD = { $(call RECORD_HEAD,$(1),$(2)); cat $(3)/spec/table.md; } > runs/$@.md
 
+# Every bench and the model at the five crossings. The wake-up benches take most of the time, so
+# the benches can be split, each part with its own record, for example
+# CROSSING_BENCHES="wakeup_hg wakeup_lg wakeup_lin" CROSSING_RECORD=crossings_wake.
+CROSSING_BENCHES ?= $(BENCHES) model
+CROSSING_RECORD ?= crossings
+CROSSING_COMMAND = signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 crossings: setup netlists layout
-	status=0; signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
-	$(call RECORD,Corner crossings,signoff sim runs/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0,build/crossings)
+	status=0; $(CROSSING_COMMAND) -j $(JOBS) --out build/$(CROSSING_RECORD) > build/$(CROSSING_RECORD).log 2>&1 || status=$$?; \
+	{ $(call RECORD_HEAD,Corner crossings,$(CROSSING_COMMAND)); cat build/$(CROSSING_RECORD)/spec/table.md; } \
+	  > runs/$(CROSSING_RECORD).md
 
 # the gain step's mismatch at the crossing where it is smallest
 MISMATCH_CORNER := ff_cold_rchigh
