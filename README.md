@@ -3,7 +3,8 @@
 Dapwing is a duty-cycled 2.4 GHz low-noise amplifier, delivered as hard IP on SKY130. It sits first
 in the receive path of a low-power radio that sleeps between packets. Three stages give at least
 14 dB of S21 at 2.44 GHz in high gain, the HG pin lowers the gain by 8 to 14 dB for strong signals,
-and the amplifier must be ready within 1 us of EN rising. It may draw at most 2 uA asleep and 12 mW
+the LIN pin selects a linear range for very strong signals and blockers, and the amplifier must be
+ready within 1 us of EN rising. It may draw at most 2 uA asleep and 12 mW
 awake. The Results section gives what the design achieves.
 
 The trick that lets it wake quickly is the held bias. When EN falls, hold gates isolate the
@@ -15,11 +16,12 @@ switches, and a cold wake has to charge the capacitors from the 50 uA reference.
                           VDD1 ─L1─┐       VDD2 ─L2─┐        VDD3 ─L3─┐   (each joined to VDD on the die)
 RFIN ─ Lg ─ G1 ┤Cin├ M1 ┐          │                │                 │
                Cex │    M2 ── D1 ──┴─┤Cc2├ M3 ── D2 ┴─┤Cc3├ M4 ── D3 ─┴─┤Cout├─ RFOUT
-                   S1   │VCAS          │     S2   │shunt │     S3
-                   Ls   │              │    footer│(HG)  │    footer
-                  GND   │              │          │      │
+                   S1   │VCAS │        │     S2   │shunt │     S3
+                   Ls   │   shunt      │    footer│(HG)  │    footer
+                  GND   │   (LIN)      │          │      │
 IREF ─ pdn ─ bias mirror ─ hold gates and settling caps ─ VB1, VB2, VB3, VCAS
 EN ─── pdn (switches, footers, VCAS pull-down)      HG ─── bias (stage-two leg), gain switch
+LIN ── linear-range switch (shunt from D1 to VDD1)
 VSSI: stage one and the bias          VSS: stages two and three, the footers, pdn
 ```
 
@@ -29,10 +31,23 @@ process, supply and temperature. In low gain the bias adds two leg units for sta
 cuts its current to about a third, and the gain switch puts a pair of res_high_po resistors across
 L2.
 
+Low gain still keeps stage one's full gain, so it is no more linear than high gain (IIP3 near
+-20 dBm). The linear range is for strong signals and blockers. With LIN high, lna_lin_switch puts
+about 46 ohm across the D1 tank (a 140 um PMOS in series with six res_high_po units, to VDD1),
+which cuts stage one's gain by 17 to 19 dB and lifts IIP3 to about -5 dBm. The PMOS's drain sits
+on D1, so with LIN low only its off capacitance (58 fF at tt) loads the tank, and Ct11 is sized
+with it. LIN is independent of HG, so two pins give four states (see Pins). The cut was chosen on
+the model at the two crossings where it binds before the cell was drawn (design notes, Model). The
+PMOS carries 57 % of the shunt, so its process shift works against the resistor's.
+
+Stage three has no tuning MIM. L3 and Cout tune D3, and Rq3 (about 2.5 kohm of res_high_po from D3
+to VDD3) sets the resistance the output match transforms. That keeps D3's loaded Q near 2, so the
+MIM corner and stage two's state, which reaches D3 through M4's Cgd, move the output match less.
+
 The coils are off-chip parts, each modelled as an inductor with the series resistance that gives
 Q = 8 at 2.44 GHz, and each value includes the bond wires at its ends. Each tank coil runs from its
-drain pad to the tank's own VDD pad beside it, where the tuning MIM and the de-Q resistor return
-too, so the tank's current closes at its pad. Ls returns to the board ground (GND), not to VSS,
+drain pad to the tank's own VDD pad beside it, where the tank's MIM and de-Q resistor return too,
+so the tank's current closes at its pad. Ls returns to the board ground (GND), not to VSS,
 for the reason given under Pins.
 
 | coil | value | where |
@@ -41,7 +56,7 @@ for the reason given under Pins.
 | Ls | 0.95 nH | S1 to the board ground |
 | L1 | 7.0 nH | D1 to VDD1 |
 | L2 | 4.0 nH | D2 to VDD2 |
-| L3 | 8.3 nH | D3 to VDD3 |
+| L3 | 10.0 nH | D3 to VDD3 |
 
 ## Results
 
@@ -319,6 +334,7 @@ most 0.05 dB. The sign-off rows are judged on Magic's extraction, where the tank
 | RFOUT | output | 50 ohm RF output, DC-blocked, on its own 0.3 nH bond |
 | EN | input | 1 awake, 0 asleep (CMOS levels from a kit buffer) |
 | HG | input | 1 high gain, 0 low gain |
+| LIN | input | 1 linear range for strong signals (the D1 shunt on), independent of HG |
 | IREF | input | 50 uA reference current, sunk to VSS |
 | VDD | supply | 1.62 to 1.98 V, bonded to the board's supply |
 | VDD1, VDD2, VDD3 | supply | each tank's return, where its coil lands (joined to VDD on the die) |
@@ -338,14 +354,18 @@ ff_cold (the ls_return fault). The record of the returns (`make vss`, runs/vss.m
 leaves) sweeps both ground bonds from 0.1 to 0.5 nH at ff_cold and at the crossing ff, 1.98 V and
 -40 C with res and cap high; its figures are given in the datasheet's Board section.
 
-| EN | HG | state |
-|---|---|---|
-| 1 | 1 | high gain, stage two at 0.82 mA and the shunt off |
-| 1 | 0 | low gain, stage two at 0.31 mA and the shunt on |
-| 0 | either | asleep, IREF held low, M2's gate at ground, footers open, bias caps held |
+| EN | LIN | HG | state | S21 at tt |
+|---|---|---|---|---|
+| 1 | 0 | 1 | high gain, stage two at 0.82 mA and both shunts off | 20.98 dB |
+| 1 | 0 | 0 | low gain, stage two at 0.31 mA and the D2 shunt on | 9.74 dB |
+| 1 | 1 | 1 | linear range, the D1 shunt on and stage two at 0.82 mA | 1.30 dB |
+| 1 | 1 | 0 | lowest gain, both shunts on and stage two at 0.31 mA | -13.97 dB |
+| 0 | either | either | asleep, IREF held low, M2's gate at ground, footers open, bias caps held | |
 
 The stage-two currents are at tt on the extracted leaves: high gain from `make currents`, low gain
-from the power bench run once with HG held low (a copy of the deck, not kept).
+from the power bench run once with HG held low (a copy of the deck, not kept). S21 is from the
+sparam bench at tt (SPARAM_RUN). LIN moves no bias node, so the linear range draws the high-gain
+power (8.57 mW at tt).
 
 ## Building and running
 
@@ -370,10 +390,10 @@ exit status, failed rows too:
 |---|---|---|
 | `make currents` | the power bench at the five corners, with each stage's current | runs/currents.md |
 | `make mismatch` | the sparam bench at the crossing ff, 1.98 V, -40 C with res and cap high over 20 mismatch samples | runs/mismatch.md |
-| `make crossings` | every bench at the five corner crossings (runs/crossings.toml) | runs/crossings.md |
+| `make crossings` | every bench and the model at the five corner crossings (runs/crossings.toml); CROSSING_BENCHES and CROSSING_RECORD split it | runs/crossings.md |
 | `make vss` | the sparam and kick benches at ff_cold and ff_cold_rchigh against the ground bonds (0.1 to 0.5 nH), and with L1 returned to the board's supply | runs/vss.md |
-| `make iip3` | two-tone transients at every corner in both ranges (runs/iip3.toml) | runs/iip3.csv |
-| `make touchstone` | the sparam bench at every corner, written as .s2p files into build/touchstone | |
+| `make iip3` | two-tone transients at every corner in the three ranges (runs/iip3.toml); IIP3_BENCHES picks ranges | runs/iip3.csv |
+| `make touchstone` | the sparam bench at every corner, written as .s2p files of the four states into build/touchstone | |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run's raw files (RUN=folder) | |
 | `make picture` | the core's picture, doc/lna_core.png, from the built GDS | |
 | `make mimfix` | the sparam and noise benches and the tank fits at tt and ss_hot, on Magic's extraction and on a copy less the MIM overlap (runs/mimfix.toml) | runs/mimfix.md |
@@ -385,19 +405,19 @@ exit status, failed rows too:
 Every bench is an ngspice deck in benches/ that includes benches/board.spice. The board feeds its
 supply at the die through 1 nH and 0.2 ohm, the IP's own bond wires (in dapwing_lna) carry every pad
 to that supply or to the board ground, Ls returns straight to the board ground, and the board drives
-EN and HG from sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the
+EN, HG and LIN from sky130_fd_sc_hd__buf_2 buffers on the same supply, and sources the
 50 uA reference from the supply so that it ramps with it. The measurement code is the Python
 package `dapwing`, which reads the binary raw files each deck writes.
 
 | bench | what it runs | figures |
 |---|---|---|
-| sparam | AC with each 50 ohm port driven in turn, 2.40 to 2.48 GHz and 0.1 to 10 GHz, both ranges | s21_hg_db, s21_lg_db, gain_step_db, s11_hg_db, s11_lg_db, s22_hg_db, s22_lg_db, k_hg_min, k_lg_min, delta_hg_max, delta_lg_max |
-| noise | .noise at 2.44 GHz in high gain with noiseless port resistors, F referred to 290 K | nf_hg_db, and f_added_BLOCK for each block's share of F - 1 |
-| wakeup_hg, wakeup_lg | -40 dBm tone into the mixer input (50 ohm and 0.15 pF) around a long-sleep wake with the held nodes started at 0 V, a warm wake after 2 us asleep, and a wake after a supply ramp | wake_ns, gain_db, and each wake's own figures |
-| standby | a wake, then EN low and the reference off, mean current 5 to 10 us later with HG low, then with HG high | i_vdd_ua |
-| power | EN and HG high, no tone, supply power once settled, and each stage's current in its drain coil | p_hg_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
-| model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain | s21_err_db, iip3_lg_dbm, iip3_hg_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
-| kick | EN and HG high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, then the same in low gain | ringdown_db, and each drain's own fall as ringdown_hg_d1_db to ringdown_lg_d3_db |
+| sparam | AC with each 50 ohm port driven in turn, 2.40 to 2.48 GHz and 0.1 to 10 GHz, in the four states (hg, lg, lin and lowest) | s21_hg_db, s21_lg_db, gain_step_db, and s11_, s22_, k_ and delta_ of each state, s21_lin_db and s21_lowest_db |
+| noise | .noise at 2.44 GHz in high gain and in the linear range with noiseless port resistors, F referred to 290 K | nf_hg_db, nf_lin_db (recorded), and f_added_BLOCK for each block's share of F - 1 in high gain |
+| wakeup_hg, wakeup_lg, wakeup_lin | -40 dBm tone into the mixer input (50 ohm and 0.15 pF) around a long-sleep wake with the held nodes started at 0 V, a warm wake after 2 us asleep, and a wake after a supply ramp, in high gain, low gain and the linear range | wake_ns, gain_db, and each wake's own figures |
+| standby | a wake, then EN low and the reference off, mean current over four 5 us windows with LIN low and HG low then high, then LIN high and HG high then low | i_vdd_ua, the largest, and each window's |
+| power | EN and HG high, no tone, supply power once settled with LIN low and then high, and each stage's current in its drain coil | p_hg_mw, p_lin_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
+| model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain, in the three ranges | s21_err_db, nf_err_db, iip3_hg_dbm, iip3_lg_dbm, iip3_lin_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
+| kick | EN high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, in each of the four states | ringdown_db, the smallest, and each drain's own fall as ringdown_STATE_NODE_db |
 | sleep, sleep_tenth, sleep_default | awake from the DC point, then EN low and the reference off for 10 ms, no tone, at gmin 1e-15, 1e-16 and 1e-12 S (runs/holdtime.toml) | each held node awake and 0.15, 1 and 10 ms after EN fell |
 | wakeup_held | the wake-up deck's tone and load around one wake, with the held nodes started by `.ic` from a sleep run (runs/holdtime.toml) | wake_ns, gain_db |
 
@@ -420,7 +440,7 @@ one that ends less than 320 ns after it, fails.
 
 | folder | contents |
 |---|---|
-| xschem/ | the six leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_bias, lna_pdn) |
+| xschem/ | the seven leaf cells (lna_stage1, lna_stage2, lna_stage3, lna_gain_switch, lna_lin_switch, lna_bias, lna_pdn) |
 | spice/ | lna_core (the cells wired, with the inter-cell wire loads and the on-die straps), dapwing_lna (the core, its bond wires with their coupling, and its coils, with the board ground GND for Ls), the coil model |
 | layout/ | the Magic script that draws the core, the antenna and LEF scripts, and the script that draws its picture |
 | benches/ | the ngspice decks and the board around the IP |
