@@ -42,7 +42,10 @@ Architecture review
        4.29 dB. Model bench at the five corners (``signoff sim signoff/dapwing.toml model``,
        extracted leaves): the Friis cascade gives 1.90 to 3.93 dB against 1.91 to 3.94 dB on the
        transistors. At tt Lg's loss alone is 0.91 dB, and the stages' noise factors against their
-       own sources are 1.53, 4.15 and 2.10 dB.
+       own sources are 1.53, 4.15 and 2.10 dB. Since then each Friis block takes its own devices'
+       and bond wires' noise from the noise run, and the project's model_nf row holds the model
+       within 0.05 dB of the transistors: 0.015 to 0.025 dB at the five corners and the two
+       crossings of the linear range's cut (model bench, extracted leaves).
    * - 2
      - The wake-up measurement took a final from any last 100 ns, so a wake that never came read 0 ns
        and a slow creep entered its own band early.
@@ -262,9 +265,14 @@ landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its mino
      - serious
      - The cut at D1 is to be chosen from the model's per-stage intercepts at the worst corner and
        crossing before lna_lin_switch is drawn, with an S21 window of -3 to 12 dB.
-     - The model bench in the linear range at every corner and ``make iip3`` in that range, once
-       the linear range is built.
-     - Open. The linear range is not built yet.
+     - The model bench in the linear range at every corner (row iip3_lin, at least -10 dBm), the
+       sparam bench's s21_lin row (-3 to 12 dB), and ``make iip3`` in that range.
+     - Closed. The cut was chosen on the model at both binding crossings before lna_lin_switch was
+       drawn (design notes, Model). On the drawn cell (extracted leaves, ``signoff sim`` of the
+       sparam and model benches at the five corners and ``make crossings``), S21 in the linear
+       range is -1.67 dB (ss_hot) to 5.44 dB (ff_cold) at the corners and -0.57 to 8.19 dB at the
+       crossings, and the model's IIP3 is -1.98 to -5.86 dBm at the corners and -6.80 dBm at ff,
+       1.98 V, -40 C with res and cap high. TWOTONE_LIN
    * - 15
      - The gain step's shift at the ff crossing (8.08 dB against 11.84 dB at ff_cold) is not the
        resistor corner, which accounts for only about 0.5 dB.
@@ -345,7 +353,8 @@ Fourth review
 
 The fourth review read the plans for the linear range, range switching and the output match
 against the built design. Rows 19 to 21 carry its finding numbers, and n1 to n3 are its minor
-findings. None of that work is built yet, so each row is open.
+findings. The linear range and the output match are built. Range switching is not, so rows 20, 21
+and n1 are open.
 
 .. list-table::
    :header-rows: 1
@@ -362,10 +371,19 @@ findings. None of that work is built yet, so each row is open.
        and cap high, the S21 floor at ss, 1.62 V, -40 C with res and cap low), and the resistor
        corner works against both.
      - serious
-     - The cut is to be chosen from the model's per-stage intercepts at both crossings, with a PMOS
-       whose on-resistance is a fair part of the shunt.
-     - The model bench in the linear range and ``make crossings``, once the linear range is built.
-     - Open. The linear range is not built yet.
+     - The cut was chosen from the model's per-stage intercepts at both crossings: six
+       res_high_po units (about 21 ohm) in series with a 140 um PMOS (about 27 ohm, 57 % of the
+       shunt). The PMOS's on-resistance falls 16 % at ff and 1.98 V and rises 22 % at ss and
+       1.62 V, more than the resistor's +12 and -15 %, so the cut comes out larger where the gain is
+       highest.
+     - The model bench in the linear range, the linear rows in ``make crossings``, and ``make iip3``
+       in the linear range.
+     - Closed. At ff, 1.98 V, -40 C with res and cap high the linear range gives 8.19 dB of S21 and
+       a model IIP3 of -6.80 dBm, and at ss, 1.62 V, -40 C with res and cap low 0.30 dB of S21
+       (``make crossings``, extracted leaves). The estimate before drawing had 1.17 dB there and
+       0.56 dB at ss_hot, where the drawn cell gives -1.67 dB, because the new stage three took
+       0.6 dB of high-gain S21 and stages two and three lose 0.5 to 1 dB of transconductance in the
+       linear range (design notes, Model). Every linear row keeps at least 1.3 dB.
    * - 20
      - An awake range edge has no sleep floor, so the wake's rules refuse it or pass a switch that
        does nothing.
@@ -389,18 +407,25 @@ findings. None of that work is built yet, so each row is open.
    * - n2
      - S22 of -10 dB cannot be reached by re-centring D3 alone.
      - minor
-     - D3's loaded Q must fall by 20 to 30 %, or the L-section's Q.
-     - The S22 rows at every corner, once built.
-     - Open. The sign-off run of commit 5dfec5c gives S22 of -6.4 and -4.7 dB at ff_hot and -7.4 and
-       -4.5 dB at ff_cold (high and low gain), with the tanks re-centred on the extraction less the
-       MIM overlap.
+     - Ct31 taken out, L3 raised from 8.3 to 10 nH, Rq3 (about 2.5 kohm of res_high_po) from D3
+       to VDD3, and Cout grown from 13 to 14.5 um. D3's loaded Q falls from 3.1 to 3.9 to 1.6 to
+       2.0, and without a tank MIM the cap corner moves D3 less.
+     - The project's rows s22_hg and s22_lg (at most -10 dB) at every corner, and ``make
+       crossings``.
+     - Met at the five corners: the largest S22 is -10.61 dB (low gain, ff_cold), and S21 at
+       ss_hot is 18.00 dB (sparam bench, extracted leaves). Open at one crossing: ff, 1.98 V,
+       -40 C with res and cap high gives -8.94 dB in high gain, where stage two's high-gain state
+       adds the most through M4's Cgd. Four tries are in the design notes and the crossing is
+       listed in signoff/pending.
    * - n3
      - NF at ss_hot leaves 0.06 dB to the plan's 4.0 dB, and a shunt resistor on the D1 side would
        load D1 through the off PMOS.
      - minor
      - The PMOS's drain goes on D1, and its off capacitance is absorbed by re-centring Ct11.
-     - The noise bench at ss_hot, once lna_lin_switch is built.
-     - Open. NF at ss_hot is 3.94 dB in the sign-off run of commit 5dfec5c.
+     - The noise bench at ss_hot and the nf_hg row.
+     - Done. The switch puts 58 fF on D1 with LIN low (about 37 kohm in parallel at tt), and Ct11
+       went from 14.47 to 12.8 um. NF at ss_hot is 3.935 dB and S21 in high gain at tt 20.98 dB
+       (sparam and noise benches at the five corners, extracted leaves, with the new stage three).
 
 Project cases
 -------------

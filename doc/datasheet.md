@@ -29,23 +29,30 @@ RFIN ── Lg ── G1 ─┤Cin├─ stage 1 ── D1 ─┤Cc2├─ stage
 IREF ── power-down switch ── bias mirror ── hold gates, settling caps ── VB1, VB2, VB3, VCAS
 EN ──── power-down: IREF switch, hold gates, footers, cascode pull-down
 HG ──── bias (stage-two current) and gain switch
+LIN ─── linear-range switch, a shunt from D1 to VDD1
 ```
 
 Stage one is an inductively degenerated cascode that sets the input match and most of the noise
 figure. Stages two and three are common-source stages with LC tanks on their drains, and L3 with
-the on-chip Cout forms the L-section that matches the output to 50 ohm. Each stage's current is
+the on-chip Cout forms the L-section that matches the output to 50 ohm. Stage three's tank has no
+MIM of its own, and a 2.5 kohm de-Q resistor keeps its loaded Q near 2, so the output match holds
+over the corners. Each stage's current is
 copied from IREF by a mirror leg drawn as one finger of that stage's RF device, so the currents
 track over process, supply and temperature.
 
 In low gain the bias cuts stage two's current to about a third, and the gain switch puts a pair of
 res_high_po resistors across the D2 tank through a PMOS. Stage one keeps its full gain in both
-ranges, so the input match barely changes with HG (S11 of -16.9 dB in high gain and -17.3 dB in low
-gain at tt).
+ranges, so the input match barely changes with HG.
+
+Because stage one keeps its full gain, low gain is no more linear than high gain. For strong
+signals and blockers the LIN pin puts about 46 ohm across the D1 tank (a PMOS in series with
+res_high_po resistors), which cuts the gain ahead of stage two by 17 to 19 dB and raises the input
+IIP3 to about -5 dBm. LIN works with either level of HG, so there are four awake states.
 
 ## Pins
 
-The core has fifteen pins, each a labelled metal rectangle on its edge. Positions are in um from
-the lower left corner of the 443.1 x 243.0 um core, as the core's LEF (`make layout`,
+The core has sixteen pins, each a labelled metal rectangle on its edge. Positions are in um from
+the lower left corner of the 479.4 x 243.0 um core, as the core's LEF (`make layout`,
 build/lef/lna_core.lef) gives them.
 
 | pin | type | edge, layer, position | use |
@@ -53,18 +60,19 @@ build/lef/lna_core.lef) gives them.
 | VSSI | ground | left, met5, y 76.0 to 82.0 | ground of stage one and the bias |
 | G1 | RF input | left, met4, y 63.4 to 67.4 | gate of stage one through the on-chip Cin, fed from RFIN through Lg |
 | S1 | RF | left, met3, y 9.5 to 15.5 | source of stage one, to the board ground through Ls |
-| D1 | RF | bottom, met4, x 156.7 to 162.7 | stage-one drain, to VDD1 through L1 |
-| VDD1 | supply | bottom, met3, x 166.0 to 172.0 | stage one's tank return, where L1 lands |
-| D2 | RF | bottom, met4, x 231.2 to 236.2 | stage-two drain, to VDD2 through L2 |
-| VDD2 | supply | bottom, met3, x 239.2 to 245.2 | stage two's tank return, where L2 lands |
-| VDD3 | supply | bottom, met5, x 402.0 to 410.0 | stage three's tank return, where L3 lands |
-| D3 | RF | bottom, met4, x 412.0 to 439.4 | stage-three drain, to VDD3 through L3 |
-| RFOUT | RF output | right, met3, y 15.3 to 19.3 | 50 ohm output, DC-blocked by Cout |
+| D1 | RF | bottom, met4, x 155.0 to 161.0 | stage-one drain, to VDD1 through L1 |
+| VDD1 | supply | bottom, met3, x 164.3 to 217.3 | stage one's tank return, where L1 lands (bond at the left end, beside D1) |
+| D2 | RF | bottom, met4, x 271.2 to 276.2 | stage-two drain, to VDD2 through L2 |
+| VDD2 | supply | bottom, met3, x 279.2 to 285.2 | stage two's tank return, where L2 lands |
+| VDD3 | supply | bottom, met5, x 442.0 to 450.0 | stage three's tank return, where L3 lands |
+| D3 | RF | bottom, met4, x 452.0 to 475.7 | stage-three drain, to VDD3 through L3 |
+| RFOUT | RF output | right, met3, y 16.1 to 20.1 | 50 ohm output, DC-blocked by Cout |
 | VSS | ground | right, met5, y 39.4 to 46.5 | ground of stages two and three, the footers and the power-down cell |
 | VDD | supply | right, met4, y 47.0 to 50.0 | 1.62 to 1.98 V |
-| EN | digital input | top, met3, x 200.0 to 202.0 | 1 awake, 0 asleep |
 | HG | digital input | top, met2, x 183.0 to 184.2 | 1 high gain, 0 low gain |
-| IREF | analog input | top, met3, x 215.3 to 217.3 | 50 uA reference current, sunk to VSS |
+| LIN | digital input | top, met3, x 215.5 to 216.5 | 1 linear range, 0 normal |
+| EN | digital input | top, met3, x 240.0 to 242.0 | 1 awake, 0 asleep |
+| IREF | analog input | top, met3, x 255.3 to 257.3 | 50 uA reference current, sunk to VSS |
 
 VDD1, VDD2 and VDD3 are joined to VDD on the die, and VSSI to VSS by metal and the substrate, but
 each must be bonded on its own. Each tank's coil lands on its own VDD pad, so the tank's current
@@ -75,14 +83,18 @@ board ground where Ls returns. Ls must return there on its own path and never th
 Ls shared the VSS connection, the output current bounced the input's ground and the amplifier
 oscillated in high gain.
 
-| EN | HG | state |
-|---|---|---|
-| 1 | 1 | high gain, stage two at 0.82 mA (tt), shunt off |
-| 1 | 0 | low gain, stage two at about a third of that, shunt on |
-| 0 | either | asleep, IREF held low, stage currents cut, bias capacitors held |
+| EN | LIN | HG | state | S21 at 2.44 GHz, tt |
+|---|---|---|---|---|
+| 1 | 0 | 1 | high gain, stage two at 0.82 mA, both shunts off | 21.0 dB |
+| 1 | 0 | 0 | low gain, stage two at about a third of that, the D2 shunt on | 9.7 dB |
+| 1 | 1 | 1 | linear range, the D1 shunt on, stage two at 0.82 mA | 1.3 dB |
+| 1 | 1 | 0 | lowest gain, both shunts on | -14.0 dB |
+| 0 | either | either | asleep, IREF held low, stage currents cut, bias capacitors held | |
 
-EN and HG take CMOS levels on the VDD supply. In every testbench they are driven by the kit's
-sky130_fd_sc_hd__buf_2 on the same supply with 100 ps input edges.
+EN, HG and LIN take CMOS levels on the VDD supply. In every testbench they are driven by the kit's
+sky130_fd_sc_hd__buf_2 on the same supply with 100 ps input edges. LIN moves no bias node, so the
+linear range draws the same supply current as high gain. S21 in this table is from run A (see
+Electrical characteristics).
 
 ## Timing
 
@@ -139,7 +151,7 @@ includes the bond wires at its ends.
 | Ls | 0.95 nH | 1.82 ohm | S1 and the board ground |
 | L1 | 7.0 nH | 13.41 ohm | D1 and VDD1 |
 | L2 | 4.0 nH | 7.67 ohm | D2 and VDD2 |
-| L3 | 8.3 nH | 15.91 ohm | D3 and VDD3 |
+| L3 | 10.0 nH | 19.16 ohm | D3 and VDD3 |
 | each bond wire | 0.3 nH and 0.06 ohm | | VDD, VSS, VSSI and RFOUT to the board, and inside each coil |
 | bond coupling | k = 0.4 | | neighbouring bonds on one edge |
 | supply connection | 1 nH and 0.2 ohm | | the regulator and the board's VDD at the die |
@@ -342,7 +354,7 @@ These were not simulated:
   with Q = 8, and no corner varies it. The tanks are centred between the kit's capacitor corners,
   and a coil 4 % off its value moves its tank by about 2 %.
 - A package beyond the bond wires. Every pad's bond is 0.3 nH with k = 0.4 to its neighbours on
-  one edge; EN, HG and IREF have no bond in the testbenches, and bonds on different edges do not
+  one edge; EN, HG, LIN and IREF have no bond in the testbenches, and bonds on different edges do not
   couple.
 - The MIM capacitors as drawn. Magic's extraction counts the met3-to-met4 overlap under each MIM
   as well as the MIM itself, so every MIM reads about 4.2 % high in the testbenches. The tank MIMs
@@ -359,7 +371,9 @@ These were not simulated:
 - Noise in low gain, noise away from 2.44 GHz and noise of the reference. The testbench reference
   is a noiseless source that follows the supply.
 - The reference's own tolerance and compliance, and EN and HG drivers other than the kit buffer.
-- HG switching while awake, and supply ramps other than 0 V to VDD in 0.5 us.
+- HG or LIN switching while awake or while asleep, and supply ramps other than 0 V to VDD in 0.5 us.
+- Noise in the linear and lowest states beyond the single figure at 2.44 GHz, and two tones in the
+  lowest state.
 - Mismatch at corners other than tt (and the ff crossing for the gain step), and the asleep current at
   corners other than ff_hot.
 - Stability outside 0.1 to 10 GHz, or on a board other than the one modelled. Inside that span, K
