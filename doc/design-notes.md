@@ -69,6 +69,11 @@ crossings with res and cap high and tt with res and cap low. Every size that pul
 S21 at ss_hot under 17.5 dB. The shunt MIM also cut K in low gain at ss_hot from 26 to 7, and
 the cascode lost 1.6 dB of S21 without making the ranges agree, so neither was kept.
 
+With the linear-range switch on D1 and Ct11 re-centred for it, the same crossing reads -8.94 dB in
+high gain (`make crossings`, extracted leaves), because D2 and D1 moved a little and stage two's
+state reaches D3 as before. The five corners still meet -10 dB in both ranges (worst -10.61 dB,
+low gain at ff_cold) with S21 at ss_hot of 18.00 dB. The crossing stays open in signoff/pending.
+
 ## Bias and power-down
 
 **Mirror legs drawn at exact width ratios gave M3 1.05 mA and M4 1.77 mA.** The legs are 0.5 to 2 um
