@@ -61,3 +61,23 @@ wake-up benches allow 60 minutes and the model bench 30.
 The whole `.ci/run` took 3938 s there, with three two-tone runs of `make iip3` beside it. The same
 sparam run at tt, timed as above while that run kept every core busy, took 22.6 s of user time
 against 7.5 s in the table.
+
+## The linear range
+
+The linear range added two states to the sparam, kick, standby and power benches, a second noise
+run and the wakeup_lin bench. These times are wall times from each run folder, from its deck being
+written to its post script's log, on the 8-core machine with seven to nine other simulations
+running, at tt on the extracted leaves:
+
+| bench | what changed | tt wall (s) |
+|---|---|---|
+| sparam | four states, band and wide sweeps each | 8 |
+| noise | a second .noise run in the linear range | 13 |
+| kick | four 345 ns transients in place of two | 341 |
+| standby | four 5 us windows in place of two | 22 |
+| power | a second settled window with LIN high | 8 |
+| wakeup_lin | the wakeup_hg deck with LIN high | 1695 |
+| iip3_lin (`make iip3`, runs/iip3.toml) | two-tone transient of 2.2 us at one level | 838 to 914 |
+
+The kick bench now dominates the short benches, and wakeup_lin costs as much as either of the other
+wake-up benches, so a whole sign-off runs fifteen wake-up runs where it ran ten.
