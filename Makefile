@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 wakemodel picture clean
+.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 iip3plot wakemodel picture clean
 
 all: netlists
 
@@ -211,6 +211,11 @@ iip3: setup netlists layout
 	    --benches $(subst $(eval) ,$(COMMA),$(strip $(IIP3_BENCHES))) || table=$$?; \
 	} > runs/$@.csv; \
 	test $$status -eq 0 && test $$table -eq 0
+
+# the datasheet's two-tone plot of the linear range at its worst corner, from make iip3's runs
+iip3plot: setup
+	$(PYTHON) -m dapwing iip3plot build/iip3/spec doc/iip3_lin.png --bench iip3_lin --corners $(CORNERS) \
+	  --at backoff=$(IIP3_LEVELS) --source 'make iip3 of runs/iip3.csv'
 
 # Wake time against sleep time at tt and ff_hot in both ranges. The sleep runs hold the nodes at
 # three values of gmin, then each wake starts from one sleep's held nodes by .ic, two at a time,

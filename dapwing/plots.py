@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, touchstone, wakeup
+from . import noise, touchstone, twotone, wakeup
 from .errors import MeasurementError
 from .rawfile import find_plot
 
@@ -254,6 +254,66 @@ def wakeup_plot(run, output, source, table):
     return [_save(pyplot, figure, caption, Path(output) / f"wakeup_{WAKE_CORNER}.png")]
 
 
+def worst_fit(rows, bench):
+    """The fit row with the lowest IIP3, after every fit has passed."""
+    fits = [row for row in rows if row["level"] == "fit"]
+    failed = [row["corner"] for row in fits if row["status"] != "ok"]
+    if failed or not fits:
+        raise MeasurementError(f"{bench}: the fit failed at {', '.join(failed) or 'every corner'}")
+    return min(fits, key=lambda row: row["iip3_dbm"])
+
+
+def twotone_plot(spec_folder, bench, corners, parameter, values, output, source):
+    """Tone and IM3 levels of one range's two-tone runs at its worst corner, with the fit."""
+    pyplot = _pyplot()
+    rows = twotone.table_rows(spec_folder, corners, parameter, values, (bench,))
+    worst = worst_fit(rows, bench)
+    corner = worst["corner"]
+    levels = sorted((row for row in rows if row["corner"] == corner and row["level"] != "fit"),
+                    key=lambda row: row["pin_dbm"])
+    pins = np.array([row["pin_dbm"] for row in levels])
+    fundamentals = np.array([row["fund_dbm"] for row in levels])
+    thirds = np.array([row["im3_dbm"] for row in levels])
+    gain = np.mean(fundamentals - pins)
+    intercept = np.mean(thirds - 3.0 * pins)
+    iip3 = worst["iip3_dbm"]
+    folder = Path(spec_folder) / bench / f"{corner}_{parameter}_{values[0]:g}"
+    if not folder.is_dir():
+        folder = next(iter(twotone._level_folders(Path(spec_folder) / bench, corner, parameter).values()))
+
+    figure, axes = pyplot.subplots(figsize=(WIDTH_INCHES, 4.2))
+    line = np.linspace(pins.min() - 5.0, iip3 + 3.0, 50)
+    axes.plot(line, line + gain, color="tab:blue", linewidth=0.9, linestyle="--")
+    axes.plot(line, 3.0 * line + intercept, color="tab:red", linewidth=0.9, linestyle="--")
+    axes.plot(pins, fundamentals, "o", color="tab:blue", label="each tone at the output")
+    axes.plot(pins, thirds, "s", color="tab:red", label="each third-order product at the output")
+    axes.plot([iip3], [iip3 + gain], marker="x", color="0.2", markersize=8)
+    axes.annotate(f"IIP3 {iip3:.1f} dBm", (iip3, iip3 + gain), textcoords="offset points",
+                  xytext=(-8, 8), ha="right", fontsize=8)
+    floor = twotone.IIP3_FLOORS.get(twotone.RANGES[bench])
+    if floor is not None:
+        axes.axvline(floor, color="0.2", linewidth=0.8, linestyle=":")
+        axes.text(floor, 0.02, f" floor {floor:g} dBm", transform=axes.get_xaxis_transform(), fontsize=8)
+    axes.set_xlabel("available power per tone (dBm)")
+    axes.set_ylabel("output power (dBm)")
+    axes.set_title(f"Two tones, {twotone.RANGES[bench]} range, at {corner} "
+                   f"({_supply_and_temperature(folder)}), the lowest IIP3 of the corners")
+    axes.legend(fontsize=8, loc="lower right")
+    caption = (f"{bench} bench, 2.440 and 2.441 GHz, IM3 slope {worst['im3_slope']:.2f}, "
+               f"{_netlist([folder])}, {source}")
+    return [_save(pyplot, figure, caption, Path(output))]
+
+
+def twotone_plot_text(arguments):
+    parameter, _, text = arguments.at.partition("=")
+    values = [float(value) for value in text.split(",") if value]
+    if not parameter or not values:
+        raise MeasurementError(f"--at must read NAME=V1,V2,..., not '{arguments.at}'")
+    paths = twotone_plot(arguments.folder, arguments.bench, arguments.corners.split(","), parameter,
+                         values, arguments.output, arguments.source or f"run {arguments.folder}")
+    return "\n".join(str(path) for path in paths)
+
+
 def plots_text(arguments):
     run = Path(arguments.folder)
     if not run.is_dir():
@@ -278,3 +338,12 @@ def add_command(commands):
     command.add_argument("--rows", type=Path, default=Path("signoff/dapwing.toml"),
                          help="the project's own rows, beside the locked ones")
     command.set_defaults(run=plots_text)
+
+    command = commands.add_parser("iip3plot", help="two-tone plot of one range at its worst corner")
+    command.add_argument("folder", type=Path, metavar="DIR", help="signoff's spec folder of make iip3")
+    command.add_argument("output", type=Path, metavar="PNG")
+    command.add_argument("--bench", default="iip3_lin", choices=sorted(twotone.RANGES))
+    command.add_argument("--corners", required=True, help="corners, with commas between them")
+    command.add_argument("--at", required=True, metavar="NAME=VALUES", help="the swept level parameter")
+    command.add_argument("--source", help="the run as the caption names it")
+    command.set_defaults(run=twotone_plot_text)

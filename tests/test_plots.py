@@ -87,3 +87,38 @@ def test_limits_come_from_the_locked_rows():
     assert table["s21_hg"][0] == 14
     with pytest.raises(MeasurementError, match="no row 'nothing'"):
         plots._bound(table, "nothing", "max")
+
+
+def twotone_runs(root, iip3_by_corner):
+    """make iip3's folders of the linear range, ideal lines with the IIP3 given per corner."""
+    for corner, iip3 in iip3_by_corner.items():
+        for backoff in (0.0, 5.0, 10.0):
+            folder = root / "iip3_lin" / f"{corner}_backoff_{backoff}"
+            folder.mkdir(parents=True)
+            pin = -22.0 - backoff
+            figures = {"pin_dbm": pin, "fund_dbm": pin + 2, "im3_dbm": 3 * pin + 2 - 2 * iip3, "iip3_dbm": iip3}
+            (folder / "post.log").write_text("".join(f"{name} = {value!r}\n" for name, value in figures.items()))
+            (folder / "run.sp").write_text(f"* run at {CONDITIONS[corner]}\n")
+            (folder / "cells.spice").write_text("* lna_stage1, extracted by Magic\n")
+    return root
+
+
+def test_twotone_plot_picks_the_worst_corner(tmp_path, capsys):
+    # the lower IIP3 in the second corner given, so the pick does not follow the order
+    root = twotone_runs(tmp_path / "spec", {"tt": -4.0, "ff_cold": -6.5})
+    output = tmp_path / "iip3_lin.png"
+    argv = ["iip3plot", str(root), str(output), "--corners", "tt,ff_cold", "--at", "backoff=0,5,10"]
+    assert main(argv) == 0
+    assert capsys.readouterr().out.split() == [str(output)]
+    assert output.stat().st_size < 100_000
+    rows = plots.twotone.table_rows(root, ["tt", "ff_cold"], "backoff", [0, 5, 10], ("iip3_lin",))
+    assert plots.worst_fit(rows, "iip3_lin")["corner"] == "ff_cold"
+    assert plots.worst_fit(list(reversed(rows)), "iip3_lin")["corner"] == "ff_cold"
+
+
+def test_twotone_plot_refuses_a_failed_fit(tmp_path, capsys):
+    root = twotone_runs(tmp_path / "spec", {"tt": -4.0, "ff_cold": -6.5})
+    (root / "iip3_lin" / "tt_backoff_5.0" / "post.log").unlink()
+    argv = ["iip3plot", str(root), str(tmp_path / "p.png"), "--corners", "tt,ff_cold", "--at", "backoff=0,5,10"]
+    assert main(argv) == 1
+    assert "the fit failed at tt" in capsys.readouterr().err
