@@ -558,6 +558,12 @@ No circuit change was made.
 which do not exist: a port of lna_core carries the name of the net above it (en, xdut.d1). One
 missing name makes ngspice refuse the whole write, so the node file of the first runs was empty.
 
+**Linear-range runs timed out beside a sign-off.** The first `make iip3` of the linear range ran
+three runs at a time while a whole sign-off and the crossings kept the machine's load near 14 on
+8 cores. Its ss_cold runs reached the bench's 30-minute limit and were stopped. The bench now
+allows an hour, and ss_cold, ff_hot and ff_cold were run again with fewer runs beside them; the
+record names both commands.
+
 ## Faults
 
 **Second circuit fault not caught by the row it was aimed at.** The first slip we tried set the
