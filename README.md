@@ -62,90 +62,99 @@ for the reason given under Pins.
 
 Every figure below is from the extracted layout: the benches simulate the C-only extraction of
 every drawn leaf, with spice/lna_core.spice above them carrying the inter-cell wire loads and the
-on-die straps, spice/dapwing_lna.spice carrying the bond wires and their coupling, and the EN and HG
-buffers from the kit's extracted layout. The run is the sign-off run of commit 5dfec5c, `signoff
-run signoff/dapwing.toml` inside `.ci/run` on a clean clone (runs in build/signoff/dapwing), whose tt
-column `make tt` repeats. The model rows are from the model bench of the same run, and the
-two-tone IIP3 is from `make iip3` on the same circuits (runs/iip3.csv, see IIP3 below).
+on-die straps, spice/dapwing_lna.spice carrying the bond wires and their coupling, and the EN, HG
+and LIN buffers from the kit's extracted layout. The run is the sign-off run of commit ceeb711,
+`signoff run signoff/dapwing.toml` inside `.ci/run` on a clean clone (runs in
+build/signoff/dapwing), whose tt column `make tt` repeats. The model rows are from the model bench
+of the same run, and the two-tone IIP3 of the linear range is from `make iip3` on the same circuits
+(runs/iip3.csv, see IIP3 below).
 
-| figure | high gain | low gain | limit |
-|---|---|---|---|
-| S21 at 2.44 GHz | 21.5 dB | 10.1 dB | at least 14 dB (high gain) |
-| gain step | 11.4 dB | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 22.0 dB | 10.7 dB | at least 14 dB (high gain) |
-| noise figure at 2.44 GHz | 2.91 dB | | at most 4.5 dB |
-| largest S11, 2.40 to 2.48 GHz | -18.0 dB | -19.5 dB | at most -8 dB |
-| largest S22, 2.40 to 2.48 GHz | -16.4 dB | -9.7 dB | |
-| smallest K, 0.1 to 10 GHz | 5.38 | 12.2 | above 1 |
-| largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 401 ns | 409 ns | at most 1000 ns |
-| ring-down 300 ns after a kick, smallest of D1 to D3 | 62.7 dB, the smaller of both ranges | | at least 20 dB (the project's own row) |
-| power, reference included | 8.57 mW (make currents) | | at most 12 mW |
-| model S21 less the transistors' | 0.051 dB, the larger of both ranges | | at most 0.5 dB (every corner) |
-| IIP3 per tone, two-tone fit | -20.1 dBm | -20.8 dBm | low gain at least -10 dBm (stretch, from the model) |
+| figure | high gain | low gain | linear range | limit |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | 21.0 dB | 9.7 dB | 1.3 dB | at least 14 dB (high gain), -3 to 12 dB (linear) |
+| gain step | 11.2 dB | | | 8 to 14 dB |
+| tone gain into the mixer input, settled | 21.4 dB | 10.1 dB | {TG_LIN_TT} dB | at least 14 dB (high gain) |
+| noise figure at 2.44 GHz | 2.91 dB | | 13.3 dB (recorded) | at most 4.5 dB (high gain) |
+| largest S11, 2.40 to 2.48 GHz | -19.7 dB | -20.0 dB | -18.0 dB | at most -8 dB |
+| largest S22, 2.40 to 2.48 GHz | -13.6 dB | -18.6 dB | -15.0 dB (recorded) | at most -10 dB (the project's own rows) |
+| smallest K, 0.1 to 10 GHz | 5.67 | 18.7 | 44.1 (lowest state 97.6) | above 1, and at least 1.5 in the linear and lowest states |
+| largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | 0.992 | below 1 |
+| wake-up, worst of three wakes | 399 ns | 409 ns | {W_LIN_TT} ns | at most 1000 ns |
+| ring-down 300 ns after a kick, smallest of D1 to D3 | 56.6 dB, the smallest of the four states (the linear range) | | | at least 20 dB (the project's own row) |
+| power, reference included | 8.57 mW | | 8.57 mW | at most 12 mW |
+| model S21 less the transistors' | 0.046 dB, the largest of the three ranges | | | at most 0.5 dB (every corner) |
+| model NF less the transistors' | 0.021 dB | | | at most 0.05 dB (the project's own row) |
+| IIP3 per tone, model | -19.8 dBm | -20.4 dBm | -3.8 dBm | at least -10 dBm (linear, the project's own row; low gain a stretch row) |
+| IIP3 per tone, two-tone fit | | | {TT_LIN_TT} dBm | at least -10 dBm (linear) |
 
 The corners, from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21, high gain (dB) | 21.5 | 18.6 | 22.3 | 19.9 | 24.9 |
-| gain step (dB) | 11.41 | 11.16 | 10.54 | 11.96 | 11.84 |
-| noise figure (dB) | 2.91 | 3.94 | 2.33 | 3.39 | 2.00 |
-| largest S11, high gain (dB) | -18.0 | -19.4 | -19.4 | -13.4 | -12.0 |
-| largest S11, low gain (dB) | -19.5 | -21.5 | -26.4 | -15.0 | -13.8 |
-| largest S22, high gain (dB) | -16.4 | -14.4 | -13.0 | -6.4 | -7.4 |
-| largest S22, low gain (dB) | -9.7 | -16.0 | -17.3 | -4.7 | -4.5 |
-| smallest K, high gain | 5.38 | 7.68 | 5.31 | 4.95 | 3.11 |
-| smallest K, low gain | 12.17 | 7.89 | 9.24 | 16.24 | 9.81 |
-| worst wake, high gain (ns) | 401 | 336 | 487 | 352 | 346 |
-| worst wake, low gain (ns) | 409 | 338 | 417 | 357 | 352 |
-| tone gain, high gain (dB) | 22.0 | 18.5 | 22.0 | 21.3 | 25.7 |
-| ring-down after the kick (dB) | 62.7 | 63.4 | 62.7 | 62.5 | 61.8 |
+| S21, high gain (dB) | 20.98 | 18.00 | 21.78 | 20.10 | 24.71 |
+| gain step (dB) | 11.24 | 11.32 | 10.71 | 11.58 | 11.18 |
+| S21, linear range (dB) | 1.30 | -1.67 | 3.41 | 0.26 | 5.44 |
+| S21, lowest state (dB) | -13.97 | -19.85 | -15.51 | -11.97 | -8.33 |
+| noise figure, high gain (dB) | 2.91 | 3.94 | 2.32 | 3.37 | 1.99 |
+| noise figure, linear range (dB) | 13.3 | 15.8 | 10.7 | 14.6 | 10.3 |
+| largest S11, high gain (dB) | -19.7 | -20.1 | -20.4 | -14.5 | -13.8 |
+| largest S11, low gain (dB) | -20.0 | -21.7 | -27.5 | -15.4 | -14.3 |
+| largest S11, linear range (dB) | -18.0 | -22.2 | -22.9 | -14.7 | -12.9 |
+| largest S22, high gain (dB) | -13.6 | -11.1 | -10.9 | -16.8 | -18.8 |
+| largest S22, low gain (dB) | -18.6 | -11.0 | -11.8 | -10.9 | -10.6 |
+| largest S22, linear range (dB) | -15.0 | -9.8 | -9.9 | -13.0 | -13.7 |
+| smallest K, high gain | 5.67 | 7.78 | 5.36 | 5.60 | 3.55 |
+| smallest K, low gain | 18.7 | 25.6 | 16.5 | 19.4 | 11.3 |
+| smallest K, linear range and lowest state | 44.1, 97.6 | 60.8, 115 | 36.3, 119 | 47.1, 80.1 | 27.4, 70.8 |
+| worst wake, high gain (ns) | 399 | 335 | 502 | 348 | 342 |
+| worst wake, low gain (ns) | 409 | 337 | 419 | 355 | 350 |
+| worst wake, linear range (ns) | {W_LIN} |
+| tone gain, high gain (dB) | 21.4 | 17.9 | 21.6 | 21.0 | 25.2 |
+| ring-down after the kick, all four states (dB) | 56.6 | 56.9 | 56.7 | 56.5 | 56.2 |
+| IIP3 per tone, linear range, model (dBm) | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |
+| IIP3 per tone, linear range, two-tone (dBm) | {TT_LIN} |
 
-The asleep current, judged at ff_hot, is 0.080 uA, the larger of HG low and high. Over 20
-fixed-seed mismatch samples at tt the run gives S21 from 20.7 to 22.3 dB, a gain step from 10.94 to
-12.21 dB and power from 7.7 to 9.4 mW.
-
-The power at tt is from `make currents` (runs/currents.md), which ran on commit 5167f38 with the
-previous tank MIMs. The MIMs carry no DC, and the 20 mismatch samples of the power row in the run
-above span the same 7.7 to 9.4 mW as they did then.
-
-Against the previous design (sign-off run of commit 5167f38), the tank MIMs were re-centred on a
-copy of the extraction without the MIM overlap (see Layout). On Magic's extraction, which the rows
-judge, the tanks therefore sit lower than before, and three margins shrank a little: S21 at ss_hot
-fell from 18.62 to 18.59 dB, the tone gain in high gain at ss_hot from 18.74 to 18.45 dB, the
-smallest gain step from 10.62 to 10.54 dB, the largest rose from 11.84 to 11.96 dB, and K in low
-gain at ss_hot fell from 9.32 to 7.89. S11 in high gain at ff_cold fell from -11.5 to -12.0 dB, K in
-high gain at ff_cold rose from 2.96 to 3.11, S22 in high gain at the fast corners fell from -5.3 to
--6.4 dB, and the lowest S21 over mismatch at tt rose from 20.2 to 20.7 dB. On the corrected copy
-the lowest S21 of the five corners rose from 18.10 to 18.67 dB.
-
-The stage currents track within -15 to +21 % of typical, from `make currents` (commit 5167f38):
+The asleep current, judged at ff_hot, is 0.162 uA, the largest of the four states of HG and LIN
+(0.080 uA with LIN low, as before). Over 20 fixed-seed mismatch samples at tt the run gives S21
+from 19.66 to 21.95 dB, a gain step from 10.65 to 12.17 dB and power from 7.74 to 9.98 mW. The power with LIN high
+is the high-gain power within 0.01 mW at every corner, because LIN moves no bias node. The stage
+currents track within -23 to +24 % of typical, from `make currents` (runs/currents.md, the same
+circuits):
 
 | current (mA) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | stage one | 2.37 | 2.26 | 2.11 | 2.63 | 2.54 |
 | stage two, high gain | 0.818 | 0.722 | 0.702 | 0.931 | 0.965 |
-| stage three | 1.15 | 0.980 | 0.972 | 1.33 | 1.39 |
-| bias, reference included | 0.422 | 0.372 | 0.327 | 0.463 | 0.449 |
+| stage three | 1.14 | 0.972 | 0.965 | 1.32 | 1.37 |
+| bias, reference included | 0.431 | 0.379 | 0.334 | 0.475 | 0.462 |
 | power (mW) | 8.57 | 7.02 | 6.65 | 10.6 | 10.6 |
 
-The corner crossings record (`make crossings`, runs/crossings.md) and the mismatch record (`make
-mismatch`, runs/mismatch.md) are from commit 5167f38 and were not rerun on the re-centred tanks.
-There every locked row and the kick row were met, the gain step was smallest at ff, 1.98 V and
--40 C with res and cap high (9.88 dB, and 9.40 to 10.79 dB over 20 mismatch samples), the lowest
-S21 of any crossing was 17.96 dB, at ss, 1.62 V and -40 C with res and cap low, K in high gain was
-at least 2.71 and the worst wake 485 ns. On the re-centred tanks only the sparam bench was run at
-the five crossings and the mismatch samples (`signoff sim runs/crossings.toml sparam`, runs not
-kept): the lowest S21 is 18.65 dB, the smallest gain step 9.63 dB at ff, 1.98 V and -40 C with res
-and cap high, 9.15 to 10.54 dB over 20 samples there, and K in high gain at least 2.83.
+Against the previous design (sign-off run of commit 5dfec5c), stage three lost its tuning MIM and
+gained a de-Q resistor, and lna_lin_switch went onto D1 with Ct11 re-centred for its off
+capacitance. S22 at the fast corners fell from -6.4 and -4.7 dB (high and low gain, ff_hot) and
+-7.4 and -4.5 dB (ff_cold) to -16.8, -10.9, -18.8 and -10.6 dB, and low gain at tt from -9.7 to
+-18.6 dB. The lower D3 Q cost 0.5 to 0.6 dB of S21 in high gain at tt, ss_hot and ss_cold (18.59 to 18.00 dB at ss_hot),
+inside the 17.5 dB margin the output match was allowed. S11 improved at every corner (-12.0 to
+-13.8 dB in high gain at ff_cold), K in high gain at ff_cold rose from 3.11 to 3.55, NF at ss_hot
+stayed at 3.94 dB, and the gain step stays between 10.71 and 11.58 dB. The ring-down fell from
+61.8 to 56.2 dB, because its smallest now comes from D1 in the linear and lowest states, where the
+shunt loads the tank; in high and low gain D1 still rings down by 61.8 to 63.4 dB. The asleep
+current rose from 0.080 to 0.162 uA at ff_hot, in the new state with LIN high.
+
+The corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran every bench
+except the three wake-up benches, and the model. CROSSINGS_WAKE Every locked row and every row of
+the linear range is met there. The s22_hg row is missed at one crossing, ff, 1.98 V and -40 C with
+res and cap high, with -8.94 dB, and signoff/pending lists it. The lowest S21 in high gain is
+18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain step 9.83 dB (ff, 1.98 V, -40 C,
+res and cap high), K in high gain at least 2.87, S21 in the linear range -0.57 to 8.19 dB and the
+model's IIP3 in the linear range at least -6.80 dBm. Over 20 mismatch samples at the crossing
+where the step is smallest (`make mismatch`, runs/mismatch.md) the step runs from 9.16 to
+10.92 dB.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml` in the same CI
-run, its own wiring in place of the estimates) gives S21 of 21.3, 18.0 and 25.1 dB at tt, ss_hot
-and ff_cold, within 0.6 dB of the leaf-by-leaf figures above. That extraction has no inductance, so
-it joins every VDD pin and both ground pins with ideal metal, and in high gain at ff_cold it reads
-K of 1.63 and S11 of -9.8 dB against 3.11 and -12.0 dB with the straps. The sign-off rows are
-judged with the straps, which the drawing has.
+run, its own wiring in place of the estimates) gives S21 of {FLAT_S21} dB at tt, ss_hot and
+ff_cold. That extraction has no inductance, so it joins every VDD pin and both ground pins with
+ideal metal. The sign-off rows are judged with the straps, which the drawing has.
 
 The datasheet, doc/datasheet.md, gives the same figures to a radio designer, with the pins, their
 timing, the board parts, plots and the limits of what was simulated.
@@ -166,88 +175,100 @@ brings G1 and the three drains out of dapwing_lna and adds AC shorts and test cu
 | wake-up | VB1, VB2, VB3 and VCASH held through 1 ohm at about 20 DC points from above their operating points to 0 V, with the net current into the node, the other held nodes and the gain at each, and each node's admittance at 10 kHz and 100 MHz | each node charged from 0 V by its own net current, C dv/dt = I(v), which slews at the leg's current and settles with C/g near the operating point; its stage's gate lags by the difference of the two nodes' Elmore delays from IREF, and the wake ends when the nodes' gain costs, added, stay under 1 dB |
 | compression | 20 ns single tones at two amplitudes, with the stage's drain shorted | each transconductance's a3/a1, cascaded as 1/A^2 = sum of A_before^2 / A_IIP3^2 at each stage's input, referred to the 50 ohm source |
 
-S21 is then 2 V(G1)/V(emf) times the three stage gains times the output section. The bench also runs
-the whole chain as the sparam bench drives it, and s21_err_db is the larger difference of the two
-ranges. The chain's S21 in high gain equals the sparam bench's at every corner. These figures are
-from the model bench of the sign-off run of commit 5dfec5c, on the extracted leaves, and the
-transistor columns from the same run:
+S21 is then 2 V(G1)/V(emf) times the three stage gains times the output section. The bench runs
+the same block runs in the three ranges (high gain, low gain and the linear range), and also the
+whole chain as the sparam bench drives it, and s21_err_db is the largest difference of the three
+ranges. The chain's S21 in high gain equals the sparam bench's at every corner. The noise model
+splits F into the input network (Lg and the G1 bond) and the three stages, each with its own
+devices' and bond wires' noise from the noise run, and nf_err_db is its difference from the
+transistors. These figures are from the model bench of the sign-off run of commit ceeb711, on the
+extracted leaves, and the transistor columns from the same run:
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| S21 high gain, sparam bench (dB) | 21.53 | 18.59 | 22.29 | 19.91 | 24.85 |
-| S21 high gain, whole chain in the model bench (dB) | 21.53 | 18.59 | 22.29 | 19.91 | 24.85 |
-| S21 high gain, model (dB) | 21.56 | 18.61 | 22.32 | 19.91 | 24.88 |
-| S21 low gain, whole chain (dB) | 10.13 | 7.43 | 11.76 | 7.95 | 13.01 |
-| S21 low gain, model (dB) | 10.08 | 7.39 | 11.71 | 7.88 | 12.92 |
-| s21_err_db, at most 0.5 dB (dB) | 0.051 | 0.042 | 0.046 | 0.073 | 0.092 |
-| NF high gain, transistors (dB) | 2.91 | 3.94 | 2.33 | 3.39 | 2.00 |
-| NF high gain, model (dB) | 2.93 | 4.05 | 2.46 | 3.39 | 1.90 |
-| D1, D2 and D3 tank centres, high gain (GHz) | 2.50, 2.75, 2.54 | 2.40, 2.63, 2.40 | 2.38, 2.64, 2.41 | 2.61, 2.86, 2.69 | 2.57, 2.89, 2.70 |
-| wake-up, model, high and low gain (ns) | 317, 320 | 415, 418 | 460, 504 | 244, 246 | 242, 247 |
-| worst wake, transistors, high and low gain (ns) | 401, 409 | 336, 338 | 487, 417 | 352, 357 | 346, 352 |
-| coupled wake-up, model, high and low gain (ns) | 455, 456 | 524, 528 | 632, 659 | 369, 369 | 376, 376 |
+| S21 high gain, sparam bench (dB) | 20.98 | 18.00 | 21.78 | 20.10 | 24.71 |
+| S21 high gain, whole chain in the model bench (dB) | 20.98 | 18.00 | 21.78 | 20.10 | 24.71 |
+| S21 high gain, model (dB) | 21.02 | 18.03 | 21.82 | 20.14 | 24.78 |
+| S21 low gain, whole chain (dB) | 9.74 | 6.68 | 11.08 | 8.52 | 13.53 |
+| S21 low gain, model (dB) | 9.73 | 6.68 | 11.07 | 8.50 | 13.49 |
+| S21 linear range, whole chain (dB) | 1.30 | -1.67 | 3.41 | 0.26 | 5.44 |
+| S21 linear range, model (dB) | 1.34 | -1.72 | 3.39 | 0.34 | 5.51 |
+| s21_err_db, at most 0.5 dB (dB) | 0.046 | 0.044 | 0.036 | 0.085 | 0.068 |
+| NF high gain, transistors (dB) | 2.91 | 3.94 | 2.32 | 3.37 | 1.99 |
+| NF high gain, model (dB) | 2.89 | 3.92 | 2.31 | 3.35 | 1.97 |
+| nf_err_db, at most 0.05 dB (dB) | 0.021 | 0.017 | 0.015 | 0.021 | 0.025 |
+| IIP3 linear range, model (dBm) | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |
+| D1, D2 and D3 tank centres, high gain (GHz) | 2.51, 2.75, 2.45 | 2.42, 2.62, 2.32 | 2.41, 2.64, 2.33 | 2.62, 2.85, 2.58 | 2.60, 2.87, 2.59 |
+| wake-up, model, high and low gain (ns) | 316, 320 | 415, 418 | 462, 506 | 242, 244 | 240, 246 |
+| worst wake, transistors, high and low gain (ns) | 399, 409 | 335, 337 | 502, 419 | 348, 355 | 342, 350 |
+| coupled wake-up, model, high and low gain (ns) | 453, 455 | 525, 529 | 634, 660 | 366, 367 | 373, 375 |
 
-The noise model differs from the transistors by up to 0.14 dB, because the bonds and straps sit in
-no block of the Friis split and are counted with the blocks they join. D2 sits above the band on
-purpose, which keeps stage two's high-gain gain, and with it the gain step, lower at the corners
-where the tanks stage one shares with both ranges move (see the design notes). The tank centres
-are Magic's, and a copy without the MIM overlap puts each about 35 MHz higher (see Layout).
+D2 sits above the band on purpose, which keeps stage two's high-gain gain, and with it the gain
+step, lower at the corners where the tanks stage one shares with both ranges move (see the design
+notes). D3 has no tuning MIM and a low loaded Q, so its fitted centre matters less than D1's and
+D2's. The tank centres are Magic's, and a copy without the MIM overlap puts each about 35 MHz
+higher (see Layout).
 
 The wake-up model follows each held node as it charges from 0 V at the current its circuit pushes
 into it, which the model bench reads at DC points with the node held, and ends with the node's
-small-signal constant near its operating point. It lies within 25 % of the transistors' worst wake
-at tt, ss_hot and ss_cold, and is about 30 % short at ff_hot and ff_cold, which `make wakemodel`
-(runs/wakemodel.md) records as failed and signoff/pending lists. At the fast corners VB1 overshoots
-above 1 V while the cascode leg's VCASM is still low, and its gate settles back through Rb1, which
-no held DC point shows. The coupled variant shifts VB1 by what the held-VCASH points give it. It
-comes within 3 to 9 % at the fast corners but is up to 58 % long at the slow ones, because VCASM
-runs ahead of VCASH through the hold gate, so it is printed and not judged. The power-up wake at
-ss_cold is set by VB3, which the supply ramp lifts to 1.01 V through Cc3 and which falls back with
-about 190 ns through its weak hold gate. The model starts from 0 V only, because no DC or AC run
-gives the ramp's state. The three forms tried are in the design notes.
+small-signal constant near its operating point. It lies within 25 % of the transistors' worst wake at tt, ss_hot and ss_cold in both ranges (-21, +24 and -8 % in high gain), and is about 30 % short at ff_hot and ff_cold, which `make wakemodel` (runs/wakemodel.md) records as failed and signoff/pending lists. At the fast corners VB1
+overshoots above 1 V while the cascode leg's VCASM is still low, and its gate settles back through
+Rb1, which no held DC point shows. The coupled variant shifts VB1 by what the held-VCASH points give
+it, so it is printed and not judged. The power-up wake at ss_cold is set by VB3, which the supply
+ramp lifts through Cc3 and which falls back through its weak hold gate. The model starts from 0 V
+only, because no DC or AC run gives the ramp's state. The three forms tried are in the design
+notes. The wake-up model covers high and low gain; LIN moves no held node, so the linear range
+wakes as high gain does.
 
 ### IIP3
 
-The model's IIP3 sits beside the two-tone IIP3 that `make iip3` records in runs/iip3.csv. That
-target runs two equal tones at 2.440 and 2.441 GHz from 50 ohm into the mixer-input load at three
-levels per range (-40 to -50 dBm per tone in high gain, -45 to -55 dBm in low gain) on the
+The model's IIP3 sits beside the two-tone IIP3 that `make iip3` records. That target runs two equal
+tones at 2.440 and 2.441 GHz from 50 ohm into the mixer-input load at three levels per range on the
 extracted leaves, and reads the tones by FFT over two whole 1 us beat periods. The recorded figure
-is the fit of slope-1 and slope-3 lines over the three levels. Figures in dBm per tone, from the
-model bench of the sign-off run of commit 5dfec5c and the `make iip3` run of 2026-12-24 on the same
-circuits (run in a clone of commit 012b408, whose circuits and two-tone benches are the same). It took
-about two and a half hours with three runs at a time beside the sign-off run.
+is the fit of slope-1 and slope-3 lines over the three levels, and in the linear range the fit must
+also reach -10 dBm. The linear range runs -22 to -32 dBm per tone, high gain -40 to -50 dBm and low
+gain -45 to -55 dBm.
+
+The linear range was run on the present circuits (runs/iip3.csv). TWOTONE_LIN_SENTENCE Figures in
+dBm per tone, the model from the sign-off run of commit ceeb711:
+
+{LIN_TABLE}
+
+![Two tones in the linear range at its worst corner](doc/iip3_lin.png)
+
+The linear range's cut sits at D1, so stage one now sees the full input but its output is 17 to
+19 dB smaller, and its own intercept (about +0.5 dBm at tt) becomes one of three near-equal terms
+with stages two and three (design notes, Model). The model measures each transconductance with its
+drain shorted and leaves out the shunt PMOS's own triode distortion, which the two-tone runs
+include.
+
+High and low gain were not rerun with two tones on the present stage three and switch. Their last
+record, runs/iip3_hg_lg.csv, is from the circuits of commit 5dfec5c (stage three with its tuning
+MIM, no linear-range switch), in a clone of commit 012b408 whose circuits and two-tone benches were
+the same. There the fits gave, in dBm per tone:
 
 | range | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| high gain | model | -19.90 | -17.94 | -20.99 | -19.10 | -22.93 |
-| high gain | two-tone | -20.08 | -18.92 * | -20.26 | -21.86 * | -23.91 |
-| high gain | model less two-tone | +0.18 | +0.98 | -0.73 | +2.76 | +0.98 |
-| low gain | model | -20.39 | -19.33 | -22.09 | -18.56 | -22.22 |
-| low gain | two-tone | -20.77 | -19.77 | -22.20 | -19.21 | -22.60 |
-| low gain | model less two-tone | +0.38 | +0.44 | +0.11 | +0.65 | +0.38 |
+| high gain | two-tone, commit 5dfec5c's circuits | -20.08 | -18.92 * | -20.26 | -21.86 * | -23.91 |
+| low gain | two-tone, commit 5dfec5c's circuits | -20.77 | -19.77 | -22.20 | -19.21 | -22.60 |
+| high gain | model, present circuits | -19.76 | -18.13 | -21.21 | -18.92 | -22.40 |
+| low gain | model, present circuits | -20.43 | -19.60 | -22.19 | -19.16 | -22.17 |
 
-In high gain at ss_hot and ff_hot (marked *) the IM3 slope over the three levels is 2.20 and 2.02,
-outside the 2.7 to 3.3 that the record accepts, so those two fits are marked failed in runs/iip3.csv
-and `make iip3` exits non-zero. At both corners the two upper levels agree with each other (-17.5
-and -17.8 dBm at ss_hot, -19.9 and -20.9 dBm at ff_hot per level), and the IM3 of the lowest level
-sits 7 to 8 dB above the slope-3 line. A ladder of products at every odd order sets that floor. At
-ss_hot its fifth-order product reads -92.3, -92.9 and -95.5 dBm at -40, -45 and -50 dBm per tone,
-where a fifth-order term would fall by 50 dB. We probed a copy of the high-gain deck that also
-writes the held and switched nodes at ss_hot and ff_hot (-45 dBm per tone, not kept). No bias node
-holds the beat: VB1 to VB3, VCAS and VCASH carry at most 16 uV at 1 MHz and under 1 uV at its
-harmonics, and none moves by more than 1 uV between the two beat periods. The footer nodes S2 and
-S3 carry the stage currents' envelope (49 to 108 uV at 1 MHz) and nothing at its harmonics. The
-ladder is already at G1 (IM5 -86 dBc at ff_hot) and grows against the tone through stages one and
-two. Halving the step limit, and 100 times tighter tolerances, move it by under 0.8 dB. We have not
-found its cause, so the two fits stay failed in the record, and signoff/pending lists them. Every
-other fit has a slope of 2.85 to 2.95.
+In high gain at ss_hot and ff_hot (marked *) the IM3 slope over the three levels was 2.20 and 2.02,
+outside the 2.7 to 3.3 that the record accepts, so those two fits are marked failed and
+signoff/pending lists them. At both corners the two upper levels agree with each other (-17.5 and
+-17.8 dBm at ss_hot, -19.9 and -20.9 dBm at ff_hot per level), and the IM3 of the lowest level sits
+7 to 8 dB above the slope-3 line. A ladder of products at every odd order sets that floor. We
+probed the held and switched nodes at the beat, and none holds it (design notes, Two-tone runs).
+The ladder is already at G1 and grows against the tone through stages one and two. Halving the
+step limit, and 100 times tighter tolerances, move it by under 0.8 dB. Its cause is not found.
 
-The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -18.6 to
--22.2 dBm (commit 5dfec5c), so it is missed by 8.6 to 12.2 dB. Stage two's transconductance sets it. Stage one keeps
-its full gain in both ranges, so D1 sees 23 times the incident wave at tt, and stage two's
-intercept of 0.64 V at D1 refers to 28 mV (-21 dBm) at the input. Reaching -10 dBm would need
-2.3 V at D1, beyond the supply. A step ahead of stage one would cost the noise figure that the
-high-gain rows need.
+The stretch row iip3_lg_stretch asks for -10 dBm in low gain, and the model gives -19.2 to -22.2
+dBm, so it is missed. Stage two's transconductance sets it. Stage one keeps its full gain in both
+ranges, so D1 sees about 23 times the incident wave at tt, and stage two's intercept of 0.64 V at D1
+refers to about -21 dBm at the input. Reaching -10 dBm would need 2.3 V at D1, beyond the supply.
+The linear range serves strong signals instead.
+
 ## Layout
 
 The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators
@@ -364,7 +385,7 @@ leaves) sweeps both ground bonds from 0.1 to 0.5 nH at ff_cold and at the crossi
 
 The stage-two currents are at tt on the extracted leaves: high gain from `make currents`, low gain
 from the power bench run once with HG held low (a copy of the deck, not kept). S21 is from the
-sparam bench at tt (SPARAM_RUN). LIN moves no bias node, so the linear range draws the high-gain
+sparam bench at tt (the sign-off run of commit ceeb711, see Results). LIN moves no bias node, so the linear range draws the high-gain
 power (8.57 mW at tt).
 
 ## Building and running

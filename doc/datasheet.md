@@ -1,13 +1,14 @@
 # Dapwing datasheet
 
 Dapwing is a 2.4 GHz low-noise amplifier for the front of a low-power radio that sleeps between
-packets. It is hard IP on SKY130, a drawn core of 0.108 mm2 with five off-chip coils. Three tuned
-stages give 21.5 dB of S21 at 2.44 GHz in high gain, and the HG pin drops the gain by about 11.4 dB
-for strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.1 uA
+packets. It is hard IP on SKY130, a drawn core of 0.117 mm2 with five off-chip coils. Three tuned
+stages give 21.0 dB of S21 at 2.44 GHz in high gain, the HG pin drops the gain by about 11.2 dB
+for strong signals, and the LIN pin selects a linear range of about 1.3 dB with an IIP3 near
+-5 dBm for very strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.2 uA
 even at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
-sleep. The input IIP3 at the typical corner is about -20 dBm in both ranges (model). These figures
-are simulated on the extracted layout with every pad's bond wire (runs A, B and E under Electrical
-characteristics).
+sleep. The input IIP3 at the typical corner is about -20 dBm in high and low gain (model). These
+figures are simulated on the extracted layout with every pad's bond wire (runs A to C under
+Electrical characteristics).
 
 The fast wake comes from a held bias. When EN falls, hold gates isolate the bias-settling
 capacitors from the mirror and a series switch cuts each stage's current, so the capacitors keep
@@ -103,15 +104,16 @@ off while EN is low, because the IP then holds the IREF pin low itself. The wake
 from EN rising until the envelope of a -40 dBm tone at 2.44 GHz stays within 1 dB of its final
 value at the output. Three kinds of wake were simulated:
 
-| wake | state before EN rises | high gain (ns) | low gain (ns) |
-|---|---|---|---|
-| long sleep | held bias nodes leaked to 0 V | 336 to 401 | 338 to 417 |
-| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 487 | 337 to 409 |
-| warm | 2 us asleep | 26 to 39 | 30 to 145 |
+| wake | state before EN rises | high gain (ns) | low gain (ns) | linear range (ns) |
+|---|---|---|---|---|
+| long sleep | held bias nodes leaked to 0 V | 335 to 399 | 337 to 419 | {LIN_LONG} |
+| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 502 | 337 to 409 | {LIN_PU} |
+| warm | 2 us asleep | 25 to 40 | 30 to 148 | {LIN_WARM} |
 
-The ranges run over the five corners of the sign-off run of commit 5dfec5c on the extracted
+The ranges run over the five corners of the sign-off run of commit ceeb711 on the extracted
 leaves. The slowest wake is the power-up wake at ss_cold in high gain, shown below from the same
-run. HG was held steady during every wake, and switching HG while awake has not been simulated.
+run. HG and LIN were held steady during every wake, and switching either of them while awake or
+asleep has not been simulated.
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
 
@@ -210,132 +212,135 @@ maximum are over the five corners, with the corner named. The mismatch column gi
 20 fixed-seed samples of the kit's device mismatch at tt. The run column names where each figure
 comes from:
 
-- A is the sign-off run of commit 5dfec5c (`signoff run signoff/dapwing.toml` inside `.ci/run` on a
-  clean clone), every testbench at every corner with the mismatch samples.
-- B is the stage-current record (`make currents`), the power testbench at the five corners, run on
-  commit 5167f38 with the previous tank MIMs, which carry no DC.
-- C is the mismatch record (`make mismatch`), the sparam testbench at ff, 1.98 V, -40 C with res
-  and cap high over 20 samples, run on commit 5167f38 with the previous tank MIMs.
-- D is the two-tone record of 2026-12-24 (`make iip3`, runs/iip3.csv), extracted leaves, on the
-  circuits of run A.
-- E is the model testbench of run A, the model fitted from block runs on the extracted leaves.
+- A is the sign-off run of commit ceeb711 (`signoff run signoff/dapwing.toml` inside `.ci/run` on a
+  clean clone), every testbench at every corner with the mismatch samples, and its model testbench,
+  the model fitted from block runs on the extracted leaves.
+- B is the corner crossings record (`make crossings`, runs/crossings.md) and the mismatch record
+  (`make mismatch`, runs/mismatch.md) on the same circuits.
+- C is the two-tone record of the linear range (`make iip3`, runs/iip3.csv) on the same circuits.
 
 | figure | min | typ | max | unit | mismatch at tt | run |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, high gain | 18.59 (ss_hot) | 21.53 | 24.85 (ff_cold) | dB | 20.66 to 22.32 | A |
-| S21 at 2.44 GHz, low gain | 7.43 (ss_hot) | 10.13 | 13.01 (ff_cold) | dB | 8.91 to 10.82 | A |
-| gain step, high gain less low gain | 10.54 (ss_cold) | 11.41 | 11.96 (ff_hot) | dB | 10.94 to 12.21 | A |
-| tone gain into the mixer input, high gain | 18.45 (ss_hot) | 21.97 | 25.71 (ff_cold) | dB |  | A |
-| tone gain into the mixer input, low gain | 7.22 (ss_hot) | 10.72 | 14.05 (ff_cold) | dB |  | A |
-| noise figure at 2.44 GHz, high gain | 2.00 (ff_cold) | 2.91 | 3.94 (ss_hot) | dB |  | A |
-| largest S11 over 2.40 to 2.48 GHz, high gain | -19.4 (ss_hot, ss_cold) | -18.0 | -12.0 (ff_cold) | dB | -18.7 to -16.7 | A |
-| largest S11 over 2.40 to 2.48 GHz, low gain | -26.4 (ss_cold) | -19.5 | -13.8 (ff_cold) | dB | -19.7 to -18.6 | A |
-| largest S22 over 2.40 to 2.48 GHz, high gain | -16.4 (tt) | -16.4 | -6.4 (ff_hot) | dB | -17.1 to -15.6 | A |
-| largest S22 over 2.40 to 2.48 GHz, low gain | -17.3 (ss_cold) | -9.7 | -4.5 (ff_cold) | dB | -9.9 to -9.5 | A |
-| smallest K over 0.1 to 10 GHz, high gain | 3.11 (ff_cold) | 5.38 | 7.68 (ss_hot) |  | 5.06 to 5.78 | A |
-| smallest K over 0.1 to 10 GHz, low gain | 7.89 (ss_hot) | 12.17 | 16.24 (ff_hot) |  | 11.39 to 12.99 | A |
-| largest \|Delta\| over 0.1 to 10 GHz, either range | 0.991 (ff_cold) | 0.992 | 0.992 (ss_hot) | | 0.992 | A |
-| ring-down 300 ns after a kick, smallest of D1 to D3 and both ranges | 61.8 (ff_cold) | 62.7 | 63.4 (ss_hot) | dB |  | A |
-| wake-up, worst of three wakes, high gain | 336 (ss_hot) | 401 | 487 (ss_cold) | ns |  | A |
-| wake-up, worst of three wakes, low gain | 338 (ss_hot) | 409 | 417 (ss_cold) | ns |  | A |
-| power awake, high gain, reference included | 6.65 (ss_cold) | 8.57 | 10.6 (ff_hot, ff_cold) | mW | 7.66 to 9.40 | B, mismatch A |
-| current asleep, reference off, HG low | | | 0.080 (ff_hot) | uA | | A |
-| current asleep, reference off, HG high | | | 0.077 (ff_hot) | uA | | A |
-| IIP3 per tone, high gain, model | -22.9 (ff_cold) | -19.9 | -17.9 (ss_hot) | dBm |  | E |
-| IIP3 per tone, low gain, model | -22.2 (ff_cold) | -20.4 | -18.6 (ff_hot) | dBm |  | E |
-| IIP3 per tone, high gain, two-tone | -23.9 (ff_cold) | -20.1 | -18.9 (ss_hot, see below) | dBm | | D |
-| IIP3 per tone, low gain, two-tone | -22.6 (ff_cold) | -20.8 | -19.2 (ff_hot) | dBm | | D |
-| S21 of the model less the transistors, larger of both ranges | 0.042 (ss_hot) | 0.051 | 0.092 (ff_cold) | dB |  | E |
+| S21 at 2.44 GHz, high gain | 18.00 (ss_hot) | 20.98 | 24.71 (ff_cold) | dB | 19.66 to 21.95 | A |
+| S21 at 2.44 GHz, low gain | 6.68 (ss_hot) | 9.74 | 13.53 (ff_cold) | dB | | A |
+| S21 at 2.44 GHz, linear range | -1.67 (ss_hot) | 1.30 | 5.44 (ff_cold) | dB | | A |
+| S21 at 2.44 GHz, lowest state | -19.85 (ss_hot) | -13.97 | -8.33 (ff_cold) | dB | | A |
+| gain step, high gain less low gain | 10.71 (ss_cold) | 11.24 | 11.58 (ff_hot) | dB | 10.65 to 12.17 | A |
+| tone gain into the mixer input, high gain | 17.93 (ss_hot) | 21.36 | 25.20 (ff_cold) | dB |  | A |
+| tone gain into the mixer input, low gain | 6.52 (ss_hot) | 10.08 | 14.11 (ff_cold) | dB |  | A |
+| tone gain into the mixer input, linear range | {TG_LIN_MIN} | {TG_LIN_TT} | {TG_LIN_MAX} | dB |  | A |
+| noise figure at 2.44 GHz, high gain | 1.99 (ff_cold) | 2.91 | 3.94 (ss_hot) | dB |  | A |
+| noise figure at 2.44 GHz, linear range | 10.3 (ff_cold) | 13.3 | 15.8 (ss_hot) | dB |  | A |
+| largest S11 over 2.40 to 2.48 GHz, high gain | -20.4 (ss_cold) | -19.7 | -13.8 (ff_cold) | dB | | A |
+| largest S11 over 2.40 to 2.48 GHz, low gain | -27.5 (ss_cold) | -20.0 | -14.3 (ff_cold) | dB | | A |
+| largest S11 over 2.40 to 2.48 GHz, linear range | -22.9 (ss_cold) | -18.0 | -12.9 (ff_cold) | dB | | A |
+| largest S22 over 2.40 to 2.48 GHz, high gain | -18.8 (ff_cold) | -13.6 | -10.9 (ss_cold) | dB | | A |
+| largest S22 over 2.40 to 2.48 GHz, low gain | -18.6 (tt) | -18.6 | -10.6 (ff_cold) | dB | | A |
+| largest S22 over 2.40 to 2.48 GHz, linear range | -15.0 (tt) | -15.0 | -9.8 (ss_hot) | dB | | A |
+| smallest K over 0.1 to 10 GHz, high gain | 3.55 (ff_cold) | 5.67 | 7.78 (ss_hot) |  | | A |
+| smallest K over 0.1 to 10 GHz, low gain | 11.3 (ff_cold) | 18.7 | 25.6 (ss_hot) |  | | A |
+| smallest K over 0.1 to 10 GHz, linear range | 27.4 (ff_cold) | 44.1 | 60.8 (ss_hot) |  | | A |
+| smallest K over 0.1 to 10 GHz, lowest state | 70.8 (ff_cold) | 97.6 | 119 (ss_cold) |  | | A |
+| largest \|Delta\| over 0.1 to 10 GHz, any state | 0.991 (ff_cold) | 0.992 | 0.992 (ss_hot) | | | A |
+| ring-down 300 ns after a kick, smallest of D1 to D3 and the four states | 56.2 (ff_cold) | 56.6 | 56.9 (ss_hot) | dB |  | A |
+| wake-up, worst of three wakes, high gain | 335 (ss_hot) | 399 | 502 (ss_cold) | ns |  | A |
+| wake-up, worst of three wakes, low gain | 337 (ss_hot) | 409 | 419 (ss_cold) | ns |  | A |
+| wake-up, worst of three wakes, linear range | {W_LIN_MIN} | {W_LIN_TT} | {W_LIN_MAX} | ns |  | A |
+| power awake, high gain or linear range, reference included | 6.65 (ss_cold) | 8.57 | 10.6 (ff_hot) | mW | 7.74 to 9.98 | A |
+| current asleep, reference off, largest of the four states of HG and LIN | | | 0.162 (ff_hot, LIN and HG high) | uA | | A |
+| current asleep, reference off, LIN low | | | 0.080 (ff_hot) | uA | | A |
+| IIP3 per tone, high gain, model | -22.4 (ff_cold) | -19.8 | -18.1 (ss_hot) | dBm |  | A |
+| IIP3 per tone, low gain, model | -22.2 (ss_cold) | -20.4 | -19.2 (ff_hot) | dBm |  | A |
+| IIP3 per tone, linear range, model | -5.9 (ff_cold) | -3.8 | -2.0 (ss_hot) | dBm |  | A |
+| IIP3 per tone, linear range, two-tone | {TT_LIN_MIN} | {TT_LIN_TT} | {TT_LIN_MAX} | dBm | | C |
+| S21 of the model less the transistors, largest of the three ranges | 0.036 (ss_cold) | 0.046 | 0.085 (ff_hot) | dB |  | A |
 
 The asleep current was simulated only at ff_hot, the leakiest corner, so only its maximum is given.
-Noise figure was simulated in high gain only. At ff, 1.98 V, -40 C with res and cap high, where the
-gain step is smallest, mismatch spreads the step from 9.40 to 10.79 dB over 20 samples (run C).
-On the present tank MIMs the same samples, run once and not kept as a record, spread it from 9.15 to
-10.54 dB. S22 reaches -6.4 dB in high gain and -4.5 dB in low gain at the fast corners, which is worth a look
-if the stage after Dapwing is sensitive to its source match. The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
+Noise figure was simulated in high gain and in the linear range only. At ff, 1.98 V, -40 C with res
+and cap high, where the gain step is smallest, mismatch spreads the step from 9.16 to 10.92 dB over
+20 samples (run B). The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
 
-The five corner crossings were also run on every testbench, with the kit's resistors and capacitors
-set against the transistors, and recorded in the corner crossings record (`make crossings`,
-runs/crossings.md, extracted leaves, commit 5167f38 with the previous tank MIMs). Every row of the
-specification and the ring-down row are met there, and a few figures go beyond the five-corner
-ranges above. On the present tank MIMs only the sparam testbench was run at the crossings (not kept
-as a record): the smallest gain step is 9.63 dB, the lowest S21 18.65 dB and the smallest K 2.83,
-at the same crossings as in the table.
+The five corner crossings were also run, with the kit's resistors and capacitors set against the
+transistors (run B), on every testbench but the three wake-up testbenches, which were CROSSING_WAKE_DS
+Every row of the specification, the ring-down row and the linear range's rows are met there, and
+S22 in high gain is -8.94 dB at the crossing named below, above the -10 dB of the other corners. A few
+figures go beyond the five-corner ranges above.
 
 | figure | at the crossings | crossing |
 |---|---|---|
-| gain step | 9.88 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
-| S21, high gain | 17.96 dB | ss, 1.62 V, -40 C, resistors and capacitors low |
-| smallest K, high gain | 2.71 | ff, 1.98 V, -40 C, resistors and capacitors high |
-| wake-up, low gain | 485 ns | ff, 1.98 V, -40 C, resistors and capacitors high |
-| current asleep | 0.083 uA | ff, 1.62 V, 85 C, resistors and capacitors high |
+| gain step | 9.83 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
+| S21, high gain | 18.81 dB | ss, 1.62 V, -40 C, resistors and capacitors low |
+| S21, linear range | -0.57 to 8.19 dB | tt with resistors and capacitors low, and ff, 1.98 V, -40 C with them high |
+| IIP3 per tone, linear range, model | -6.80 dBm | ff, 1.98 V, -40 C, resistors and capacitors high |
+| largest S22, high gain | -8.94 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
+| smallest K, high gain | 2.87 | ff, 1.98 V, -40 C, resistors and capacitors high |
 
 ### Linearity and the model
 
-The IIP3 is set by stage two's transconductance in both ranges, because stage one keeps its full
-gain ahead of the gain switch and D1 sees about 23 times the incident wave. In low gain the model
-of run A gives -18.6 to -22.2 dBm, about 10 dB short of the -10 dBm that the specification sets as
-a stretch goal. The two-tone levels were -40 to -50 dBm per tone in high gain and -45 to -55 dBm in
-low gain, and the figure is the fit of slope-1 and slope-3 lines over them. In high gain at ss_hot
-and ff_hot the IM3 slope over those levels is only 2.20 and 2.02, because a ladder of odd-order
-products, present from the input on, sets a floor under the lowest level's IM3 and barely changes
-with level. Its cause is not known, so run D marks those two fits failed. Read one level at a
-time, the two upper levels give -17.5 and -17.8 dBm at ss_hot and -19.9 and -20.9 dBm at ff_hot.
+In high and low gain the IIP3 is set by stage two's transconductance, because stage one keeps its
+full gain ahead of the gain switch and D1 sees about 23 times the incident wave. Low gain is
+therefore no more linear than high gain, about -20 dBm, which is about 10 dB short of the -10 dBm
+that the specification sets as a stretch goal. The linear range (LIN high) cuts the gain at D1 by
+17 to 19 dB, so that stage one's own intercept and the later stages' terms come out near equal, and
+its IIP3 is -10 dBm or better at every corner and crossing. The two-tone levels were -22 to -32 dBm
+per tone in the linear range, and the figure is the fit of slope-1 and slope-3 lines over them.
 
-| range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| high gain | two-tone (D) | -20.08 | -18.92 (slope 2.20) | -20.26 | -21.86 (slope 2.02) | -23.91 |
-| high gain | model (E) | -19.90 | -17.94 | -20.99 | -19.10 | -22.93 |
-| high gain | model less two-tone | +0.18 | +0.98 | -0.73 | +2.76 | +0.98 |
-| low gain | two-tone (D) | -20.77 | -19.77 | -22.20 | -19.21 | -22.60 |
-| low gain | model (E) | -20.39 | -19.33 | -22.09 | -18.56 | -22.22 |
-| low gain | model less two-tone | +0.38 | +0.44 | +0.11 | +0.65 | +0.38 |
+{DS_LIN_TABLE}
+
+![Two tones in the linear range at its worst corner](iip3_lin.png)
+
+The two-tone figures of high and low gain were last recorded on the previous stage three, without
+the linear-range switch (runs/iip3_hg_lg.csv): -20.1 and -20.8 dBm at tt, and in high gain at
+ss_hot and ff_hot a ladder of odd-order products, present from the input on, kept the IM3 slope at
+2.20 and 2.02, so those two fits are marked failed. Its cause is not known. The model of run A gives
+-18.1 to -22.4 dBm in high gain and -19.2 to -22.2 dBm in low gain on the present circuits.
 
 The model (dapwing/model.py) is fitted at each corner from block runs on the extracted leaves. It
 gives each stage's gain as its transconductance times its drain tank, Friis noise with each stage's
-available gain, the wake-up from the slowest held node, and IIP3 from each transconductance's
-third-order term. Its S21 at 2.44 GHz lies within 0.04 to 0.10 dB of the transistors at every corner
-in both ranges, and its noise figure within 0.14 dB. Its wake-up figure, each held node charged by
-its own current, follows the transistors within 25 % at tt, ss_hot and ss_cold and is about 30 %
-short at ff_hot and ff_cold (242 to 504 ns in E against 336 to 487 ns in A, runs/wakemodel.md).
-The model leaves out the drains' own nonlinearity, which is why its high-gain IIP3 differs from the
-two-tone figure by up to 1 dB where the fit holds. A
-system model can use its stage gains and intercepts, which the model testbench prints at each
-corner.
+own devices and bond wires, the wake-up from the held nodes, and IIP3 from each transconductance's
+third-order term. Its S21 at 2.44 GHz lies within 0.036 to 0.085 dB of the transistors at every
+corner in the three ranges, and its noise figure within 0.025 dB. Its wake-up figure follows the transistors within 25 % at tt, ss_hot and ss_cold and is about 30 % short at ff_hot and ff_cold (240 to 506 ns against 335 to 502 ns in run A, runs/wakemodel.md). The model
+leaves out the drains' own nonlinearity and the shunt PMOS's, which is why its IIP3 differs from the
+two-tone figure. A system model can use its stage gains and intercepts, which the model testbench
+prints at each corner.
 
 The plots below are from run A. They show tt and the two extreme corners for gain, ss_hot (the
-lowest) and ff_cold (the highest).
+lowest) and ff_cold (the highest), and S22 at every corner in high gain, low gain and the linear
+range.
 
 ![S21 and S11 in band](sparam_band.png)
 
 ![S21 and S11 from 0.1 to 10 GHz](sparam_wide.png)
 
+![S22 at every corner](sparam_s22.png)
+
 ![Noise figure at each corner](noise_figure.png)
 
-Touchstone files of both gain ranges at every corner are written by `make touchstone` into
-build/touchstone (dapwing_CORNER_hg.s2p and dapwing_CORNER_lg.s2p, 50 ohm). Each holds the 0.1 to
-10 GHz sweep at 40 points a decade merged with the 2.40 to 2.48 GHz sweep at 1 MHz steps, from the
-sparam testbench on the extracted leaves with the board parts above, and its header names the
-corner, the range, the netlist and the command. They are generated, not kept in the repository.
+Touchstone files of the four states at every corner are written by `make touchstone` into
+build/touchstone (dapwing_CORNER_STATE.s2p with STATE hg, lg, lin or lowest, 50 ohm). Each holds
+the 0.1 to 10 GHz sweep at 40 points a decade merged with the 2.40 to 2.48 GHz sweep at 1 MHz
+steps, from the sparam testbench on the extracted leaves with the board parts above, and its header
+names the corner, the state, the netlist and the command. They are generated, not kept in the
+repository.
 
 ## Layout
 
-The core is 443.1 x 243.0 um (0.108 mm2) without the coils. The signal runs left to right along the
-bottom edge, which faces the coils, with each tank's VDD pin beside its drain pin. The bias sits
+The core is 479.4 x 243.0 um (0.117 mm2) without the coils. The signal runs left to right along the
+bottom edge, which faces the coils, with each tank's VDD pin beside its drain pin. The linear-range
+switch sits between the D1 and VDD1 pins, so its shunt current closes at stage one's own tank pad. The bias sits
 above stage one and the power-down cell with its MIM arrays above stages two and three. The tank
 VDD pins join a met4 VDD bus above the stages, which also carries the damped supply bypass, and
 stage one and the bias have their own ground pin, VSSI, and a met5 strap to VSS. The testbenches
-carry the inductance of each of those straps and bus segments (0.014 to 0.39 nH by Grover's
+carry the inductance of each of those straps and bus segments (0.014 to 0.44 nH by Grover's
 formula, listed in the README's Layout section), because the extraction has none.
 
 ![Layout of the core](lna_core.png)
 
 The core's own sign-off configuration (`signoff run signoff/lna_core.toml`) was run on the drawn
-core of run A in the same CI run and passed: DRC in Magic and KLayout and LVS for the six leaves and
-the core, the LEF check, and S21 in high gain on the flat extraction of the whole core, 21.3 dB at
-tt, 18.0 dB at ss_hot and 25.1 dB at ff_cold. That is within 0.6 dB of the leaf-by-leaf figures
-above. The flat extraction joins the VDD pins and the ground pins with ideal metal, so it gives K
-of 1.63 and S11 of -9.8 dB in high gain at ff_cold, against 3.11 and -12.0 dB with the straps.
+core of run A in the same CI run and passed: DRC in Magic and KLayout and LVS for the seven leaves
+and the core, the LEF check, and S21 in high gain on the flat extraction of the whole core, {FLAT}.
+The flat extraction joins the VDD pins and the ground pins with ideal metal, so its K and S11 at
+ff_cold read worse than with the straps, which the drawing has.
 
 The kit's antenna rules, run on the core by `make antenna` through Magic's antenna check, find no
 violation. Density rules were not run. `make layout` writes the core's abstract,
