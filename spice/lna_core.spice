@@ -1,4 +1,4 @@
-* Dapwing core: the six leaf cells wired together, coils excluded
+* Dapwing core: the seven leaf cells wired together, coils excluded
 
 * On-die ground straps, which the C-only extraction cannot show: VSSI pad to the junction of stage
 * one's and the bias's ground (met5, 140 um x 6 um), and that junction to the VSS pad at stage

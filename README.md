@@ -272,15 +272,19 @@ The linear range serves strong signals instead.
 ## Layout
 
 The core is drawn in Magic by one script, layout/lna_core.tcl, from the kit's device generators
-(`make layout` writes the cells and build/layout/lna_core.gds). It is 443.1 x 243.0 um, or
-0.108 mm2, without the coils. The picture is drawn from that GDS by `make picture`
+(`make layout` writes the cells and build/layout/lna_core.gds). It is 479.4 x 243.0 um, or
+0.117 mm2, without the coils. The picture is drawn from that GDS by `make picture`
 (layout/picture.py with KLayout's Python module).
 
 ![lna_core](doc/lna_core.png)
 
 The signal runs left to right along the bottom edge, which faces the coils. The left edge holds
 VSSI, G1 and S1 from top to bottom, the bottom edge D1, VDD1, D2, VDD2, VDD3 and D3 from left to
-right, and the right edge RFOUT, VSS and VDD from bottom to top. The bias sits above stage one,
+right, the right edge RFOUT, VSS and VDD from bottom to top, and the top edge HG, LIN, EN and IREF.
+lna_lin_switch sits between the D1 and VDD1 pins, so the shunt's current closes at stage one's
+own tank pad, and VDD1's pin is a 53 um met3 bar along the bottom edge with its bond at the end
+beside D1. LIN's 215 um line reaches only the switch's inverter gates, so a 2 um NMOS held off,
+drain and source on LIN, gives it the diffusion the antenna rule needs. The bias sits above stage one,
 whose mirror ratio matters most, and lna_pdn with its MIM arrays sits above stages two and three,
 with the footers Mf2 and Mf3 and their bypass right above M3 and M4.
 
@@ -289,20 +293,20 @@ de-Q resistor, and through a riser to the met4 VDD bus (3 um wide) that runs abo
 the VDD pin. lna_pdn's damped supply bypass joins that bus between stage two and stage three. The
 VSS pin is at stage three, where stage three, the footers and stage two return on one met5 bus.
 Stage one and the bias meet on a met5 junction above stage one, which reaches the VSSI pin on
-140 um of 6 um met5 and the VSS pin on a strap of its own, about 340 um of 2.5 um met5. The C-only
+140 um of 6 um met5 and the VSS pin on a strap of its own, about 380 um of 2.5 um met5. The C-only
 extraction shows every VDD pin as one net and both ground pins as one net, because the metal and
 the substrate join them, so spice/lna_core.spice carries the inductance of each riser, bus
 segment and strap, each Grover's formula for a flat bar of its drawn length and width:
 
 | path | drawn | inductance |
 |---|---|---|
-| VDD1 to the bus | 106 um, 2 to 6 um wide | 0.096 nH |
+| VDD1 to the bus | 106 um up stage one, 2 to 6 um wide, and 46 um of 3 um met3 | 0.129 nH |
 | VDD2 to stage two's riser | 51 um of 6 um met3 | 0.033 nH |
 | VDD3 to stage three's riser | 46 um of 7 to 8 um met5 | 0.026 nH |
-| bus, stage one to stage two to the gain switch | 54 and 85 um | 0.041 and 0.073 nH |
+| bus, stage one to stage two to the gain switch | 94 and 85 um | 0.081 and 0.073 nH |
 | bus, gain switch to lna_pdn to stage three to VDD | 28, 75 and 23 um | 0.018, 0.062 and 0.014 nH |
 | VSSI to the input ground junction | 140 um of 6 um met5 | 0.12 nH |
-| input ground junction to VSS | 340 um of 2.5 um met5 | 0.39 nH |
+| input ground junction to VSS | 380 um of 2.5 um met5 | 0.44 nH |
 
 The substrate path between the ground pins is left out, because it is resistive and lies in
 parallel with the strap. Mutual inductance between the segments is left out too.
@@ -310,7 +314,7 @@ parallel with the strap. Mutual inductance between the segments is left out too.
 Every bench simulates the C-only extraction of every leaf (signoff/dapwing.toml), with
 spice/lna_core.spice above them carrying the inter-cell wire loads as drawn (the flat extraction
 of lna_core less the leaves' own). signoff/lna_core.toml checks DRC (Magic and KLayout) and LVS
-of the six leaves and of lna_core, and S21 in high gain on the flat extraction of the whole core.
+of the seven leaves and of lna_core, and S21 in high gain on the flat extraction of the whole core.
 
 `make layout` also writes the core's abstract, build/lef/lna_core.lef, with Magic's `lef write
 -hide` (layout/lef.tcl). Each pin is on its own metal and the rest of the cell is one obstruction
