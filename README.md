@@ -73,13 +73,13 @@ of the same run, and the two-tone IIP3 of the linear range is from `make iip3` o
 |---|---|---|---|---|
 | S21 at 2.44 GHz | 21.0 dB | 9.7 dB | 1.3 dB | at least 14 dB (high gain), -3 to 12 dB (linear) |
 | gain step | 11.2 dB | | | 8 to 14 dB |
-| tone gain into the mixer input, settled | 21.4 dB | 10.1 dB | {TG_LIN_TT} dB | at least 14 dB (high gain) |
+| tone gain into the mixer input, settled | 21.4 dB | 10.1 dB | 1.9 dB | at least 14 dB (high gain) |
 | noise figure at 2.44 GHz | 2.91 dB | | 13.3 dB (recorded) | at most 4.5 dB (high gain) |
 | largest S11, 2.40 to 2.48 GHz | -19.7 dB | -20.0 dB | -18.0 dB | at most -8 dB |
 | largest S22, 2.40 to 2.48 GHz | -13.6 dB | -18.6 dB | -15.0 dB (recorded) | at most -10 dB (the project's own rows) |
 | smallest K, 0.1 to 10 GHz | 5.67 | 18.7 | 44.1 (lowest state 97.6) | above 1, and at least 1.5 in the linear and lowest states |
 | largest \|Delta\|, 0.1 to 10 GHz | 0.992 | 0.992 | 0.992 | below 1 |
-| wake-up, worst of three wakes | 399 ns | 409 ns | {W_LIN_TT} ns | at most 1000 ns |
+| wake-up, worst of three wakes | 399 ns | 409 ns | 422 ns | at most 1000 ns |
 | ring-down 300 ns after a kick, smallest of D1 to D3 | 56.6 dB, the smallest of the four states (the linear range) | | | at least 20 dB (the project's own row) |
 | power, reference included | 8.57 mW | | 8.57 mW | at most 12 mW |
 | model S21 less the transistors' | 0.046 dB, the largest of the three ranges | | | at most 0.5 dB (every corner) |
@@ -108,7 +108,7 @@ The corners, from the same run:
 | smallest K, linear range and lowest state | 44.1, 97.6 | 60.8, 115 | 36.3, 119 | 47.1, 80.1 | 27.4, 70.8 |
 | worst wake, high gain (ns) | 399 | 335 | 502 | 348 | 342 |
 | worst wake, low gain (ns) | 409 | 337 | 419 | 355 | 350 |
-| worst wake, linear range (ns) | {W_LIN} |
+| worst wake, linear range (ns) | 422 | 446 | 568 | 363 | 359 |
 | tone gain, high gain (dB) | 21.4 | 17.9 | 21.6 | 21.0 | 25.2 |
 | ring-down after the kick, all four states (dB) | 56.6 | 56.9 | 56.7 | 56.5 | 56.2 |
 | IIP3 per tone, linear range, model (dBm) | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |

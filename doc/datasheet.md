@@ -106,13 +106,14 @@ value at the output. Three kinds of wake were simulated:
 
 | wake | state before EN rises | high gain (ns) | low gain (ns) | linear range (ns) |
 |---|---|---|---|---|
-| long sleep | held bias nodes leaked to 0 V | 335 to 399 | 337 to 419 | {LIN_LONG} |
-| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 502 | 337 to 409 | {LIN_PU} |
-| warm | 2 us asleep | 25 to 40 | 30 to 148 | {LIN_WARM} |
+| long sleep | held bias nodes leaked to 0 V | 335 to 399 | 337 to 419 | 358 to 446 |
+| power-up | VDD ramped from 0 V over 0.5 us with EN low, EN rising 0.8 us after the ramp | 335 to 502 | 337 to 409 | 359 to 568 |
+| warm | 2 us asleep | 25 to 40 | 30 to 148 | 30 to 54 |
 
 The ranges run over the five corners of the sign-off run of commit ceeb711 on the extracted
-leaves. The slowest wake is the power-up wake at ss_cold in high gain, shown below from the same
-run. HG and LIN were held steady during every wake, and switching either of them while awake or
+leaves. The slowest wake is the power-up wake at ss_cold in the linear range (568 ns), where the
+cut leaves the tone only a few dB above the output's floor, and the plot below shows the same
+corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake, and switching either of them while awake or
 asleep has not been simulated.
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
@@ -228,7 +229,7 @@ comes from:
 | gain step, high gain less low gain | 10.71 (ss_cold) | 11.24 | 11.58 (ff_hot) | dB | 10.65 to 12.17 | A |
 | tone gain into the mixer input, high gain | 17.93 (ss_hot) | 21.36 | 25.20 (ff_cold) | dB |  | A |
 | tone gain into the mixer input, low gain | 6.52 (ss_hot) | 10.08 | 14.11 (ff_cold) | dB |  | A |
-| tone gain into the mixer input, linear range | {TG_LIN_MIN} | {TG_LIN_TT} | {TG_LIN_MAX} | dB |  | A |
+| tone gain into the mixer input, linear range | -1.17 (ss_hot) | 1.88 | 6.00 (ff_cold) | dB |  | A |
 | noise figure at 2.44 GHz, high gain | 1.99 (ff_cold) | 2.91 | 3.94 (ss_hot) | dB |  | A |
 | noise figure at 2.44 GHz, linear range | 10.3 (ff_cold) | 13.3 | 15.8 (ss_hot) | dB |  | A |
 | largest S11 over 2.40 to 2.48 GHz, high gain | -20.4 (ss_cold) | -19.7 | -13.8 (ff_cold) | dB | | A |
@@ -245,7 +246,7 @@ comes from:
 | ring-down 300 ns after a kick, smallest of D1 to D3 and the four states | 56.2 (ff_cold) | 56.6 | 56.9 (ss_hot) | dB |  | A |
 | wake-up, worst of three wakes, high gain | 335 (ss_hot) | 399 | 502 (ss_cold) | ns |  | A |
 | wake-up, worst of three wakes, low gain | 337 (ss_hot) | 409 | 419 (ss_cold) | ns |  | A |
-| wake-up, worst of three wakes, linear range | {W_LIN_MIN} | {W_LIN_TT} | {W_LIN_MAX} | ns |  | A |
+| wake-up, worst of three wakes, linear range | 359 (ff_cold) | 422 | 568 (ss_cold) | ns |  | A |
 | power awake, high gain or linear range, reference included | 6.65 (ss_cold) | 8.57 | 10.6 (ff_hot) | mW | 7.74 to 9.98 | A |
 | current asleep, reference off, largest of the four states of HG and LIN | | | 0.162 (ff_hot, LIN and HG high) | uA | | A |
 | current asleep, reference off, LIN low | | | 0.080 (ff_hot) | uA | | A |
