@@ -111,9 +111,8 @@ value at the output. Three kinds of wake were simulated:
 | warm | 2 us asleep | 25 to 40 | 30 to 148 | 30 to 54 |
 
 The ranges run over the five corners of the sign-off run of commit ceeb711 on the extracted
-leaves. The slowest wake is the power-up wake at ss_cold in the linear range (568 ns), where the
-cut leaves the tone only a few dB above the output's floor, and the plot below shows the same
-corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake, and switching either of them while awake or
+leaves. The slowest wake is the power-up wake at ss_cold in the linear range (568 ns). The plot
+below shows the same corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake, and switching either of them while awake or
 asleep has not been simulated.
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
