@@ -10,15 +10,15 @@ benches in build/signoff/dapwing. A row fails when the model is more than 25 % o
 
 | corner | range | model (ns) | worst wake (ns) | worst of | long-sleep wake (ns) | model less worst | coupled model (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | high | 317 | 401 | long sleep | 401 | -21.0 % | 455 |
-| tt | low | 320 | 409 | long sleep | 409 | -21.8 % | 456 |
-| ss_hot | high | 415 | 336 | long sleep | 336 | +23.6 % | 524 |
-| ss_hot | low | 418 | 338 | long sleep | 338 | +23.7 % | 528 |
-| ss_cold | high | 460 | 487 | power-up | 398 | -5.5 % | 632 |
-| ss_cold | low | 504 | 417 | long sleep | 417 | +20.8 % | 659 |
-| ff_hot | high | 244 | 352 | long sleep | 352 | -30.7 % | 369 |
-| ff_hot | low | 246 | 357 | long sleep | 357 | -31.0 % | 369 |
-| ff_cold | high | 242 | 346 | power-up | 345 | -30.1 % | 376 |
-| ff_cold | low | 247 | 352 | power-up | 351 | -29.9 % | 376 |
+| tt | high | 316 | 399 | long sleep | 399 | -20.8 % | 453 |
+| tt | low | 320 | 409 | long sleep | 409 | -21.9 % | 455 |
+| ss_hot | high | 415 | 335 | long sleep | 335 | +23.9 % | 525 |
+| ss_hot | low | 418 | 337 | long sleep | 337 | +23.9 % | 529 |
+| ss_cold | high | 462 | 502 | power-up | 398 | -7.9 % | 634 |
+| ss_cold | low | 506 | 419 | long sleep | 419 | +20.8 % | 660 |
+| ff_hot | high | 242 | 348 | long sleep | 348 | -30.6 % | 366 |
+| ff_hot | low | 244 | 355 | long sleep | 355 | -31.3 % | 367 |
+| ff_cold | high | 240 | 342 | power-up | 341 | -29.7 % | 373 |
+| ff_cold | low | 246 | 350 | power-up | 349 | -29.8 % | 375 |
 
-    dapwing: wake model off by more than 25 % or missing: ff_hot high gain: -30.7 %; ff_hot low gain: -31.0 %; ff_cold high gain: -30.1 %; ff_cold low gain: -29.9 %
+    dapwing: wake model off by more than 25 % or missing: ff_hot high gain: -30.6 %; ff_hot low gain: -31.3 %; ff_cold high gain: -29.7 %; ff_cold low gain: -29.8 %
