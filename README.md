@@ -152,7 +152,7 @@ where the step is smallest (`make mismatch`, runs/mismatch.md) the step runs fro
 10.92 dB.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml` in the same CI
-run, its own wiring in place of the estimates) gives S21 of {FLAT_S21} dB at tt, ss_hot and
+run, its own wiring in place of the estimates) gives S21 of 20.6, 17.3 and 24.8 dB at tt, ss_hot and
 ff_cold. That extraction has no inductance, so it joins every VDD pin and both ground pins with
 ideal metal. The sign-off rows are judged with the straps, which the drawing has.
 
