@@ -418,6 +418,7 @@ exit status, failed rows too:
 | `make crossings` | every bench and the model at the five corner crossings (runs/crossings.toml); CROSSING_BENCHES and CROSSING_RECORD split it | runs/crossings.md |
 | `make vss` | the sparam and kick benches at ff_cold and ff_cold_rchigh against the ground bonds (0.1 to 0.5 nH), and with L1 returned to the board's supply | runs/vss.md |
 | `make iip3` | two-tone transients at every corner in the three ranges (runs/iip3.toml); IIP3_BENCHES picks ranges | runs/iip3.csv |
+| `make iip3plot` | the datasheet's two-tone plot of the linear range at its worst corner, doc/iip3_lin.png, from `make iip3`'s runs | |
 | `make touchstone` | the sparam bench at every corner, written as .s2p files of the four states into build/touchstone | |
 | `make plots` | the datasheet's plots in doc/ from a sign-off run's raw files (RUN=folder) | |
 | `make picture` | the core's picture, doc/lna_core.png, from the built GDS | |

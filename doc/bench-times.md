@@ -81,3 +81,9 @@ running, at tt on the extracted leaves:
 
 The kick bench now dominates the short benches, and wakeup_lin costs as much as either of the other
 wake-up benches, so a whole sign-off runs fifteen wake-up runs where it ran ten.
+
+The clean-clone `.ci/run` of commit ceeb711 took 103 minutes on this machine, against 66 minutes
+for commit 5dfec5c. Its wake-up runs took 46 to 50 minutes each in the first round, when
+the two-tone runs of the linear range, the crossings and the mismatch samples shared the machine
+with it (a load of 11 to 15 on 8 cores), and the five wakeup_lin runs could start only after the
+model and kick runs had freed their cores.
