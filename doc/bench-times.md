@@ -83,7 +83,7 @@ The kick bench now dominates the short benches, and wakeup_lin costs as much as 
 wake-up benches, so a whole sign-off runs fifteen wake-up runs where it ran ten.
 
 The clean-clone `.ci/run` of commit ceeb711 took 103 minutes on this machine, against 66 minutes
-for commit 5dfec5c. Its wake-up runs took 46 to 50 minutes each in the first round, when
-the two-tone runs of the linear range, the crossings and the mismatch samples shared the machine
-with it (a load of 11 to 15 on 8 cores), and the five wakeup_lin runs could start only after the
-model and kick runs had freed their cores.
+for commit 5dfec5c. Its first ten wake-up runs took 44 to 47 minutes each while the two-tone runs
+of the linear range, the crossings and the mismatch samples shared the machine with it (a load of
+11 to 15 on 8 cores), the last two low-gain runs 38 and 39 minutes, and the five wakeup_lin runs,
+which could start only after the model and kick runs had freed their cores, 31 to 34 minutes.
