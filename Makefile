@@ -215,7 +215,7 @@ iip3: setup netlists layout
 # the datasheet's two-tone plot of the linear range at its worst corner, from make iip3's runs
 iip3plot: setup
 	$(PYTHON) -m dapwing iip3plot build/iip3/spec doc/iip3_lin.png --bench iip3_lin --corners $(CORNERS) \
-	  --at backoff=$(IIP3_LEVELS) --source 'make iip3 of runs/iip3.csv'
+	  --at backoff=$(IIP3_LEVELS) --source 'runs/iip3.csv'
 
 # Wake time against sleep time at tt and ff_hot in both ranges. The sleep runs hold the nodes at
 # three values of gmin, then each wake starts from one sleep's held nodes by .ic, two at a time,

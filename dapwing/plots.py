@@ -255,12 +255,15 @@ def wakeup_plot(run, output, source, table):
 
 
 def worst_fit(rows, bench):
-    """The fit row with the lowest IIP3, after every fit has passed."""
+    """The fit row with the lowest IIP3. Every corner needs a fit, and the lowest must have passed."""
     fits = [row for row in rows if row["level"] == "fit"]
-    failed = [row["corner"] for row in fits if row["status"] != "ok"]
-    if failed or not fits:
-        raise MeasurementError(f"{bench}: the fit failed at {', '.join(failed) or 'every corner'}")
-    return min(fits, key=lambda row: row["iip3_dbm"])
+    missing = [row["corner"] for row in fits if "iip3_dbm" not in row]
+    if missing or not fits:
+        raise MeasurementError(f"{bench}: no fit at {', '.join(missing) or 'any corner'}")
+    worst = min(fits, key=lambda row: row["iip3_dbm"])
+    if worst["status"] != "ok":
+        raise MeasurementError(f"{bench}: the lowest fit, at {worst['corner']}, failed: {worst['status']}")
+    return worst
 
 
 def twotone_plot(spec_folder, bench, corners, parameter, values, output, source):
@@ -293,14 +296,17 @@ def twotone_plot(spec_folder, bench, corners, parameter, values, output, source)
     floor = twotone.IIP3_FLOORS.get(twotone.RANGES[bench])
     if floor is not None:
         axes.axvline(floor, color="0.2", linewidth=0.8, linestyle=":")
-        axes.text(floor, 0.02, f" floor {floor:g} dBm", transform=axes.get_xaxis_transform(), fontsize=8)
+        axes.text(floor, 0.45, f" floor {floor:g} dBm", transform=axes.get_xaxis_transform(), fontsize=8)
     axes.set_xlabel("available power per tone (dBm)")
     axes.set_ylabel("output power (dBm)")
-    axes.set_title(f"Two tones, {twotone.RANGES[bench]} range, at {corner} "
+    names = {"high": "high gain", "low": "low gain", "lin": "linear range"}
+    axes.set_title(f"Two tones, {names[twotone.RANGES[bench]]}, at {corner} "
                    f"({_supply_and_temperature(folder)}), the lowest IIP3 of the corners")
     axes.legend(fontsize=8, loc="lower right")
-    caption = (f"{bench} bench, 2.440 and 2.441 GHz, IM3 slope {worst['im3_slope']:.2f}, "
-               f"{_netlist([folder])}, {source}")
+    failed = [row["corner"] for row in rows if row["level"] == "fit" and row["status"] != "ok"]
+    caption = f"{bench} bench, IM3 slope {worst['im3_slope']:.2f}, {_netlist([folder])}, {source}"
+    if failed:
+        caption += f"; fits failed at {', '.join(failed)}, with higher IIP3"
     return [_save(pyplot, figure, caption, Path(output))]
 
 

@@ -116,9 +116,33 @@ def test_twotone_plot_picks_the_worst_corner(tmp_path, capsys):
     assert plots.worst_fit(list(reversed(rows)), "iip3_lin")["corner"] == "ff_cold"
 
 
-def test_twotone_plot_refuses_a_failed_fit(tmp_path, capsys):
+def test_twotone_plot_refuses_a_corner_without_a_fit(tmp_path, capsys):
     root = twotone_runs(tmp_path / "spec", {"tt": -4.0, "ff_cold": -6.5})
     (root / "iip3_lin" / "tt_backoff_5.0" / "post.log").unlink()
     argv = ["iip3plot", str(root), str(tmp_path / "p.png"), "--corners", "tt,ff_cold", "--at", "backoff=0,5,10"]
     assert main(argv) == 1
-    assert "the fit failed at tt" in capsys.readouterr().err
+    assert "no fit at tt" in capsys.readouterr().err
+
+
+def bend_lowest_level(root, corner):
+    """Lift the lowest level's IM3 by 10 dB, so that the fit's slope falls below 2.7."""
+    log = root / "iip3_lin" / f"{corner}_backoff_10.0" / "post.log"
+    figures = dict(line.split(" = ") for line in log.read_text().splitlines())
+    figures["im3_dbm"] = repr(float(figures["im3_dbm"]) + 10.0)
+    log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
+
+
+def test_twotone_plot_refuses_a_failed_lowest_fit(tmp_path, capsys):
+    root = twotone_runs(tmp_path / "spec", {"tt": -4.0, "ff_cold": -6.5})
+    bend_lowest_level(root, "ff_cold")
+    argv = ["iip3plot", str(root), str(tmp_path / "p.png"), "--corners", "tt,ff_cold", "--at", "backoff=0,5,10"]
+    assert main(argv) == 1
+    assert "the lowest fit, at ff_cold, failed: IM3 slope" in capsys.readouterr().err
+
+
+def test_twotone_plot_names_a_failed_fit_above_the_lowest(tmp_path):
+    root = twotone_runs(tmp_path / "spec", {"tt": -4.0, "ff_cold": -9.0})
+    bend_lowest_level(root, "tt")
+    rows = plots.twotone.table_rows(root, ["tt", "ff_cold"], "backoff", [0, 5, 10], ("iip3_lin",))
+    assert [row["status"].startswith("IM3 slope") for row in rows if row["level"] == "fit"] == [True, False]
+    assert plots.worst_fit(rows, "iip3_lin")["corner"] == "ff_cold"
