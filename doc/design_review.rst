@@ -272,7 +272,10 @@ landed core. Rows 14 to 18 carry its finding numbers, and m9 to m11 are its mino
        sparam and model benches at the five corners and ``make crossings``), S21 in the linear
        range is -1.67 dB (ss_hot) to 5.44 dB (ff_cold) at the corners and -0.57 to 8.19 dB at the
        crossings, and the model's IIP3 is -1.98 to -5.86 dBm at the corners and -6.80 dBm at ff,
-       1.98 V, -40 C with res and cap high. TWOTONE_LIN
+       1.98 V, -40 C with res and cap high. Two tones in the linear range (``make iip3``,
+       runs/iip3.csv) give -4.7 to -7.0 dBm, the lowest at ff_cold. The fits at ss_hot and ff_hot
+       have IM3 slopes of 2.35 and 2.28, from the same odd-order floor as high gain's (row P7),
+       and stay listed as failed in the record.
    * - 15
      - The gain step's shift at the ff crossing (8.08 dB against 11.84 dB at ff_cold) is not the
        resistor corner, which accounts for only about 0.5 dB.

@@ -85,7 +85,7 @@ of the same run, and the two-tone IIP3 of the linear range is from `make iip3` o
 | model S21 less the transistors' | 0.046 dB, the largest of the three ranges | | | at most 0.5 dB (every corner) |
 | model NF less the transistors' | 0.021 dB | | | at most 0.05 dB (the project's own row) |
 | IIP3 per tone, model | -19.8 dBm | -20.4 dBm | -3.8 dBm | at least -10 dBm (linear, the project's own row; low gain a stretch row) |
-| IIP3 per tone, two-tone fit | | | {TT_LIN_TT} dBm | at least -10 dBm (linear) |
+| IIP3 per tone, two-tone fit | | | -5.02 dBm | at least -10 dBm (linear) |
 
 The corners, from the same run:
 
@@ -112,7 +112,7 @@ The corners, from the same run:
 | tone gain, high gain (dB) | 21.4 | 17.9 | 21.6 | 21.0 | 25.2 |
 | ring-down after the kick, all four states (dB) | 56.6 | 56.9 | 56.7 | 56.5 | 56.2 |
 | IIP3 per tone, linear range, model (dBm) | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |
-| IIP3 per tone, linear range, two-tone (dBm) | {TT_LIN} |
+| IIP3 per tone, linear range, two-tone (dBm) | -5.02 | -4.72 (slope 2.35) | -6.58 | -5.61 (slope 2.28) | -7.02 |
 
 The asleep current, judged at ff_hot, is 0.162 uA, the largest of the four states of HG and LIN
 (0.080 uA with LIN low, as before). Over 20 fixed-seed mismatch samples at tt the run gives S21
@@ -229,18 +229,27 @@ is the fit of slope-1 and slope-3 lines over the three levels, and in the linear
 also reach -10 dBm. The linear range runs -22 to -32 dBm per tone, high gain -40 to -50 dBm and low
 gain -45 to -55 dBm.
 
-The linear range was run on the present circuits (runs/iip3.csv). TWOTONE_LIN_SENTENCE Figures in
-dBm per tone, the model from the sign-off run of commit ceeb711:
+The linear range was run on the present circuits (runs/iip3.csv). Every fit reaches -10 dBm, the
+lowest -7.02 dBm at ff_cold. At ss_hot and ff_hot (marked *) the IM3 slope over the three levels is
+2.35 and 2.28, outside 2.7 to 3.3, because the lowest level's IM3 sits on a floor (-84.0 and -80.2
+dBm at the output), as in high gain at the same two corners. Those two fits are marked failed and
+signoff/pending lists them. Read one level at a time, their two upper levels give -3.6 and -3.8 dBm
+at ss_hot and -4.3 and -4.8 dBm at ff_hot. Figures in dBm per tone, the model from the sign-off run
+of commit ceeb711:
 
-{LIN_TABLE}
+| range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| linear | two-tone | -5.02 | -4.72 * | -6.58 | -5.61 * | -7.02 |
+| linear | model | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |
+| linear | model less two-tone | +1.18 | +2.74 | +0.77 | +3.22 | +1.16 |
 
 ![Two tones in the linear range at its worst corner](doc/iip3_lin.png)
 
-The linear range's cut sits at D1, so stage one now sees the full input but its output is 17 to
-19 dB smaller, and its own intercept (about +0.5 dBm at tt) becomes one of three near-equal terms
-with stages two and three (design notes, Model). The model measures each transconductance with its
-drain shorted and leaves out the shunt PMOS's own triode distortion, which the two-tone runs
-include.
+The cut sits at D1, so stage one sees the full input while stage two sees 17 to 19 dB less, and
+stage one's own intercept (about +0.5 dBm at tt) becomes one of three near-equal terms with stages
+two and three (design notes, Model). The model is 0.8 to 3.2 dB above the two tones. It measures
+each transconductance with its drain shorted and leaves out the shunt PMOS's own triode distortion,
+which the two-tone runs include, and the floor at ss_hot and ff_hot pulls those two fits down.
 
 High and low gain were not rerun with two tones on the present stage three and switch. Their last
 record, runs/iip3_hg_lg.csv, is from the circuits of commit 5dfec5c (stage three with its tuning

@@ -252,7 +252,7 @@ comes from:
 | IIP3 per tone, high gain, model | -22.4 (ff_cold) | -19.8 | -18.1 (ss_hot) | dBm |  | A |
 | IIP3 per tone, low gain, model | -22.2 (ss_cold) | -20.4 | -19.2 (ff_hot) | dBm |  | A |
 | IIP3 per tone, linear range, model | -5.9 (ff_cold) | -3.8 | -2.0 (ss_hot) | dBm |  | A |
-| IIP3 per tone, linear range, two-tone | {TT_LIN_MIN} | {TT_LIN_TT} | {TT_LIN_MAX} | dBm | | C |
+| IIP3 per tone, linear range, two-tone | -7.02 (ff_cold) | -5.02 | -4.72 (ss_hot, see below) | dBm | | C |
 | S21 of the model less the transistors, largest of the three ranges | 0.036 (ss_cold) | 0.046 | 0.085 (ff_hot) | dB |  | A |
 
 The asleep current was simulated only at ff_hot, the leakiest corner, so only its maximum is given.
@@ -285,7 +285,17 @@ that the specification sets as a stretch goal. The linear range (LIN high) cuts 
 its IIP3 is -10 dBm or better at every corner and crossing. The two-tone levels were -22 to -32 dBm
 per tone in the linear range, and the figure is the fit of slope-1 and slope-3 lines over them.
 
-{DS_LIN_TABLE}
+| range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| linear | two-tone | -5.02 | -4.72 * | -6.58 | -5.61 * | -7.02 |
+| linear | model | -3.84 | -1.98 | -5.81 | -2.39 | -5.86 |
+| linear | model less two-tone | +1.18 | +2.74 | +0.77 | +3.22 | +1.16 |
+
+Every fit reaches -10 dBm, the lowest -7.02 dBm at ff_cold. At ss_hot and ff_hot (marked *) the IM3
+slope over the three levels is 2.35 and 2.28, outside 2.7 to 3.3, because the lowest level's IM3
+sits on a floor (-84.0 and -80.2 dBm at the output), as in high gain at the same two corners. Those
+two fits are marked failed and signoff/pending lists them. Read one level at a time, their two upper
+levels give -3.6 and -3.8 dBm at ss_hot and -4.3 and -4.8 dBm at ff_hot.
 
 ![Two tones in the linear range at its worst corner](iip3_lin.png)
 
