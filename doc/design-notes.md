@@ -522,7 +522,9 @@ against a D1 swing about 18 dB smaller than in high gain. It was not probed furt
 these linear-range fits by the change of D1's impedance, a shunt of seven units with a PMOS of
 W = 100 um, nf = 20 would give -0.3 dB at ss_hot, 9.3 dB at ff_cold_rchigh and IIP3 of -7.7 dBm
 there, at least 2.3 dB inside every limit, with about 42 fF off instead of 58 fF. That shunt has
-not been drawn or run.
+not been drawn or run. Two tones in the linear range later gave -4.7 to -7.0 dBm at the five corners
+(`make iip3`, runs/iip3.csv), 0.8 to 3.2 dB under the model, so the drawn cut still keeps 3 dB
+to the -10 dBm row.
 
 ## Two-tone runs
 
