@@ -56,27 +56,24 @@ def sparam_figures(arguments):
     return figures
 
 
-def noise_figures(arguments):
-    result = noise.noise_figure(
-        arguments.folder / "noise.raw",
+def _noise_run(arguments, name):
+    return noise.noise_figure(
+        arguments.folder / name,
         rs=arguments.rs,
         frequency=arguments.freq,
         top=arguments.top,
         depth=arguments.depth,
     )
+
+
+def noise_figures(arguments):
+    result = _noise_run(arguments, "noise.raw")
     figures = {"nf_hg_db": result.nf_db}
     for block in sorted(result.blocks, key=lambda name: (name == "other", name)):
         figures[f"f_added_{block}"] = result.blocks[block]
 
     # the linear range, recorded only
-    linear = noise.noise_figure(
-        arguments.folder / "noise_lin.raw",
-        rs=arguments.rs,
-        frequency=arguments.freq,
-        top=arguments.top,
-        depth=arguments.depth,
-    )
-    figures["nf_lin_db"] = linear.nf_db
+    figures["nf_lin_db"] = _noise_run(arguments, "noise_lin.raw").nf_db
     return figures
 
 
