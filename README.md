@@ -141,8 +141,8 @@ stayed at 3.94 dB, and the gain step stays between 10.71 and 11.58 dB. The ring-
 shunt loads the tank; in high and low gain D1 still rings down by 61.8 to 63.4 dB. The asleep
 current rose from 0.080 to 0.162 uA at ff_hot, in the new state with LIN high.
 
-The corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran every bench
-except the three wake-up benches, and the model. CROSSINGS_WAKE Every locked row and every row of
+The corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran the model and
+every bench but the three wake-up benches. CROSSINGS_WAKE Every locked row and every row of
 the linear range is met there. The s22_hg row is missed at one crossing, ff, 1.98 V and -40 C with
 res and cap high, with -8.94 dB, and signoff/pending lists it. The lowest S21 in high gain is
 18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain step 9.83 dB (ff, 1.98 V, -40 C,

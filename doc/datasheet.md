@@ -282,7 +282,8 @@ full gain ahead of the gain switch and D1 sees about 23 times the incident wave.
 therefore no more linear than high gain, about -20 dBm, which is about 10 dB short of the -10 dBm
 that the specification sets as a stretch goal. The linear range (LIN high) cuts the gain at D1 by
 17 to 19 dB, so that stage one's own intercept and the later stages' terms come out near equal, and
-its IIP3 is -10 dBm or better at every corner and crossing. The two-tone levels were -22 to -32 dBm
+its IIP3 is -10 dBm or better at every corner with two tones and at every crossing in the model
+(run B, -6.80 dBm at the lowest). The two-tone levels were -22 to -32 dBm
 per tone in the linear range, and the figure is the fit of slope-1 and slope-3 lines over them.
 
 | range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -294,7 +295,7 @@ per tone in the linear range, and the figure is the fit of slope-1 and slope-3 l
 Every fit reaches -10 dBm, the lowest -7.02 dBm at ff_cold. At ss_hot and ff_hot (marked *) the IM3
 slope over the three levels is 2.35 and 2.28, outside 2.7 to 3.3, because the lowest level's IM3
 sits on a floor (-84.0 and -80.2 dBm at the output), as in high gain at the same two corners. Those
-two fits are marked failed and signoff/pending lists them. Read one level at a time, their two upper
+two fits are marked failed in run C. Read one level at a time, their two upper
 levels give -3.6 and -3.8 dBm at ss_hot and -4.3 and -4.8 dBm at ff_hot.
 
 ![Two tones in the linear range at its worst corner](iip3_lin.png)
