@@ -142,7 +142,7 @@ shunt loads the tank; in high and low gain D1 still rings down by 61.8 to 63.4 d
 current rose from 0.080 to 0.162 uA at ff_hot, in the new state with LIN high.
 
 The corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran the model and
-every bench but the three wake-up benches. CROSSINGS_WAKE Every locked row and every row of
+every bench but the three wake-up benches. A second record (`make crossings CROSSING_BENCHES=wakeup_lin CROSSING_RECORD=crossings_wake`, runs/crossings_wake.md) ran wakeup_lin at the five crossings: its worst wake is 347 to 509 ns, the worst at ff, 1.98 V, -40 C with res and cap high. The high- and low-gain wake-up benches were not rerun at the crossings on these circuits; the last crossing record of them (commit 5167f38) gave a worst wake of 485 ns. Every locked row and every row of
 the linear range is met there. The s22_hg row is missed at one crossing, ff, 1.98 V and -40 C with
 res and cap high, with -8.94 dB, and signoff/pending lists it. The lowest S21 in high gain is
 18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain step 9.83 dB (ff, 1.98 V, -40 C,

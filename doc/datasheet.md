@@ -261,7 +261,7 @@ and cap high, where the gain step is smallest, mismatch spreads the step from 9.
 20 samples (run B). The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
 
 The five corner crossings were also run, with the kit's resistors and capacitors set against the
-transistors (run B), on every testbench but the three wake-up testbenches, which were CROSSING_WAKE_DS
+transistors (run B), on every testbench but the three wake-up testbenches, of which only the linear range's was run (runs/crossings_wake.md, worst wake 509 ns at ff, 1.98 V, -40 C with resistors and capacitors high).
 Every row of the specification, the ring-down row and the linear range's rows are met there, and
 S22 in high gain is -8.94 dB at the crossing named below, above the -10 dB of the other corners. A few
 figures go beyond the five-corner ranges above.
