@@ -11,7 +11,7 @@ BAND = (2.40e9, 2.48e9)
 WIDE = (0.1e9, 10e9)
 CENTRE = 2.44e9
 STAGE_COILS = ("l.xdut.xl1.l1", "l.xdut.xl2.l1", "l.xdut.xl3.l1")
-SPARAM_STATES = ("hg", "lg", "lin", "lowest")
+SPARAM_STATES = tuple(touchstone.RANGES)
 
 
 class Parser(argparse.ArgumentParser):
@@ -34,25 +34,13 @@ def sparam_figures(arguments):
     band = {mode: _network(folder, f"sparam_{mode}_band") for mode in SPARAM_STATES}
     wide = {mode: _network(folder, f"sparam_{mode}_wide") for mode in SPARAM_STATES}
 
-    for mode in ("hg", "lg"):
+    for mode in SPARAM_STATES:
         figures[f"s21_{mode}_db"] = sparams.s21_db_at(band[mode], CENTRE)
+        figures[f"s11_{mode}_db"] = sparams.s_db_max(band[mode], 0, 0, *BAND)
+        figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
+        figures[f"k_{mode}_min"] = sparams.k_min(wide[mode], *WIDE)
+        figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
     figures["gain_step_db"] = figures["s21_hg_db"] - figures["s21_lg_db"]
-    for mode in ("hg", "lg"):
-        figures[f"s11_{mode}_db"] = sparams.s_db_max(band[mode], 0, 0, *BAND)
-    for mode in ("hg", "lg"):
-        figures[f"k_{mode}_min"] = sparams.k_min(wide[mode], *WIDE)
-    for mode in ("hg", "lg"):
-        figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
-    for mode in ("hg", "lg"):
-        figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
-
-    # the linear range (LIN and HG high) and the lowest state (LIN high, HG low)
-    for mode in ("lin", "lowest"):
-        figures[f"s21_{mode}_db"] = sparams.s21_db_at(band[mode], CENTRE)
-        figures[f"s11_{mode}_db"] = sparams.s_db_max(band[mode], 0, 0, *BAND)
-        figures[f"s22_{mode}_db"] = sparams.s_db_max(band[mode], 1, 1, *BAND)
-        figures[f"k_{mode}_min"] = sparams.k_min(wide[mode], *WIDE)
-        figures[f"delta_{mode}_max"] = sparams.delta_max(wide[mode], *WIDE)
     return figures
 
 

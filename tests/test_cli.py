@@ -31,11 +31,10 @@ def test_sparam(run_deck, tmp_path, capsys):
     result = figures(capsys, ["sparam", str(folder)])
     db = lambda ratio: 20 * math.log10(ratio)
     assert list(result) == [
-        "s21_hg_db", "s21_lg_db", "gain_step_db", "s11_hg_db", "s11_lg_db", "k_hg_min",
-        "k_lg_min", "delta_hg_max", "delta_lg_max", "s22_hg_db", "s22_lg_db",
-        "s21_lin_db", "s11_lin_db", "s22_lin_db", "k_lin_min", "delta_lin_max",
-        "s21_lowest_db", "s11_lowest_db", "s22_lowest_db", "k_lowest_min", "delta_lowest_max",
-    ]
+        f"{figure}_{state}_{unit}"
+        for state in ("hg", "lg", "lin", "lowest")
+        for figure, unit in (("s21", "db"), ("s11", "db"), ("s22", "db"), ("k", "min"), ("delta", "max"))
+    ] + ["gain_step_db"]
     assert result["s21_lin_db"] == pytest.approx(db(2 / 7), abs=1e-4)
     assert result["s11_lin_db"] == pytest.approx(db(1 / 7), abs=1e-4)
     assert result["s22_lin_db"] == pytest.approx(db(3 / 7), abs=1e-4)
