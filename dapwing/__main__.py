@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import holdtime, kick, noise, plots, report, sparams, supply, touchstone, twotone, wakemodel, wakeup
+from . import holdtime, kick, noise, plots, report, sparams, supply, switching, touchstone, twotone, wakemodel, wakeup
 from .errors import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
@@ -90,6 +90,26 @@ def wakeup_figures(arguments):
     return figures
 
 
+def switch_figures(arguments):
+    result = switching.measure(arguments.folder, tone=arguments.tone)
+    figures = {
+        "switch_ns": result.switch * 1e9,
+        "step_db": result.step_db,
+        "expected_step_db": result.expected_step_db,
+        "gain_before_db": result.gain_before_db,
+        "gain_after_db": result.gain_after_db,
+        "s21_before_db": result.s21_before_db,
+        "s21_after_db": result.s21_after_db,
+        "tone_dbm": result.tone_dbm,
+        "edge_ns": result.edge * 1e9,
+    }
+    for pin, edge in result.pins.items():
+        figures[f"{pin[2:-1]}_edge_ns"] = edge * 1e9
+    figures["before_drift_db"] = result.before_drift_db
+    figures["final_drift_db"] = result.final_drift_db
+    return figures
+
+
 def standby_figures(arguments):
     means = supply.delivered_currents(arguments.folder / "standby.raw", arguments.window)
     figures = {"i_vdd_ua": max(means) * 1e6}
@@ -141,6 +161,10 @@ def _parser():
     command = commands.add_parser("wakeup", help="wake time and settled gain")
     command.add_argument("--tone", type=float, default=CENTRE, help="tone frequency (Hz)")
     command.set_defaults(run=wakeup_figures)
+
+    command = commands.add_parser("switch", help="settling after an awake HG or LIN edge")
+    command.add_argument("--tone", type=float, default=CENTRE, help="tone frequency (Hz)")
+    command.set_defaults(run=switch_figures)
 
     for name, run in (("standby", standby_figures), ("power", power_figures)):
         command = commands.add_parser(name, help=f"{name} figure from delivered current")
