@@ -14,15 +14,26 @@ PINS = ("v(hg)", "v(lin)")
 MIN_PIN_SWING = 0.5
 BAND_DB = 1.0
 FINAL_SPAN = 100e-9
+
+# The wake's drift test fits the 1.2 us after the edge: its earlier window starts 600 ns after
+# the edge, six times the 100 ns aim, and a tail that still leaves 0.15 dB in the final window
+# moves it by 0.1 dB unless its time constant is over 1 us. An exponential settling of an 11 dB
+# step slower than about 370 ns is therefore refused as unsettled rather than timed, and a switch
+# that slow needs a longer run.
 DRIFT_LAG = 500e-9
 DRIFT_LIMIT_DB = 0.1
+
+# The old state has only 300 ns from the operating point, so its two windows sit 150 ns apart.
 BEFORE_SPAN = 100e-9
 BEFORE_GAP = 5e-9
 BEFORE_LAG = 150e-9
+
 MIN_EXPECTED_STEP_DB = 3.0
 SMALL_TONE_DBM = -40.0
 LOUD_TONE_DBM = -25.0
-TONE_TOLERANCE_DB = 0.5
+# The envelope reads a 2.44 GHz tone about 0.3 dB low at the decks' 40 ps step limit, because the
+# samples are interpolated linearly onto its grid, so the two tone levels get 1 dB each side.
+TONE_TOLERANCE_DB = 1.0
 TONE_STEADY_DB = 0.1
 SMALL_STEP_TOLERANCE_DB = 1.0
 LOUD_STEP_FRACTION = 0.5

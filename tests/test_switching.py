@@ -273,3 +273,10 @@ def test_cli_prints_the_figures_and_fails_without_a_run(tmp_path, raw_writer, ca
     (folder / "switch.raw").unlink()
     assert main(["switch", str(folder)]) == 1
     assert "switch.raw" in capsys.readouterr().err
+
+
+def test_slow_switch_is_refused_not_timed(tmp_path, raw_writer):
+    # 1 dB at about 430 ns, still about 0.3 dB off 600 ns after the edge
+    folder = run(tmp_path, raw_writer, settling(HIGH_DB, LOW_DB, 140e-9))
+    with pytest.raises(MeasurementError, match="has not settled"):
+        switching.measure(folder, TONE)
