@@ -94,6 +94,7 @@ def switch_figures(arguments):
     result = switching.measure(arguments.folder, tone=arguments.tone)
     figures = {
         "switch_ns": result.switch * 1e9,
+        "settled": int(result.settled),
         "step_db": result.step_db,
         "expected_step_db": result.expected_step_db,
         "gain_before_db": result.gain_before_db,

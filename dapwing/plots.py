@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import noise, touchstone, twotone, wakeup
+from . import noise, switching, touchstone, twotone, wakeup
 from .errors import MeasurementError
 from .rawfile import find_plot
 
@@ -20,6 +20,9 @@ S22_RANGES = {"hg": "high gain", "lg": "low gain", "lin": "linear range"}
 RANGE_STYLES = {"hg": "-", "lg": "--"}
 WAKE_CORNER = "ss_cold"
 WAKE_BENCH = "wakeup_hg"
+SWITCH_BENCH = "switch"
+HG_EDGES = {12: ("HG 1 to 0, -40 dBm", "tab:blue", "-"), 21: ("HG 0 to 1, -40 dBm", "tab:red", "-"),
+            112: ("HG 1 to 0, -25 dBm", "tab:blue", ":")}
 CENTRE = 2.44e9
 WIDTH_INCHES = 7.0
 DPI = 100
@@ -252,6 +255,47 @@ def wakeup_plot(run, output, source, table):
     axes.legend(fontsize=8, loc="center right", title="wake, time to within 1 dB", title_fontsize=8)
     caption = f"{WAKE_BENCH} bench (-40 dBm tone at 2.44 GHz), {_netlist([folder])}, {source}"
     return [_save(pyplot, figure, caption, Path(output) / f"wakeup_{WAKE_CORNER}.png")]
+
+
+def _edge_folder(run, corner, edge):
+    return _run_folder(run, SWITCH_BENCH, f"{corner}_edge_{float(edge):.1f}")
+
+
+def switch_plot(run, output, source, table):
+    """Envelope around the HG edges at the corner where they are slowest."""
+    pyplot = _pyplot()
+    results = {
+        (corner, edge): switching.measure(_edge_folder(run, corner, edge), CENTRE)
+        for corner in CORNERS
+        for edge in HG_EDGES
+    }
+    corner = max(CORNERS, key=lambda name: max(results[name, edge].switch for edge in HG_EDGES))
+    limit = _bound(table, "switch", "max")
+
+    figure, axes = pyplot.subplots(figsize=(WIDTH_INCHES, 3.8))
+    axes.axhspan(-switching.BAND_DB, switching.BAND_DB, color="0.85", zorder=0)
+    for edge, (name, colour, style) in HG_EDGES.items():
+        result = results[corner, edge]
+        plot = find_plot(_edge_folder(run, corner, edge) / "switch.raw", ("time", "v(rfout)"))
+        times, amplitude = wakeup.envelope(plot.real("time"), plot.real("v(rfout)"), CENTRE)
+        final = amplitude[times >= times[-1] - switching.FINAL_SPAN].mean()
+        with np.errstate(divide="ignore"):
+            level = 20.0 * np.log10(amplitude / final)
+        time = (times - result.edge) * 1e9
+        shown = (time >= -50.0) & (time <= 300.0)
+        label = f"{name}, {result.switch * 1e9:.0f} ns"
+        axes.plot(time[shown], level[shown], color=colour, linestyle=style, linewidth=1.3, label=label)
+    axes.axvline(0.0, color="0.2", linewidth=0.8)
+    axes.set_xlim(-50, 300)
+    axes.set_ylim(-14, 14)
+    axes.set_xlabel("time from the HG edge at the pin (ns)")
+    axes.set_ylabel("RFOUT tone envelope\nagainst new final (dB)")
+    axes.set_title(f"HG edges while awake at {corner} ({_supply_and_temperature(_edge_folder(run, corner, 12))}), "
+                   f"LIN low, limit {limit:g} ns")
+    axes.legend(fontsize=8, loc="upper right", title="edge, time to within 1 dB", title_fontsize=8)
+    folders = [_edge_folder(run, corner, edge) for edge in HG_EDGES]
+    caption = f"{SWITCH_BENCH} bench (tone at 2.44 GHz), {_netlist(folders)}, {source}"
+    return [_save(pyplot, figure, caption, Path(output) / "switch_hg.png")]
 
 
 def worst_fit(rows, bench):

@@ -18,8 +18,7 @@ FINAL_SPAN = 100e-9
 # The wake's drift test fits the 1.2 us after the edge: its earlier window starts 600 ns after
 # the edge, six times the 100 ns aim, and a tail that still leaves 0.15 dB in the final window
 # moves it by 0.1 dB unless its time constant is over 1 us. An exponential settling of an 11 dB
-# step slower than about 370 ns is therefore refused as unsettled rather than timed, and a switch
-# that slow needs a longer run.
+# step slower than about 370 ns therefore reads the whole run after the edge, a lower bound.
 DRIFT_LAG = 500e-9
 DRIFT_LIMIT_DB = 0.1
 
@@ -55,6 +54,7 @@ class Switch:
     step_db: float = math.nan
     before_drift_db: float = math.nan
     final_drift_db: float = math.nan
+    settled: bool = True
 
     @property
     def expected_step_db(self):
@@ -161,21 +161,6 @@ def measure(folder, tone=2.44e9):
     _, source = envelope(time, np.real(vectors["v(emf)"]), tone)
     end = times[-1]
 
-    # new final and its drift
-    final = _mean(times, output, end - FINAL_SPAN, end, path, "final")
-    if end - FINAL_SPAN - DRIFT_LAG < edge:
-        raise MeasurementError(
-            f"{path}: the run ends {(end - edge) * 1e9:.0f} ns after the edge, too soon for "
-            "the final's drift test"
-        )
-    earlier = _mean(times, output, end - FINAL_SPAN - DRIFT_LAG, end - DRIFT_LAG, path, "drift")
-    result.final_drift_db = float(_db(final / earlier))
-    if not abs(result.final_drift_db) <= DRIFT_LIMIT_DB:
-        raise MeasurementError(
-            f"{path}: the new final moved {result.final_drift_db:.3f} dB over its last "
-            f"{DRIFT_LAG * 1e9:.0f} ns, so it has not settled"
-        )
-
     # old level just before the edge, and its drift
     before_stop = edge - BEFORE_GAP
     before = _mean(times, output, before_stop - BEFORE_SPAN, before_stop, path, "before")
@@ -189,6 +174,16 @@ def measure(folder, tone=2.44e9):
             f"{path}: the level before the edge moved {result.before_drift_db:.3f} dB over "
             f"{BEFORE_LAG * 1e9:.0f} ns, so the old state has not settled"
         )
+
+    # new final and its drift
+    final = _mean(times, output, end - FINAL_SPAN, end, path, "final")
+    if end - FINAL_SPAN - DRIFT_LAG < edge:
+        raise MeasurementError(
+            f"{path}: the run ends {(end - edge) * 1e9:.0f} ns after the edge, too soon for "
+            "the final's drift test"
+        )
+    earlier = _mean(times, output, end - FINAL_SPAN - DRIFT_LAG, end - DRIFT_LAG, path, "drift")
+    result.final_drift_db = float(_db(final / earlier))
 
     # tone level, steady over the run
     tone_before = _mean(times, source, before_stop - BEFORE_SPAN, before_stop, path, "before")
@@ -212,6 +207,20 @@ def measure(folder, tone=2.44e9):
     result.gain_before_db = float(_db(before / (0.5 * tone_before)))
     result.gain_after_db = float(_db(final / (0.5 * tone_final)))
     result.step_db = float(_db(final / before)) if before > 0.0 else math.inf
+    # A switch still moving toward its new state at the end reads the whole run, a lower bound,
+    # so that a slow edge fails the row by its figure. One that has not moved is refused.
+    if not abs(result.final_drift_db) <= DRIFT_LIMIT_DB:
+        moved = float(_db(final / before))
+        if not (moved * expected > 0.0 and abs(moved) >= BAND_DB
+                and result.final_drift_db * expected > 0.0):
+            raise MeasurementError(
+                f"{path}: the new final moved {result.final_drift_db:.3f} dB over its last "
+                f"{DRIFT_LAG * 1e9:.0f} ns, so it has not settled, and not toward the new state"
+            )
+        result.settled = False
+        result.switch = float(end - edge)
+        return result
+
     step = result.step_db
     if result.loud:
         if not (step * expected > 0.0 and abs(step) >= LOUD_STEP_FRACTION * abs(expected)):

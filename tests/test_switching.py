@@ -181,9 +181,17 @@ def test_tone_at_neither_level_fails(tmp_path, raw_writer):
         switching.measure(run(tmp_path, raw_writer, step(LOW_DB, emf=emf), emf=emf), TONE)
 
 
-def test_still_settling_final_fails(tmp_path, raw_writer):
+def test_still_settling_final_reads_the_whole_run(tmp_path, raw_writer):
     folder = run(tmp_path, raw_writer, settling(HIGH_DB, LOW_DB - 0.3, 1.5e-6), after_db=LOW_DB + 0.5)
-    with pytest.raises(MeasurementError, match="has not settled"):
+    result = switching.measure(folder, TONE)
+    assert not result.settled
+    assert result.switch == pytest.approx(1.2e-6, abs=5e-9)
+
+
+def test_unsettled_run_that_moves_away_fails(tmp_path, raw_writer):
+    # the envelope creeps up after a step that should go down
+    folder = run(tmp_path, raw_writer, settling(HIGH_DB, HIGH_DB + 6.0, 1.5e-6))
+    with pytest.raises(MeasurementError, match="not toward the new state"):
         switching.measure(folder, TONE)
 
 
@@ -275,8 +283,9 @@ def test_cli_prints_the_figures_and_fails_without_a_run(tmp_path, raw_writer, ca
     assert "switch.raw" in capsys.readouterr().err
 
 
-def test_slow_switch_is_refused_not_timed(tmp_path, raw_writer):
+def test_slow_switch_reads_a_bound_over_the_limit(tmp_path, raw_writer):
     # 1 dB at about 430 ns, still about 0.3 dB off 600 ns after the edge
     folder = run(tmp_path, raw_writer, settling(HIGH_DB, LOW_DB, 140e-9))
-    with pytest.raises(MeasurementError, match="has not settled"):
-        switching.measure(folder, TONE)
+    result = switching.measure(folder, TONE)
+    assert not result.settled
+    assert result.switch == pytest.approx(1.2e-6, abs=5e-9)
