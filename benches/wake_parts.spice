@@ -1,9 +1,8 @@
 * Dapwing wake-up parts shared by the wake decks: the IP, the gated tone and the mixer input
+* Each deck drives HG and LIN itself (hg_in and lin_in), because one deck changes them in sleep
 .include benches/board.spice
 .param tone_amplitude=6.3246m
 
-vhg hg_in 0 {hg_level*vdd}
-vlin lin_in 0 {lin_level*vdd}
 xdut rfin rfout en hg iref vdd 0 lin dapwing_lna
 
 * -40 dBm tone from 50 ohm, on while v(tone_gate) is 1

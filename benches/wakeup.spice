@@ -4,6 +4,9 @@
 .include benches/wake_parts.spice
 .param powerup=0 shift=0 lead=200n
 
+vhg hg_in 0 {hg_level*vdd}
+vlin lin_in 0 {lin_level*vdd}
+
 vsupply supply 0 pwl(0 {vdd*(1-powerup)} 0.5u {vdd} 10u {vdd})
 ven en_in 0 pwl(0 0 {0.3u+shift} 0 {0.3u+shift+100p} {vdd}
 + {2.4u+shift} {vdd} {2.4u+shift+100p} 0 {4.4u+shift} 0 {4.4u+shift+100p} {vdd})

@@ -3,6 +3,9 @@
 .param vb1_start=0 vb2_start=0 vb3_start=0 vcash_start=0
 .include benches/wake_parts.spice
 
+vhg hg_in 0 {hg_level*vdd}
+vlin lin_in 0 {lin_level*vdd}
+
 * asleep with the reference off, which turns on a lead time before EN rises
 vsupply supply 0 {vdd}
 ven en_in 0 pwl(0 0 {edge} 0 {edge+100p} {vdd})
