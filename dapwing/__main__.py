@@ -74,7 +74,7 @@ def wakeup_figures(arguments):
     paths = sorted(arguments.folder.glob("wakeup*.raw"))
     if not paths:
         raise MeasurementError(f"{arguments.folder}: no wakeup*.raw files")
-    wakes = wakeup.measure(paths, tone=arguments.tone)
+    wakes = wakeup.measure(paths, tone=arguments.tone, min_awake=arguments.min_awake)
 
     figures = {
         "wake_ns": max(wake.wake for wake in wakes) * 1e9,
@@ -140,6 +140,10 @@ def _parser():
 
     command = commands.add_parser("wakeup", help="wake time and settled gain")
     command.add_argument("--tone", type=float, default=CENTRE, help="tone frequency (Hz)")
+    command.add_argument(
+        "--min-awake", type=float, default=wakeup.MIN_AWAKE,
+        help="shortest awake interval after EN rises (s)",
+    )
     command.set_defaults(run=wakeup_figures)
 
     for name, run in (("standby", standby_figures), ("power", power_figures)):

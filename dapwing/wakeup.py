@@ -95,7 +95,7 @@ def enable_edges(path, time, enable):
             _crossings(time, enable, threshold, False))
 
 
-def wakes_in_file(path, tone=2.44e9):
+def wakes_in_file(path, tone=2.44e9, min_awake=MIN_AWAKE):
     plot = find_plot(path, ("time", "v(en)", "v(emf)", "v(rfout)"))
     time = plot.real("time")
     if np.any(np.diff(time) < 0):
@@ -114,7 +114,7 @@ def wakes_in_file(path, tone=2.44e9):
     for edge in rising:
         later = falling[falling > edge]
         end = min(later[0] - half_window if later.size else times[-1], times[-1])
-        if end - edge < MIN_AWAKE:
+        if end - edge < min_awake:
             raise MeasurementError(
                 f"{path}: awake interval after EN rises at {edge * 1e9:.1f} ns lasts only "
                 f"{(end - edge) * 1e9:.1f} ns"
@@ -167,12 +167,20 @@ def wakes_in_file(path, tone=2.44e9):
     return wakes
 
 
-def measure(paths, tone=2.44e9):
-    """Every wake of one bench, checked against each other."""
+def measure(paths, tone=2.44e9, min_awake=MIN_AWAKE):
+    """Every wake of one bench, checked against each other.
+
+    A deck that cannot afford the sign-off wakes' 2 us awake may pass a shorter min_awake. The
+    final and drift windows stay the same.
+    """
     paths = list(paths)
     if not paths:
         raise MeasurementError("no wake-up raw files")
-    wakes = [wake for path in paths for wake in wakes_in_file(path, tone)]
+    if min_awake < FINAL_SPAN + DRIFT_LAG:
+        raise MeasurementError(
+            f"an awake interval of {min_awake * 1e9:.0f} ns cannot hold the final and drift windows"
+        )
+    wakes = [wake for path in paths for wake in wakes_in_file(path, tone, min_awake)]
     finals = [wake.final for wake in wakes]
     spread = float(_db(max(finals) / min(finals)))
     if spread > FINALS_LIMIT_DB:

@@ -14,11 +14,16 @@ def settled(age):
     return np.full_like(age, FINAL)
 
 
-def overshoot(age):
-    # 1.5 times final at the edge, back inside +1 dB at exactly 600 ns
-    span = 600e-9 / (1 - np.sqrt((10 ** (1 / 20) - 1) / 0.5))
+def overshoot(age, inside=600e-9):
+    # 1.5 times final at the edge, back inside +1 dB at exactly the given age
+    span = inside / (1 - np.sqrt((10 ** (1 / 20) - 1) / 0.5))
     remaining = np.clip(1 - age / span, 0.0, None)
     return FINAL * (1 + 0.5 * remaining**2)
+
+
+def quick(age):
+    # back inside +1 dB at 300 ns and flat from 593 ns
+    return overshoot(age, inside=300e-9)
 
 
 def creeping(age):
@@ -88,3 +93,29 @@ def test_tone_off_in_sleep_fails(tmp_path, raw_writer):
 def test_short_awake_interval_fails(tmp_path, raw_writer):
     with pytest.raises(MeasurementError, match="lasts only"):
         wakeup.measure([run(tmp_path / "wakeup.raw", raw_writer, [settled], awake=1.5e-6)], TONE)
+
+
+def test_shorter_awake_interval_when_asked(tmp_path, raw_writer):
+    path = run(tmp_path / "wakeup.raw", raw_writer, [quick], awake=1.3e-6)
+    with pytest.raises(MeasurementError, match="lasts only"):
+        wakeup.measure([path], TONE)
+    (wake,) = wakeup.measure([path], TONE, min_awake=1e-6)
+    assert wake.wake == pytest.approx(300e-9, abs=3e-9)
+
+
+def test_awake_interval_too_short_for_the_windows_fails(tmp_path, raw_writer):
+    path = run(tmp_path / "wakeup.raw", raw_writer, [settled], awake=1.2e-6)
+    with pytest.raises(MeasurementError, match="cannot hold"):
+        wakeup.measure([path], TONE, min_awake=500e-9)
+
+
+def test_cli_takes_the_awake_interval(tmp_path, raw_writer, capsys):
+    from dapwing.__main__ import main
+
+    run(tmp_path / "wakeup_change.raw", raw_writer, [quick], awake=1.3e-6)
+    assert main(["wakeup", str(tmp_path)]) == 1
+    assert "lasts only" in capsys.readouterr().err
+    assert main(["wakeup", str(tmp_path), "--min-awake", "1e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["wake_change_1_ns"]) == pytest.approx(300, abs=3)
+    assert float(figures["gain_change_1_db"]) == pytest.approx(21.0, abs=0.02)
