@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 iip3plot wakemodel picture clean
+.PHONY: all setup netlists layout lef antenna mimfix holdtime tt test signoff crossings mismatch currents vss iip3 iip3plot wakemodel picture switching clean
 
 all: netlists
 
@@ -258,6 +258,28 @@ wakemodel: setup
 	  echo "benches in $(WAKE_RUN). A row fails when the model is more than 25 % off the worst wake."; echo; \
 	  cat build/wakemodel.table; echo; sed 's/^/    /' build/wakemodel.log; } > runs/$@.md; \
 	test $$status -eq 0
+
+# The awake edges that the switch row leaves out, and the wakes after HG changed in sleep.
+# SWITCH_CORNERS=tt gives a quick record.
+SWITCH_CORNERS ?= $(CORNERS)
+SWITCH_JOBS ?= 3
+SWITCH_EDGES := 34,43,24,42,14,41,23,32
+SWITCH_COMMAND = signoff sim signoff/dapwing.toml switch --corner $(SWITCH_CORNERS) --samples 0 --at edge=$(SWITCH_EDGES)
+WAKE_CHANGE_COMMAND = signoff sim runs/switching.toml wake_change --corner $(SWITCH_CORNERS) --samples 0 --at change=12,21
+switching: setup netlists layout
+	rm -rf build/switching; mkdir -p build/switching; status=0; \
+	$(SWITCH_COMMAND) -j $(SWITCH_JOBS) --out build/switching/switch > build/switching/switch.log 2>&1 || status=$$?; \
+	$(WAKE_CHANGE_COMMAND) -j $(SWITCH_JOBS) --out build/switching/wake > build/switching/wake.log 2>&1 || status=$$?; \
+	table=0; { echo "# Range switching"; echo; \
+	  echo "Written by \`make $@\` on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD), on the extracted leaves."; \
+	  echo "The commands below exited with status $$status."; echo; \
+	  echo '```'; echo "$(SWITCH_COMMAND)"; echo "$(WAKE_CHANGE_COMMAND)"; echo '```'; echo; \
+	  echo "## Awake edges (edge = 10*a + b, states 1 hg, 2 lg, 3 lin, 4 lowest), time in ns"; echo; \
+	  $(PYTHON) -m dapwing table build/switching/switch/spec/switch switch_ns step_db expected_step_db --by edge || table=$$?; echo; \
+	  echo "## Wakes after HG changed in sleep (change 12 high to low gain, 21 the reverse)"; echo; \
+	  $(PYTHON) -m dapwing table build/switching/wake/spec/wake_change wake_ns gain_db --by change || table=$$?; \
+	} > runs/$@.md; \
+	test $$status -eq 0 && test $$table -eq 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests

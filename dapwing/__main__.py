@@ -139,6 +139,8 @@ def power_figures(arguments):
 
 
 def table_text(arguments):
+    if arguments.by:
+        return report.sweep_table(arguments.folder, arguments.names, arguments.by)
     return report.corner_table(arguments.folder, arguments.names)
 
 
@@ -191,6 +193,7 @@ def _parser():
     command = commands.add_parser("table", help="figures of a bench's runs, one column per corner")
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
     command.add_argument("names", nargs="+", metavar="FIGURE")
+    command.add_argument("--by", metavar="PARAMETER", help="one row per value of a swept parameter")
     command.set_defaults(run=table_text)
     for module in (kick, plots, touchstone, wakemodel):
         module.add_command(commands)

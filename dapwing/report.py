@@ -56,3 +56,35 @@ def corner_table(folder, names):
             cells.append(cell)
         lines.append(f"| {name} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def sweep_table(folder, names, parameter):
+    """A Markdown table with a row for each figure and value of PARAMETER, one column per corner,
+    from runs named CORNER_PARAMETER_VALUE."""
+    pattern = re.compile(rf"^(\w+?)_{re.escape(parameter)}_([-+0-9.eE]+)$")
+    cells = {}
+    for run, figures in runs(folder).items():
+        match = pattern.match(run)
+        if not match:
+            raise MeasurementError(f"{folder}/{run}: not a run of a sweep of {parameter}")
+        cells[match.group(1), float(match.group(2))] = figures
+    rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
+    corners = sorted({corner for corner, _ in cells}, key=rank)
+    values = sorted({value for _, value in cells})
+
+    lines = [f"| figure, {parameter} | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+    for name in names:
+        for value in values:
+            row = []
+            for corner in corners:
+                figures = cells.get((corner, value), "no run")
+                if figures is None:
+                    row.append("no value")
+                elif figures == "no run":
+                    row.append("no run")
+                elif name not in figures:
+                    raise MeasurementError(f"{folder}: {corner} at {parameter} {value:g} has no figure {name}")
+                else:
+                    row.append(f"{figures[name]:.3g}")
+            lines.append(f"| {name}, {value:g} | " + " | ".join(row) + " |")
+    return "\n".join(lines)

@@ -87,3 +87,13 @@ for commit 5dfec5c. Its first ten wake-up runs took 44 to 47 minutes each while 
 of the linear range, the crossings and the mismatch samples shared the machine with it (a load of
 11 to 15 on 8 cores), the last two low-gain runs 38 and 39 minutes, and the five wakeup_lin runs,
 which could start only after the model and kick runs had freed their cores, 31 to 34 minutes.
+
+## Range switching
+
+Wall times at tt on the extracted leaves, from each run's deck being written to its log's last
+line, two runs at a time on an otherwise quiet machine:
+
+| bench | what it runs | tt wall (s) |
+|---|---|---|
+| switch (edges 34 and 14) | two AC points and one 1.5 us transient at the 40 ps step limit | 205 |
+| wake_change (runs/switching.toml) | 3.1 us at the 40 ps step limit, 2 us of it asleep | 464 to 502 |

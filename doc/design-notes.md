@@ -363,6 +363,12 @@ wake-up run needed 18 to 30 minutes for its first transient alone, so every wake
 sign-off runs stopped at the bench's 20-minute limit and the wake rows gave no value. The wake-up
 benches now allow 60 minutes and the model bench 30 (doc/bench-times.md).
 
+Edges into the lowest state fail the switching measurement at tt. With the -40 dBm tone, edge 14
+moved the settled envelope by -36.25 dB where the small-signal runs step -34.95 dB, and edge 34 by
+-16.76 dB against -15.27 dB, so both miss the 1 dB the measurement allows. The cause is not found
+yet. The lowest state's output is small, and the transient's 40 ps step limit may read its gain
+differently from the AC run.
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
