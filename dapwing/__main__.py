@@ -74,7 +74,7 @@ def wakeup_figures(arguments):
     paths = sorted(arguments.folder.glob("wakeup*.raw"))
     if not paths:
         raise MeasurementError(f"{arguments.folder}: no wakeup*.raw files")
-    wakes = wakeup.measure(paths, tone=arguments.tone)
+    wakes = wakeup.measure(paths, tone=arguments.tone, min_awake=arguments.min_awake)
 
     figures = {
         "wake_ns": max(wake.wake for wake in wakes) * 1e9,
@@ -140,6 +140,8 @@ def power_figures(arguments):
 
 
 def table_text(arguments):
+    if arguments.by:
+        return report.sweep_table(arguments.folder, arguments.names, arguments.by)
     return report.corner_table(arguments.folder, arguments.names)
 
 
@@ -161,6 +163,10 @@ def _parser():
 
     command = commands.add_parser("wakeup", help="wake time and settled gain")
     command.add_argument("--tone", type=float, default=CENTRE, help="tone frequency (Hz)")
+    command.add_argument(
+        "--min-awake", type=float, default=wakeup.MIN_AWAKE,
+        help="shortest awake interval after EN rises (s)",
+    )
     command.set_defaults(run=wakeup_figures)
 
     command = commands.add_parser("switch", help="settling after an awake HG or LIN edge")
@@ -188,6 +194,7 @@ def _parser():
     command = commands.add_parser("table", help="figures of a bench's runs, one column per corner")
     command.add_argument("folder", type=Path, metavar="DIR", help="bench folder holding the runs")
     command.add_argument("names", nargs="+", metavar="FIGURE")
+    command.add_argument("--by", metavar="PARAMETER", help="one row per value of a swept parameter")
     command.set_defaults(run=table_text)
     for module in (kick, plots, touchstone, wakemodel):
         module.add_command(commands)
