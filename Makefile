@@ -1,6 +1,6 @@
 # Dapwing builds and runs
 CELLS := lna_stage1 lna_stage2 lna_stage3 lna_gain_switch lna_lin_switch lna_bias lna_pdn
-BENCHES := sparam noise wakeup_hg wakeup_lg wakeup_lin standby power kick
+BENCHES := sparam noise wakeup_hg wakeup_lg wakeup_lin standby power kick switch
 PYTHON ?= python3
 JOBS ?= 6
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

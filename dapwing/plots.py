@@ -257,8 +257,12 @@ def wakeup_plot(run, output, source, table):
     return [_save(pyplot, figure, caption, Path(output) / f"wakeup_{WAKE_CORNER}.png")]
 
 
+# signoff names a row's runs edge_12 and a run of --at edge_12.0
 def _edge_folder(run, corner, edge):
-    return _run_folder(run, SWITCH_BENCH, f"{corner}_edge_{float(edge):.1f}")
+    for name in (f"{corner}_edge_{edge}", f"{corner}_edge_{float(edge):.1f}"):
+        if (Path(run) / SWITCH_BENCH / name).is_dir():
+            return Path(run) / SWITCH_BENCH / name
+    return _run_folder(run, SWITCH_BENCH, f"{corner}_edge_{edge}")
 
 
 def switch_plot(run, output, source, table):
@@ -282,11 +286,11 @@ def switch_plot(run, output, source, table):
         with np.errstate(divide="ignore"):
             level = 20.0 * np.log10(amplitude / final)
         time = (times - result.edge) * 1e9
-        shown = (time >= -50.0) & (time <= 300.0)
+        shown = (time >= -50.0) & (time <= 1200.0)
         label = f"{name}, {result.switch * 1e9:.0f} ns"
         axes.plot(time[shown], level[shown], color=colour, linestyle=style, linewidth=1.3, label=label)
     axes.axvline(0.0, color="0.2", linewidth=0.8)
-    axes.set_xlim(-50, 300)
+    axes.set_xlim(-50, 1200)
     axes.set_ylim(-14, 14)
     axes.set_xlabel("time from the HG edge at the pin (ns)")
     axes.set_ylabel("RFOUT tone envelope\nagainst new final (dB)")
@@ -354,6 +358,13 @@ def twotone_plot(spec_folder, bench, corners, parameter, values, output, source)
     return [_save(pyplot, figure, caption, Path(output))]
 
 
+def switch_plot_text(arguments):
+    table = limits(arguments.limits, arguments.rows)
+    paths = switch_plot(arguments.folder, arguments.output, arguments.source or f"run {arguments.folder}",
+                        table)
+    return "\n".join(str(path) for path in paths)
+
+
 def twotone_plot_text(arguments):
     parameter, _, text = arguments.at.partition("=")
     values = [float(value) for value in text.split(",") if value]
@@ -397,3 +408,11 @@ def add_command(commands):
     command.add_argument("--at", required=True, metavar="NAME=VALUES", help="the swept level parameter")
     command.add_argument("--source", help="the run as the caption names it")
     command.set_defaults(run=twotone_plot_text)
+
+    command = commands.add_parser("switchplot", help="envelope around the HG edges at their slowest corner")
+    command.add_argument("folder", type=Path, metavar="RUNFOLDER", help="folder holding switch/CORNER_edge_N")
+    command.add_argument("output", type=Path, metavar="OUTDIR")
+    command.add_argument("--source", help="the run as the caption names it")
+    command.add_argument("--limits", type=Path, default=Path("signoff/dapwing.limits.toml"))
+    command.add_argument("--rows", type=Path, default=Path("signoff/dapwing.toml"))
+    command.set_defaults(run=switch_plot_text)

@@ -392,21 +392,31 @@ and n1 are open.
        does nothing.
      - serious
      - A switching measurement of its own, which needs the corner's own step between the two states.
-     - Its tests and the switching benches, once built.
-     - Open. Not built yet.
+     - The switching measurement's tests (``make test``), the switch row at every corner, and
+       the hg_slow fault.
+     - Open. The measurement and its tests are built, among them an edge that changes nothing
+       and one with half the step. Over the five corners the step matched the small-signal one
+       within 0.55 dB at -40 dBm (switch bench, extracted leaves). The row fails at ss_cold,
+       where the step down from high gain is still moving at the end of the run and reads
+       1198.5 ns. On a patched copy hg_slow read 1199 ns on both HG edges at tt, with every
+       sparam row met. No sign-off run has been made.
    * - 21
      - A switching bench built like the wake deck breaks the run-time budget.
      - serious
      - Each awake edge is its own short deck started from the old state's operating point.
-     - The switching benches and doc/bench-times.md, once built.
-     - Open. Not built yet.
+     - The switch bench, ``make switching`` and doc/bench-times.md.
+     - Open. Each awake edge is its own 1.5 us deck, about 3.5 minutes at tt with two runs side
+       by side, and five run at every corner in the sign-off. CI's time with them has not been
+       measured.
    * - n1
      - A -40 dBm tone never tests the step down from an overdriven high gain, and a change of HG in
        sleep adds VB2's settling to the warm wake.
      - minor
      - One edge runs with a -25 dBm tone, and two wakes follow a change of HG in sleep.
-     - The switching benches and their make target, once built.
-     - Open. Not built yet.
+     - Edge 112 of the switch row, and the wake_change bench of ``make switching``.
+     - Open. The -25 dBm step down settles in 10 to 166 ns over the five corners. After HG
+       changed in sleep the wake took 5.5 ns into low gain and 37 ns into high gain at tt. The
+       other corners of those wakes are not run.
    * - n2
      - S22 of -10 dB cannot be reached by re-centring D3 alone.
      - minor

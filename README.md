@@ -434,6 +434,7 @@ exit status, failed rows too:
 | `make mimfix` | the sparam and noise benches and the tank fits at tt and ss_hot, on Magic's extraction and on a copy less the MIM overlap (runs/mimfix.toml) | runs/mimfix.md |
 | `make holdtime` | a 10 ms sleep at three values of gmin, then one wake from each sleep's held nodes, at tt and ff_hot in both ranges, with the wake-up benches beside them (runs/holdtime.toml) | runs/holdtime.md, doc/wake_sleep.png |
 | `make wakemodel` | the model's wake-up against the worst wake of the wake-up benches, from a sign-off run (MODEL_RUN and WAKE_RUN folders) | runs/wakemodel.md |
+| `make switching` | the awake edges the switch row leaves out (34, 43, 24, 42, 14, 41, 23, 32) and the two wakes after HG changed in sleep, at SWITCH_CORNERS (the five corners by default) | runs/switching.md |
 
 ## Benches
 
@@ -453,8 +454,19 @@ package `dapwing`, which reads the binary raw files each deck writes.
 | power | EN and HG high, no tone, supply power once settled with LIN low and then high, and each stage's current in its drain coil | p_hg_mw, p_lin_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
 | model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain, in the three ranges | s21_err_db, nf_err_db, iip3_hg_dbm, iip3_lg_dbm, iip3_lin_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
 | kick | EN high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, in each of the four states | ringdown_db, the smallest, and each drain's own fall as ringdown_STATE_NODE_db |
+| switch | one awake HG or LIN edge per run (parameter edge = 10 a + b from state a to b, states 1 hg, 2 lg, 3 lin, 4 lowest, plus 100 for a -25 dBm tone), S21 at 2.44 GHz in both states, then 1.5 us from the old state's operating point with the pin edge at 300 ns; the row runs edges 12, 21, 13, 31 and 112 | switch_ns, settled, step_db, expected_step_db, gain_before_db, gain_after_db, tone_dbm, each moving pin's edge |
+| wake_change | awake in one state from its operating point, EN low, HG moved halfway through 2 us asleep, then a wake with a -40 dBm tone, 1.05 us awake (runs/switching.toml) | wake_ns, gain_db |
 | sleep, sleep_tenth, sleep_default | awake from the DC point, then EN low and the reference off for 10 ms, no tone, at gmin 1e-15, 1e-16 and 1e-12 S (runs/holdtime.toml) | each held node awake and 0.15, 1 and 10 ms after EN fell |
 | wakeup_held | the wake-up deck's tone and load around one wake, with the held nodes started by `.ic` from a sleep run (runs/holdtime.toml) | wake_ns, gain_db |
+
+The switching time is counted from the pin's half-swing edge after its buffer to the last instant
+the output envelope lies outside 1 dB of its new final, the mean over the last 100 ns. The edge must
+move the settled envelope by the step between the deck's own S21 runs in the two states, within
+1 dB at -40 dBm and by at least half of it at -25 dBm, so a switch that does nothing fails. An edge
+still moving toward its new state at the end reads the whole run after the edge, a lower bound, and
+one moving the wrong way is refused. Over the five corners every edge of the row but one settles
+in 2.2 to 166 ns; the step down from high gain at ss_cold reads 1198.5 ns because its final still
+moves at the end, and it is listed in signoff/pending (see the datasheet's Range switching).
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose

@@ -97,3 +97,9 @@ line, two runs at a time on an otherwise quiet machine:
 |---|---|---|
 | switch (edges 34 and 14) | two AC points and one 1.5 us transient at the 40 ps step limit | 205 |
 | wake_change (runs/switching.toml) | 3.1 us at the 40 ps step limit, 2 us of it asleep | 464 to 502 |
+
+The switch row's 25 runs (five edges at five corners, `signoff sim signoff/dapwing.toml switch
+--corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 7`, commit c77e636) took 244 to 388 s each from the
+deck being written to the post's log, with seven runs at once and two more simulations beside them.
+The planted fault hg_slow reruns all 25 in a sign-off. A copy of the deck run to 2.5 us took
+about 60 % longer per run. CI's time with the switch row has not been measured.

@@ -112,8 +112,7 @@ value at the output. Three kinds of wake were simulated:
 
 The ranges run over the five corners of the sign-off run of commit ceeb711 on the extracted
 leaves. The slowest wake is the power-up wake at ss_cold in the linear range (568 ns). The plot
-below shows the same corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake, and switching either of them while awake or
-asleep has not been simulated.
+below shows the same corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake. Switching them is covered below.
 
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
 
@@ -140,6 +139,33 @@ come from the first transient of the wake-up testbenches in the same record, who
 transients ran out of time, so the record is marked failed for that reason.
 
 ![Wake time against sleep time](wake_sleep.png)
+
+### Range switching
+
+HG and LIN may change while the amplifier is awake. The switching time is counted from the pin's
+edge until the output envelope of a tone at 2.44 GHz stays within 1 dB of its new final value.
+The table gives each edge the sign-off judges, in ns, at -40 dBm unless noted:
+
+| edge | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| HG 1 to 0, LIN low | 21 | 35 | over 1198 (245) | 17 | 13 |
+| HG 1 to 0, LIN low, -25 dBm | 18 | 32 | 166 | 14 | 10 |
+| HG 0 to 1, LIN low | 10 | 16 | 44 | 9 | 6 |
+| LIN 0 to 1, HG high | 2.4 | 2.8 | 2.6 | 2.3 | 2.2 |
+| LIN 1 to 0, HG high | 2.4 | 2.6 | 2.3 | 2.4 | 2.2 |
+
+These come from `signoff sim signoff/dapwing.toml switch` over the five corners on the extracted
+leaves (commit c77e636, measured by commit c441d9a), not from a sign-off run. The step down from
+high gain at ss_cold still creeps toward its final at the end of the 1.5 us testbench, so only a
+lower bound is given. The figure in parentheses is from a copy of the testbench run to 2.5 us.
+That edge misses the 100 ns aim, and it fails the switch row until it is fixed or measured on a
+longer run.
+
+![HG edges at ss_cold](switch_hg.png)
+
+After HG changed while asleep, the amplifier woke at tt in 5.5 ns from high gain into low gain
+and in 37 ns from low gain into high gain (wake_change bench, extracted leaves, commit ec22f82). The other
+corners have not been run.
 
 ## Board
 

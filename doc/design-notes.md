@@ -369,6 +369,29 @@ moved the settled envelope by -36.25 dB where the small-signal runs step -34.95 
 yet. The lowest state's output is small, and the transient's 40 ps step limit may read its gain
 differently from the AC run.
 
+## Range switching
+
+The switch bench times one awake HG or LIN edge per run from the old state's operating point.
+Over the five corners (`signoff sim signoff/dapwing.toml switch --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`
+on commit c77e636, measured by commit c441d9a, extracted leaves) every LIN edge settles in 2.2 to
+2.8 ns and every HG edge but one in 5.6 to 44 ns. The envelope's step matches the small-signal step
+within 0.55 dB at -40 dBm.
+
+The step down from high gain at ss_cold is the exception. The envelope drops to within 2.7 dB of
+its new final in a few ns and then creeps the rest of the way with a time constant near 200 ns.
+Over the 1.5 us deck its final still moves 0.14 dB in the last 500 ns, so the measurement reads
+the whole run (1198.5 ns) as a lower bound and the row fails there. A copy of the deck run to
+2.5 us times the same edge at 245 ns, and the -25 dBm edge at 167 ns. The step up at ss_cold
+(44 ns) and the step down at ss_hot (35 ns) have no such tail. Our working guess is that VB2,
+which must fall from about 1.00 to 0.86 V, discharges through a path that conducts weakly at
+1.62 V and -40 C, such as the PMOS hold gate near the lower voltage. This has not been checked
+on the node voltages yet, and no fix has been tried.
+
+The first measurement refused any edge whose final still moved, so a slow edge gave an error and
+no figure, and signoff would not count a planted slow switch as caught. An edge that is still
+moving toward its new state at the end now reads the whole run, and one moving the wrong way is
+refused.
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
