@@ -101,5 +101,6 @@ line, two runs at a time on an otherwise quiet machine:
 The switch row's 25 runs (five edges at five corners, `signoff sim signoff/dapwing.toml switch
 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 7`, commit c77e636) took 244 to 388 s each from the
 deck being written to the post's log, with seven runs at once and two more simulations beside them.
-The planted fault hg_slow reruns all 25 in a sign-off. A copy of the deck run to 2.5 us took
-about 60 % longer per run. CI's time with the switch row has not been measured.
+The planted fault hg_slow reruns all 25 in a sign-off. A copy of the deck run to 2.5 us took 381
+and 455 s at ss_cold, two runs at once beside the make target. CI's time with the switch row has not
+been measured.
