@@ -382,10 +382,14 @@ its new final in a few ns and then creeps the rest of the way with a time consta
 Over the 1.5 us deck its final still moves 0.14 dB in the last 500 ns, so the measurement reads
 the whole run (1198.5 ns) as a lower bound and the row fails there. A copy of the deck run to
 2.5 us times the same edge at 245 ns, and the -25 dBm edge at 167 ns. The step up at ss_cold
-(44 ns) and the step down at ss_hot (35 ns) have no such tail. Our working guess is that VB2,
-which must fall from about 1.00 to 0.86 V, discharges through a path that conducts weakly at
-1.62 V and -40 C, such as the PMOS hold gate near the lower voltage. This has not been checked
-on the node voltages yet, and no fix has been tried.
+(44 ns) and the step down at ss_hot (35 ns) have no such tail. A probe run (a copy of the deck
+saving VB2M, VB2 and stage two's gate, edge 12 at ss_cold and ss_hot) shows where it comes from.
+The mirror's VB2M steps from 1.046 to 0.925 V within 5 ns at ss_cold, but the held VB2 behind the
+hold gate follows with a time constant near 200 ns (1.036 V 5 ns after the edge, 0.957 V at
+200 ns, 0.926 V at 700 ns). At ss_hot VB2 follows VB2M within about 50 ns. The hold gate is a PMOS
+whose gate sits at 0 V while awake, so at 1.62 V and -40 C, with VB2 near 0.93 V, it is barely
+above threshold and its on-resistance with VB2's hold capacitance sets the tail. A wider hold gate
+or an NMOS beside it would shorten the tail. No fix has been tried yet.
 
 The first measurement refused any edge whose final still moved, so a slow edge gave an error and
 no figure, and signoff would not count a planted slow switch as caught. An edge that is still
