@@ -386,10 +386,12 @@ the whole run (1198.5 ns) as a lower bound and the row fails there. A copy of th
 saving VB2M, VB2 and stage two's gate, edge 12 at ss_cold and ss_hot) shows where it comes from.
 The mirror's VB2M steps from 1.046 to 0.925 V within 5 ns at ss_cold, but the held VB2 behind the
 hold gate follows with a time constant near 200 ns (1.036 V 5 ns after the edge, 0.957 V at
-200 ns, 0.926 V at 700 ns). At ss_hot VB2 follows VB2M within about 50 ns. The hold gate is a PMOS
-whose gate sits at 0 V while awake, so at 1.62 V and -40 C, with VB2 near 0.93 V, it is barely
-above threshold and its on-resistance with VB2's hold capacitance sets the tail. A wider hold gate
-or an NMOS beside it would shorten the tail. No fix has been tried yet.
+200 ns, 0.926 V at 700 ns). At ss_hot VB2 follows VB2M within about 50 ns. The hold gate is an
+LVT NMOS on EN beside a 6 um PMOS on ENB (lna_pdn). At 1.62 V and -40 C, with both sides near
+0.93 V, each has well under 1 V of gate drive over a threshold raised by the cold slow corner, so
+we take their on-resistance with VB2's hold capacitance to set the tail. Their on-resistance was
+not read from the run. A wider gate pair would shorten the tail, at some cost in hold leakage.
+No fix has been tried yet.
 
 The first measurement refused any edge whose final still moved, so a slow edge gave an error and
 no figure, and signoff would not count a planted slow switch as caught. An edge that is still
