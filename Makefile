@@ -278,6 +278,9 @@ switching: setup netlists layout
 	  $(PYTHON) -m dapwing table build/switching/switch/spec/switch switch_ns step_db expected_step_db --by edge || table=$$?; echo; \
 	  echo "## Wakes after HG changed in sleep (change 12 high to low gain, 21 the reverse)"; echo; \
 	  $(PYTHON) -m dapwing table build/switching/wake/spec/wake_change wake_ns gain_db --by change || table=$$?; \
+	  echo; echo "Runs that gave no value, as signoff printed them:"; echo; echo '```'; \
+	  grep -h 'exited with\|timed out\|no value' build/switching/switch.log build/switching/wake.log | cut -c1-400; \
+	  echo '```'; \
 	} > runs/$@.md; \
 	test $$status -eq 0 && test $$table -eq 0
 

@@ -19,6 +19,14 @@ def read_figures(path):
     return figures
 
 
+def _figures_or_failure(log):
+    # a post that refused its run printed its own error in place of figures
+    lines = Path(log).read_text().splitlines()
+    if lines and all(line.startswith("dapwing: ") for line in lines):
+        return None
+    return read_figures(log)
+
+
 def runs(folder):
     """Figures of each run folder below FOLDER, by run name, typical corner first (None for a
     run that gave none)."""
@@ -26,7 +34,7 @@ def runs(folder):
     logs = sorted(Path(folder).glob("*/post.log")) or sorted(Path(folder).glob("*/command.log"))
     if not logs:
         raise MeasurementError(f"{folder}: no run holds a post.log or command.log")
-    found = {log.parent.name: read_figures(log) for log in logs}
+    found = {log.parent.name: _figures_or_failure(log) for log in logs}
 
     # a deck run that timed out or failed has its simulator log and no post.log
     for log in Path(folder).glob("*/run.log"):

@@ -73,3 +73,19 @@ def test_sweep_table_refuses_a_run_of_another_parameter(tmp_path, capsys):
     write_runs(tmp_path, {"tt_edge_12.0": "switch_ns = 5\n"})
     assert main(["table", str(tmp_path), "switch_ns", "--by", "change"]) == 1
     assert "not a run of a sweep of change" in capsys.readouterr().err
+
+
+def test_sweep_table_marks_a_refused_run(tmp_path):
+    write_runs(tmp_path, {
+        "tt_edge_14.0": "dapwing: tt_edge_14.0/switch.raw: the envelope moved -36.25 dB\n",
+        "tt_edge_23.0": "switch_ns = 14.5\n",
+    })
+    lines = sweep_table(tmp_path, ["switch_ns"], "edge").splitlines()
+    assert lines[2] == "| switch_ns, 14 | no value |"
+    assert lines[3] == "| switch_ns, 23 | 14.5 |"
+
+
+def test_table_refuses_an_error_mixed_with_figures(tmp_path):
+    write_runs(tmp_path, {"tt": "switch_ns = 14.5\ndapwing: late failure\n"})
+    with pytest.raises(MeasurementError, match="unreadable line"):
+        corner_table(tmp_path, ["switch_ns"])
