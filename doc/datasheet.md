@@ -163,6 +163,11 @@ longer run.
 
 ![HG edges at ss_cold](switch_hg.png)
 
+Of the other edges, run by `make switching` at tt only, the two that move HG and LIN together
+between low gain and the linear range settle in 14.5 and 20.8 ns. The six edges into or out of
+the lowest state are refused by the measurement, because their envelope moves about 1.3 to 1.5 dB
+more than the small-signal step, and are not timed.
+
 After HG changed while asleep, the amplifier woke at tt in 5.5 ns from high gain into low gain
 and in 37 ns from low gain into high gain (wake_change bench, extracted leaves, commit ec22f82). The other
 corners have not been run.
