@@ -56,11 +56,11 @@ T {DC block, series part of the match} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=Cin2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 0 {name=l11 lab=G1}
 C {lab_pin.sym} 750 30 0 0 {name=l12 lab=GATE}
-T {} 790 40 0 0 0.2 0.2 {}
+T {Cin, second of three 30 um squares} 790 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=Cin3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l13 lab=G1}
 C {lab_pin.sym} 1000 30 0 0 {name=l14 lab=GATE}
-T {} 1040 40 0 0 0.2 0.2 {}
+T {Cin, third square, 5.4 pF in all} 1040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 0 0 0 {name=Cex1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -30 0 0 {name=l15 lab=GATE}
 C {lab_pin.sym} 1250 30 0 0 {name=l16 lab=S1}
@@ -77,7 +77,7 @@ T {cascode gate bypass} 290 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Ccas2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 270 0 0 {name=l22 lab=VCAS}
 C {lab_pin.sym} 500 330 0 0 {name=l23 lab=VSS}
-T {} 540 340 0 0 0.2 0.2 {}
+T {cascode bypass, second half} 540 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 300 0 0 {name=Ct11 model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 270 0 0 {name=l24 lab=D1}
 C {lab_pin.sym} 750 330 0 0 {name=l25 lab=VDD}
