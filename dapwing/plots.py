@@ -282,9 +282,8 @@ def switch_plot(run, output, source, table):
         result = results[corner, edge]
         plot = find_plot(_edge_folder(run, corner, edge) / "switch.raw", ("time", "v(rfout)"))
         times, amplitude = wakeup.envelope(plot.real("time"), plot.real("v(rfout)"), CENTRE)
-        final = amplitude[times >= times[-1] - switching.FINAL_SPAN].mean()
         with np.errstate(divide="ignore"):
-            level = 20.0 * np.log10(amplitude / final)
+            level = 20.0 * np.log10(amplitude / result.final)
         time = (times - result.edge) * 1e9
         shown = (time >= -50.0) & (time <= 1200.0)
         label = f"{name}, {result.switch * 1e9:.0f} ns"

@@ -9,6 +9,10 @@ ORDER = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
+def _rank(name):
+    return (ORDER.index(name) if name in ORDER else len(ORDER), name)
+
+
 def read_figures(path):
     figures = {}
     for line in Path(path).read_text().splitlines():
@@ -40,8 +44,7 @@ def runs(folder):
     for log in Path(folder).glob("*/run.log"):
         if not (log.parent / "post.log").exists():
             found[log.parent.name] = None
-    rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
-    return {name: found[name] for name in sorted(found, key=rank)}
+    return {name: found[name] for name in sorted(found, key=_rank)}
 
 
 def corner_table(folder, names):
@@ -76,8 +79,7 @@ def sweep_table(folder, names, parameter):
         if not match:
             raise MeasurementError(f"{folder}/{run}: not a run of a sweep of {parameter}")
         cells[match.group(1), float(match.group(2))] = figures
-    rank = lambda name: (ORDER.index(name) if name in ORDER else len(ORDER), name)
-    corners = sorted({corner for corner, _ in cells}, key=rank)
+    corners = sorted({corner for corner, _ in cells}, key=_rank)
     values = sorted({value for _, value in cells})
 
     lines = [f"| figure, {parameter} | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]

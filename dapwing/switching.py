@@ -55,6 +55,7 @@ class Switch:
     before_drift_db: float = math.nan
     final_drift_db: float = math.nan
     settled: bool = True
+    final: float = math.nan
 
     @property
     def expected_step_db(self):
@@ -183,6 +184,7 @@ def measure(folder, tone=2.44e9):
             "the final's drift test"
         )
     earlier = _mean(times, output, end - FINAL_SPAN - DRIFT_LAG, end - DRIFT_LAG, path, "drift")
+    result.final = final
     result.final_drift_db = float(_db(final / earlier))
 
     # tone level, steady over the run

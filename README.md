@@ -464,8 +464,8 @@ the output envelope lies outside 1 dB of its new final, the mean over the last 1
 move the settled envelope by the step between the deck's own S21 runs in the two states, within
 1 dB at -40 dBm and by at least half of it at -25 dBm, so a switch that does nothing fails. An edge
 still moving toward its new state at the end reads the whole run after the edge, a lower bound, and
-one moving the wrong way is refused. Over the five corners every edge of the row but one settles
-in 2.2 to 166 ns; the step down from high gain at ss_cold reads 1198.5 ns because its final still
+one moving the wrong way is refused. Over the five corners (switch bench, extracted leaves,
+commit c77e636 measured by commit c441d9a) every edge of the row but one settles in 2.2 to 166 ns; the step down from high gain at ss_cold reads 1198.5 ns because its final still
 moves at the end, and it is listed in signoff/pending (see the datasheet's Range switching).
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where

@@ -398,6 +398,11 @@ no figure, and signoff would not count a planted slow switch as caught. An edge 
 moving toward its new state at the end now reads the whole run, and one moving the wrong way is
 refused.
 
+The first `make switching` record at tt came out with an empty edge table. The table tool took
+the post's own error line in a refused run for a garbled log and refused the whole table. A run
+whose post printed only its error now shows as "no value", and the record lists the refusals
+from signoff's log. The target has not been rerun since.
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
