@@ -19,6 +19,9 @@ cmixer rfout 0 0.15p
 vkick kick 0 pwl(0 0 20n 0 20.05n 1)
 gkick 0 rfin kick 0 {kick_current}
 
+* KLU gives SPARSE 1.3's waveform in about two thirds of its time (design notes, Simulation time)
+.options klu
+
 * Trapezoidal integration (the default) is kept on purpose. Gear damps a 2.44 GHz mode by
 * about 230 dB over 300 ns at a 20 ps step, which would hide a loop that grows slowly.
 .control

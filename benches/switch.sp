@@ -29,21 +29,35 @@ vac emf_ac 0 dc 0 ac 1
 rsource emf rfin 50
 rload rfout 0 50
 
+* An edge into or out of the lowest state runs at a 20 ps step limit, the others at 40 ps. At
+* 40 ps the transient reads the lowest state's gain 1.0 dB under the small-signal run and high
+* gain 0.3 dB over it; at 10 ps the two agree within 0.02 dB (design notes, Range switching).
+* The flag reaches the control block as the AC value of a source on a node of its own.
+.param lowest={floor(state_a/4) + floor(state_b/4)}
+vlowest lowest_flag 0 dc 0 ac {lowest}
+
+* KLU gives SPARSE 1.3's waveform in about two thirds of its time (design notes, Simulation time)
+.options klu
+
 .control
-save v(emf) v(rfout)
+save v(emf) v(rfout) v(lowest_flag)
 * S21 at 2.44 GHz in the old state, then in the new state
 ac lin 1 2.44g 2.44g
 write switch_ac_a.raw v(emf) v(rfout)
+set step_limit = 40p
+if mag(v(lowest_flag)) > 0.5
+  set step_limit = 20p
+end
 alterparam late = 1
 reset
 save v(emf) v(rfout)
 ac lin 1 2.44g 2.44g
 write switch_ac_b.raw v(emf) v(rfout)
-* the edge, from the old state's operating point, with a 40 ps step limit as in the wake decks
+* the edge, from the old state's operating point
 alterparam late = 0
 reset
 save v(hg) v(lin) v(emf) v(rfout)
-tran 5p 1.5u 0 40p
+tran 5p 1.5u 0 $step_limit
 write switch.raw v(hg) v(lin) v(emf) v(rfout)
 .endc
 .end

@@ -18,6 +18,9 @@ vlin lin_in 0 pwl(0 {vdd*lin_a} {swap} {vdd*lin_a} {swap+100p} {vdd*lin_b})
 viref_on iref_on 0 pwl(0 1 {fall} 1 {fall+10n} 0 {edge-lead} 0 {edge-lead+10n} 1)
 vtone_gate tone_gate 0 pwl(0 0 {edge-250n} 0 {edge-240n} 1)
 
+* KLU gives SPARSE 1.3's waveform in about two thirds of its time (design notes, Simulation time)
+.options klu
+
 * The run ends 1.05 us after EN rises, not the wake-up benches' 2 us, to keep one run under
 * 10 minutes, so the post is told the shorter awake interval. Times below are literal, because
 * a .param is no vector here.

@@ -23,6 +23,9 @@ vtone_gate tone_gate 0 pwl(0 0 {0.05u+shift} 0 {0.06u+shift} 1
 * a gmin balance near VDD/2, so they start from 0 V. The supply ramp of run 2 starts at 0 V anyway.
 .ic v(xdut.xcore.vb1)=0 v(xdut.xcore.vb2)=0 v(xdut.xcore.vb3)=0 v(xdut.xcore.vcash)=0
 
+* KLU gives SPARSE 1.3's waveform in about two thirds of its time (design notes, Simulation time)
+.options klu
+
 * A 40 ps step limit keeps ten points in each tone period and an extracted run near 8 minutes.
 .control
 save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)

@@ -1076,7 +1076,7 @@ proc draw_lna_pdn {} {
         {Menp 1 Menn 0.5 nfet_01v8}
         {Mirefp 2 Mirefn 2 nfet_01v8_lvt}
         {Mh1p 2 Mh1n 2 nfet_01v8_lvt}
-        {Mh2p 6 Mh2n 2 nfet_01v8_lvt}
+        {Mh2p 24 Mh2n 2 nfet_01v8_lvt}
         {Mh3p 4 Mh3n 2 nfet_01v8_lvt}
         {Mhcp 10 Mhcn 4 nfet_01v8}
         {Mcas_a 5 Mirefpd 1 nfet_01v8}

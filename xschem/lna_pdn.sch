@@ -206,10 +206,10 @@ C {lab_pin.sym} 620 370 0 0 {name=l37 lab=VB2M}
 C {lab_pin.sym} 580 400 0 0 {name=l38 lab=EN}
 C {lab_pin.sym} 620 430 0 0 {name=l39 lab=VB2}
 C {lab_pin.sym} 620 400 0 0 {name=l40 lab=VSS}
-T {VB2 hold, wide PMOS for 1 V} 540 460 0 0 0.2 0.2 {}
+T {VB2 hold, PMOS 24 um: VB2 follows an HG step in 100 ns at ss, -40 C} 540 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=Mh2p
 L=0.15
-W=6
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
