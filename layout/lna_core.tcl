@@ -1077,7 +1077,7 @@ proc draw_lna_pdn {} {
         {Mirefp 2 Mirefn 2 nfet_01v8_lvt}
         {Mh1p 2 Mh1n 2 nfet_01v8_lvt}
         {Mh2p 24 Mh2n 2 nfet_01v8_lvt}
-        {Mh3p 4 Mh3n 2 nfet_01v8_lvt}
+        {Mh3p 24 Mh3n 2 nfet_01v8_lvt}
         {Mhcp 10 Mhcn 4 nfet_01v8}
         {Mcas_a 5 Mirefpd 1 nfet_01v8}
         {Mcas_b 5 Mcaspd 1 nfet_01v8}

@@ -243,10 +243,10 @@ C {lab_pin.sym} 1220 370 0 0 {name=l45 lab=VB3M}
 C {lab_pin.sym} 1180 400 0 0 {name=l46 lab=EN}
 C {lab_pin.sym} 1220 430 0 0 {name=l47 lab=VB3}
 C {lab_pin.sym} 1220 400 0 0 {name=l48 lab=VSS}
-T {VB3 hold} 1140 460 0 0 0.2 0.2 {}
+T {VB3 hold, PMOS 24 um: VB3 settles from the supply ramp's lift at ss, -40 C} 1140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=Mh3p
 L=0.15
-W=4
+W=24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
