@@ -265,15 +265,25 @@ def _edge_folder(run, corner, edge):
     return _run_folder(run, SWITCH_BENCH, f"{corner}_edge_{edge}")
 
 
-def switch_plot(run, output, source, table):
-    """Envelope around the HG edges at the corner where they are slowest."""
-    pyplot = _pyplot()
+# the HG edges settle within about 100 ns, so the plot shows 500 ns of the 1.2 us after them
+SWITCH_SPAN_NS = 500.0
+
+
+def slowest_switch_corner(run):
+    """The corner whose slowest HG edge takes longest, with every corner's HG edges measured."""
     results = {
         (corner, edge): switching.measure(_edge_folder(run, corner, edge), CENTRE)
         for corner in CORNERS
         for edge in HG_EDGES
     }
     corner = max(CORNERS, key=lambda name: max(results[name, edge].switch for edge in HG_EDGES))
+    return corner, results
+
+
+def switch_plot(run, output, source, table):
+    """Envelope around the HG edges at the corner where they are slowest."""
+    pyplot = _pyplot()
+    corner, results = slowest_switch_corner(run)
     limit = _bound(table, "switch", "max")
 
     figure, axes = pyplot.subplots(figsize=(WIDTH_INCHES, 3.8))
@@ -285,11 +295,11 @@ def switch_plot(run, output, source, table):
         with np.errstate(divide="ignore"):
             level = 20.0 * np.log10(amplitude / result.final)
         time = (times - result.edge) * 1e9
-        shown = (time >= -50.0) & (time <= 1200.0)
+        shown = (time >= -50.0) & (time <= SWITCH_SPAN_NS)
         label = f"{name}, {result.switch * 1e9:.0f} ns"
         axes.plot(time[shown], level[shown], color=colour, linestyle=style, linewidth=1.3, label=label)
     axes.axvline(0.0, color="0.2", linewidth=0.8)
-    axes.set_xlim(-50, 1200)
+    axes.set_xlim(-50, SWITCH_SPAN_NS)
     axes.set_ylim(-14, 14)
     axes.set_xlabel("time from the HG edge at the pin (ns)")
     axes.set_ylabel("RFOUT tone envelope\nagainst new final (dB)")
@@ -298,6 +308,7 @@ def switch_plot(run, output, source, table):
     axes.legend(fontsize=8, loc="upper right", title="edge, time to within 1 dB", title_fontsize=8)
     folders = [_edge_folder(run, corner, edge) for edge in HG_EDGES]
     caption = f"{SWITCH_BENCH} bench (tone at 2.44 GHz), {_netlist(folders)}, {source}"
+    Path(output).mkdir(parents=True, exist_ok=True)
     return [_save(pyplot, figure, caption, Path(output) / "switch_hg.png")]
 
 

@@ -356,8 +356,7 @@ Fourth review
 
 The fourth review read the plans for the linear range, range switching and the output match
 against the built design. Rows 19 to 21 carry its finding numbers, and n1 to n3 are its minor
-findings. The linear range and the output match are built. Range switching is not, so rows 20, 21
-and n1 are open.
+findings. The linear range, the output match and range switching are built.
 
 .. list-table::
    :header-rows: 1
@@ -394,29 +393,31 @@ and n1 are open.
      - A switching measurement of its own, which needs the corner's own step between the two states.
      - The switching measurement's tests (``make test``), the switch row at every corner, and
        the hg_slow fault.
-     - Open. The measurement and its tests are built, among them an edge that changes nothing
-       and one with half the step. Over the five corners the step matched the small-signal one
-       within 0.55 dB at -40 dBm (switch bench, extracted leaves). The row fails at ss_cold,
-       where the step down from high gain is still moving at the end of the run and reads
-       1198.5 ns. On a patched copy hg_slow read 1199 ns on both HG edges at tt, with every
-       sparam row met. No sign-off run has been made.
+     - Closed. The measurement and its tests are built, among them an edge that changes nothing
+       and one with half the step. Over the five corners on commit dd9f0d4 the row is met, worst
+       97.6 ns at ss_cold on the step down from high gain, and each step matches the small-signal
+       one within 0.6 dB at -40 dBm (``signoff sim`` of the switch bench, extracted leaves). It
+       first failed there at 1198.5 ns, a lower bound, until the VB2 hold PMOS was widened (design
+       notes, Range switching). On a patched copy of commit 9f36e6d hg_slow read 1199 ns on both HG
+       edges at tt with every sparam row met, and on one of commit f190fc3 the sparam, standby and
+       power rows at tt and ff_hot were all met.
    * - 21
      - A switching bench built like the wake deck breaks the run-time budget.
      - serious
      - Each awake edge is its own short deck started from the old state's operating point.
      - The switch bench, ``make switching`` and doc/bench-times.md.
-     - Open. Each awake edge is its own 1.5 us deck, about 3.5 minutes at tt with two runs side
-       by side, and five run at every corner in the sign-off. CI's time with them has not been
-       measured.
+     - Closed. Each awake edge is its own 1.5 us deck, and five run at every corner in the
+       sign-off. The project's CI with them on the SPARSE 1.3 solver ran past its 7200 s limit, so
+       the long transient decks now use KLU, about two thirds of the CPU time for the same waveform
+       (design notes, Simulation time). One edge took 289 to 408 s with eleven to thirteen runs on
+       eight cores (doc/bench-times.md).
    * - n1
      - A -40 dBm tone never tests the step down from an overdriven high gain, and a change of HG in
        sleep adds VB2's settling to the warm wake.
      - minor
      - One edge runs with a -25 dBm tone, and two wakes follow a change of HG in sleep.
      - Edge 112 of the switch row, and the wake_change bench of ``make switching``.
-     - Open. The -25 dBm step down settles in 10 to 166 ns over the five corners. After HG
-       changed in sleep the wake took 5.5 ns into low gain and 37 ns into high gain at tt. The
-       other corners of those wakes are not run.
+     - N1_RESULT
    * - n2
      - S22 of -10 dB cannot be reached by re-centring D3 alone.
      - minor

@@ -146,3 +146,54 @@ def test_twotone_plot_names_a_failed_fit_above_the_lowest(tmp_path):
     rows = plots.twotone.table_rows(root, ["tt", "ff_cold"], "backoff", [0, 5, 10], ("iip3_lin",))
     assert [row["status"].startswith("IM3 slope") for row in rows if row["level"] == "fit"] == [True, False]
     assert plots.worst_fit(rows, "iip3_lin")["corner"] == "ff_cold"
+
+
+def switch_runs(tmp_path, raw_writer, slow_corner="ss_cold", skip=None):
+    """Switch row folders at the five corners, the HG edges slowest at one corner."""
+    from test_switching import HIGH_DB, LOUD, LOW_DB, run as switch_run, settling
+    conditions = {"tt": "1.8 V, 27 C", "ss_hot": "1.62 V, 85 C", "ss_cold": "1.62 V, -40 C",
+                  "ff_hot": "1.98 V, 85 C", "ff_cold": "1.98 V, -40 C"}
+    runs = tmp_path / "runs"
+    for corner in plots.CORNERS:
+        tau = 60e-9 if corner == slow_corner else 10e-9
+        for edge in plots.HG_EDGES:
+            if (corner, edge) == skip:
+                continue
+            folder = runs / "switch" / f"{corner}_edge_{edge}"
+            if edge == 21:
+                switch_run(folder, raw_writer, settling(LOW_DB, HIGH_DB, tau), before_db=LOW_DB,
+                           after_db=HIGH_DB, hg=(0.0, 1.8))
+            else:
+                emf = LOUD if edge == 112 else None
+                kwargs = {"emf": emf} if emf else {}
+                switch_run(folder, raw_writer, settling(HIGH_DB, LOW_DB, tau, **kwargs), **kwargs)
+            (folder / "run.sp").write_text(f"* run at {corner}, {conditions[corner]}\n")
+            (folder / "cells.spice").write_text("* lna_pdn, extracted by Magic\n")
+    return runs
+
+
+def test_switch_plot_is_small_and_700_px_wide(tmp_path, raw_writer, capsys):
+    runs = switch_runs(tmp_path, raw_writer)
+    argv = ["switchplot", str(runs), str(tmp_path / "doc"), "--source", "synthetic runs",
+            "--limits", str(LIMITS), "--rows", str(ROOT / "signoff" / "dapwing.toml")]
+    assert main(argv) == 0
+    path = Path(capsys.readouterr().out.split()[0])
+    assert path.name == "switch_hg.png"
+    assert path.stat().st_size < 100_000
+    with Image.open(path) as image:
+        assert image.width == 700
+
+
+@pytest.mark.parametrize("slow", ["ss_cold", "ff_hot"])
+def test_switch_plot_picks_the_slowest_corner(tmp_path, raw_writer, slow):
+    corner, results = plots.slowest_switch_corner(switch_runs(tmp_path, raw_writer, slow_corner=slow))
+    assert corner == slow
+    assert len(results) == len(plots.CORNERS) * len(plots.HG_EDGES)
+
+
+def test_switch_plot_without_an_edge_run_fails(tmp_path, raw_writer, capsys):
+    runs = switch_runs(tmp_path, raw_writer, skip=("ff_hot", 112))
+    argv = ["switchplot", str(runs), str(tmp_path / "doc"),
+            "--limits", str(LIMITS), "--rows", str(ROOT / "signoff" / "dapwing.toml")]
+    assert main(argv) != 0
+    assert "ff_hot_edge_112" in capsys.readouterr().err

@@ -69,6 +69,13 @@ build/signoff/dapwing), whose tt column `make tt` repeats. The model rows are fr
 of the same run, and the two-tone IIP3 of the linear range is from `make iip3` on the same circuits
 (runs/iip3.csv, see IIP3 below).
 
+The VB2 and VB3 hold PMOS devices in lna_pdn were widened to 24 um after that run (commits f190fc3
+and dd9f0d4, see the datasheet's Range switching), and the long transient decks moved to the KLU
+solver. On commit dd9f0d4 the standby bench read 0.16228 uA at ff_hot against 0.16221 uA, the power
+bench gave the same 8.57 mW at tt, and the wake-up benches at ss_cold, the slowest corner, read
+397.4, 402.4 and 397.0 ns in high gain, low gain and the linear range against 501.9, 419.3 and
+567.7 ns (`signoff sim`, extracted leaves). The table below is still the run of commit ceeb711.
+
 | figure | high gain | low gain | linear range | limit |
 |---|---|---|---|---|
 | S21 at 2.44 GHz | 21.0 dB | 9.7 dB | 1.3 dB | at least 14 dB (high gain), -3 to 12 dB (linear) |
@@ -454,7 +461,7 @@ package `dapwing`, which reads the binary raw files each deck writes.
 | power | EN and HG high, no tone, supply power once settled with LIN low and then high, and each stage's current in its drain coil | p_hg_mw, p_lin_mw, i_stage1_ma, i_stage2_ma, i_stage3_ma, i_bias_ma |
 | model | a command bench: the block runs, the fit and the cascade of the Model section, and the whole chain, in the three ranges | s21_err_db, nf_err_db, iip3_hg_dbm, iip3_lg_dbm, iip3_lin_dbm, chain and model S21, model NF and wake-up, and the fitted parts |
 | kick | EN high from the DC point, no tone, a 200 uA step with a 50 ps edge into RFIN, 300 ns after it, in each of the four states | ringdown_db, the smallest, and each drain's own fall as ringdown_STATE_NODE_db |
-| switch | one awake HG or LIN edge per run (parameter edge = 10 a + b from state a to b, states 1 hg, 2 lg, 3 lin, 4 lowest, plus 100 for a -25 dBm tone), S21 at 2.44 GHz in both states, then 1.5 us from the old state's operating point with the pin edge at 300 ns; the row runs edges 12, 21, 13, 31 and 112 | switch_ns, settled, step_db, expected_step_db, gain_before_db, gain_after_db, tone_dbm, each moving pin's edge |
+| switch | one awake HG or LIN edge per run (parameter edge = 10 a + b from state a to b, states 1 hg, 2 lg, 3 lin, 4 lowest, plus 100 for a -25 dBm tone), S21 at 2.44 GHz in both states, then 1.5 us from the old state's operating point with the pin edge at 300 ns, at a 40 ps step limit (20 ps for an edge into or out of the lowest state); the row runs edges 12, 21, 13, 31 and 112 | switch_ns, settled, step_db, expected_step_db, gain_before_db, gain_after_db, tone_dbm, each moving pin's edge |
 | wake_change | awake in one state from its operating point, EN low, HG moved halfway through 2 us asleep, then a wake with a -40 dBm tone, 1.05 us awake (runs/switching.toml) | wake_ns, gain_db |
 | sleep, sleep_tenth, sleep_default | awake from the DC point, then EN low and the reference off for 10 ms, no tone, at gmin 1e-15, 1e-16 and 1e-12 S (runs/holdtime.toml) | each held node awake and 0.15, 1 and 10 ms after EN fell |
 | wakeup_held | the wake-up deck's tone and load around one wake, with the held nodes started by `.ic` from a sleep run (runs/holdtime.toml) | wake_ns, gain_db |
@@ -464,9 +471,9 @@ the output envelope lies outside 1 dB of its new final, the mean over the last 1
 move the settled envelope by the step between the deck's own S21 runs in the two states, within
 1 dB at -40 dBm and by at least half of it at -25 dBm, so a switch that does nothing fails. An edge
 still moving toward its new state at the end reads the whole run after the edge, a lower bound, and
-one moving the wrong way is refused. Over the five corners (switch bench, extracted leaves,
-commit c77e636 measured by commit c441d9a) every edge of the row but one settles in 2.2 to 166 ns; the step down from high gain at ss_cold reads 1198.5 ns because its final still
-moves at the end, and it is listed in signoff/pending (see the datasheet's Range switching).
+one moving the wrong way is refused. Over the five corners (`signoff sim signoff/dapwing.toml switch`
+on commit dd9f0d4, extracted leaves) every edge of the row settles in 2.2 to 97.6 ns; the slowest is the
+step down from high gain at ss_cold (see the datasheet's Range switching).
 
 The wake time is the last instant the output envelope lies outside 1 dB of its final value, where
 final is the mean over the last 100 ns of a 2 us awake interval. The measurement refuses a wake whose

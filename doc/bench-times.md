@@ -101,6 +101,15 @@ line, two runs at a time on an otherwise quiet machine:
 The switch row's 25 runs (five edges at five corners, `signoff sim signoff/dapwing.toml switch
 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 7`, commit c77e636) took 244 to 388 s each from the
 deck being written to the post's log, with seven runs at once and two more simulations beside them.
-The planted fault hg_slow reruns all 25 in a sign-off. A copy of the deck run to 2.5 us took 381
-and 455 s at ss_cold, two runs at once beside the make target. CI's time with the switch row has not
-been measured.
+A copy of the deck run to 2.5 us took 381 and 455 s at ss_cold, two runs at once beside the make
+target.
+
+Those runs used SPARSE 1.3, and the project's CI with the switch row (25 runs in the spec check and
+25 again under the hg_slow fault) stopped at its 7200 s limit. The wake-up, wake_change, kick and
+switch decks now set KLU. A copy of the tt edge-12 run cut to 0.3 us, run by hand on one thread,
+took 39 s of CPU with KLU against 60 s without. On commit f190fc3, with eleven to thirteen
+simulations sharing the eight cores, the switch row's runs took 289 to 408 s each and the three
+wake-up benches at ss_cold 1905 to 2034 s, so these figures are not comparable with the tables
+above. An edge into or out of the lowest state runs at a 20 ps step limit: a 0.9 us copy of edge 14
+at tt took 109 s at 40 ps, 164 s at 20 ps and 364 s at 10 ps of wall time, with a few other runs
+beside it.

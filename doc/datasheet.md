@@ -114,6 +114,13 @@ The ranges run over the five corners of the sign-off run of commit ceeb711 on th
 leaves. The slowest wake is the power-up wake at ss_cold in the linear range (568 ns). The plot
 below shows the same corner in high gain (502 ns) from the same run. HG and LIN were held steady during every wake. Switching them is covered below.
 
+The VB2 and VB3 hold PMOS devices in lna_pdn were widened from 6 and 4 um to 24 um after that run
+(commits f190fc3 and dd9f0d4), for the range switching below and for VB3's fall after the supply
+ramp. On commit dd9f0d4 the wake-up testbenches at ss_cold alone (`signoff sim`, extracted leaves)
+read 397.4 ns in high gain, 402.4 ns in low gain and 397.0 ns in the linear range, each the worst
+of its three wakes, against 502, 419 and 568 ns in the table's run; the warm wakes there read 38.6,
+114.2 and 55.4 ns. The other corners and the plot are still from the run of commit ceeb711.
+
 ![Wake-up envelope at ss_cold](wakeup_ss_cold.png)
 
 A warm wake is short only while the held nodes keep their charge, and they leak while the
@@ -144,33 +151,19 @@ transients ran out of time, so the record is marked failed for that reason.
 
 HG and LIN may change while the amplifier is awake. The switching time is counted from the pin's
 edge until the output envelope of a tone at 2.44 GHz stays within 1 dB of its new final value.
-The table gives each edge the sign-off judges, in ns, at -40 dBm unless noted:
+The table gives each edge in ns at -40 dBm unless noted. The first five are the edges the
+sign-off judges (at most 1000 ns, aiming at 100 ns); the others and the two wakes after HG changed
+while asleep are from `make switching` (runs/switching.md).
 
-| edge | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| HG 1 to 0, LIN low | 21 | 35 | over 1198 (245) | 17 | 13 |
-| HG 1 to 0, LIN low, -25 dBm | 18 | 32 | 166 | 14 | 10 |
-| HG 0 to 1, LIN low | 10 | 16 | 44 | 9 | 6 |
-| LIN 0 to 1, HG high | 2.4 | 2.8 | 2.6 | 2.3 | 2.2 |
-| LIN 1 to 0, HG high | 2.4 | 2.6 | 2.3 | 2.4 | 2.2 |
+SWITCH_TABLE
 
-These come from `signoff sim signoff/dapwing.toml switch` over the five corners on the extracted
-leaves (commit c77e636, measured by commit c441d9a), not from a sign-off run. The step down from
-high gain at ss_cold still creeps toward its final at the end of the 1.5 us testbench, so only a
-lower bound is given. The figure in parentheses is from a copy of the testbench run to 2.5 us.
-That edge misses the 100 ns aim, and it fails the switch row until it is fixed or measured on a
-longer run.
+The sign-off's edges come from `signoff sim signoff/dapwing.toml switch` over the five corners on
+the extracted leaves (commit dd9f0d4), not from a sign-off run; the rest from `make switching` on
+the same commit. The slowest edges step HG down while the amplifier is awake at ss_cold, where
+VB2 follows the bias mirror through its hold gate in about 100 ns (150 ns with LIN high). The wakes
+after a change in sleep count from EN, as the wake-up rows do.
 
 ![HG edges at ss_cold](switch_hg.png)
-
-Of the other edges, run by `make switching` at tt only, the two that move HG and LIN together
-between low gain and the linear range settle in 14.5 and 20.8 ns. The six edges into or out of
-the lowest state are refused by the measurement, because their envelope moves about 1.3 to 1.5 dB
-more than the small-signal step, and are not timed.
-
-After HG changed while asleep, the amplifier woke at tt in 5.5 ns from high gain into low gain
-and in 37 ns from low gain into high gain (wake_change bench, extracted leaves, commit ec22f82). The other
-corners have not been run.
 
 ## Board
 
@@ -245,7 +238,9 @@ comes from:
 
 - A is the sign-off run of commit ceeb711 (`signoff run signoff/dapwing.toml` inside `.ci/run` on a
   clean clone), every testbench at every corner with the mismatch samples, and its model testbench,
-  the model fitted from block runs on the extracted leaves.
+  the model fitted from block runs on the extracted leaves. Its circuits had the narrower hold
+  PMOS devices of the Timing section; on the present ones the standby testbench reads 0.16228 uA
+  at ff_hot and the power testbench 8.57 mW at tt (`signoff sim`, commit dd9f0d4).
 - B is the corner crossings record (`make crossings`, runs/crossings.md) and the mismatch record
   (`make mismatch`, runs/mismatch.md) on the same circuits.
 - C is the two-tone record of the linear range (`make iip3`, runs/iip3.csv) on the same circuits.

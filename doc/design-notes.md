@@ -363,35 +363,62 @@ wake-up run needed 18 to 30 minutes for its first transient alone, so every wake
 sign-off runs stopped at the bench's 20-minute limit and the wake rows gave no value. The wake-up
 benches now allow 60 minutes and the model bench 30 (doc/bench-times.md).
 
-Edges into the lowest state fail the switching measurement at tt. With the -40 dBm tone, edge 14
-moved the settled envelope by -36.25 dB where the small-signal runs step -34.95 dB, and edge 34 by
--16.76 dB against -15.27 dB, so both miss the 1 dB the measurement allows. The cause is not found
-yet. The lowest state's output is small, and the transient's 40 ps step limit may read its gain
-differently from the AC run.
-
 ## Range switching
 
 The switch bench times one awake HG or LIN edge per run from the old state's operating point.
-Over the five corners (`signoff sim signoff/dapwing.toml switch --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`
-on commit c77e636, measured by commit c441d9a, extracted leaves) every LIN edge settles in 2.2 to
-2.8 ns and every HG edge but one in 5.6 to 44 ns. The envelope's step matches the small-signal step
-within 0.55 dB at -40 dBm.
 
-The step down from high gain at ss_cold is the exception. The envelope drops to within 2.7 dB of
-its new final in a few ns and then creeps the rest of the way with a time constant near 200 ns.
-Over the 1.5 us deck its final still moves 0.14 dB in the last 500 ns, so the measurement reads
-the whole run (1198.5 ns) as a lower bound and the row fails there. A copy of the deck run to
-2.5 us times the same edge at 245 ns, and the -25 dBm edge at 167 ns. The step up at ss_cold
-(44 ns) and the step down at ss_hot (35 ns) have no such tail. A probe run (a copy of the deck
-saving VB2M, VB2 and stage two's gate, edge 12 at ss_cold and ss_hot) shows where it comes from.
-The mirror's VB2M steps from 1.046 to 0.925 V within 5 ns at ss_cold, but the held VB2 behind the
-hold gate follows with a time constant near 200 ns (1.036 V 5 ns after the edge, 0.957 V at
-200 ns, 0.926 V at 700 ns). At ss_hot VB2 follows VB2M within about 50 ns. The hold gate is an
-LVT NMOS on EN beside a 6 um PMOS on ENB (lna_pdn). At 1.62 V and -40 C, with both sides near
-0.93 V, each has well under 1 V of gate drive over a threshold raised by the cold slow corner, so
-we take their on-resistance with VB2's hold capacitance to set the tail. Their on-resistance was
-not read from the run. A wider gate pair would shorten the tail, at some cost in hold leakage.
-No fix has been tried yet.
+**The step down from high gain crept at ss_cold.** Over the five corners (`signoff sim
+signoff/dapwing.toml switch --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on commit c77e636, measured
+by commit c441d9a, extracted leaves) every LIN edge settled in 2.2 to 2.8 ns and every HG edge but
+one in 5.6 to 44 ns. The step down from high gain at ss_cold dropped to within 2.7 dB of its new
+final in a few ns and then crept the rest of the way with a time constant near 200 ns. Over the
+1.5 us deck its final still moved 0.14 dB in the last 500 ns, so the measurement read the whole run
+(1198.5 ns) as a lower bound and the row failed there. A copy of the deck run to 2.5 us timed the
+same edge at 245 ns, and the -25 dBm edge at 167 ns. A probe run (a copy of the deck saving VB2M,
+VB2 and stage two's gate, edge 12 at ss_cold and ss_hot) showed the cause. The mirror's VB2M stepped
+from 1.046 to 0.925 V within 5 ns at ss_cold, but the held VB2 behind the hold gate followed with a
+time constant near 200 ns (1.036 V 5 ns after the edge, 0.957 V at 200 ns, 0.926 V at 700 ns). At
+ss_hot VB2 followed VB2M within about 50 ns. The hold gate is an LVT NMOS on EN beside a PMOS on
+ENB (lna_pdn), then 6 um wide. At 1.62 V and -40 C, with both sides near 0.93 V, each half has well
+under 1 V of gate drive over a threshold raised by the cold slow corner.
+
+Fix: the PMOS half is now 24 um. In sleep its gate sits at VDD, a volt beyond off, so widening it
+adds junction area but no channel leakage; the LVT NMOS, whose leakage at zero gate drive decays
+the held nodes, stays 2 um. Copies of the ss_cold edge-12 run with the extracted PMOS set to 10, 18
+and 24 um (run by hand with signoff's .spiceinit lines and KLU) timed the edge at 177, 119 and
+98 ns. The 24 um device is one finger in its old column of lna_pdn, with the met2 tracks passing
+over it. On commit f190fc3 the switch row's worst was 97.9 ns (ss_cold, edge 12), the -25 dBm edge
+67.1 ns and the step up 21.4 ns there (switch bench, five corners, extracted leaves). The wider
+PMOS injects more charge onto VB2 when it turns off: in the holdtime sleep bench at ff_hot in high
+gain VB2 rose 22.4 mV at EN's fall against 15.5 mV before, and its junction leakage slows the
+decay (0.830 V 10 ms after EN fell against 0.774 V, runs/holdtime.md for the 6 um figures). At
+ff_hot the standby bench read 0.16226 uA against 0.16221 uA in the sign-off run of commit ceeb711.
+
+**The wider VB2 gate cost 2.9 ns of the power-up wake at ss_cold.** On commit f190fc3 the three
+wake-up benches at ss_cold read 504.84 ns in high gain (power-up), 403.74 ns in low gain (long
+sleep) and 567.70 ns in the linear range (power-up), against 501.94, 419.29 and 567.65 ns in the
+sign-off run of commit ceeb711. These runs also changed the solver to KLU (Simulation time below),
+so the two causes were not separated. The power-up wake is set by VB3 falling back from the supply
+ramp's lift through a hold gate in its dead zone (Model, "Power-up wake at ss_cold set by VB3 from
+above"). Its PMOS half was widened from 4 to 24 um the same way (commit dd9f0d4). The
+three wake-up benches at ss_cold then read 397.43 ns in high gain, 402.37 ns in low gain and
+397.04 ns in the linear range, all three now set by the long-sleep or power-up wake near 400 ns
+(`signoff sim signoff/dapwing.toml wakeup_hg wakeup_lg wakeup_lin --corner ss_cold`, extracted
+leaves). The warm wakes there moved from 34.7, 148.4 and 54.2 ns to 38.6, 114.2 and 55.4 ns. The
+switch row's worst on commit dd9f0d4 is 97.6 ns (ss_cold, edge 12), the standby bench at ff_hot
+reads 0.16228 uA, and VB3 decays less in the sleep bench at ff_hot (0.610 V 10 ms after EN fell in
+high gain against 0.566 V in runs/holdtime.md).
+
+**Edges into or out of the lowest state read 1.3 dB too far at a 40 ps step.** In `make switching`
+at tt (commit ec22f82) all six such edges failed the measurement's 1 dB step rule: edge 14 moved
+the settled envelope by -36.25 dB where the small-signal runs step -34.95 dB, and the other five
+by 1.28 to 1.49 dB too much. Copies of the tt edge-14 run cut to 0.9 us gave the step as -36.25 dB
+at a 40 ps step limit, -35.25 dB at 20 ps and -34.96 dB at 10 ps, and high gain as 21.28, 21.04
+and 20.94 dB against 20.98 dB from the AC run. The error falls with the square of the step, as the
+trapezoidal rule's phase error does at ten points per tone period. The lowest state, 35 dB under
+high gain, shows it most, and the steps between the other states nearly cancel it. The deck now
+runs an edge into or out of the lowest state at a 20 ps step limit, which costs about 1.5 times the
+run time. On commit f190fc3 the six edges at tt stepped within 0.37 dB of the AC step.
 
 The first measurement refused any edge whose final still moved, so a slow edge gave an error and
 no figure, and signoff would not count a planted slow switch as caught. An edge that is still
@@ -401,7 +428,19 @@ refused.
 The first `make switching` record at tt came out with an empty edge table. The table tool took
 the post's own error line in a refused run for a garbled log and refused the whole table. A run
 whose post printed only its error now shows as "no value", and the record lists the refusals
-from signoff's log. The target has not been rerun since.
+from signoff's log.
+
+## Simulation time
+
+**CI ran past its two hours with the switch row.** With the switch row's 25 runs in the spec check
+and the same 25 again under the hg_slow fault, the project's CI took 5243 s for the spec check
+alone and stopped at its 7200 s limit while the faults ran. Every long transient ran on SPARSE 1.3,
+ngspice's default here. A copy of the tt edge-12 switch run cut to 0.3 us took 39 s of CPU with
+`.options klu` against 60 s without, on one thread, and its AC points and waveform agreed within
+1e-6 and 3e-6 of each other. The wake-up, wake_change, kick and switch decks now set KLU. The
+noise deck keeps SPARSE 1.3, because .noise fails under KLU, and the short benches were left as
+they were. The
+whole `.ci/run` had not been timed with these decks when this note was written.
 
 ## Model
 
@@ -625,3 +664,12 @@ fault now enters L3 as 100n. On the sparam bench at the five corners S21 falls t
 ss_hot and 14.16 dB at ff_hot, and the gain step, S11, K and Delta rows are still met. The
 ls_return fault now takes K in high gain under 1 at ss_cold (0.99) and ff_cold (0.46) only, and at
 1.01 and 1.03 at tt and ff_hot.
+
+**The slow-HG fault is visible to the standby row but does not fail it.** hg_slow puts 10 Mohm in
+series with HG, so HG moves with a time constant of microseconds. The standby bench moves HG while
+EN is low, and on a patched copy of commit f190fc3 its worst window at ff_hot read 0.2425 uA
+against 0.1623 uA without the fault, under the 2 uA limit. The sparam and power rows at tt and
+ff_hot were met on the same copy (`signoff sim signoff/dapwing.toml standby power sparam --corner
+tt,ff_hot`, extracted leaves). The fault names the switch row, which read 1199 ns on both HG
+edges at tt on a patched copy of commit 9f36e6d.
+
