@@ -417,7 +417,10 @@ findings. The linear range, the output match and range switching are built.
      - minor
      - One edge runs with a -25 dBm tone, and two wakes follow a change of HG in sleep.
      - Edge 112 of the switch row, and the wake_change bench of ``make switching``.
-     - N1_RESULT
+     - Closed. On commit dd9f0d4 the -25 dBm step down settles in 10.3 to 67 ns over the five
+       corners (switch bench, extracted leaves). After HG changed in sleep the wake took 6.9 to
+       32.7 ns into low gain and 28.3 to 59.9 ns into high gain over the five corners
+       (``make switching``, runs/switching.md).
    * - n2
      - S22 of -10 dB cannot be reached by re-centring D3 alone.
      - minor

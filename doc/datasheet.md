@@ -155,13 +155,31 @@ The table gives each edge in ns at -40 dBm unless noted. The first five are the 
 sign-off judges (at most 1000 ns, aiming at 100 ns); the others and the two wakes after HG changed
 while asleep are from `make switching` (runs/switching.md).
 
-SWITCH_TABLE
+| edge | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| HG 1 to 0, LIN low | 20.7 | 28.6 | 97.6 | 16.3 | 13.2 |
+| HG 1 to 0, LIN low, -25 dBm | 17.2 | 26 | 67 | 13.8 | 10.3 |
+| HG 0 to 1, LIN low | 10 | 13.8 | 21.4 | 8.44 | 5.66 |
+| LIN 0 to 1, HG high | 2.39 | 2.81 | 2.61 | 2.32 | 2.23 |
+| LIN 1 to 0, HG high | 2.38 | 2.61 | 2.32 | 2.37 | 2.18 |
+| LIN high, HG 1 to 0 (linear to lowest) | 4.29 | 30.4 | 147 | 1.55 | 5 |
+| LIN high, HG 0 to 1 (lowest to linear) | 13.5 | 19.4 | 28.3 | 10.3 | 7.21 |
+| LIN 0 to 1, HG low (low gain to lowest) | 1.77 | 2.64 | 2.11 | 1.76 | 1.94 |
+| LIN 1 to 0, HG low (lowest to low gain) | 2.21 | 2.54 | 2.28 | 2.14 | 1.96 |
+| both, high gain to lowest | 5.22 | 31.3 | 149 | 2.17 | 5.82 |
+| both, lowest to high gain | 12 | 15.9 | 24.8 | 10.2 | 7.76 |
+| both, low gain to linear | 13.9 | 19.8 | 28.6 | 10.6 | 7.32 |
+| both, linear to low gain | 20.4 | 28.6 | 96.8 | 16.1 | 12.8 |
+| wake, slept in high gain, woke in low gain | 19.5 | 6.89 | 18 | 32.7 | 23.4 |
+| wake, slept in low gain, woke in high gain | 37.2 | 45 | 59.9 | 36.4 | 28.3 |
 
 The sign-off's edges come from `signoff sim signoff/dapwing.toml switch` over the five corners on
-the extracted leaves (commit dd9f0d4), not from a sign-off run; the rest from `make switching` on
-the same commit. The slowest edges step HG down while the amplifier is awake at ss_cold, where
-VB2 follows the bias mirror through its hold gate in about 100 ns (150 ns with LIN high). The wakes
-after a change in sleep count from EN, as the wake-up rows do.
+the extracted leaves (commit dd9f0d4), not from a sign-off run; the rest from `make switching`,
+started on the same commit, whose record names commit 9e67f5e (the HEAD when it was written, with
+the same circuits and testbenches). Every step there matched the small-signal step within 0.7 dB.
+The slowest edges step HG down while the amplifier is awake at ss_cold, where VB2 follows the bias
+mirror through its hold gate in about 100 ns (150 ns when the step lands in the lowest state). The
+wakes after a change in sleep count from EN, as the wake-up rows do.
 
 ![HG edges at ss_cold](switch_hg.png)
 

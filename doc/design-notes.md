@@ -418,7 +418,10 @@ and 20.94 dB against 20.98 dB from the AC run. The error falls with the square o
 trapezoidal rule's phase error does at ten points per tone period. The lowest state, 35 dB under
 high gain, shows it most, and the steps between the other states nearly cancel it. The deck now
 runs an edge into or out of the lowest state at a 20 ps step limit, which costs about 1.5 times the
-run time. On commit f190fc3 the six edges at tt stepped within 0.37 dB of the AC step.
+run time. On commit f190fc3 the six edges at tt stepped within 0.37 dB of the AC step. In `make switching` at
+the five corners (runs/switching.md) every one of the eight edges it runs stepped within 0.7 dB,
+and the two edges that step HG down into the lowest state took 147 and 149 ns at ss_cold, the
+slowest of all edges, against 1000 ns.
 
 The first measurement refused any edge whose final still moved, so a slow edge gave an error and
 no figure, and signoff would not count a planted slow switch as caught. An edge that is still
