@@ -392,7 +392,7 @@ findings. The linear range, the output match and range switching are built.
      - serious
      - A switching measurement of its own, which needs the corner's own step between the two states.
      - The switching measurement's tests (``make test``), the switch row at every corner, and
-       the hg_slow fault.
+       the hg_slow fault, which reruns the switch row's HG edges at tt (row switch_hg_tt).
      - Closed. The measurement and its tests are built, among them an edge that changes nothing
        and one with half the step. Over the five corners on commit dd9f0d4 the row is met, worst
        97.6 ns at ss_cold on the step down from high gain, and each step matches the small-signal

@@ -105,7 +105,8 @@ A copy of the deck run to 2.5 us took 381 and 455 s at ss_cold, two runs at once
 target.
 
 Those runs used SPARSE 1.3, and the project's CI with the switch row (25 runs in the spec check and
-25 again under the hg_slow fault) stopped at its 7200 s limit. The wake-up, wake_change, kick and
+25 again under the hg_slow fault) stopped at its 7200 s limit. The fault now reruns only the two HG
+edges at tt (design notes, Simulation time). The wake-up, wake_change, kick and
 switch decks now set KLU. A copy of the tt edge-12 run cut to 0.3 us, run by hand on one thread,
 took 39 s of CPU with KLU against 60 s without. On commit f190fc3, with eleven to thirteen
 simulations sharing the eight cores, the switch row's runs took 289 to 408 s each and the three

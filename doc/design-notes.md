@@ -442,8 +442,16 @@ ngspice's default here. A copy of the tt edge-12 switch run cut to 0.3 us took 3
 `.options klu` against 60 s without, on one thread, and its AC points and waveform agreed within
 1e-6 and 3e-6 of each other. The wake-up, wake_change, kick and switch decks now set KLU. The
 noise deck keeps SPARSE 1.3, because .noise fails under KLU, and the short benches were left as
-they were. The
-whole `.ci/run` had not been timed with these decks when this note was written.
+they were. 
+
+**The slow-HG fault alone ran past CI's time.** A clean clone's `.ci/run` on commit b84f6aa
+(this machine, eight cores) passed the spec check, all 30 items, in 4895 s with KLU, where the
+wake-up runs took 1640 to 1889 s each. Under the hg_slow fault signoff reruns its row corner by
+corner, and the 25 switch runs took 262 to 477 s each, about 20 minutes for the first corner and a
+third, so the whole fault would have taken over an hour and the run was stopped. The fault now
+names a row of its own, switch_hg_tt: the switch row's two HG edges at tt (edges 12 and 21), which
+read 1199 ns under the fault in that run. The switch row itself still runs in full in the spec
+check.
 
 ## Model
 
@@ -673,6 +681,6 @@ series with HG, so HG moves with a time constant of microseconds. The standby be
 EN is low, and on a patched copy of commit f190fc3 its worst window at ff_hot read 0.2425 uA
 against 0.1623 uA without the fault, under the 2 uA limit. The sparam and power rows at tt and
 ff_hot were met on the same copy (`signoff sim signoff/dapwing.toml standby power sparam --corner
-tt,ff_hot`, extracted leaves). The fault names the switch row, which read 1199 ns on both HG
-edges at tt on a patched copy of commit 9f36e6d.
+tt,ff_hot`, extracted leaves). The fault names switch_hg_tt, the switch row's HG edges at tt,
+which read 1199 ns on both edges under the fault in CI's run of commit b84f6aa.
 
