@@ -26,7 +26,7 @@ vtone_gate tone_gate 0 pwl(0 0 {0.05u+shift} 0 {0.06u+shift} 1
 * KLU gives SPARSE 1.3's waveform in about two thirds of its time (design notes, Simulation time)
 .options klu
 
-* A 40 ps step limit keeps ten points in each tone period and an extracted run near 8 minutes.
+* A 40 ps step limit keeps ten points in each tone period (bench times give the run times).
 .control
 save v(en) v(emf) v(rfout) v(xdut.xcore.vcas) v(xdut.xcore.vcash) v(xdut.xcore.vb1) v(xdut.xcore.vb2) v(xdut.xcore.vb3)
 tran 5p 6.5u 0 40p
