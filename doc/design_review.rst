@@ -535,3 +535,10 @@ Project cases
        circuit was changed.
      - The probe runs (design notes, Two-tone runs) and ``make iip3`` on the present design.
      - See the README's IIP3 section.
+   * - P8
+     - The crossings left out ss, 1.62 V, 85 C, res and cap low, where linear-range S21 misses its
+       row.
+     - minor
+     - None in the circuit. The documents name the five crossings run.
+     - signoff/pending.
+     - Not run by ``make crossings``.

@@ -148,15 +148,19 @@ stayed at 3.94 dB, and the gain step stays between 10.71 and 11.58 dB. The ring-
 shunt loads the tank; in high and low gain D1 still rings down by 61.8 to 63.4 dB. The asleep
 current rose from 0.080 to 0.162 uA at ff_hot, in the new state with LIN high.
 
-The corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran the model and
-every bench but the three wake-up benches. A second record (`make crossings CROSSING_BENCHES=wakeup_lin CROSSING_RECORD=crossings_wake`, runs/crossings_wake.md) ran wakeup_lin at the five crossings: its worst wake is 347 to 509 ns, the worst at ff, 1.98 V, -40 C with res and cap high. The high- and low-gain wake-up benches were not rerun at the crossings on these circuits; the last crossing record of them (commit 5167f38) gave a worst wake of 485 ns. Every locked row and every row of
+Five corner crossings (`make crossings`, runs/crossings.md, the same circuits) ran the model and
+every bench but the three wake-up benches: ss at 1.62 V and -40 C with res and cap low, ff at
+1.62 V and 85 C with res and cap high, ff at 1.98 V and -40 C with res and cap high, and tt with
+res and cap low and with them high. A second record (`make crossings CROSSING_BENCHES=wakeup_lin CROSSING_RECORD=crossings_wake`, runs/crossings_wake.md) ran wakeup_lin at the five crossings: its worst wake is 347 to 509 ns, the worst at ff, 1.98 V, -40 C with res and cap high. The high- and low-gain wake-up benches were not rerun at the crossings on these circuits; the last crossing record of them (commit 5167f38) gave a worst wake of 485 ns. Every locked row and every row of
 the linear range is met there. The s22_hg row is missed at one crossing, ff, 1.98 V and -40 C with
-res and cap high, with -8.94 dB, and signoff/pending lists it. The lowest S21 in high gain is
-18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain step 9.83 dB (ff, 1.98 V, -40 C,
+res and cap high, with -8.94 dB, and signoff/pending lists it. Over these five the lowest S21 in
+high gain is 18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain step 9.83 dB (ff, 1.98 V, -40 C,
 res and cap high), K in high gain at least 2.87, S21 in the linear range -0.57 to 8.19 dB and the
 model's IIP3 in the linear range at least -6.80 dBm. Over 20 mismatch samples at the crossing
 where the step is smallest (`make mismatch`, runs/mismatch.md) the step runs from 9.16 to
-10.92 dB.
+10.92 dB. At ss, 1.62 V and 85 C with res and cap low, which is not among them, S21 in high gain,
+low gain and the linear range is lower than at any corner. High gain comes nearer 14 dB, and the
+linear range falls below the -3 dB of its row. signoff/pending lists that miss.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml` in the same CI
 run, its own wiring in place of the estimates) gives S21 of 20.6, 17.3 and 24.8 dB at tt, ss_hot and
@@ -385,7 +389,10 @@ most 0.05 dB. The sign-off rows are judged on Magic's extraction, where the tank
 
 The reference may be switched off while EN is low, because the IP then holds the IREF pin low.
 It must be on and settled at 50 uA at least 200 ns before EN rises, which is the lead time the
-wake-up benches use.
+wake-up benches use. The warm-wake figures in the datasheet's Timing section are for a reference
+that puts no capacitance on IREF. The IP holds IREF low while EN is low, so at EN the reference
+first recharges the pin and whatever is on it. Capacitance there, such as a real reference's output
+and its wire, makes the warm wake longer than those figures.
 
 Every bench bonds each pad with 0.3 nH and 0.06 ohm (0.2 ohm per nH for the skin loss), couples
 neighbouring bonds on one edge with k = 0.4, and feeds the board's supply through 1 nH and 0.2 ohm

@@ -6,9 +6,9 @@ stages give 21.0 dB of S21 at 2.44 GHz in high gain, the HG pin drops the gain b
 for strong signals, and the LIN pin selects a linear range of about 1.3 dB with an IIP3 near
 -5 dBm for very strong signals. Awake it takes 8.6 mW at the typical corner, and asleep it draws under 0.2 uA
 even at the leakiest corner. It is ready about 400 ns after EN rises, or about 40 ns after a short
-sleep. The input IIP3 at the typical corner is about -20 dBm in high and low gain (model). These
-figures are simulated on the extracted layout with every pad's bond wire (runs A to C under
-Electrical characteristics).
+sleep when the reference puts no capacitance on IREF. The input IIP3 at the typical corner is about
+-20 dBm in high and low gain (model). These figures are simulated on the extracted layout with
+every pad's bond wire (runs A to C under Electrical characteristics).
 
 The fast wake comes from a held bias. When EN falls, hold gates isolate the bias-settling
 capacitors from the mirror and a series switch cuts each stage's current, so the capacitors keep
@@ -100,9 +100,13 @@ Electrical characteristics).
 ## Timing
 
 The reference must be on and settled at 50 uA at least 200 ns before EN rises. It may be switched
-off while EN is low, because the IP then holds the IREF pin low itself. The wake time is counted
-from EN rising until the envelope of a -40 dBm tone at 2.44 GHz stays within 1 dB of its final
-value at the output. Three kinds of wake were simulated:
+off while EN is low, because the IP then holds the IREF pin low itself. The warm-wake figures in
+this section are for a reference that puts no capacitance on IREF. The IP holds IREF low while EN
+is low, so at EN the reference first recharges the pin and whatever is on it. Capacitance there,
+such as a real reference's output and its wire, makes the warm wake longer than these figures.
+
+The wake time is counted from EN rising until the envelope of a -40 dBm tone at 2.44 GHz stays
+within 1 dB of its final value at the output. Three kinds of wake were simulated:
 
 | wake | state before EN rises | high gain (ns) | low gain (ns) | linear range (ns) |
 |---|---|---|---|---|
@@ -127,7 +131,7 @@ A warm wake is short only while the held nodes keep their charge, and they leak 
 amplifier sleeps. The hold-time record (`make holdtime`, runs/holdtime.md, extracted leaves, on the
 design before the tank MIMs were re-centred) sleeps with the reference off for 10 ms at tt and at
 ff_hot, where leakage is largest, and then wakes from the held voltages after 0.15, 1 and 10 ms.
-Times are in ns:
+Times are in ns (no capacitance on IREF):
 
 | sleep before EN rises | tt, high gain | tt, low gain | ff_hot, high gain | ff_hot, low gain |
 |---|---|---|---|---|
@@ -170,8 +174,8 @@ while asleep are from `make switching` (runs/switching.md).
 | both, lowest to high gain | 12 | 15.9 | 24.8 | 10.2 | 7.76 |
 | both, low gain to linear | 13.9 | 19.8 | 28.6 | 10.6 | 7.32 |
 | both, linear to low gain | 20.4 | 28.6 | 96.8 | 16.1 | 12.8 |
-| wake, slept in high gain, woke in low gain | 19.5 | 6.89 | 18 | 32.7 | 23.4 |
-| wake, slept in low gain, woke in high gain | 37.2 | 45 | 59.9 | 36.4 | 28.3 |
+| wake, slept in high gain, woke in low gain (no capacitance on IREF) | 19.5 | 6.89 | 18 | 32.7 | 23.4 |
+| wake, slept in low gain, woke in high gain (no capacitance on IREF) | 37.2 | 45 | 59.9 | 36.4 | 28.3 |
 
 The sign-off's edges come from `signoff sim signoff/dapwing.toml switch` over the five corners on
 the extracted leaves (commit dd9f0d4), not from a sign-off run; the rest from `make switching`,
@@ -304,13 +308,18 @@ Noise figure was simulated in high gain and in the linear range only. At ff, 1.9
 and cap high, where the gain step is smallest, mismatch spreads the step from 9.16 to 10.92 dB over
 20 samples (run B). The |Delta| close to 1 is at 0.1 GHz, where both ports reflect almost fully.
 
-The five corner crossings were also run, with the kit's resistors and capacitors set against the
-transistors (run B), on every testbench but the three wake-up testbenches, of which only the linear range's was run (runs/crossings_wake.md, worst wake 509 ns at ff, 1.98 V, -40 C with resistors and capacitors high).
+Five corner crossings were also run, with the kit's resistors and capacitors set against the
+transistors (run B): ss at 1.62 V and -40 C with resistors and capacitors low, ff at 1.62 V and
+85 C with them high, ff at 1.98 V and -40 C with them high, and tt with them low and with them high.
+They were run on every testbench but the three wake-up testbenches, of which only the linear range's was run (runs/crossings_wake.md, worst wake 509 ns at ff, 1.98 V, -40 C with resistors and capacitors high).
 Every row of the specification, the ring-down row and the linear range's rows are met there, and
-S22 in high gain is -8.94 dB at the crossing named below, above the -10 dB of the other corners. A few
-figures go beyond the five-corner ranges above.
+S22 in high gain is -8.94 dB at the crossing named below, above the -10 dB of the other corners.
+At ss, 1.62 V and 85 C with res and cap low, which is not among them, S21 in high gain, low gain
+and the linear range is lower than at any corner. High gain comes nearer 14 dB, and the linear
+range falls below the -3 dB of its row. A few figures of the five crossings run go beyond the
+five-corner ranges above.
 
-| figure | at the crossings | crossing |
+| figure | at the five crossings run | crossing |
 |---|---|---|
 | gain step | 9.83 dB | ff, 1.98 V, -40 C, resistors and capacitors high |
 | S21, high gain | 18.81 dB | ss, 1.62 V, -40 C, resistors and capacitors low |
@@ -326,8 +335,8 @@ full gain ahead of the gain switch and D1 sees about 23 times the incident wave.
 therefore no more linear than high gain, about -20 dBm, which is about 10 dB short of the -10 dBm
 that the specification sets as a stretch goal. The linear range (LIN high) cuts the gain at D1 by
 17 to 19 dB, so that stage one's own intercept and the later stages' terms come out near equal, and
-its IIP3 is -10 dBm or better at every corner with two tones and at every crossing in the model
-(run B, -6.80 dBm at the lowest). The two-tone levels were -22 to -32 dBm
+its IIP3 is -10 dBm or better at every corner with two tones and at the five
+crossings run in the model (run B, -6.80 dBm at the lowest). The two-tone levels were -22 to -32 dBm
 per tone in the linear range, and the figure is the fit of slope-1 and slope-3 lines over them.
 
 | range | figure (dBm) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
@@ -431,7 +440,8 @@ These were not simulated:
   is likely overstated.
 - Noise in low gain, noise away from 2.44 GHz and noise of the reference. The testbench reference
   is a noiseless source that follows the supply.
-- The reference's own tolerance and compliance, and EN and HG drivers other than the kit buffer.
+- The reference's own tolerance, compliance and output capacitance, and EN and HG drivers other
+  than the kit buffer.
 - HG or LIN switching while awake or while asleep, and supply ramps other than 0 V to VDD in 0.5 us.
 - Noise in the linear and lowest states beyond the single figure at 2.44 GHz, and two tones in the
   lowest state.
