@@ -387,12 +387,12 @@ most 0.05 dB. The sign-off rows are judged on Magic's extraction, where the tank
 | VSSI | ground | stage one and the bias, bonded to the board ground on its own bond |
 | GND | ground | board ground, where Ls returns on its own path (the drawn core's S1 pin carries Ls) |
 
-The reference may be switched off while EN is low, because the IP then holds the IREF pin low.
-It must be on and settled at 50 uA at least 200 ns before EN rises, which is the lead time the
-wake-up benches use. The warm-wake figures in the datasheet's Timing section are for a reference
-that puts no capacitance on IREF. The IP holds IREF low while EN is low, so at EN the reference
-first recharges the pin and whatever is on it. Capacitance there, such as a real reference's output
-and its wire, makes the warm wake longer than those figures.
+The reference may be switched off while EN is low, because the IP then holds the IREF pin low,
+so at EN the reference first recharges the pin and whatever is on it. It must be on and settled at
+50 uA at least 200 ns before EN rises, which is the lead time the wake-up benches use. The
+warm-wake figures in the datasheet's Timing section are for a reference that puts no capacitance
+on IREF. Capacitance there, such as a real reference's output and its wire, makes the warm wake
+longer than those figures.
 
 Every bench bonds each pad with 0.3 nH and 0.06 ohm (0.2 ohm per nH for the skin loss), couples
 neighbouring bonds on one edge with k = 0.4, and feeds the board's supply through 1 nH and 0.2 ohm

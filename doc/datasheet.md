@@ -100,10 +100,10 @@ Electrical characteristics).
 ## Timing
 
 The reference must be on and settled at 50 uA at least 200 ns before EN rises. It may be switched
-off while EN is low, because the IP then holds the IREF pin low itself. The warm-wake figures in
-this section are for a reference that puts no capacitance on IREF. The IP holds IREF low while EN
-is low, so at EN the reference first recharges the pin and whatever is on it. Capacitance there,
-such as a real reference's output and its wire, makes the warm wake longer than these figures.
+off while EN is low, because the IP then holds the IREF pin low itself, so at EN the reference
+first recharges the pin and whatever is on it. The warm-wake figures in this section are for a
+reference that puts no capacitance on IREF. Capacitance there, such as a real reference's output
+and its wire, makes the warm wake longer than these figures.
 
 The wake time is counted from EN rising until the envelope of a -40 dBm tone at 2.44 GHz stays
 within 1 dB of its final value at the output. Three kinds of wake were simulated:

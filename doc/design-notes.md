@@ -453,6 +453,12 @@ names a row of its own, switch_hg_tt: the switch row's two HG edges at tt (edges
 read 1199 ns under the fault in that run. The switch row itself still runs in full in the spec
 check.
 
+**A clean clone now runs CI in 25 minutes.** A clean clone's `.ci/run` on commit eb375a0, with
+HOME empty and nothing else running on the eight cores, passed in 25 minutes: 1300 s for the spec
+check, 120 s for the faults, and about 7.5 minutes for the wake-up run at ss_cold in high gain.
+That meets the 35-minute aim. The wake-up runs of 1640 to 1889 s above were timed while other runs
+shared the machine.
+
 ## Model
 
 These entries come from the model bench at tt and ss_hot on the extracted leaves (`signoff sim
