@@ -158,9 +158,10 @@ high gain is 18.81 dB (ss, 1.62 V, -40 C, res and cap low), the smallest gain st
 res and cap high), K in high gain at least 2.87, S21 in the linear range -0.57 to 8.19 dB and the
 model's IIP3 in the linear range at least -6.80 dBm. Over 20 mismatch samples at the crossing
 where the step is smallest (`make mismatch`, runs/mismatch.md) the step runs from 9.16 to
-10.92 dB. At ss, 1.62 V and 85 C with res and cap low, which is not among them, S21 in high gain,
-low gain and the linear range is lower than at any corner. High gain comes nearer 14 dB, and the
-linear range falls below the -3 dB of its row. signoff/pending lists that miss.
+10.92 dB. At ss, 1.62 V and 85 C with res and cap low, which is not among them and has no record
+in runs/, S21 in high gain, low gain and the linear range is lower than at any corner. High gain
+comes nearer 14 dB, and the linear range falls below the -3 dB of its row. signoff/pending lists
+that miss.
 
 The flat extraction of the whole drawn core (`signoff run signoff/lna_core.toml` in the same CI
 run, its own wiring in place of the estimates) gives S21 of 20.6, 17.3 and 24.8 dB at tt, ss_hot and
